@@ -1,0 +1,1 @@
+"""Measurements of the apus-sampler benches (product code, numpy only)."""

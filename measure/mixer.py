@@ -1,0 +1,187 @@
+"""Figures of the mixer bench (the architecture, Benches, mixer).
+
+Inputs, in the run folder $SIGNOFF_DIR: mixer.raw (one transient plot) and mixer.par (one line of
+key=value: fc, nw, tstart, tstop, vdd, kw, k3, k5). The window is Nw carrier periods from tstart;
+a bin is fc/Nw. With I = v(ip) - v(in), Q = v(qp) - v(qn), E = v(emfp) - v(emfn):
+
+    hrN_db      = min over X in (I, Q) of 20 log10(|X[kw]| / |X[kN]|)     (N = 3, 5)
+    hr_min_db   = min(hr3_db, hr5_db)
+    ir_db       = 20 log10(|Z[s kw]| / |Z[-s kw]|), Z = I - jQ, s from the weight table
+                  (a tone at fc + d comes out at +d of I - jQ: s = +1)
+    gain_db     = min over X in (I, Q) of 20 log10(|X[kw]| / |E[nw + kw]|)
+    offset_X_mv = window mean of X, signed, in mV
+    power_mw    = window mean of vdd * (-i(vdd)), in mW (negative: an error)
+    phase_order, phase_skew_ps, phase_jitter_max_ps: falling edges of L0..L7 (measure.edges)
+
+Spectra are read on a uniform grid of 64 points per carrier period (measure.spectrum). Any missing,
+garbled or short input, or a figure that is not a finite number, exits non-zero before any figure is
+printed. A phase line with missing edges gives phase_order = 0 and a reason on stderr.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from measure import edges, spectrum
+from measure.rawfile import RawFileError, read_raw
+from model.weights import NCELLS, sideband_sign
+
+PAR_KEYS = ("fc", "nw", "tstart", "tstop", "vdd", "kw", "k3", "k5")
+INT_KEYS = ("nw", "kw", "k3", "k5")
+MIN_POINTS_PER_PERIOD = 32          # the simulator's own points inside the window, on average
+
+
+class MeasureError(ValueError):
+    """An input is missing or garbled, or a measure found nothing."""
+
+
+def read_par(path):
+    try:
+        with open(path) as fh:
+            text = fh.read()
+    except OSError as exc:
+        raise MeasureError(f"cannot read {path}: {exc.strerror}") from None
+    par = {}
+    for token in text.split():
+        if "=" not in token:
+            raise MeasureError(f"{path}: garbled token {token!r}")
+        key, value = token.split("=", 1)
+        try:
+            par[key.strip().lower()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: {key} is not a number: {value!r}") from None
+    missing = [k for k in PAR_KEYS if k not in par]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    for key in INT_KEYS:
+        if par[key] != round(par[key]) or par[key] < 1:
+            raise MeasureError(f"{path}: {key} = {par[key]} is not a positive integer")
+        par[key] = int(round(par[key]))
+    if par["fc"] <= 0 or par["vdd"] <= 0:
+        raise MeasureError(f"{path}: fc and vdd must be positive")
+    bins = (par["kw"], par["k3"], par["k5"])
+    if len(set(bins)) != 3 or max(bins) >= par["nw"] // 2:
+        raise MeasureError(f"{path}: bins kw, k3, k5 = {bins} must differ and lie below nw/2")
+    periods = (par["tstop"] - par["tstart"]) * par["fc"]
+    if abs(periods - par["nw"]) > 0.01:      # echo keeps 6 digits: allow 1/100 of a period
+        raise MeasureError(f"{path}: tstop - tstart is {periods:.4f} periods, nw = {par['nw']}")
+    return par
+
+
+def vector(data, name):
+    """Vector by name, case-insensitively (ngspice also writes i(x) as x#branch)."""
+    name = name.lower()
+    aliases = [name]
+    if name.startswith("i(") and name.endswith(")"):
+        aliases.append(name[2:-1] + "#branch")
+    for alias in aliases:
+        if alias in data:
+            return data[alias]
+    raise MeasureError(f"mixer.raw has no vector {name}")
+
+
+def db(ratio):
+    return 20.0 * math.log10(ratio)
+
+
+def measure(run_dir, fc_expected=None):
+    """Returns (figures, notes): figures as an ordered dict name -> number."""
+    par = read_par(os.path.join(run_dir, "mixer.par"))
+    fc, nw, vdd = par["fc"], par["nw"], par["vdd"]
+    if fc_expected is not None and abs(fc / fc_expected - 1) > 1e-5:
+        raise MeasureError(f"mixer.par has fc = {fc:g}, the run asked for {fc_expected:g}")
+    try:
+        data = read_raw(os.path.join(run_dir, "mixer.raw"))
+    except OSError as exc:
+        raise MeasureError(f"cannot read mixer.raw: {exc.strerror}") from None
+    time = vector(data, "time")
+    t0 = par["tstart"]
+    t1 = t0 + nw / fc
+    if 0 < t1 - time[-1] < 1e-3 / fc:    # tstart as echoed (6 digits) may overshoot a run's end
+        t1 = time[-1]
+    inside = np.count_nonzero((time >= t0) & (time < t1))
+    if inside < MIN_POINTS_PER_PERIOD * nw:
+        raise MeasureError(f"{inside} time points in the window of {nw} periods: fewer than "
+                           f"{MIN_POINTS_PER_PERIOD} a period")
+
+    grid = spectrum.uniform_grid(fc, t0, nw)
+    i_diff = vector(data, "v(ip)") - vector(data, "v(in)")
+    q_diff = vector(data, "v(qp)") - vector(data, "v(qn)")
+    emf = vector(data, "v(emfp)") - vector(data, "v(emfn)")
+    i_supply = vector(data, "i(vdd)")
+    phases = [vector(data, f"v(xt.l{k})") for k in range(NCELLS)]
+
+    ig = spectrum.resample(time, i_diff, grid)
+    qg = spectrum.resample(time, q_diff, grid)
+    eg = spectrum.resample(time, emf, grid)
+    kw, k3, k5 = par["kw"], par["k3"], par["k5"]
+
+    amp = {name: {k: spectrum.real_amplitude(x, k) for k in (kw, k3, k5)}
+           for name, x in (("I", ig), ("Q", qg))}
+    emf_amp = spectrum.real_amplitude(eg, nw + kw)
+    floor = 1e-12
+    for name in ("I", "Q"):
+        if amp[name][kw] < floor:
+            raise MeasureError(f"no wanted tone on {name} at bin {kw}")
+    if emf_amp < floor:
+        raise MeasureError(f"no source EMF at RF bin {nw + kw}")
+
+    fig = {}
+    fig["hr3_db"] = min(db(amp[x][kw] / amp[x][k3]) for x in ("I", "Q"))
+    fig["hr5_db"] = min(db(amp[x][kw] / amp[x][k5]) for x in ("I", "Q"))
+    fig["hr_min_db"] = min(fig["hr3_db"], fig["hr5_db"])
+    s = sideband_sign()
+    zg = ig - 1j * qg
+    fig["ir_db"] = db(spectrum.complex_amplitude(zg, s * kw) /
+                      spectrum.complex_amplitude(zg, -s * kw))
+    fig["gain_db"] = min(db(amp[x][kw] / emf_amp) for x in ("I", "Q"))
+    fig["offset_i_mv"] = 1e3 * spectrum.window_mean(time, i_diff, t0, t1)
+    fig["offset_q_mv"] = 1e3 * spectrum.window_mean(time, q_diff, t0, t1)
+    power = vdd * spectrum.window_mean(time, -i_supply, t0, t1)
+    if power < 0:
+        raise MeasureError(f"supply power {power * 1e3:.4g} mW is negative: the supply takes "
+                           "power (a sign or a source is wrong)")
+    fig["power_mw"] = 1e3 * power
+
+    notes = []
+    lines = [edges.falling_edges(time, v, vdd / 2, t0, t1) for v in phases]
+    ok, reason, skew, jitter = edges.phase_timing(lines, fc, nw)
+    fig["phase_order"] = 1 if ok else 0
+    if ok:
+        fig["phase_skew_ps"] = float(skew) * 1e12
+        fig["phase_jitter_max_ps"] = float(jitter) * 1e12
+    else:
+        notes.append(f"phase_order = 0: {reason}; phase_skew_ps not measured")
+
+    bad = [k for k, v in fig.items() if not math.isfinite(v)]
+    if bad:
+        raise MeasureError(f"not a finite number: {', '.join(bad)}")
+    return fig, notes
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        print("mixer: error: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    fc_env = os.environ.get("SIGNOFF_FC")
+    try:
+        fc_expected = float(fc_env) if fc_env else None
+        figures, notes = measure(run_dir, fc_expected)
+    except (MeasureError, RawFileError, spectrum.WindowError, ValueError) as exc:
+        print(f"mixer: error: {exc}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"mixer: {note}", file=sys.stderr)
+    for name, value in figures.items():
+        if name == "phase_order":
+            print(f"{name} = {value:d}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+"""Start-up settling of the whole circuit: settle_ns for the start-up bench.
+
+Inputs, in the run folder $SIGNOFF_DIR: startup.raw (one transient plot from the start of the
+supply ramp) and startup.par (fc, tramp, tstop). Every saved node voltage takes part: the bench saves
+VCM, SP, SN, the RFA outputs and the four history nodes.
+
+The nodes ripple at the clock while the phases run, so each is judged by its carrier-period means
+m_j = mean of v over [j T, (j + 1) T), T = 1/fc, integrated exactly over the simulator's own points.
+Its final value is the mean of the last whole period. It has settled from the end of the last period
+whose mean lies more than TOL (5 mV) from the final value; settle_ns is the latest of those times
+over all nodes, counted from the start of the ramp. A node must also have stayed within TOL over
+the last quarter of the run (at least 8 periods): a node still drifting at the end has not settled,
+and then settle_ns is the run's length with the reason printed (a figure that fails a 1000 ns limit
+only because the run ended is never printed as a pass).
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from measure.rawfile import RawFileError, read_raw
+from measure.spectrum import WindowError, window_mean
+
+TOL = 5e-3
+PAR_KEYS = ("fc", "tramp", "tstop")
+
+
+class SettleError(ValueError):
+    """An input is missing or garbled, or the run is too short to judge."""
+
+
+def read_par(path):
+    try:
+        with open(path) as fh:
+            tokens = fh.read().split()
+    except OSError as exc:
+        raise SettleError(f"cannot read {path}: {exc.strerror}") from None
+    par = {}
+    for token in tokens:
+        key, sep, value = token.partition("=")
+        if not sep:
+            raise SettleError(f"{path}: garbled token {token!r}")
+        try:
+            par[key.lower()] = float(value)
+        except ValueError:
+            raise SettleError(f"{path}: {key} is not a number: {value!r}") from None
+    missing = [k for k in PAR_KEYS if k not in par]
+    if missing:
+        raise SettleError(f"{path}: missing {', '.join(missing)}")
+    if not (par["fc"] > 0 and 0 <= par["tramp"] < par["tstop"]):
+        raise SettleError(f"{path}: need fc > 0 and 0 <= tramp < tstop")
+    return par
+
+
+def period_means(time, v, fc, tstop):
+    """Means of v over whole carrier periods [j/fc, (j+1)/fc) that end by tstop."""
+    n = int(np.floor(tstop * fc + 1e-9))
+    return np.array([window_mean(time, v, j / fc, (j + 1) / fc) for j in range(n)])
+
+
+def settle_time(means, fc, tol=TOL):
+    """(time from which every later period mean lies within tol of the last, settled_at_end).
+
+    settled_at_end is False when the means moved by more than tol over the last quarter of the
+    run (at least 8 periods): the final value is then not a final value.
+    """
+    means = np.asarray(means, dtype=float)
+    tail = max(8, len(means) // 4)
+    if len(means) < 2 * tail:
+        raise SettleError(f"{len(means)} whole periods: too short to judge settling")
+    final = means[-1]
+    off = np.abs(means - final) > tol
+    settled_at_end = not off[-tail:].any()
+    bad = np.nonzero(off)[0]
+    t = 0.0 if len(bad) == 0 else (bad[-1] + 1) / fc
+    return t, settled_at_end
+
+
+def measure(run_dir):
+    par = read_par(os.path.join(run_dir, "startup.par"))
+    data = read_raw(os.path.join(run_dir, "startup.raw"))
+    if "time" not in data:
+        raise SettleError("startup.raw has no time vector")
+    time = data["time"]
+    if time[-1] < par["tstop"] * (1 - 1e-6):
+        raise SettleError(f"the run ends at {time[-1]:.4g} s, before tstop = {par['tstop']:.4g} s")
+    nodes = sorted(n for n in data if n.startswith("v("))
+    if not nodes:
+        raise SettleError("startup.raw holds no node voltage")
+    figures, reasons, worst = {}, [], 0.0
+    for name in nodes:
+        means = period_means(time, data[name], par["fc"], par["tstop"])
+        t, ok = settle_time(means, par["fc"])
+        label = name[2:-1].replace(".", "_")
+        if not ok:
+            reasons.append(f"{name} still moves by more than {TOL * 1e3:g} mV at the end")
+            t = par["tstop"]
+        figures[f"settle_{label}_ns"] = t * 1e9
+        figures[f"final_{label}_v"] = means[-1]
+        worst = max(worst, t)
+    figures["settle_ns"] = worst * 1e9
+    return figures, reasons
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures, reasons = measure(run_dir)
+    except (SettleError, RawFileError, WindowError) as exc:
+        print(f"measure.settle: {exc}", file=sys.stderr)
+        return 1
+    for reason in reasons:
+        print(f"note: {reason}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

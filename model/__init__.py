@@ -1,0 +1,1 @@
+"""Model of the apus-sampler core: weight table and LPTV charge-sharing steady state."""

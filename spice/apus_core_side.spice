@@ -1,0 +1,68 @@
+* apus_core_side: one side of the switched-capacitor core (eight sampling cells).
+* Cell k tracks S while Lk is high and samples at the falling edge of Lk (weight angle
+* 22.5 + 45k degrees); it shares its charge with the history node of its weight while
+* L((k+4) mod 8) is high, half a carrier period later (the architecture, Clock and weight plan).
+* C_B = 12 units carries the larger of |cos|, |sin|; C_S = 5 units the smaller: 5:12 stands in
+* for 1:(1+sqrt2) (the discrete-time harmonic-rejection mixing receiver paper, section II).
+* Ports on side P as listed; the top level connects side N with each output pair swapped.
+*
+* Unit Cu: cap_cmim 3.2u x 3.2u = 15.4 fF area + 0.5 fF perimeter, about 15.9 fF (kT/C budget).
+* Every unit is its own instance, so each draws its own mismatch. Bottom plate (MINUS) to VSS,
+* top plate (PLUS) to the switches.
+* Switches: sg13_lv_nmos, gate driven to VDD, source near VCM = 0.3 V; Ron x W is about
+* 2.1 kohm um at ss_cold (0.78 V drive). Both kinds are unit fingers repeated 12:5, so each
+* capacitor sees the same R x C and the same charge injection per farad:
+*   sampling: 1.5 um fingers, 12 (18 um, about 120 ohm at ss_cold) on C_B, 5 on C_S;
+*     (Rout,RFA + Ron) x 12 Cu stays near 30 ps at ss_cold (tracking budget)
+*   transfer: 0.667 um fingers, 12 (8 um, about 260 ohm) on C_B, 5 on C_S; Ron x C_B about
+*     50 ps at ss_cold (transfer budget). l = 0.13 um, the shortest, for the least gate charge.
+.subckt apus_core_cell VSS S LS LT HB HS
+* one sampling cell: tracks S while LS is high, holds at its falling edge, then shares charge
+* with HB (C_B) and HS (C_S) while LT is high
+XSB S LS B VSS sg13_lv_nmos w=18u l=0.13u ng=12
+XSS S LS C VSS sg13_lv_nmos w=7.5u l=0.13u ng=5
+XTB B LT HB VSS sg13_lv_nmos w=8u l=0.13u ng=12
+XTS C LT HS VSS sg13_lv_nmos w=3.333u l=0.13u ng=5
+* C_B: 12 units
+XB0 B VSS cap_cmim w=3.2u l=3.2u
+XB1 B VSS cap_cmim w=3.2u l=3.2u
+XB2 B VSS cap_cmim w=3.2u l=3.2u
+XB3 B VSS cap_cmim w=3.2u l=3.2u
+XB4 B VSS cap_cmim w=3.2u l=3.2u
+XB5 B VSS cap_cmim w=3.2u l=3.2u
+XB6 B VSS cap_cmim w=3.2u l=3.2u
+XB7 B VSS cap_cmim w=3.2u l=3.2u
+XB8 B VSS cap_cmim w=3.2u l=3.2u
+XB9 B VSS cap_cmim w=3.2u l=3.2u
+XB10 B VSS cap_cmim w=3.2u l=3.2u
+XB11 B VSS cap_cmim w=3.2u l=3.2u
+* C_B trim: 1.7u x 1.7u = 4.6 fF = 0.29 Cu, C_B = 12.29 Cu (+2.4 %): the charge-sharing factor
+* C/(C + Cb) is not linear in C, which acts as a ratio error; the core's LPTV model (model.lptv)
+* puts the best trim at Cb/Cu = 200 near +2.4 % (HR 43 dB at the bench bins against 39 dB)
+XBT B VSS cap_cmim w=1.7u l=1.7u
+* C_S: 5 units
+XS0 C VSS cap_cmim w=3.2u l=3.2u
+XS1 C VSS cap_cmim w=3.2u l=3.2u
+XS2 C VSS cap_cmim w=3.2u l=3.2u
+XS3 C VSS cap_cmim w=3.2u l=3.2u
+XS4 C VSS cap_cmim w=3.2u l=3.2u
+.ends apus_core_cell
+
+.subckt apus_core_side VSS S L0 L1 L2 L3 L4 L5 L6 L7 HIP HIN HQP HQN
+* estimated wire loads: the RF node runs along the 8-cell array to 16 switches (about 400 um
+* of Metal2 at 0.1 fF/um); each history output runs across the array (about 200 um)
+XWS S VSS cparasitic c=40f
+XWHIP HIP VSS cparasitic c=20f
+XWHIN HIN VSS cparasitic c=20f
+XWHQP HQP VSS cparasitic c=20f
+XWHQN HQN VSS cparasitic c=20f
+*    cell  samples transfers  C_B  C_S     angle (deg)
+X0 VSS S L0 L4 HIP HQP apus_core_cell  $ 22.5
+X1 VSS S L1 L5 HQP HIP apus_core_cell  $ 67.5
+X2 VSS S L2 L6 HQP HIN apus_core_cell  $ 112.5
+X3 VSS S L3 L7 HIN HQP apus_core_cell  $ 157.5
+X4 VSS S L4 L0 HIN HQN apus_core_cell  $ 202.5
+X5 VSS S L5 L1 HQN HIN apus_core_cell  $ 247.5
+X6 VSS S L6 L2 HQN HIP apus_core_cell  $ 292.5
+X7 VSS S L7 L3 HIP HQN apus_core_cell  $ 337.5
+.ends apus_core_side

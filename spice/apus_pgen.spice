@@ -1,0 +1,167 @@
+* apus_pgen: phase generator of apus-sampler (sg13_lv MOS only).
+* Clock receiver, custom Johnson divide-by-4 on CK, one-hot decode gated by RUN, four window latches
+* open while CK is low (We0..We3), four open while CK is high (Wo0..Wo3), gates L(2j) = We(j) AND CK,
+* L(2j+1) = Wo(j) AND CKB, eight drivers (the architecture, Leaf blocks and Phase timing).
+* Every falling (sampling) edge of L0..L7 comes from a master-clock edge through one NAND2 and one
+* three-inverter driver; even and odd paths are the same circuit on complementary clocks.
+* Ports: CKP CKN master clock at 4 fc; RSTB active-low asynchronous reset of the divider; RUN from
+* apus_ctl (decode enable); FC the fc output of the divider for apus_ctl; L0..L7 the phase lines.
+
+* ---------------------------------------------------------------- helper cells
+* inverter
+.subckt apus_pgen_inv a y vdd vss wn=1u wp=1.5u l=0.13u
+xmn y a vss vss sg13_lv_nmos w={wn} l={l}
+xmp y a vdd vdd sg13_lv_pmos w={wp} l={l}
+.ends apus_pgen_inv
+
+* NAND2; input a is the upper NMOS (the clock input of the phase gates, so a clock edge sees no
+* stack discharge), b the lower
+.subckt apus_pgen_nand2 a b y vdd vss wn=1u wp=1u
+xmna y a n1 vss sg13_lv_nmos w={wn} l=0.13u
+xmnb n1 b vss vss sg13_lv_nmos w={wn} l=0.13u
+xmpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xmpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.ends apus_pgen_nand2
+
+* NAND3; a upper (RUN, the latest input), c lower
+.subckt apus_pgen_nand3 a b c y vdd vss
+xmna y a n1 vss sg13_lv_nmos w=1.5u l=0.13u
+xmnb n1 b n2 vss sg13_lv_nmos w=1.5u l=0.13u
+xmnc n2 c vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends apus_pgen_nand3
+
+* level-sensitive latch, q = NOT d while en = 1 (en/enb complementary); a weak clocked inverter
+* holds n1 while en = 0. Transmission gate 1u/1u: fast enough at ss_hot, small clock load.
+.subckt apus_pgen_lat d q en enb vdd vss
+xtn d en n1 vss sg13_lv_nmos w=1u l=0.13u
+xtp d enb n1 vdd sg13_lv_pmos w=1u l=0.13u
+xin n1 q vdd vss apus_pgen_inv wn=1u wp=1.5u
+* keeper: q -> n1, on while en = 0
+xkp1 k1 q vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xkp2 n1 en k1 vdd sg13_lv_pmos w=0.5u l=0.13u
+xkn2 n1 enb k2 vss sg13_lv_nmos w=0.5u l=0.13u
+xkn1 k2 q vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends apus_pgen_lat
+
+* rising-edge D flop on ck (ckb its complement), asynchronous reset rstb = 0 sets q = 1.
+* master open while ck = 0, NAND2 with rstb forces m2 = 1; slave open while ck = 1, NAND2 with rstb
+* forces q = 1. q = d after the rising edge.
+.subckt apus_pgen_dff d q ck ckb rstb vdd vss
+* master
+xmtn d ckb m1 vss sg13_lv_nmos w=1u l=0.13u
+xmtp d ck m1 vdd sg13_lv_pmos w=1u l=0.13u
+xmg m1 rstb m2 vdd vss apus_pgen_nand2 wn=1u wp=1u
+xmkp1 mk1 m2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmkp2 m1 ckb mk1 vdd sg13_lv_pmos w=0.5u l=0.13u
+xmkn2 m1 ck mk2 vss sg13_lv_nmos w=0.5u l=0.13u
+xmkn1 mk2 m2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* slave
+xstn m2 ck s1 vss sg13_lv_nmos w=1u l=0.13u
+xstp m2 ckb s1 vdd sg13_lv_pmos w=1u l=0.13u
+xsg s1 rstb q vdd vss apus_pgen_nand2 wn=1u wp=1u
+xskp1 sk1 q vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xskp2 s1 ck sk1 vdd sg13_lv_pmos w=0.5u l=0.13u
+xskn2 s1 ckb sk2 vss sg13_lv_nmos w=0.5u l=0.13u
+xskn1 sk2 q vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends apus_pgen_dff
+
+* one phase path: window w AND gating clock ck -> phase line l.
+* NAND2 then three inverters, each sized so that the falling edge of l (the sampling edge) is the
+* fast path: NAND pull-up, inv1 pull-down, inv2 pull-up, inv3 pull-down; the rising edge is the
+* slow path, which gives the non-overlap. inv3: 36u NMOS for a 10-90% fall under 40 ps at ss_hot
+* into about 74 um of switch gate (about 115 fF) plus 30 fF of wire; 24u PMOS keeps the rise well
+* inside the 12.5% slot.
+.subckt apus_pgen_drv ck w l vdd vss
+xg ck w g vdd vss apus_pgen_nand2 wn=3u wp=3u
+xi1 g a1 vdd vss apus_pgen_inv wn=6u wp=3u
+xi2 a1 a2 vdd vss apus_pgen_inv wn=4u wp=14u
+xi3 a2 l vdd vss apus_pgen_inv wn=36u wp=24u
+.ends apus_pgen_drv
+
+* ---------------------------------------------------------------- the block
+.subckt apus_pgen VDD VSS CKP CKN RSTB RUN FC L0 L1 L2 L3 L4 L5 L6 L7
+
+* clock receiver: one input inverter per pin (4u/6u: about 15 fF on each 50 ohm input, under 1 ps),
+* weak cross-coupled pair to hold ckpb/cknb complementary, then separate buffers for the phase gates
+* (ckg, ckbg: 4 NAND inputs each, nothing else) and for the divider and latches (ckl, ckbl), so the
+* sampling clocks carry equal loads whatever the logic's loads.
+xrp CKP ckpb VDD VSS apus_pgen_inv wn=4u wp=6u
+xrn CKN cknb VDD VSS apus_pgen_inv wn=4u wp=6u
+xxa ckpb cknb VDD VSS apus_pgen_inv wn=0.5u wp=0.75u
+xxb cknb ckpb VDD VSS apus_pgen_inv wn=0.5u wp=0.75u
+xbg ckpb ckg VDD VSS apus_pgen_inv wn=4u wp=6u
+xbgb cknb ckbg VDD VSS apus_pgen_inv wn=4u wp=6u
+xbl ckpb ckl VDD VSS apus_pgen_inv wn=4u wp=6u
+xblb cknb ckbl VDD VSS apus_pgen_inv wn=4u wp=6u
+
+* reset buffer
+xr1 RSTB rst1 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xr2 rst1 rstb_i VDD VSS apus_pgen_inv wn=1u wp=1.5u
+
+* Johnson divide-by-4 on CK: q1 <= NOT q2, q2 <= q1; reset state 11.
+* sequence 11 -> 01 -> 00 -> 10 -> 11, each one master period
+xf1 q2b q1 ckl ckbl rstb_i VDD VSS apus_pgen_dff
+xf2 q1 q2 ckl ckbl rstb_i VDD VSS apus_pgen_dff
+xq1b q1 q1b VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xq2b q2 q2b VDD VSS apus_pgen_inv wn=1u wp=1.5u
+* FC = q1: rises on 00 -> 10, so apus_ctl's RUN changes early in state 10, which is window 0
+xfc1 q1b fcb VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xfc2 fcb FC VDD VSS apus_pgen_inv wn=2u wp=3u
+
+* one-hot decode gated by RUN (windows 0..3 = states 10, 11, 01, 00): positive dj = AND3
+xd0 RUN q1 q2b dn0 VDD VSS apus_pgen_nand3
+xd1 RUN q1 q2 dn1 VDD VSS apus_pgen_nand3
+xd2 RUN q1b q2 dn2 VDD VSS apus_pgen_nand3
+xd3 RUN q1b q2b dn3 VDD VSS apus_pgen_nand3
+xdi0 dn0 d0 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xdi1 dn1 d1 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xdi2 dn2 d2 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xdi3 dn3 d3 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+
+* even window latches (open while CK low), then a buffer: we(j) = d(j) held through CK high
+xle0 d0 wen0 ckbl ckl VDD VSS apus_pgen_lat
+xle1 d1 wen1 ckbl ckl VDD VSS apus_pgen_lat
+xle2 d2 wen2 ckbl ckl VDD VSS apus_pgen_lat
+xle3 d3 wen3 ckbl ckl VDD VSS apus_pgen_lat
+xbe0 wen0 we0 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xbe1 wen1 we1 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xbe2 wen2 we2 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xbe3 wen3 we3 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+* odd window latches (open while CK high) fed from we(j), then the same buffer
+xlo0 we0 won0 ckl ckbl VDD VSS apus_pgen_lat
+xlo1 we1 won1 ckl ckbl VDD VSS apus_pgen_lat
+xlo2 we2 won2 ckl ckbl VDD VSS apus_pgen_lat
+xlo3 we3 won3 ckl ckbl VDD VSS apus_pgen_lat
+xbo0 won0 wo0 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xbo1 won1 wo1 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xbo2 won2 wo2 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xbo3 won3 wo3 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+* dummy latches on wo(j), closed while wo moves, so wo carries the same load as we(j)
+xlz0 wo0 dz0 ckbl ckl VDD VSS apus_pgen_lat
+xlz1 wo1 dz1 ckbl ckl VDD VSS apus_pgen_lat
+xlz2 wo2 dz2 ckbl ckl VDD VSS apus_pgen_lat
+xlz3 wo3 dz3 ckbl ckl VDD VSS apus_pgen_lat
+
+* phase gates and drivers: L(2j) = We(j) AND CK, L(2j+1) = Wo(j) AND CKB
+xp0 ckg we0 L0 VDD VSS apus_pgen_drv
+xp1 ckbg wo0 L1 VDD VSS apus_pgen_drv
+xp2 ckg we1 L2 VDD VSS apus_pgen_drv
+xp3 ckbg wo1 L3 VDD VSS apus_pgen_drv
+xp4 ckg we2 L4 VDD VSS apus_pgen_drv
+xp5 ckbg wo2 L5 VDD VSS apus_pgen_drv
+xp6 ckg we3 L6 VDD VSS apus_pgen_drv
+xp7 ckbg wo3 L7 VDD VSS apus_pgen_drv
+
+* estimated wire load of each phase line across the core array
+xw0 L0 VSS cparasitic c=30f
+xw1 L1 VSS cparasitic c=30f
+xw2 L2 VSS cparasitic c=30f
+xw3 L3 VSS cparasitic c=30f
+xw4 L4 VSS cparasitic c=30f
+xw5 L5 VSS cparasitic c=30f
+xw6 L6 VSS cparasitic c=30f
+xw7 L7 VSS cparasitic c=30f
+.ends apus_pgen

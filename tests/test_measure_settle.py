@@ -1,0 +1,96 @@
+"""Tests of measure.settle (start-up settling) on synthetic runs with known answers."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure import settle
+from measure.rawfile import write_raw
+
+FC = 100e6
+TSTOP = 1.5e-6
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def write_run(path, nodes, fc=FC, tstop=TSTOP, par=True):
+    t = np.linspace(0.0, tstop, int(tstop * fc) * 64 + 1)
+    vectors = {"time": t}
+    for name, fn in nodes.items():
+        vectors[f"v({name})"] = fn(t)
+    write_raw(os.path.join(path, "startup.raw"), vectors)
+    if par:
+        with open(os.path.join(path, "startup.par"), "w") as fh:
+            fh.write(f"fc={fc:E} tramp=1E-07 tstop={tstop:E}\n")
+
+
+def exp_node(final, step, tau, ripple=0.0):
+    # a first-order settle plus a clock ripple whose period mean is zero
+    return lambda t: final - step * np.exp(-t / tau) + ripple * np.sin(2 * np.pi * FC * t)
+
+
+def run_main(path):
+    env = dict(os.environ, SIGNOFF_DIR=str(path))
+    return subprocess.run([sys.executable, "-m", "measure.settle"], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def test_known_time_constant(tmp_path):
+    # 0.3 V step, tau = 100 ns: |error| = 5 mV at tau ln(60) = 409.4 ns; a period mean lags its
+    # start, so the settled time lands within one period (10 ns) of it
+    write_run(tmp_path, {"xt.hip": exp_node(0.3, 0.3, 100e-9, ripple=0.05)})
+    fig, reasons = settle.measure(str(tmp_path))
+    assert reasons == []
+    assert 409.4 - 10 <= fig["settle_ns"] <= 409.4 + 10
+    assert fig["final_xt_hip_v"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_worst_node_in_both_orders(tmp_path):
+    slow = exp_node(0.3, 0.3, 150e-9)      # 614 ns
+    fast = exp_node(0.6, 0.6, 50e-9)       # 50 ns ln(120) = 239 ns
+    for a, b in ((slow, fast), (fast, slow)):
+        write_run(tmp_path, {"xt.a": a, "xt.b": b})
+        fig, _ = settle.measure(str(tmp_path))
+        # the slow node is the worst whichever comes first
+        assert fig["settle_ns"] == pytest.approx(150 * np.log(60), abs=10)
+        assert fig["settle_ns"] == max(fig["settle_xt_a_ns"], fig["settle_xt_b_ns"])
+
+
+def test_sign_of_the_approach_does_not_matter(tmp_path):
+    write_run(tmp_path, {"xt.sp": exp_node(0.3, -0.3, 100e-9)})   # settles from above
+    fig, _ = settle.measure(str(tmp_path))
+    assert fig["settle_ns"] == pytest.approx(100 * np.log(60), abs=10)
+
+
+def test_a_node_still_drifting_never_passes(tmp_path):
+    # tau = 1 us: still moving by far more than 5 mV over the last quarter of the run
+    write_run(tmp_path, {"xt.vcm": exp_node(0.3, 0.3, 1e-6)})
+    fig, reasons = settle.measure(str(tmp_path))
+    assert fig["settle_ns"] == pytest.approx(TSTOP * 1e9)
+    assert reasons and "still moves" in reasons[0]
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path):
+    write_run(tmp_path, {"xt.hip": exp_node(0.3, 0.3, 100e-9)}, par=False)
+    res = run_main(tmp_path)
+    assert res.returncode != 0 and "=" not in res.stdout
+    with open(tmp_path / "startup.par", "w") as fh:
+        fh.write("fc=1E+08 tramp tstop=1.5E-06\n")
+    res = run_main(tmp_path)
+    assert res.returncode != 0 and "=" not in res.stdout
+    with open(tmp_path / "startup.par", "w") as fh:
+        fh.write("fc=1E+08 tramp=1E-07 tstop=3E-06\n")    # longer than the data
+    res = run_main(tmp_path)
+    assert res.returncode != 0 and "=" not in res.stdout
+    (tmp_path / "startup.raw").write_bytes(b"Title: x\nNo. Points: 3\nBinary:\n\x00\x01")
+    res = run_main(tmp_path)
+    assert res.returncode != 0 and "=" not in res.stdout
+
+
+def test_good_run_through_main(tmp_path):
+    write_run(tmp_path, {"xt.hip": exp_node(0.3, 0.3, 100e-9)})
+    res = run_main(tmp_path)
+    assert res.returncode == 0, res.stderr
+    assert "settle_ns = " in res.stdout
