@@ -5,7 +5,7 @@ CONFIG  := signoff/apus.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 FC      ?= 400e6
 
-.PHONY: deps test mixer spectrum rfa_block rfa_loop startup pgen_timing pgen_reset review signoff iip3
+.PHONY: deps test mixer spectrum rfa_block rfa_loop startup pgen_timing pgen_reset review signoff iip3 seq_rtl seq_flow
 
 # Python packages that measure/, model/ and the tests import (pinned in requirements.txt)
 deps:
@@ -29,6 +29,13 @@ pgen_timing: deps
 	for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) $@ --corner $$c --at fc=$(FC) || exit 1; done
 
 review: rfa_block pgen_timing pgen_reset
+
+# the start-up sequencer logic: RTL benches (Icarus, Verilator lint) and the stock flow
+seq_rtl:
+	$(PY) -m flow.seq_rtl
+
+seq_flow:
+	$(PY) -m flow.seq_flow
 
 # the whole sign-off (about half an hour on 8 cores); only SIGNOFF PASS is signed off
 signoff:

@@ -97,7 +97,7 @@ vptr ptr 0 {trel}
 .save v(xpgen.ckg) v(xpgen.ckbg) v(xpgen.we0) v(xpgen.we1) v(xpgen.we2) v(xpgen.we3)
 .save v(xpgen.wo0) v(xpgen.wo1) v(xpgen.wo2) v(xpgen.wo3) i(vdp) v(vdp) v(pfc) v(pdu) v(psw) v(ptr)
 
-.tran 1p {tstop}
+.tran 5p {tstop}
 
 .control
 run

@@ -27,6 +27,9 @@ export DONT_BUFFER_PORTS = 1
 # clock tree: the kit's fanout limit of 8 binds the leaves
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# two flops need no tree: flow/post_cts.tcl removes it, then repairs timing
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(APUS_ROOT)/flow/post_cts.tcl
 
 # tracks on the cells' grid and global routing with 30% held back
 export MAKE_TRACKS   = $(APUS_ROOT)/flow/make_tracks.tcl

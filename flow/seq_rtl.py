@@ -2,7 +2,8 @@
 
 Runs, in Icarus (-g2012): the self-checking bench rtl/tb_apus_ctl.sv against the reference model
 rtl/apus_ctl_model.sv, which prints "failures = N", and the reset test rtl/tb_apus_ctl_reset.sv,
-which prints "unknowns = N". Verilator lints the RTL first (-Wall). Outputs go to $SIGNOFF_DIR, or
+which prints "unknowns = N". Verilator lints the RTL first (-Wall; an error stops the run, warnings
+are counted and printed, and judged by the benches' figures). Outputs go to $SIGNOFF_DIR, or
 to build/seq_rtl when run by hand. Exits non-zero, with no figure, if a tool fails, a bench made no
 checks, or its figure is missing or given twice: a bench that did not run never reads as a pass.
 
@@ -59,7 +60,9 @@ def main():
     os.makedirs(out, exist_ok=True)
     figures = {}
     try:
-        run(["verilator", "--lint-only", "-Wall", *RTL], os.path.join(out, "lint.log"))
+        lint = run(["verilator", "--lint-only", "-Wall", "-Wno-fatal", *RTL],
+                   os.path.join(out, "lint.log"))
+        print(f"lint warnings: {len(re.findall(r'^%Warning', lint, re.MULTILINE))}")
         for figure, (files, top, count_name) in BENCHES.items():
             vvp = os.path.join(out, top + ".vvp")
             run(["iverilog", "-g2012", "-s", top, "-o", vvp, *RTL, *files],

@@ -69,33 +69,36 @@ xskn1 sk2 q vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends apus_pgen_dff
 
 * one phase path: window w AND gating clock ck -> phase line l.
-* NAND2 then three inverters, each sized so that the falling edge of l (the sampling edge) is the
-* fast path: NAND pull-up, inv1 pull-down, inv2 pull-up, inv3 pull-down; the rising edge is the
-* slow path, which gives the non-overlap. inv3: 36u NMOS for a 10-90% fall under 40 ps at ss_hot
-* into about 74 um of switch gate (about 115 fF) plus 30 fF of wire; 24u PMOS keeps the rise well
-* inside the 12.5% slot.
+* NAND2, inv1, then split pre-drivers for the output stage: inv2n drives the output NMOS gate only
+* (strong PMOS: a sharp rise, so the sampling fall of l is set by the output NMOS), inv2p the output
+* PMOS gate (it turns the PMOS off before the NMOS turns on, so no crowbar slows the fall).
+* The falling edge of l (the sampling edge) goes NAND pull-up, inv1 pull-down, inv2n pull-up,
+* output pull-down. The rising edge lags a little, which gives the non-overlap.
+* Output stage: 44u NMOS for a 10-90% fall under 40 ps at ss_hot into about 74 um of switch gate
+* (about 115 fF) plus 30 fF of wire; 72u PMOS for a rise close to the fall, so the tracking time
+* stays near 12.5% of the period.
 .subckt apus_pgen_drv ck w l vdd vss
-xg ck w g vdd vss apus_pgen_nand2 wn=3u wp=3u
-xi1 g a1 vdd vss apus_pgen_inv wn=6u wp=3u
-xi2 a1 a2 vdd vss apus_pgen_inv wn=4u wp=14u
-xi3 a2 l vdd vss apus_pgen_inv wn=36u wp=24u
+xg ck w g vdd vss apus_pgen_nand2 wn=6u wp=6u
+xi1 g a1 vdd vss apus_pgen_inv wn=12u wp=16u
+xi2n a1 a2n vdd vss apus_pgen_inv wn=6u wp=24u
+xi2p a1 a2p vdd vss apus_pgen_inv wn=12u wp=24u
+xon l a2n vss vss sg13_lv_nmos w=44u l=0.13u
+xop l a2p vdd vdd sg13_lv_pmos w=72u l=0.13u
 .ends apus_pgen_drv
 
 * ---------------------------------------------------------------- the block
 .subckt apus_pgen VDD VSS CKP CKN RSTB RUN FC L0 L1 L2 L3 L4 L5 L6 L7
 
-* clock receiver: one input inverter per pin (4u/6u: about 15 fF on each 50 ohm input, under 1 ps),
-* weak cross-coupled pair to hold ckpb/cknb complementary, then separate buffers for the phase gates
-* (ckg, ckbg: 4 NAND inputs each, nothing else) and for the divider and latches (ckl, ckbl), so the
-* sampling clocks carry equal loads whatever the logic's loads.
-xrp CKP ckpb VDD VSS apus_pgen_inv wn=4u wp=6u
-xrn CKN cknb VDD VSS apus_pgen_inv wn=4u wp=6u
-xxa ckpb cknb VDD VSS apus_pgen_inv wn=0.5u wp=0.75u
-xxb cknb ckpb VDD VSS apus_pgen_inv wn=0.5u wp=0.75u
-xbg ckpb ckg VDD VSS apus_pgen_inv wn=4u wp=6u
-xbgb cknb ckbg VDD VSS apus_pgen_inv wn=4u wp=6u
-xbl ckpb ckl VDD VSS apus_pgen_inv wn=4u wp=6u
-xblb cknb ckbl VDD VSS apus_pgen_inv wn=4u wp=6u
+* clock receiver: one inverter a clock from the opposite pin, so CK (ckg, ckl, in phase with CKP)
+* = NOT CKN and CKB (ckbg, ckbl) = NOT CKP: one stage from pin to gate keeps the sampling edge close
+* to the master-clock edge. Separate inverters feed the phase gates (ckg, ckbg: four NAND inputs
+* each, nothing else; 12u/18u for about 75 fF) and the divider and latches (ckl, ckbl: 8u/12u for
+* about 70 fF), so the sampling clocks carry equal loads whatever the logic's loads. Each pin sees
+* about 75 fF: under 4 ps through 50 ohm, small against the 25 ps edge.
+xbg CKN ckg VDD VSS apus_pgen_inv wn=12u wp=18u
+xbgb CKP ckbg VDD VSS apus_pgen_inv wn=12u wp=18u
+xbl CKN ckl VDD VSS apus_pgen_inv wn=8u wp=12u
+xblb CKP ckbl VDD VSS apus_pgen_inv wn=8u wp=12u
 
 * reset buffer
 xr1 RSTB rst1 VDD VSS apus_pgen_inv wn=1u wp=1.5u

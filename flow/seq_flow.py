@@ -1,0 +1,108 @@
+"""The stock OpenROAD flow on apus_ctl (ihp-sg13g2) and its routed figures (bench seq_flow).
+
+Runs $FLOW_HOME's Makefile with flow/config.mk in build/flow/apus_ctl (emptied first; relative
+paths; NUM_CORES from nproc, at most 2) from synthesis to the final database, then reads that
+database in openroad (flow/report.tcl): worst setup and hold slack at the slow and the fast corner
+with the SDC's 5% derate and RC from the platform's extraction rules, and the violations, which add
+the router's final count, the router's DRC check on the final database, antenna violations and
+unrouted signal nets. Prints setup_slack_ns, hold_slack_ns (the worse corner of each) and
+violations. Exits non-zero, with no figure, if the flow or a report fails or a parse finds nothing.
+
+    python3 -m flow.seq_flow
+"""
+
+import os
+import resource
+import shutil
+import subprocess
+import sys
+import time
+
+from measure import slack
+
+WORK = os.path.join("build", "flow", "apus_ctl")
+CONFIG = os.path.join("flow", "config.mk")
+RESULTS = os.path.join("results", "ihp-sg13g2", "apus_ctl", "base")
+LOGS = os.path.join("logs", "ihp-sg13g2", "apus_ctl", "base")
+CORNER_LIBS = {
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
+
+
+class FlowError(RuntimeError):
+    """The flow or a report session failed."""
+
+
+def run(cmd, log, cwd=None, env=None):
+    with open(log, "w") as fh:
+        done = subprocess.run(cmd, cwd=cwd, env=env, stdout=fh, stderr=subprocess.STDOUT)
+    with open(log) as fh:
+        text = fh.read()
+    if done.returncode != 0:
+        sys.stderr.write(text[-3000:])
+        raise FlowError(f"{' '.join(cmd[:3])} ... exited with {done.returncode} (log {log})")
+    return text
+
+
+def main():
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        print("seq_flow: FLOW_HOME is not set", file=sys.stderr)
+        return 1
+    platform = os.path.join(flow_home, "platforms", "ihp-sg13g2")
+    cores = max(1, min(2, os.cpu_count() or 1))
+    start = time.time()
+    try:
+        shutil.rmtree(WORK, ignore_errors=True)
+        os.makedirs(WORK)
+        to_root = os.path.relpath(".", WORK)
+        env = dict(os.environ, TMPDIR="/tmp")
+        run(["make", "-f", os.path.join(flow_home, "Makefile"),
+             f"DESIGN_CONFIG={os.path.join(to_root, CONFIG)}", f"NUM_CORES={cores}"],
+            os.path.join(WORK, "make.log"), cwd=WORK, env=env)
+        odb = os.path.join(WORK, RESULTS, "6_final.odb")
+        if not os.path.isfile(odb):
+            raise FlowError(f"the flow left no {odb}")
+        report = os.path.join("flow", "report.tcl")
+        base = dict(env, APUS_ODB=odb, APUS_SDC=os.path.join("flow", "constraint.sdc"),
+                    APUS_RCX=os.path.join(platform, "rcx_patterns.rules"), APUS_OUT=WORK)
+        setups, holds = [], []
+        for corner, lib in CORNER_LIBS.items():
+            text = run(["openroad", "-no_init", "-no_splash", "-exit", report],
+                       os.path.join(WORK, f"timing_{corner}.log"),
+                       env=dict(base, APUS_MODE="timing", APUS_CORNER=corner,
+                                APUS_LIB=os.path.join(platform, "lib", lib)))
+            setup, hold = slack.worst_slacks(text)
+            print(f"corner {corner}: setup slack {setup:.4f} ns, hold slack {hold:.4f} ns")
+            setups.append(setup)
+            holds.append(hold)
+        text = run(["openroad", "-no_init", "-no_splash", "-exit", report],
+                   os.path.join(WORK, "checks.log"), env=dict(base, APUS_MODE="checks"))
+        with open(os.path.join(WORK, LOGS, "5_2_route.log")) as fh:
+            routed = slack.route_violations(fh.read())
+        counts = {
+            "router": routed,
+            "drc": slack.drc_markers(text),
+            "antenna": slack.antenna_violations(text),
+            "unrouted": slack.unrouted_nets(text),
+        }
+        print("violations by check: " + ", ".join(f"{k} {v}" for k, v in counts.items()))
+        figures = {
+            "setup_slack_ns": f"{slack.worst(setups):.4f}",
+            "hold_slack_ns": f"{slack.worst(holds):.4f}",
+            "violations": str(sum(counts.values())),
+        }
+    except (FlowError, slack.ReportError, OSError) as exc:
+        print(f"seq_flow: {exc}", file=sys.stderr)
+        return 1
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"flow: {time.time() - start:.0f} s wall, {used.ru_utime + used.ru_stime:.0f} s CPU, "
+          f"{cores} cores")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
