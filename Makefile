@@ -41,6 +41,6 @@ seq_flow:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-# stretch row: in-band IIP3 (not built yet, see signoff/pending)
-iip3:
-	@echo "iip3: the two-tone bench is not built yet (signoff/pending)"; exit 1
+# stretch row: in-band IIP3 of the whole circuit at typical, 400 MHz (about 15 CPU minutes)
+iip3: deps
+	$(SIGNOFF) sim $(CONFIG) iip3 --corner tt --at fc=$(FC)

@@ -7,63 +7,8 @@ apus_pgen timing: windows, phase edges, order, skew, non-overlap, power (design 
 * threshold of a switch at VCM at every corner, so the figure errs on the safe side).
 
 .param fc=400e6 duty=0.5 vsw=0.6 vcm=0.3
-.param tm={1/(4*fc)} trel={2.3*tm} tstop={trel+30*tm}
+.param tm={1/(4*fc)} trel={2.3*tm} tstop={trel+23*tm}
 
-* ---- equivalent of one core side as a load of L0..L7 (ports as apus_core_side): per cell k a
-* C_B sampling switch 18u and a C_S sampling switch 7.5u on Lk, and the transfer switches 8u and
-* 3.33u of cell k on L((k+4) mod 8), with the plates on 12 and 5 unit cap_cmim; 37.2 um of NMOS
-* gate a line a side.
-.subckt pgen_side_eq VSS S L0 L1 L2 L3 L4 L5 L6 L7 HIP HIN HQP HQN
-.param wb=11.085u ws=7.155u
-xsb0 S L0 b0 VSS sg13_lv_nmos w=18u l=0.13u
-xss0 S L0 s0 VSS sg13_lv_nmos w=7.5u l=0.13u
-xtb0 b0 L4 HIP VSS sg13_lv_nmos w=8u l=0.13u
-xts0 s0 L4 HQP VSS sg13_lv_nmos w=3.33u l=0.13u
-xcb0 b0 VSS cap_cmim w={wb} l={wb}
-xcs0 s0 VSS cap_cmim w={ws} l={ws}
-xsb1 S L1 b1 VSS sg13_lv_nmos w=18u l=0.13u
-xss1 S L1 s1 VSS sg13_lv_nmos w=7.5u l=0.13u
-xtb1 b1 L5 HQP VSS sg13_lv_nmos w=8u l=0.13u
-xts1 s1 L5 HIP VSS sg13_lv_nmos w=3.33u l=0.13u
-xcb1 b1 VSS cap_cmim w={wb} l={wb}
-xcs1 s1 VSS cap_cmim w={ws} l={ws}
-xsb2 S L2 b2 VSS sg13_lv_nmos w=18u l=0.13u
-xss2 S L2 s2 VSS sg13_lv_nmos w=7.5u l=0.13u
-xtb2 b2 L6 HQP VSS sg13_lv_nmos w=8u l=0.13u
-xts2 s2 L6 HIN VSS sg13_lv_nmos w=3.33u l=0.13u
-xcb2 b2 VSS cap_cmim w={wb} l={wb}
-xcs2 s2 VSS cap_cmim w={ws} l={ws}
-xsb3 S L3 b3 VSS sg13_lv_nmos w=18u l=0.13u
-xss3 S L3 s3 VSS sg13_lv_nmos w=7.5u l=0.13u
-xtb3 b3 L7 HIN VSS sg13_lv_nmos w=8u l=0.13u
-xts3 s3 L7 HQP VSS sg13_lv_nmos w=3.33u l=0.13u
-xcb3 b3 VSS cap_cmim w={wb} l={wb}
-xcs3 s3 VSS cap_cmim w={ws} l={ws}
-xsb4 S L4 b4 VSS sg13_lv_nmos w=18u l=0.13u
-xss4 S L4 s4 VSS sg13_lv_nmos w=7.5u l=0.13u
-xtb4 b4 L0 HIN VSS sg13_lv_nmos w=8u l=0.13u
-xts4 s4 L0 HQN VSS sg13_lv_nmos w=3.33u l=0.13u
-xcb4 b4 VSS cap_cmim w={wb} l={wb}
-xcs4 s4 VSS cap_cmim w={ws} l={ws}
-xsb5 S L5 b5 VSS sg13_lv_nmos w=18u l=0.13u
-xss5 S L5 s5 VSS sg13_lv_nmos w=7.5u l=0.13u
-xtb5 b5 L1 HQN VSS sg13_lv_nmos w=8u l=0.13u
-xts5 s5 L1 HIN VSS sg13_lv_nmos w=3.33u l=0.13u
-xcb5 b5 VSS cap_cmim w={wb} l={wb}
-xcs5 s5 VSS cap_cmim w={ws} l={ws}
-xsb6 S L6 b6 VSS sg13_lv_nmos w=18u l=0.13u
-xss6 S L6 s6 VSS sg13_lv_nmos w=7.5u l=0.13u
-xtb6 b6 L2 HQN VSS sg13_lv_nmos w=8u l=0.13u
-xts6 s6 L2 HIP VSS sg13_lv_nmos w=3.33u l=0.13u
-xcb6 b6 VSS cap_cmim w={wb} l={wb}
-xcs6 s6 VSS cap_cmim w={ws} l={ws}
-xsb7 S L7 b7 VSS sg13_lv_nmos w=18u l=0.13u
-xss7 S L7 s7 VSS sg13_lv_nmos w=7.5u l=0.13u
-xtb7 b7 L3 HIP VSS sg13_lv_nmos w=8u l=0.13u
-xts7 s7 L3 HQN VSS sg13_lv_nmos w=3.33u l=0.13u
-xcb7 b7 VSS cap_cmim w={wb} l={wb}
-xcs7 s7 VSS cap_cmim w={ws} l={ws}
-.ends pgen_side_eq
 
 * ---- supplies: pgen + ctl on their own source, so its current is theirs alone
 vdp vdp 0 {vdd}
@@ -81,11 +26,20 @@ rrst rsts rstb 50
 xpgen vdp 0 ckp ckn rstb run fc l0 l1 l2 l3 l4 l5 l6 l7 apus_pgen
 xctl vdp 0 fc rstb run apus_ctl
 
-* ---- loads: two core sides; S through the RF amplifier's output resistance, history nodes at VCM
+* ---- loads: two core sides (apus_core_side); S through about the RF amplifier's output
+* resistance, history nodes at VCM (they sit on 3 pF). The plates have no DC path: start at VCM.
 rsp vcm sp 200
 rsn vcm sn 200
-xsidep 0 sp l0 l1 l2 l3 l4 l5 l6 l7 vcm vcm vcm vcm pgen_side_eq
-xsiden 0 sn l0 l1 l2 l3 l4 l5 l6 l7 vcm vcm vcm vcm pgen_side_eq
+xsidep 0 sp l0 l1 l2 l3 l4 l5 l6 l7 vcm vcm vcm vcm apus_core_side
+xsiden 0 sn l0 l1 l2 l3 l4 l5 l6 l7 vcm vcm vcm vcm apus_core_side
+.ic v(xsidep.x0.b)=0.3 v(xsidep.x0.c)=0.3 v(xsidep.x1.b)=0.3 v(xsidep.x1.c)=0.3
++ v(xsidep.x2.b)=0.3 v(xsidep.x2.c)=0.3 v(xsidep.x3.b)=0.3 v(xsidep.x3.c)=0.3
++ v(xsidep.x4.b)=0.3 v(xsidep.x4.c)=0.3 v(xsidep.x5.b)=0.3 v(xsidep.x5.c)=0.3
++ v(xsidep.x6.b)=0.3 v(xsidep.x6.c)=0.3 v(xsidep.x7.b)=0.3 v(xsidep.x7.c)=0.3
++ v(xsiden.x0.b)=0.3 v(xsiden.x0.c)=0.3 v(xsiden.x1.b)=0.3 v(xsiden.x1.c)=0.3
++ v(xsiden.x2.b)=0.3 v(xsiden.x2.c)=0.3 v(xsiden.x3.b)=0.3 v(xsiden.x3.c)=0.3
++ v(xsiden.x4.b)=0.3 v(xsiden.x4.c)=0.3 v(xsiden.x5.b)=0.3 v(xsiden.x5.c)=0.3
++ v(xsiden.x6.b)=0.3 v(xsiden.x6.c)=0.3 v(xsiden.x7.b)=0.3 v(xsiden.x7.c)=0.3
 
 * parameters made visible to the control script
 vpfc pfc 0 {fc}

@@ -24,7 +24,8 @@ import sys
 
 import numpy as np
 
-from measure import edges, spectrum
+from measure import edges, runpar, spectrum
+from measure.runpar import MeasureError
 from measure.rawfile import RawFileError, read_raw
 from model.weights import NCELLS, sideband_sign
 
@@ -33,32 +34,8 @@ INT_KEYS = ("nw", "kw", "k3", "k5")
 MIN_POINTS_PER_PERIOD = 32          # the simulator's own points inside the window, on average
 
 
-class MeasureError(ValueError):
-    """An input is missing or garbled, or a measure found nothing."""
-
-
 def read_par(path):
-    try:
-        with open(path) as fh:
-            text = fh.read()
-    except OSError as exc:
-        raise MeasureError(f"cannot read {path}: {exc.strerror}") from None
-    par = {}
-    for token in text.split():
-        if "=" not in token:
-            raise MeasureError(f"{path}: garbled token {token!r}")
-        key, value = token.split("=", 1)
-        try:
-            par[key.strip().lower()] = float(value)
-        except ValueError:
-            raise MeasureError(f"{path}: {key} is not a number: {value!r}") from None
-    missing = [k for k in PAR_KEYS if k not in par]
-    if missing:
-        raise MeasureError(f"{path}: missing {', '.join(missing)}")
-    for key in INT_KEYS:
-        if par[key] != round(par[key]) or par[key] < 1:
-            raise MeasureError(f"{path}: {key} = {par[key]} is not a positive integer")
-        par[key] = int(round(par[key]))
+    par = runpar.read_par(path, PAR_KEYS, INT_KEYS)
     if par["fc"] <= 0 or par["vdd"] <= 0:
         raise MeasureError(f"{path}: fc and vdd must be positive")
     bins = (par["kw"], par["k3"], par["k5"])

@@ -19,37 +19,19 @@ import sys
 
 import numpy as np
 
+from measure import runpar
 from measure.rawfile import RawFileError, read_raw
+from measure.runpar import MeasureError
 from measure.spectrum import WindowError, window_mean
 
 TOL = 5e-3
 PAR_KEYS = ("fc", "tramp", "tstop")
 
 
-class SettleError(ValueError):
-    """An input is missing or garbled, or the run is too short to judge."""
-
-
 def read_par(path):
-    try:
-        with open(path) as fh:
-            tokens = fh.read().split()
-    except OSError as exc:
-        raise SettleError(f"cannot read {path}: {exc.strerror}") from None
-    par = {}
-    for token in tokens:
-        key, sep, value = token.partition("=")
-        if not sep:
-            raise SettleError(f"{path}: garbled token {token!r}")
-        try:
-            par[key.lower()] = float(value)
-        except ValueError:
-            raise SettleError(f"{path}: {key} is not a number: {value!r}") from None
-    missing = [k for k in PAR_KEYS if k not in par]
-    if missing:
-        raise SettleError(f"{path}: missing {', '.join(missing)}")
+    par = runpar.read_par(path, PAR_KEYS)
     if not (par["fc"] > 0 and 0 <= par["tramp"] < par["tstop"]):
-        raise SettleError(f"{path}: need fc > 0 and 0 <= tramp < tstop")
+        raise MeasureError(f"{path}: need fc > 0 and 0 <= tramp < tstop")
     return par
 
 
@@ -68,7 +50,7 @@ def settle_time(means, fc, tol=TOL):
     means = np.asarray(means, dtype=float)
     tail = max(8, len(means) // 4)
     if len(means) < 2 * tail:
-        raise SettleError(f"{len(means)} whole periods: too short to judge settling")
+        raise MeasureError(f"{len(means)} whole periods: too short to judge settling")
     final = means[-1]
     off = np.abs(means - final) > tol
     settled_at_end = not off[-tail:].any()
@@ -81,13 +63,13 @@ def measure(run_dir):
     par = read_par(os.path.join(run_dir, "startup.par"))
     data = read_raw(os.path.join(run_dir, "startup.raw"))
     if "time" not in data:
-        raise SettleError("startup.raw has no time vector")
+        raise MeasureError("startup.raw has no time vector")
     time = data["time"]
     if time[-1] < par["tstop"] * (1 - 1e-6):
-        raise SettleError(f"the run ends at {time[-1]:.4g} s, before tstop = {par['tstop']:.4g} s")
+        raise MeasureError(f"the run ends at {time[-1]:.4g} s, before tstop = {par['tstop']:.4g} s")
     nodes = sorted(n for n in data if n.startswith("v("))
     if not nodes:
-        raise SettleError("startup.raw holds no node voltage")
+        raise MeasureError("startup.raw holds no node voltage")
     figures, reasons, worst = {}, [], 0.0
     for name in nodes:
         means = period_means(time, data[name], par["fc"], par["tstop"])
@@ -107,7 +89,7 @@ def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures, reasons = measure(run_dir)
-    except (SettleError, RawFileError, WindowError) as exc:
+    except (MeasureError, RawFileError, WindowError) as exc:
         print(f"measure.settle: {exc}", file=sys.stderr)
         return 1
     for reason in reasons:

@@ -8,37 +8,38 @@
 * apus_ctl (decode enable); FC the fc output of the divider for apus_ctl; L0..L7 the phase lines.
 
 * ---------------------------------------------------------------- helper cells
-* inverter
-.subckt apus_pgen_inv a y vdd vss wn=1u wp=1.5u l=0.13u
-xmn y a vss vss sg13_lv_nmos w={wn} l={l}
-xmp y a vdd vdd sg13_lv_pmos w={wp} l={l}
+* inverter; wide devices are folded into ng fingers (shared drains: less junction load)
+.subckt apus_pgen_inv a y vdd vss wn=1u wp=1.5u l=0.13u ngn=1 ngp=1
+xmn y a vss vss sg13_lv_nmos w={wn} l={l} ng={ngn}
+xmp y a vdd vdd sg13_lv_pmos w={wp} l={l} ng={ngp}
 .ends apus_pgen_inv
 
 * NAND2; input a is the upper NMOS (the clock input of the phase gates, so a clock edge sees no
 * stack discharge), b the lower
-.subckt apus_pgen_nand2 a b y vdd vss wn=1u wp=1u
-xmna y a n1 vss sg13_lv_nmos w={wn} l=0.13u
-xmnb n1 b vss vss sg13_lv_nmos w={wn} l=0.13u
-xmpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xmpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.subckt apus_pgen_nand2 a b y vdd vss wn=1u wp=1u wpb=1u ng=1
+xmna y a n1 vss sg13_lv_nmos w={wn} l=0.13u ng={ng}
+xmnb n1 b vss vss sg13_lv_nmos w={wn} l=0.13u ng={ng}
+xmpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ng}
+xmpb y b vdd vdd sg13_lv_pmos w={wpb} l=0.13u
 .ends apus_pgen_nand2
 
-* NAND3; a upper (RUN, the latest input), c lower
+* NAND3; a upper, c lower (RUN, which moves only on whole carrier periods)
 .subckt apus_pgen_nand3 a b c y vdd vss
-xmna y a n1 vss sg13_lv_nmos w=1.5u l=0.13u
-xmnb n1 b n2 vss sg13_lv_nmos w=1.5u l=0.13u
-xmnc n2 c vss vss sg13_lv_nmos w=1.5u l=0.13u
-xmpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmna y a n1 vss sg13_lv_nmos w=3u l=0.13u
+xmnb n1 b n2 vss sg13_lv_nmos w=3u l=0.13u
+xmnc n2 c vss vss sg13_lv_nmos w=3u l=0.13u
+xmpa y a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmpb y b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmpc y c vdd vdd sg13_lv_pmos w=2u l=0.13u
 .ends apus_pgen_nand3
 
 * level-sensitive latch, q = NOT d while en = 1 (en/enb complementary); a weak clocked inverter
-* holds n1 while en = 0. Transmission gate 1u/1u: fast enough at ss_hot, small clock load.
+* holds n1 while en = 0. Transmission gate 2u/2u; the 3u/4.5u inverter drives a phase gate's
+* window input (6u NMOS, 2u PMOS) directly.
 .subckt apus_pgen_lat d q en enb vdd vss
-xtn d en n1 vss sg13_lv_nmos w=1u l=0.13u
-xtp d enb n1 vdd sg13_lv_pmos w=1u l=0.13u
-xin n1 q vdd vss apus_pgen_inv wn=1u wp=1.5u
+xtn d en n1 vss sg13_lv_nmos w=2u l=0.13u
+xtp d enb n1 vdd sg13_lv_pmos w=2u l=0.13u
+xin n1 q vdd vss apus_pgen_inv wn=3u wp=4.5u
 * keeper: q -> n1, on while en = 0
 xkp1 k1 q vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xkp2 n1 en k1 vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -50,18 +51,18 @@ xkn1 k2 q vss vss sg13_lv_nmos w=0.5u l=0.13u
 * master open while ck = 0, NAND2 with rstb forces m2 = 1; slave open while ck = 1, NAND2 with rstb
 * forces q = 1. q = d after the rising edge.
 .subckt apus_pgen_dff d q ck ckb rstb vdd vss
-* master
-xmtn d ckb m1 vss sg13_lv_nmos w=1u l=0.13u
-xmtp d ck m1 vdd sg13_lv_pmos w=1u l=0.13u
-xmg m1 rstb m2 vdd vss apus_pgen_nand2 wn=1u wp=1u
+* master (2u devices: clock to q near 150 ps at ss_hot, a third of the half period)
+xmtn d ckb m1 vss sg13_lv_nmos w=2u l=0.13u
+xmtp d ck m1 vdd sg13_lv_pmos w=2u l=0.13u
+xmg m1 rstb m2 vdd vss apus_pgen_nand2 wn=2u wp=2u wpb=2u
 xmkp1 mk1 m2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xmkp2 m1 ckb mk1 vdd sg13_lv_pmos w=0.5u l=0.13u
 xmkn2 m1 ck mk2 vss sg13_lv_nmos w=0.5u l=0.13u
 xmkn1 mk2 m2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 * slave
-xstn m2 ck s1 vss sg13_lv_nmos w=1u l=0.13u
-xstp m2 ckb s1 vdd sg13_lv_pmos w=1u l=0.13u
-xsg s1 rstb q vdd vss apus_pgen_nand2 wn=1u wp=1u
+xstn m2 ck s1 vss sg13_lv_nmos w=2u l=0.13u
+xstp m2 ckb s1 vdd sg13_lv_pmos w=2u l=0.13u
+xsg s1 rstb q vdd vss apus_pgen_nand2 wn=3u wp=3u wpb=3u
 xskp1 sk1 q vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xskp2 s1 ck sk1 vdd sg13_lv_pmos w=0.5u l=0.13u
 xskn2 s1 ckb sk2 vss sg13_lv_nmos w=0.5u l=0.13u
@@ -78,12 +79,12 @@ xskn1 sk2 q vss vss sg13_lv_nmos w=0.5u l=0.13u
 * (about 115 fF) plus 30 fF of wire; 72u PMOS for a rise close to the fall, so the tracking time
 * stays near 12.5% of the period.
 .subckt apus_pgen_drv ck w l vdd vss
-xg ck w g vdd vss apus_pgen_nand2 wn=6u wp=6u
-xi1 g a1 vdd vss apus_pgen_inv wn=12u wp=16u
-xi2n a1 a2n vdd vss apus_pgen_inv wn=6u wp=24u
-xi2p a1 a2p vdd vss apus_pgen_inv wn=12u wp=24u
-xon l a2n vss vss sg13_lv_nmos w=44u l=0.13u
-xop l a2p vdd vdd sg13_lv_pmos w=72u l=0.13u
+xg ck w g vdd vss apus_pgen_nand2 wn=8u wp=6u wpb=2u ng=2
+xi1 g a1 vdd vss apus_pgen_inv wn=12u wp=16u ngn=2 ngp=4
+xi2n a1 a2n vdd vss apus_pgen_inv wn=4u wp=24u ngn=2 ngp=4
+xi2p a1 a2p vdd vss apus_pgen_inv wn=8u wp=12u ngn=2 ngp=2
+xon l a2n vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+xop l a2p vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
 .ends apus_pgen_drv
 
 * ---------------------------------------------------------------- the block
@@ -95,10 +96,10 @@ xop l a2p vdd vdd sg13_lv_pmos w=72u l=0.13u
 * each, nothing else; 12u/18u for about 75 fF) and the divider and latches (ckl, ckbl: 8u/12u for
 * about 70 fF), so the sampling clocks carry equal loads whatever the logic's loads. Each pin sees
 * about 75 fF: under 4 ps through 50 ohm, small against the 25 ps edge.
-xbg CKN ckg VDD VSS apus_pgen_inv wn=12u wp=18u
-xbgb CKP ckbg VDD VSS apus_pgen_inv wn=12u wp=18u
-xbl CKN ckl VDD VSS apus_pgen_inv wn=8u wp=12u
-xblb CKP ckbl VDD VSS apus_pgen_inv wn=8u wp=12u
+xbg CKN ckg VDD VSS apus_pgen_inv wn=12u wp=18u ngn=2 ngp=4
+xbgb CKP ckbg VDD VSS apus_pgen_inv wn=12u wp=18u ngn=2 ngp=4
+xbl CKN ckl VDD VSS apus_pgen_inv wn=4u wp=6u ngn=2 ngp=2
+xblb CKP ckbl VDD VSS apus_pgen_inv wn=4u wp=6u ngn=2 ngp=2
 
 * reset buffer
 xr1 RSTB rst1 VDD VSS apus_pgen_inv wn=1u wp=1.5u
@@ -108,45 +109,39 @@ xr2 rst1 rstb_i VDD VSS apus_pgen_inv wn=1u wp=1.5u
 * sequence 11 -> 01 -> 00 -> 10 -> 11, each one master period
 xf1 q2b q1 ckl ckbl rstb_i VDD VSS apus_pgen_dff
 xf2 q1 q2 ckl ckbl rstb_i VDD VSS apus_pgen_dff
-xq1b q1 q1b VDD VSS apus_pgen_inv wn=1u wp=1.5u
-xq2b q2 q2b VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xq1b q1 q1b VDD VSS apus_pgen_inv wn=3u wp=4.5u
+xq2b q2 q2b VDD VSS apus_pgen_inv wn=3u wp=4.5u
 * FC = q1: rises on 00 -> 10, so apus_ctl's RUN changes early in state 10, which is window 0
 xfc1 q1b fcb VDD VSS apus_pgen_inv wn=1u wp=1.5u
 xfc2 fcb FC VDD VSS apus_pgen_inv wn=2u wp=3u
 
-* one-hot decode gated by RUN (windows 0..3 = states 10, 11, 01, 00): positive dj = AND3
-xd0 RUN q1 q2b dn0 VDD VSS apus_pgen_nand3
-xd1 RUN q1 q2 dn1 VDD VSS apus_pgen_nand3
-xd2 RUN q1b q2 dn2 VDD VSS apus_pgen_nand3
-xd3 RUN q1b q2b dn3 VDD VSS apus_pgen_nand3
-xdi0 dn0 d0 VDD VSS apus_pgen_inv wn=1u wp=1.5u
-xdi1 dn1 d1 VDD VSS apus_pgen_inv wn=1u wp=1.5u
-xdi2 dn2 d2 VDD VSS apus_pgen_inv wn=1u wp=1.5u
-xdi3 dn3 d3 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+* one-hot decode gated by RUN (windows 0..3 = states 10, 11, 01, 00), active low: dn(j)
+xd0 q1 q2b RUN dn0 VDD VSS apus_pgen_nand3
+xd1 q1 q2 RUN dn1 VDD VSS apus_pgen_nand3
+xd2 q1b q2 RUN dn2 VDD VSS apus_pgen_nand3
+xd3 q1b q2b RUN dn3 VDD VSS apus_pgen_nand3
 
-* even window latches (open while CK low), then a buffer: we(j) = d(j) held through CK high
-xle0 d0 wen0 ckbl ckl VDD VSS apus_pgen_lat
-xle1 d1 wen1 ckbl ckl VDD VSS apus_pgen_lat
-xle2 d2 wen2 ckbl ckl VDD VSS apus_pgen_lat
-xle3 d3 wen3 ckbl ckl VDD VSS apus_pgen_lat
-xbe0 wen0 we0 VDD VSS apus_pgen_inv wn=1u wp=1.5u
-xbe1 wen1 we1 VDD VSS apus_pgen_inv wn=1u wp=1.5u
-xbe2 wen2 we2 VDD VSS apus_pgen_inv wn=1u wp=1.5u
-xbe3 wen3 we3 VDD VSS apus_pgen_inv wn=1u wp=1.5u
-* odd window latches (open while CK high) fed from we(j), then the same buffer
-xlo0 we0 won0 ckl ckbl VDD VSS apus_pgen_lat
-xlo1 we1 won1 ckl ckbl VDD VSS apus_pgen_lat
-xlo2 we2 won2 ckl ckbl VDD VSS apus_pgen_lat
-xlo3 we3 won3 ckl ckbl VDD VSS apus_pgen_lat
-xbo0 won0 wo0 VDD VSS apus_pgen_inv wn=1u wp=1.5u
-xbo1 won1 wo1 VDD VSS apus_pgen_inv wn=1u wp=1.5u
-xbo2 won2 wo2 VDD VSS apus_pgen_inv wn=1u wp=1.5u
-xbo3 won3 wo3 VDD VSS apus_pgen_inv wn=1u wp=1.5u
-* dummy latches on wo(j), closed while wo moves, so wo carries the same load as we(j)
-xlz0 wo0 dz0 ckbl ckl VDD VSS apus_pgen_lat
-xlz1 wo1 dz1 ckbl ckl VDD VSS apus_pgen_lat
-xlz2 wo2 dz2 ckbl ckl VDD VSS apus_pgen_lat
-xlz3 wo3 dz3 ckbl ckl VDD VSS apus_pgen_lat
+* even window latches (open while CK low): we(j) = NOT dn(j), held through CK high; the latch's
+* own output inverter drives the phase gate
+xle0 dn0 we0 ckbl ckl VDD VSS apus_pgen_lat
+xle1 dn1 we1 ckbl ckl VDD VSS apus_pgen_lat
+xle2 dn2 we2 ckbl ckl VDD VSS apus_pgen_lat
+xle3 dn3 we3 ckbl ckl VDD VSS apus_pgen_lat
+* odd window latches (open while CK high) fed from NOT we(j): wo(j) = we(j) half a master period
+* later, driven the same way
+xie0 we0 wen0 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xie1 we1 wen1 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xie2 we2 wen2 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xie3 we3 wen3 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xlo0 wen0 wo0 ckl ckbl VDD VSS apus_pgen_lat
+xlo1 wen1 wo1 ckl ckbl VDD VSS apus_pgen_lat
+xlo2 wen2 wo2 ckl ckbl VDD VSS apus_pgen_lat
+xlo3 wen3 wo3 ckl ckbl VDD VSS apus_pgen_lat
+* dummy inverters on wo(j): the load that xie(j) puts on we(j)
+xiz0 wo0 woz0 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xiz1 wo1 woz1 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xiz2 wo2 woz2 VDD VSS apus_pgen_inv wn=1u wp=1.5u
+xiz3 wo3 woz3 VDD VSS apus_pgen_inv wn=1u wp=1.5u
 
 * phase gates and drivers: L(2j) = We(j) AND CK, L(2j+1) = Wo(j) AND CKB
 xp0 ckg we0 L0 VDD VSS apus_pgen_drv
