@@ -33,14 +33,15 @@ CLIP ip 0 1p
 CLIN in 0 1p
 CLQP qp 0 1p
 CLQN qn 0 1p
-* History nodes and sampling-capacitor plates start at their operating point (VCM). They have no
-* DC path (switches and capacitors only), and without these the operating point does not converge
-* and silently becomes a transient one that leaves them near 0.18 V.
-.ic v(xt.hip)=0.3 v(xt.hin)=0.3 v(xt.hqp)=0.3 v(xt.hqn)=0.3
-.ic v(xt.xcp.x0.b)=0.3 v(xt.xcp.x1.b)=0.3 v(xt.xcp.x2.b)=0.3 v(xt.xcp.x3.b)=0.3 v(xt.xcp.x4.b)=0.3 v(xt.xcp.x5.b)=0.3 v(xt.xcp.x6.b)=0.3 v(xt.xcp.x7.b)=0.3
-.ic v(xt.xcp.x0.c)=0.3 v(xt.xcp.x1.c)=0.3 v(xt.xcp.x2.c)=0.3 v(xt.xcp.x3.c)=0.3 v(xt.xcp.x4.c)=0.3 v(xt.xcp.x5.c)=0.3 v(xt.xcp.x6.c)=0.3 v(xt.xcp.x7.c)=0.3
-.ic v(xt.xcn.x0.b)=0.3 v(xt.xcn.x1.b)=0.3 v(xt.xcn.x2.b)=0.3 v(xt.xcn.x3.b)=0.3 v(xt.xcn.x4.b)=0.3 v(xt.xcn.x5.b)=0.3 v(xt.xcn.x6.b)=0.3 v(xt.xcn.x7.b)=0.3
-.ic v(xt.xcn.x0.c)=0.3 v(xt.xcn.x1.c)=0.3 v(xt.xcn.x2.c)=0.3 v(xt.xcn.x3.c)=0.3 v(xt.xcn.x4.c)=0.3 v(xt.xcn.x5.c)=0.3 v(xt.xcn.x6.c)=0.3 v(xt.xcn.x7.c)=0.3
+* History nodes and sampling-capacitor plates start near their operating point (VCM, 0.155 V, less
+* the switches' charge injection: about 0.13 V). They have no DC path (switches and capacitors
+* only), and without these the operating point does not converge and silently becomes a
+* transient one.
+.ic v(xt.hip)=0.13 v(xt.hin)=0.13 v(xt.hqp)=0.13 v(xt.hqn)=0.13
+.ic v(xt.xcp.x0.b)=0.13 v(xt.xcp.x1.b)=0.13 v(xt.xcp.x2.b)=0.13 v(xt.xcp.x3.b)=0.13 v(xt.xcp.x4.b)=0.13 v(xt.xcp.x5.b)=0.13 v(xt.xcp.x6.b)=0.13 v(xt.xcp.x7.b)=0.13
+.ic v(xt.xcp.x0.c)=0.13 v(xt.xcp.x1.c)=0.13 v(xt.xcp.x2.c)=0.13 v(xt.xcp.x3.c)=0.13 v(xt.xcp.x4.c)=0.13 v(xt.xcp.x5.c)=0.13 v(xt.xcp.x6.c)=0.13 v(xt.xcp.x7.c)=0.13
+.ic v(xt.xcn.x0.b)=0.13 v(xt.xcn.x1.b)=0.13 v(xt.xcn.x2.b)=0.13 v(xt.xcn.x3.b)=0.13 v(xt.xcn.x4.b)=0.13 v(xt.xcn.x5.b)=0.13 v(xt.xcn.x6.b)=0.13 v(xt.xcn.x7.b)=0.13
+.ic v(xt.xcn.x0.c)=0.13 v(xt.xcn.x1.c)=0.13 v(xt.xcn.x2.c)=0.13 v(xt.xcn.x3.c)=0.13 v(xt.xcn.x4.c)=0.13 v(xt.xcn.x5.c)=0.13 v(xt.xcn.x6.c)=0.13 v(xt.xcn.x7.c)=0.13
 .save v(ip) v(in) v(qp) v(qn) v(emfp) v(emfn) i(vdd)
 .save v(xt.l0) v(xt.l1) v(xt.l2) v(xt.l3) v(xt.l4) v(xt.l5) v(xt.l6) v(xt.l7)
 * time steps no longer than 1/64 of a carrier period over the whole run

@@ -112,37 +112,43 @@ foreach i 0 1 2 3 4 5 6 7
   let trl = t0 + $i*tm/8
   * first rise of each line after release; L0 must come first
   meas tran f{$i}_0 when v(p{$i}l0)=$&vh rise=1 td=$&trl
+  let first0 = f{$i}_0
   foreach k 1 2 3 4 5 6 7
     meas tran f{$i}_$k when v(p{$i}l$k)=$&vh rise=1 td=$&trl
-    if f{$i}_$k < f{$i}_0
+    let firstk = f{$i}_$k
+    if firstk < first0
       let ok = 0
     end
   end
   * from that first L0: L0..L7 in order, each about half a master period long, each repeating
   * one carrier period later
-  let tprev = f{$i}_0 - tm/4
+  let tprev = first0 - tm/4
   let prevf = 0
   foreach k 0 1 2 3 4 5 6 7
     meas tran r{$i}_$k when v(p{$i}l$k)=$&vh rise=1 td=$&tprev
-    let tx = r{$i}_$k
-    meas tran d{$i}_$k when v(p{$i}l$k)=$&vh fall=1 td=$&tx
-    let tx = d{$i}_$k
-    meas tran n{$i}_$k when v(p{$i}l$k)=$&vh rise=1 td=$&tx
-    if abs(d{$i}_$k - r{$i}_$k - tm/2) > tm/4
+    let tr = r{$i}_$k
+    meas tran d{$i}_$k when v(p{$i}l$k)=$&vh fall=1 td=$&tr
+    let tf = d{$i}_$k
+    meas tran n{$i}_$k when v(p{$i}l$k)=$&vh rise=1 td=$&tf
+    let tn = n{$i}_$k
+    let hi = tf - tr
+    let per = tn - tr
+    let step = tf - prevf
+    if abs(hi - tm/2) > tm/4
       let ok = 0
     end
-    if abs(n{$i}_$k - r{$i}_$k - 4*tm) > 0.1*tm
+    if abs(per - 4*tm) > 0.1*tm
       let ok = 0
     end
     if $k > 0
-      if abs(d{$i}_$k - prevf - tm/2) > tm/4
+      if abs(step - tm/2) > tm/4
         let ok = 0
       end
     end
-    let prevf = d{$i}_$k
-    let tprev = r{$i}_$k + tm/4
+    let prevf = tf
+    let tprev = tr + tm/4
   end
-  let first_ns = (f{$i}_0 - trl)*1e9
+  let first_ns = (first0 - trl)*1e9
   echo "release{$i}_first_l0_ns = $&first_ns"
   echo "release{$i}_in_order = $&ok"
   if ok < 0.5

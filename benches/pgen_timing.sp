@@ -7,7 +7,7 @@ apus_pgen timing: windows, phase edges, order, skew, non-overlap, power (design 
 * threshold of a switch at VCM at every corner, so the figure errs on the safe side).
 
 .param fc=400e6 duty=0.5 vsw=0.6 vcm=0.3
-.param tm={1/(4*fc)} trel={2.3*tm} tstop={trel+23*tm}
+.param tm={1/(4*fc)} trel={2.3*tm} tstop={trel+24*tm}
 
 
 * ---- supplies: pgen + ctl on their own source, so its current is theirs alone
@@ -63,8 +63,8 @@ let v10 = 0.1*vs
 let v90 = 0.9*vs
 let vth = v(psw)[0]
 let trl = v(ptr)[0]
-* ---- the measured carrier period starts at the rise of L0 twelve master periods after release
-let tdx = trl + 12*tm
+* ---- the measured carrier period starts at the first rise of L0 ten master periods after release
+let tdx = trl + 10*tm
 meas tran tr_0 when v(l0)=$&vh rise=1 td=$&tdx
 let tprev = tr_0 - tm/4
 let order = 1

@@ -36,12 +36,18 @@ def read_par(path):
 
 
 def period_means(time, v, fc, tstop):
-    """Means of v over whole carrier periods [j/fc, (j+1)/fc) that end by tstop."""
-    n = int(np.floor(tstop * fc + 1e-9))
-    return np.array([window_mean(time, v, j / fc, (j + 1) / fc) for j in range(n)])
+    """Means of v over the whole carrier periods [j/fc, (j+1)/fc) inside [time[0], tstop].
+
+    Returns (start times of those periods, means). A run without an operating point (uic)
+    writes its first point one step after 0, so the first period may start at 1/fc.
+    """
+    first = int(np.ceil(time[0] * fc - 1e-9))
+    last = int(np.floor(tstop * fc + 1e-9))
+    starts = np.arange(first, last) / fc
+    return starts, np.array([window_mean(time, v, t, t + 1 / fc) for t in starts])
 
 
-def settle_time(means, fc, tol=TOL):
+def settle_time(starts, means, fc, tol=TOL):
     """(time from which every later period mean lies within tol of the last, settled_at_end).
 
     settled_at_end is False when the means moved by more than tol over the last quarter of the
@@ -55,7 +61,7 @@ def settle_time(means, fc, tol=TOL):
     off = np.abs(means - final) > tol
     settled_at_end = not off[-tail:].any()
     bad = np.nonzero(off)[0]
-    t = 0.0 if len(bad) == 0 else (bad[-1] + 1) / fc
+    t = 0.0 if len(bad) == 0 else starts[bad[-1]] + 1 / fc
     return t, settled_at_end
 
 
@@ -72,8 +78,8 @@ def measure(run_dir):
         raise MeasureError("startup.raw holds no node voltage")
     figures, reasons, worst = {}, [], 0.0
     for name in nodes:
-        means = period_means(time, data[name], par["fc"], par["tstop"])
-        t, ok = settle_time(means, par["fc"])
+        starts, means = period_means(time, data[name], par["fc"], par["tstop"])
+        t, ok = settle_time(starts, means, par["fc"])
         label = name[2:-1].replace(".", "_")
         if not ok:
             reasons.append(f"{name} still moves by more than {TOL * 1e3:g} mV at the end")

@@ -9,11 +9,14 @@
 * Unit Cu: cap_cmim 3.2u x 3.2u = 15.4 fF area + 0.5 fF perimeter, about 15.9 fF (kT/C budget).
 * Every unit is its own instance, so each draws its own mismatch. Bottom plate (MINUS) to VSS,
 * top plate (PLUS) to the switches.
-* Switches: sg13_lv_nmos, gate driven to VDD, source near VCM = 0.3 V; Ron x W is about
-* 2.1 kohm um at ss_cold (0.78 V drive). Both kinds are unit fingers repeated 12:5, so each
+* Switches: sg13_lv_nmos, gate driven to VDD, source near VCM = 0.155 V; Ron x W is about
+* 2.1 kohm um at ss_cold with the source at 0.3 V, less at VCM. Both kinds are unit fingers
+* repeated 12:5, so each
 * capacitor sees the same R x C and the same charge injection per farad:
 *   sampling: 1.5 um fingers, 12 (18 um, about 120 ohm at ss_cold) on C_B, 5 on C_S;
-*     (Rout,RFA + Ron) x 12 Cu stays near 30 ps at ss_cold (tracking budget)
+*     Ron x 12 Cu about 23 ps at ss_cold; with the RFA's output resistance (about 90 ohm) the
+*     tracking time constant is about 40 ps, over the 30 ps budget (signoff/pending); 1.5 x wider
+*     switches changed HR by under 0.3 dB at ss_cold (ideal-phase runs), so width is not the limit
 *   transfer: 0.667 um fingers, 12 (8 um, about 260 ohm) on C_B, 5 on C_S; Ron x C_B about
 *     50 ps at ss_cold (transfer budget). l = 0.13 um, the shortest, for the least gate charge.
 .subckt apus_core_cell VSS S LS LT HB HS

@@ -2,8 +2,10 @@
 * Clock receiver, custom Johnson divide-by-4 on CK, one-hot decode gated by RUN, four window latches
 * open while CK is low (We0..We3), four open while CK is high (Wo0..Wo3), gates L(2j) = We(j) AND CK,
 * L(2j+1) = Wo(j) AND CKB, eight drivers (the architecture, Leaf blocks and Phase timing).
-* Every falling (sampling) edge of L0..L7 comes from a master-clock edge through one NAND2 and one
-* three-inverter driver; even and odd paths are the same circuit on complementary clocks.
+* Every falling (sampling) edge of L0..L7 comes from a master-clock edge through one receiver
+* inverter, one NAND2 and one driver; even and odd paths are the same circuit on complementary
+* clocks. Sizes were set with the pgen timing bench at ss_hot and ff_cold (the architecture, Budgets:
+* sampling edge, window timing, non-overlap, power).
 * Ports: CKP CKN master clock at 4 fc; RSTB active-low asynchronous reset of the divider; RUN from
 * apus_ctl (decode enable); FC the fc output of the divider for apus_ctl; L0..L7 the phase lines.
 
@@ -14,8 +16,9 @@ xmn y a vss vss sg13_lv_nmos w={wn} l={l} ng={ngn}
 xmp y a vdd vdd sg13_lv_pmos w={wp} l={l} ng={ngp}
 .ends apus_pgen_inv
 
-* NAND2; input a is the upper NMOS (the clock input of the phase gates, so a clock edge sees no
-* stack discharge), b the lower
+* NAND2; input a is the upper NMOS (the clock input of the phase gates), b the lower; wpb sizes
+* b's PMOS apart (a phase gate's window input: it only holds the output high while the window is
+* off, so 2u keeps the window's load small)
 .subckt apus_pgen_nand2 a b y vdd vss wn=1u wp=1u wpb=1u ng=1
 xmna y a n1 vss sg13_lv_nmos w={wn} l=0.13u ng={ng}
 xmnb n1 b vss vss sg13_lv_nmos w={wn} l=0.13u ng={ng}
@@ -75,9 +78,11 @@ xskn1 sk2 q vss vss sg13_lv_nmos w=0.5u l=0.13u
 * PMOS gate (it turns the PMOS off before the NMOS turns on, so no crowbar slows the fall).
 * The falling edge of l (the sampling edge) goes NAND pull-up, inv1 pull-down, inv2n pull-up,
 * output pull-down. The rising edge lags a little, which gives the non-overlap.
-* Output stage: 44u NMOS for a 10-90% fall under 40 ps at ss_hot into about 74 um of switch gate
-* (about 115 fF) plus 30 fF of wire; 72u PMOS for a rise close to the fall, so the tracking time
-* stays near 12.5% of the period.
+* Output stage: 40u NMOS (8 fingers) for a 10-90% fall near 28 ps at ss_hot (budget 40 ps) into
+* about 74 um of switch gate (about 115 fF) plus 30 fF of wire; 36u PMOS (6 fingers) for a rise a
+* little behind the fall: non-overlap about 18 to 44 ps, tracking about 275 ps of the 312 ps slot.
+* NAND 8u NMOS: the rising path's stack must not lag much. Wide devices are folded: single-finger
+* 40u devices carried so much drain junction that the fall missed 40 ps at ss_hot.
 .subckt apus_pgen_drv ck w l vdd vss
 xg ck w g vdd vss apus_pgen_nand2 wn=8u wp=6u wpb=2u ng=2
 xi1 g a1 vdd vss apus_pgen_inv wn=12u wp=16u ngn=2 ngp=4
@@ -93,9 +98,11 @@ xop l a2p vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6
 * clock receiver: one inverter a clock from the opposite pin, so CK (ckg, ckl, in phase with CKP)
 * = NOT CKN and CKB (ckbg, ckbl) = NOT CKP: one stage from pin to gate keeps the sampling edge close
 * to the master-clock edge. Separate inverters feed the phase gates (ckg, ckbg: four NAND inputs
-* each, nothing else; 12u/18u for about 75 fF) and the divider and latches (ckl, ckbl: 8u/12u for
-* about 70 fF), so the sampling clocks carry equal loads whatever the logic's loads. Each pin sees
-* about 75 fF: under 4 ps through 50 ohm, small against the 25 ps edge.
+* each, nothing else; 12u/18u for about 60 fF) and the divider and latches (ckl, ckbl: 4u/6u: a
+* slower latch clock puts the window edges at least 60 ps after the gating clock at ff_cold), so
+* the sampling clocks carry equal loads whatever the logic's loads. Each pin sees about 60 fF:
+* about 3 ps through 50 ohm, small against the 25 ps edge. No duty-cycle correction: a CKP duty
+* error d moves the odd phases against the even ones by d x (1/(4 fc)), 6.25 ps at 51% and 400 MHz.
 xbg CKN ckg VDD VSS apus_pgen_inv wn=12u wp=18u ngn=2 ngp=4
 xbgb CKP ckbg VDD VSS apus_pgen_inv wn=12u wp=18u ngn=2 ngp=4
 xbl CKN ckl VDD VSS apus_pgen_inv wn=4u wp=6u ngn=2 ngp=2
@@ -106,7 +113,10 @@ xr1 RSTB rst1 VDD VSS apus_pgen_inv wn=1u wp=1.5u
 xr2 rst1 rstb_i VDD VSS apus_pgen_inv wn=1u wp=1.5u
 
 * Johnson divide-by-4 on CK: q1 <= NOT q2, q2 <= q1; reset state 11.
-* sequence 11 -> 01 -> 00 -> 10 -> 11, each one master period
+* sequence 11 -> 01 -> 00 -> 10 -> 11, each one master period; every state is legal, so a release
+* of RSTB at any point of the CK period only shifts the count (one counter fixes the even/odd
+* pairing). The divider, decode and even latch must settle inside the CK-high half (312 ps at
+* 400 MHz): 2u/3u logic does it at ss_hot with about 100 ps to spare.
 xf1 q2b q1 ckl ckbl rstb_i VDD VSS apus_pgen_dff
 xf2 q1 q2 ckl ckbl rstb_i VDD VSS apus_pgen_dff
 xq1b q1 q1b VDD VSS apus_pgen_inv wn=3u wp=4.5u

@@ -15,8 +15,9 @@ TSTOP = 1.5e-6
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def write_run(path, nodes, fc=FC, tstop=TSTOP, par=True):
+def write_run(path, nodes, fc=FC, tstop=TSTOP, par=True, t_first=0.0):
     t = np.linspace(0.0, tstop, int(tstop * fc) * 64 + 1)
+    t[0] = t_first
     vectors = {"time": t}
     for name, fn in nodes.items():
         vectors[f"v({name})"] = fn(t)
@@ -94,3 +95,11 @@ def test_good_run_through_main(tmp_path):
     res = run_main(tmp_path)
     assert res.returncode == 0, res.stderr
     assert "settle_ns = " in res.stdout
+
+
+def test_a_run_whose_first_point_is_after_zero(tmp_path):
+    # ngspice with uic writes its first point one step after 0: the first period is skipped,
+    # and the answer is that of the whole run
+    write_run(tmp_path, {"xt.hip": exp_node(0.3, 0.3, 100e-9)}, t_first=6.25e-12)
+    fig, _ = settle.measure(str(tmp_path))
+    assert fig["settle_ns"] == pytest.approx(100 * np.log(60), abs=10)
