@@ -2,9 +2,10 @@ apus_pgen reset release: the eight phases in order for RSTB released across one 
 * Eight copies of apus_pgen + apus_ctl on one master clock (each pin through its own 50 ohm), copy
 * i released at 2.1 master periods + i/8 of a master period, so the releases cover one period
 * evenly. Each phase line carries its wire load (in apus_pgen) and an equivalent of the switch
-* gates of two core sides (one 74 um NMOS, source and drain at VCM). Per copy: the first phase
-* after RUN must be L0, and from it one carrier period of L0..L7 must follow in order, each pulse
-* about half a master period long and repeating once a carrier period.
+* gates of two core sides (one 74 um NMOS, source and drain at VCM). Per copy: the first pulses
+* after RUN come in the order L0..L7 (cyclically), starting on an even phase (a whole window pair,
+* so every carrier period after the start is whole), each pulse about half a master period long
+* and repeating once a carrier period.
 * reset_fails = number of copies out of order (a missing edge stops ngspice: the bench fails).
 
 .param fc=400e6 vcm=0.3
@@ -110,46 +111,50 @@ let fails = 0
 foreach i 0 1 2 3 4 5 6 7
   let ok = 1
   let trl = t0 + $i*tm/8
-  * first rise of each line after release; L0 must come first
-  meas tran f{$i}_0 when v(p{$i}l0)=$&vh rise=1 td=$&trl
-  let first0 = f{$i}_0
-  foreach k 1 2 3 4 5 6 7
-    meas tran f{$i}_$k when v(p{$i}l$k)=$&vh rise=1 td=$&trl
-    let firstk = f{$i}_$k
-    if firstk < first0
-      let ok = 0
-    end
-  end
-  * from that first L0: L0..L7 in order, each about half a master period long, each repeating
-  * one carrier period later
-  let tprev = first0 - tm/4
-  let prevf = 0
+  * first pulse of each line after release: about half a master period long, repeating one
+  * carrier period later
   foreach k 0 1 2 3 4 5 6 7
-    meas tran r{$i}_$k when v(p{$i}l$k)=$&vh rise=1 td=$&tprev
-    let tr = r{$i}_$k
-    meas tran d{$i}_$k when v(p{$i}l$k)=$&vh fall=1 td=$&tr
-    let tf = d{$i}_$k
-    meas tran n{$i}_$k when v(p{$i}l$k)=$&vh rise=1 td=$&tf
-    let tn = n{$i}_$k
-    let hi = tf - tr
-    let per = tn - tr
-    let step = tf - prevf
+    meas tran f{$i}_$k when v(p{$i}l$k)=$&vh rise=1 td=$&trl
+    let t_r = f{$i}_$k
+    meas tran d{$i}_$k when v(p{$i}l$k)=$&vh fall=1 td=$&t_r
+    let t_f = d{$i}_$k
+    meas tran n{$i}_$k when v(p{$i}l$k)=$&vh rise=1 td=$&t_f
+    let t_n = n{$i}_$k
+    let hi = t_f - t_r
+    let per = t_n - t_r
     if abs(hi - tm/2) > tm/4
       let ok = 0
     end
     if abs(per - 4*tm) > 0.1*tm
       let ok = 0
     end
-    if $k > 0
-      if abs(step - tm/2) > tm/4
+  end
+  * order of the first rises: each L(k+1) half a master period after Lk, except one wrap (3.5
+  * master periods back) just before the first phase, which must be even (a whole window pair)
+  let wraps = 0
+  let start = -1
+  let fnext = f{$i}_0
+  foreach k 7 6 5 4 3 2 1 0
+    let fk = f{$i}_$k
+    let d = fnext - fk
+    let kk = $k
+    if abs(d - tm/2) > tm/4
+      if abs(d + 3.5*tm) < tm/4
+        let wraps = wraps + 1
+        let start = kk + 1 - 8*floor((kk + 1)/8)
+      else
         let ok = 0
       end
     end
-    let prevf = tf
-    let tprev = tr + tm/4
+    let fnext = fk
   end
-  let first_ns = (first0 - trl)*1e9
-  echo "release{$i}_first_l0_ns = $&first_ns"
+  if wraps <> 1
+    let ok = 0
+  end
+  if start - 2*floor(start/2) <> 0
+    let ok = 0
+  end
+  echo "release{$i}_first_phase = $&start"
   echo "release{$i}_in_order = $&ok"
   if ok < 0.5
     let fails = fails + 1

@@ -194,12 +194,20 @@ foreach j 0 1 2 3
     let wmargin = m_o
   end
 end
-* ---- the first window edge after RUN rises (start of the phases): we0's first rise
-meas tran t_run when v(run)=$&vh rise=1
-meas tran tw_first when v(xpgen.we0)=$&vh rise=1 td=$&trl
+* ---- the first window edge after RUN rises (start of the phases): the earliest first rise of
+* we0..we3 after release, against the CK-low half that holds it
+let tw_first = 1
+foreach j 0 1 2 3
+  meas tran tw1_$j when v(xpgen.we$j)=$&vh rise=1 td=$&trl
+  let tx = tw1_$j
+  if tx < tw_first
+    let tw_first = tx
+  end
+end
 let tdx = tw_first - tm
 meas tran ckf_first when v(xpgen.ckg)=$&vh fall=1 td=$&tdx
-meas tran ckr_first when v(xpgen.ckg)=$&vh rise=1 td=$&ckf_first
+let tx = ckf_first
+meas tran ckr_first when v(xpgen.ckg)=$&vh rise=1 td=$&tx
 let m = tw_first - ckf_first
 if ckr_first - tw_first < m
   let m = ckr_first - tw_first

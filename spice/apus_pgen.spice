@@ -9,7 +9,7 @@
 * Ports: CKP CKN master clock at 4 fc; RSTB active-low asynchronous reset of the divider; RUN from
 * apus_ctl (decode enable); FC the fc output of the divider for apus_ctl; L0..L7 the phase lines.
 
-* ---------------------------------------------------------------- helper cells
+* ---------------------------------------------------------------- cells used by the block
 * inverter; wide devices are folded into ng fingers (shared drains: less junction load)
 .subckt apus_pgen_inv a y vdd vss wn=1u wp=1.5u l=0.13u ngn=1 ngp=1
 xmn y a vss vss sg13_lv_nmos w={wn} l={l} ng={ngn}
@@ -121,15 +121,21 @@ xf1 q2b q1 ckl ckbl rstb_i VDD VSS apus_pgen_dff
 xf2 q1 q2 ckl ckbl rstb_i VDD VSS apus_pgen_dff
 xq1b q1 q1b VDD VSS apus_pgen_inv wn=3u wp=4.5u
 xq2b q2 q2b VDD VSS apus_pgen_inv wn=3u wp=4.5u
-* FC = q1: rises on 00 -> 10, so apus_ctl's RUN changes early in state 10, which is window 0
-xfc1 q1b fcb VDD VSS apus_pgen_inv wn=1u wp=1.5u
-xfc2 fcb FC VDD VSS apus_pgen_inv wn=2u wp=3u
+* FC = q1: rises as the divider enters state 10
+xfc q1b FC VDD VSS apus_pgen_inv wn=2u wp=3u
 
-* one-hot decode gated by RUN (windows 0..3 = states 10, 11, 01, 00), active low: dn(j)
-xd0 q1 q2b RUN dn0 VDD VSS apus_pgen_nand3
-xd1 q1 q2 RUN dn1 VDD VSS apus_pgen_nand3
-xd2 q1b q2 RUN dn2 VDD VSS apus_pgen_nand3
-xd3 q1b q2b RUN dn3 VDD VSS apus_pgen_nand3
+* RUN from apus_ctl (a kit flop on FC, 100 to 300 ps after FC by corner) passes a latch open while
+* CK is high, so the decode sees RUN change only while the even latches are closed, or just after
+* they open: the first window edge lands inside the CK-low half at every corner, wherever RUN
+* arrives in the master period, and the first window is never a runt.
+xlr RUN runln ckl ckbl VDD VSS apus_pgen_lat
+xir runln runl VDD VSS apus_pgen_inv wn=2u wp=3u
+
+* one-hot decode gated by the latched RUN (windows 0..3 = states 10, 11, 01, 00), active low: dn(j)
+xd0 q1 q2b runl dn0 VDD VSS apus_pgen_nand3
+xd1 q1 q2 runl dn1 VDD VSS apus_pgen_nand3
+xd2 q1b q2 runl dn2 VDD VSS apus_pgen_nand3
+xd3 q1b q2b runl dn3 VDD VSS apus_pgen_nand3
 
 * even window latches (open while CK low): we(j) = NOT dn(j), held through CK high; the latch's
 * own output inverter drives the phase gate

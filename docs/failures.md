@@ -10,3 +10,62 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
 - Fix: the synthetic output follows each cell's latest sample, as the history node does; ir_db then
   exceeds 80 dB. Any model or measure that reduces the output to one value a period caps IR the same
   way.
+
+## The whole circuit's operating point fell back to a transient one (mixer, typical, 400 MHz)
+- Seen: the first whole-circuit mixer run logged "gmin stepping failed ... source stepping
+  failed ... Transient op started"; the history nodes started near 0.18 V despite their .ic.
+- Cause: the held plates of the sampling capacitors and the history nodes have no DC path (only
+  capacitors and switches that are off): with all sixteen cells of a side on four shared nodes
+  the Newton iteration finds no solution. One cell alone converges; the full core does not.
+- Fix: the mixer fixture gives every plate and history node an initial condition near its
+  operating point; the block benches add a 10 Gohm rshunt. The logs are clean since.
+
+## HR at ss_cold, 100 MHz, 33/31 dB (mixer, VCM 0.3 V)
+- Seen: mixer at ss_cold, 100 MHz: hr3 32.6 dB, hr5 30.8 dB, against 40/39 dB at typical.
+- Cause: with the three bench tones the sampling node swings about +/-0.2 V a side; with VCM at
+  0.3 V a switch whose source rises to 0.5 V keeps about 0.1 V of overdrive at 1.08 V and -40 C.
+  What remains at VCM 0.155 V is the RF amplifier's third-order distortion of the three tones at
+  1.08 V: its product f5 - f3 - fw falls on the 5th residue's bin (runs in docs/runs.md).
+- Fix: VCM 0.155 V (apus_bias RV). hr5 at ss_cold, 100 MHz, is now 35.1 dB, met with 0.1 dB to
+  spare; the RF amplifier's linearity at 1.08 V is the next step.
+
+## RFA gain 18 dB at typical in the first cut (rfa_block)
+- Cause: with Rin near 50 ohm the gain is set by Rf (about Rf/Rin - 1); Rf of about 490 ohm.
+- Fix: Rf about 580 ohm and a wider NMOS to keep the match (19.7 dB at 400 MHz, typical).
+
+## RFA current -23 % at ss_cold (rfa_block)
+- Cause: the PMOS at l = 0.13 um mirrored poorly as its drain moved, and the NMOS mirror at
+  l = 0.5 um drifted as VBP moved.
+- Fix: PMOS at l = 0.18 um and the NMOS mirror at l = 2 um: -13.5 % / +10 % over the corners.
+
+## Rin 36 to 63 ohm over the corners (rfa_block)
+- Cause: Rf's resistor corner and the temperature dependence of gm stacked.
+- Fix: NMOS widened to 180 um: 41 to 60 ohm.
+
+## Start-up of 0.6 to 0.7 us at ss_cold in the RFA's own run
+- Cause: Rb x Cc (20 kohm x 3.8 pF, about 78 ns) made the PMOS gate, VBP and VCM settle slowly.
+- Fix: Rb about 5 kohm.
+
+## The loop bench could not find apus_rfa_half (rfa_loop)
+- Cause: signoff supplies the cells that a deck names; the half circuit is not a listed cell.
+- Fix: the bench includes spice/apus_rfa.spice, which holds apus_rfa_half.
+
+## The start-up measure refused a run without an operating point (startup)
+- Seen: measure.settle: "window [0, 1e-08] s is not inside the data [6.25e-12, 1.5e-06] s".
+- Cause: a run with uic writes its first point one step after 0.
+- Fix: the period means start at the first whole period inside the data (a test covers it).
+
+## RUN was late at the slow corner (seq_flow)
+- Seen: -0.26 ns setup slack on RUN in the first flow run.
+- Cause: a two-level clock tree for two flops (0.28 ns), an output buffer (0.12 ns), and RUN's
+  pin on the far edge of the die (about 115 um away).
+- Fix: the three pins together on the west edge (flow/io.tcl), DONT_BUFFER_PORTS = 1, and
+  flow/post_cts.tcl removes the tree's buffers before the stock timing repair: +0.111 ns.
+
+## The RTL lint hid the planted logic fault (seq_rtl)
+- Cause: Verilator with -Wall stopped on an unused signal, a tool error, instead of letting the
+  bench count failures.
+- Fix: -Wno-fatal; warnings are counted and printed, and the benches' figures judge.
+
+## Icarus would not take a literal seed in $urandom (seq_rtl)
+- Fix: a seed variable with the bench's own pick function.
