@@ -69,3 +69,32 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
 
 ## Icarus would not take a literal seed in $urandom (seq_rtl)
 - Fix: a seed variable with the bench's own pick function.
+
+## Phase rise path far slower than the fall path (pgen_timing)
+- Seen: 135 ps of non-overlap and 177 ps of tracking time at typical.
+- Cause: the NAND stack and weak inverter PMOS on the rising path.
+- Fix: a one-stage clock receiver and rebalanced driver stages.
+
+## Windows driven by the decode, not the latch, at ss_hot (pgen_timing)
+- Seen: window margin -33 ps and the phase order lost at ss_hot.
+- Cause: with 1 um logic, divider + decode + latch took longer than half a master period.
+- Fix: 2 to 3 um logic, and the latch's own inverter drives the phase gate.
+
+## 0.71 ps odd/even skew at ss_hot (pgen_timing)
+- Cause: the even windows' edges came late from the decode while the odd ones came from the latch,
+  so the phase gates' inputs finished their transitions differently on even and odd phases.
+- Fix: both sides latch-driven; skew 0.005 ps.
+
+## Sampling edge 40.2 ps at ss_hot and 5.4 mW at typical (pgen_timing)
+- Cause: wide single-finger devices carry large drain junctions in the kit's model.
+- Fix: fingered devices (ng) and split pre-drivers: 28 ps and 4.1 mW.
+
+## A near-runt first window after RUN (pgen_timing)
+- Seen: an FC polarity slip made RUN land near a latch's closing edge: 0.7 ps of margin on the
+  first window edge at ss_cold; retiming FC with a latch still left 10 ps at ss_hot.
+- Fix: RUN is latched inside the phase generator while CK is high: 71 to 106 ps of margin.
+
+## Reset checks never evaluated (pgen_reset, the bench's own script)
+- Cause: ngspice's `if` does not expand `{$i}`, so the per-release checks were skipped.
+- Fix: each value is copied into a plain vector with `let` before its `if`; a planted swap of two
+  lines in a copy then gave in_order = 0.
