@@ -14,11 +14,11 @@ violations. Exits non-zero, with no figure, if the flow or a report fails or a p
 import os
 import resource
 import shutil
-import subprocess
 import sys
 import time
 
 from measure import slack
+from flow import ToolError, run_logged
 
 WORK = os.path.join("build", "flow", "apus_ctl")
 CONFIG = os.path.join("flow", "config.mk")
@@ -30,19 +30,7 @@ CORNER_LIBS = {
 }
 
 
-class FlowError(RuntimeError):
-    """The flow or a report session failed."""
-
-
-def run(cmd, log, cwd=None, env=None):
-    with open(log, "w") as fh:
-        done = subprocess.run(cmd, cwd=cwd, env=env, stdout=fh, stderr=subprocess.STDOUT)
-    with open(log) as fh:
-        text = fh.read()
-    if done.returncode != 0:
-        sys.stderr.write(text[-3000:])
-        raise FlowError(f"{' '.join(cmd[:3])} ... exited with {done.returncode} (log {log})")
-    return text
+FlowError = ToolError
 
 
 def main():
@@ -58,7 +46,7 @@ def main():
         os.makedirs(WORK)
         to_root = os.path.relpath(".", WORK)
         env = dict(os.environ, TMPDIR="/tmp")
-        run(["make", "-f", os.path.join(flow_home, "Makefile"),
+        run_logged(["make", "-f", os.path.join(flow_home, "Makefile"),
              f"DESIGN_CONFIG={os.path.join(to_root, CONFIG)}", f"NUM_CORES={cores}"],
             os.path.join(WORK, "make.log"), cwd=WORK, env=env)
         odb = os.path.join(WORK, RESULTS, "6_final.odb")
@@ -69,7 +57,7 @@ def main():
                     APUS_RCX=os.path.join(platform, "rcx_patterns.rules"), APUS_OUT=WORK)
         setups, holds = [], []
         for corner, lib in CORNER_LIBS.items():
-            text = run(["openroad", "-no_init", "-no_splash", "-exit", report],
+            text = run_logged(["openroad", "-no_init", "-no_splash", "-exit", report],
                        os.path.join(WORK, f"timing_{corner}.log"),
                        env=dict(base, APUS_MODE="timing", APUS_CORNER=corner,
                                 APUS_LIB=os.path.join(platform, "lib", lib)))
@@ -77,7 +65,7 @@ def main():
             print(f"corner {corner}: setup slack {setup:.4f} ns, hold slack {hold:.4f} ns")
             setups.append(setup)
             holds.append(hold)
-        text = run(["openroad", "-no_init", "-no_splash", "-exit", report],
+        text = run_logged(["openroad", "-no_init", "-no_splash", "-exit", report],
                    os.path.join(WORK, "checks.log"), env=dict(base, APUS_MODE="checks"))
         with open(os.path.join(WORK, LOGS, "5_2_route.log")) as fh:
             routed = slack.route_violations(fh.read())

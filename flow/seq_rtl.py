@@ -12,8 +12,8 @@ checks, or its figure is missing or given twice: a bench that did not run never 
 
 import os
 import re
-import subprocess
 import sys
+from flow import ToolError, run_logged
 
 RTL = ["rtl/apus_ctl.sv"]
 BENCHES = {
@@ -23,8 +23,7 @@ BENCHES = {
 }
 
 
-class BenchError(RuntimeError):
-    """A tool failed, or a bench's output lacks what it must print."""
+BenchError = ToolError
 
 
 def read_count(text, name, pattern):
@@ -44,30 +43,19 @@ def read_figure(text, name, count_name):
     return read_count(text, name, "=")
 
 
-def run(cmd, log):
-    with open(log, "w") as fh:
-        done = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT)
-    with open(log) as fh:
-        text = fh.read()
-    if done.returncode != 0:
-        sys.stderr.write(text[-2000:])
-        raise BenchError(f"{cmd[0]} exited with {done.returncode} (log {log})")
-    return text
-
-
 def main():
     out = os.environ.get("SIGNOFF_DIR") or os.path.join("build", "seq_rtl")
     os.makedirs(out, exist_ok=True)
     figures = {}
     try:
-        lint = run(["verilator", "--lint-only", "-Wall", "-Wno-fatal", *RTL],
+        lint = run_logged(["verilator", "--lint-only", "-Wall", "-Wno-fatal", *RTL],
                    os.path.join(out, "lint.log"))
         print(f"lint warnings: {len(re.findall(r'^%Warning', lint, re.MULTILINE))}")
         for figure, (files, top, count_name) in BENCHES.items():
             vvp = os.path.join(out, top + ".vvp")
-            run(["iverilog", "-g2012", "-s", top, "-o", vvp, *RTL, *files],
+            run_logged(["iverilog", "-g2012", "-s", top, "-o", vvp, *RTL, *files],
                 os.path.join(out, top + ".compile.log"))
-            text = run(["vvp", "-n", vvp], os.path.join(out, top + ".log"))
+            text = run_logged(["vvp", "-n", vvp], os.path.join(out, top + ".log"))
             figures[figure] = read_figure(text, figure, count_name)
     except (BenchError, OSError) as exc:
         print(f"seq_rtl: {exc}", file=sys.stderr)
