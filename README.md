@@ -32,7 +32,28 @@ written as RTL (rtl/apus_ctl.sv) that goes through the kit's stock OpenROAD flow
 
 ## Results
 
-RESULTS_TABLE
+Schematic figures of the whole circuit (every block as transistors), from the CI run of commit
+dcd0ead (`signoff run signoff/apus.toml` on a clean clone); the worst over the corners tt, ss_hot,
+ss_cold, ff_cold and over 100 and 400 MHz unless the row says otherwise. docs/datasheet.md has
+every corner, docs/runs.md every run and its CPU cost.
+
+| row (specification) | limit | worst, schematic | where |
+|---|---|---|---|
+| 3rd harmonic rejection, I and Q | at least 35 dB | 38.8 dB | ss_cold, 100 MHz |
+| 5th harmonic rejection, I and Q | at least 35 dB | 36.3 dB | ss_cold, 100 MHz |
+| lowest HR over the mismatch run (8 samples, typical, 400 MHz) | at least 28 dB | 34.7 dB | typical, 400 MHz |
+| image rejection, 400 MHz | at least 30 dB | 55.9 dB | ss_cold |
+| conversion gain from the source EMF | at least 3 dB | 8.8 dB | ss_hot, 400 MHz |
+| output offset sigma, I / Q (mismatch run) | at most 4 mV | 2.2 / 1.4 mV | typical, 400 MHz |
+| supply power, 400 MHz, typical | at most 20 mW | 16.4 mW | typical |
+| RF amplifier loop phase margin (common mode, the lower) | at least 45 deg | 80.8 deg | tt |
+| start-up settling of the core common mode | at most 1000 ns | 580 ns | ss_hot (470 to 580 ns over the corners) |
+| sequencer logic: bench failures, reset unknowns | 0, 0 | 0, 0 | RTL, Icarus |
+| sequencer routed: setup / hold slack, violations | at least 0 ns, 0 | 0.111 / 0.121 ns, 0 | slow / fast |
+| noise figure (model) | at most 12 dB | not built yet | |
+| in-band IIP3 (stretch) | at least -6 dBm | -2.8 dBm | typical, 400 MHz |
+
+![output spectrum at typical, 400 MHz](docs/mixer_spectrum_tt_400.png)
 
 Every figure above comes from the schematic (no block is drawn yet; the core's layout is pending,
 so the harmonic-rejection rows are met on the schematic only). What is not met or not built yet is

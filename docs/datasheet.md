@@ -24,7 +24,28 @@ ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C); carrier 100 to 400 MHz.
 
 ## Main figures (whole circuit, mixer bench, final design)
 
-MAIN_TABLE
+Schematic; the CI run of commit dcd0ead (`signoff run signoff/apus.toml` on a clean clone),
+mixer bench, one run a corner and band edge:
+
+| corner | fc (MHz) | HR3 (dB) | HR5 (dB) | image rejection (dB) | gain (dB) | offset I / Q (mV) | supply power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 100 | 41.05 | 39.92 | 59.4 | 9.41 | -0.27 / 0.24 | 13.3 |
+| tt | 400 | 43.55 | 43.45 | 62.6 | 9.11 | -0.21 / 0.00 | 16.4 |
+| ss_hot | 100 | 39.50 | 37.18 | 50.7 | 9.23 | -0.65 / 0.44 | 10.8 |
+| ss_hot | 400 | 45.02 | 42.72 | 58.3 | 8.81 | -0.21 / -0.15 | 13.2 |
+| ss_cold | 100 | 38.81 | 36.35 | 48.4 | 9.76 | -0.86 / 0.56 | 10.3 |
+| ss_cold | 400 | 44.35 | 41.63 | 55.9 | 9.38 | -0.31 / -0.21 | 12.7 |
+| ff_cold | 100 | 41.35 | 41.00 | 65.1 | 9.28 | -0.13 / 0.15 | 16.2 |
+| ff_cold | 400 | 42.50 | 41.84 | 71.9 | 9.08 | -0.13 / 0.05 | 20.2 |
+
+The supply-power row holds at typical only (20 mW at 400 MHz); at ff_cold, 400 MHz, the circuit
+takes 20.2 mW. The image-rejection row holds at 400 MHz.
+
+Mismatch run (8 fixed-seed samples, typical, 400 MHz, same CI run): lowest HR 34.7 dB (HR3 of
+sample 4; row: at least 28 dB), HR per sample 34.7 to 43.0 dB; differential offset sigma 2.2 mV
+on I and 1.4 mV on Q (row: at most 4 mV; the architecture's budget of 2 mV a output is missed on
+I: signoff/pending, offset_budget); image rejection 50.4 to 71.7 dB; odd/even skew -1.69 to
++1.69 ps.
 
 Test signal (the architecture, Benches, mixer): three tones of -30 dBm available power each, the
 wanted at fc + 3 bins, the 3rd-harmonic tone at 3 fc + 1 bin, the 5th at 5 fc + 2 bins, a bin

@@ -65,3 +65,42 @@ Reading: at ss_cold the switches lose their overdrive at the top of the swing wi
 at VCM 0.155 V what is left at 100 MHz is the RF amplifier's third-order distortion of the three
 tones (its product f5 - f3 - fw falls on the 5th residue's bin, and 2 fw - f3 on bin 5), which
 the linear stand-in and the 6 dB lower tones both remove.
+
+## CI run of commit dcd0ead (the final design of this landing), on a clean clone
+
+`bash .ci/run` in a fresh clone with an empty HOME: 116 tests passed; `signoff run
+signoff/apus.toml` ended in SIGNOFF OPEN (exit 0): spec 18 of 20 items passed, the two that
+failed are on the pending list (nf_dsb, model_agreement: no model bench yet), faults 2 of 2
+caught. The spec group took 2744 s of wall time (eight simulations at a time on 8 cores); the
+whole CI about 50 minutes. Every figure is from the schematic.
+
+Mixer, one run a corner and band edge (16 to 20 CPU minutes each):
+
+| corner | fc (MHz) | HR3 (dB) | HR5 (dB) | image rejection (dB) | gain (dB) | offset I / Q (mV) | supply power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 100 | 41.05 | 39.92 | 59.4 | 9.41 | -0.27 / 0.24 | 13.3 |
+| tt | 400 | 43.55 | 43.45 | 62.6 | 9.11 | -0.21 / 0.00 | 16.4 |
+| ss_hot | 100 | 39.50 | 37.18 | 50.7 | 9.23 | -0.65 / 0.44 | 10.8 |
+| ss_hot | 400 | 45.02 | 42.72 | 58.3 | 8.81 | -0.21 / -0.15 | 13.2 |
+| ss_cold | 100 | 38.81 | 36.35 | 48.4 | 9.76 | -0.86 / 0.56 | 10.3 |
+| ss_cold | 400 | 44.35 | 41.63 | 55.9 | 9.38 | -0.31 / -0.21 | 12.7 |
+| ff_cold | 100 | 41.35 | 41.00 | 65.1 | 9.28 | -0.13 / 0.15 | 16.2 |
+| ff_cold | 400 | 42.50 | 41.84 | 71.9 | 9.08 | -0.13 / 0.05 | 20.2 |
+
+Mixer, mismatch run (8 fixed-seed samples, typical, 400 MHz; 17 to 20 CPU minutes each): HR
+(lower of 3rd and 5th, I and Q) 43.0, 39.5, 39.5, 34.7, 41.1, 36.3, 41.0, 37.6 dB; offset I
+1.18, 1.69, -0.48, 3.04, 0.20, -4.29, -1.50, 0.15 mV (sigma 2.2 mV); offset Q -0.76, 1.64,
+-1.28, -2.99, -0.31, -0.01, 0.60, -1.06 mV (sigma 1.4 mV); odd/even skew -1.69 to +1.69 ps.
+
+Start-up (whole circuit, 1.5 us at 100 MHz, about 20 CPU minutes each): settle_ns 520 tt, 580
+ss_hot, 570 ss_cold, 470 ff_cold.
+
+In-band IIP3 (stretch row, typical, 400 MHz, tones at -20 dBm): -2.8 dBm (products 34.3 dB
+below the tones).
+
+RF amplifier loop (rfa_loop, `signoff sim` at each corner, the same design): pm_deg 80.8 tt,
+81.1 ss_hot, 81.2 ss_cold, 81.0 ff_cold, the common-mode loop; with the planted fault
+rfa_wireload_unit 44.1, 46.1, 43.7, 42.6 deg.
+
+Sequencer: seq_rtl failures 0, unknowns 0 (16,640 checks); seq_flow setup slack 0.111 ns, hold
+slack 0.121 ns, violations 0 (about 90 CPU s on 2 cores).
