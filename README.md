@@ -62,7 +62,7 @@ listed, with its reason, in signoff/pending, which CI prints.
 ## Use
 
 The main job, the whole circuit at typical at 400 MHz: its figures, and a PNG of the output spectrum
-in build/mixer_spectrum_tt.png (about 15 CPU minutes):
+in build/mixer_spectrum_tt.png (about 16 CPU minutes):
 
     make mixer
 
@@ -73,7 +73,7 @@ The tests (measurement code, model, logic benches and flow parsers):
 Both install the Python packages they need (requirements.txt). The project needs these tools on
 the machine: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, Verilator,
 OpenROAD-flow-scripts in $FLOW_HOME, and `signoff`, the project's sign-off. `make signoff` runs the
-whole sign-off (`signoff run signoff/apus.toml`, about an hour on 8 cores); its last line is the
+whole sign-off (`signoff run signoff/apus.toml`, about 50 minutes on 8 cores); its last line is the
 verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that everything that failed is on
 the pending list).
 

@@ -65,6 +65,17 @@ Output spectrum at typical, 400 MHz, in baseband bins of fc/96, relative to the 
   from Cb/Cu = 200 (per carrier period each history node shares charge with 68 Cu).
 - Image: the wanted at fc + d comes out at +d of I - jQ (the architecture, Clock and weight plan).
 
+## Departures from the architecture's budgets
+
+- The core's common mode VCM is 0.155 V, not 0.3 V: with the three bench tones the sampling node
+  swings about +/-0.2 V a side, and at ss_cold a switch whose source rose to 0.5 V kept almost no
+  overdrive (HR 33/31 dB at ss_cold, 100 MHz; docs/failures.md).
+- Rin at ff_cold is 37 to 38 ohm (budget 40 to 60), after the RF amplifier's feedback resistor
+  went down to 500 ohm for less third-order distortion at 1.08 V; S11 stays under -17 dB.
+- The tracking time constant is about 40 to 60 ps (budget 30 ps); the RF amplifier's power is
+  10 mW at typical (budget about 9); the offset sigma on I is 2.2 mV (budget 2 mV).
+Each is on the pending list.
+
 ## Clock
 
 The even phases sample on the falling edge of CK, the odd ones on its rising edge: a duty error
