@@ -18,7 +18,7 @@ import os
 import sys
 
 from measure import runpar, spectrum
-from measure.mixer import vector
+from measure.mixer import outputs, vector
 from measure.rawfile import RawFileError, read_raw
 from measure.runpar import MeasureError
 
@@ -46,8 +46,8 @@ def measure(run_dir):
     grid = spectrum.uniform_grid(par["fc"], par["tstart"], par["nw"])
     k1, k2 = par["k1"], par["k2"]
     results = []
-    for p, n in (("v(ip)", "v(in)"), ("v(qp)", "v(qn)")):
-        x = spectrum.resample(time, vector(data, p) - vector(data, n), grid)
+    for wave in outputs(data).values():
+        x = spectrum.resample(time, wave, grid)
         a = {k: spectrum.real_amplitude(x, k) for k in (k1, k2, 2 * k1 - k2, 2 * k2 - k1)}
         for tone, product in ((k1, 2 * k1 - k2), (k2, 2 * k2 - k1)):
             if a[tone] <= 0 or a[product] <= 0:

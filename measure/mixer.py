@@ -59,6 +59,12 @@ def vector(data, name):
     raise MeasureError(f"mixer.raw has no vector {name}")
 
 
+def outputs(data):
+    """The differential outputs I = v(ip) - v(in) and Q = v(qp) - v(qn) at the simulator's points."""
+    return {name: vector(data, p) - vector(data, n) for name, (p, n) in
+            (("I", ("v(ip)", "v(in)")), ("Q", ("v(qp)", "v(qn)")))}
+
+
 def db(ratio):
     return 20.0 * math.log10(ratio)
 
@@ -84,8 +90,8 @@ def measure(run_dir, fc_expected=None):
                            f"{MIN_POINTS_PER_PERIOD} a period")
 
     grid = spectrum.uniform_grid(fc, t0, nw)
-    i_diff = vector(data, "v(ip)") - vector(data, "v(in)")
-    q_diff = vector(data, "v(qp)") - vector(data, "v(qn)")
+    out = outputs(data)
+    i_diff, q_diff = out["I"], out["Q"]
     emf = vector(data, "v(emfp)") - vector(data, "v(emfn)")
     i_supply = vector(data, "i(vdd)")
     phases = [vector(data, f"v(xt.l{k})") for k in range(NCELLS)]

@@ -13,7 +13,7 @@ import sys
 import numpy as np
 
 from measure import spectrum
-from measure.mixer import MeasureError, read_par, vector
+from measure.mixer import MeasureError, outputs, read_par, vector
 from measure.rawfile import RawFileError, read_raw
 
 NBINS = 16
@@ -25,8 +25,8 @@ def bin_amplitudes(run_dir):
     time = vector(data, "time")
     grid = spectrum.uniform_grid(par["fc"], par["tstart"], par["nw"])
     out = {}
-    for name, (p, n) in (("I", ("v(ip)", "v(in)")), ("Q", ("v(qp)", "v(qn)"))):
-        x = spectrum.resample(time, vector(data, p) - vector(data, n), grid)
+    for name, wave in outputs(data).items():
+        x = spectrum.resample(time, wave, grid)
         out[name] = np.array([spectrum.real_amplitude(x, k) for k in range(1, NBINS + 1)])
     return par, out
 
