@@ -3,9 +3,11 @@ PY      ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/apus.toml
 CORNERS := tt ss_hot ss_cold ff_cold
-FC      ?= 400e6
+# the carrier frequency of the main job; not FC, which GNU make defines (the Fortran compiler)
+CARRIER ?= 400e6
+MIXER_OUT := build/signoff/mixer_tt
 
-.PHONY: deps test mixer spectrum rfa_block rfa_loop startup pgen_timing pgen_reset review signoff iip3 seq_rtl seq_flow
+.PHONY: deps test clock_limits mixer spectrum rfa_block rfa_loop startup pgen_timing pgen_reset review signoff iip3 seq_rtl seq_flow
 
 # Python packages that measure/, model/ and the tests import (pinned in requirements.txt)
 deps:
@@ -15,10 +17,11 @@ deps:
 test: deps
 	$(PY) -m pytest -q tests
 
-# the main job: the whole circuit at typical, fc = $(FC), its figures and a PNG of the spectrum
+# the main job: the whole circuit at typical, fc = $(CARRIER), no mismatch samples, one run folder
+# (emptied first), its figures and a PNG of the spectrum
 mixer: deps
-	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --at fc=$(FC)
-	$(PY) -m measure.plot_spectrum build/signoff/apus.sim.mixer/spec/mixer/tt_fc_*/mixer.raw \
+	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --samples 0 -j 1 --at fc=$(CARRIER) --out $(MIXER_OUT)
+	$(PY) -m measure.plot_spectrum $(MIXER_OUT)/spec/mixer/tt_fc_*/mixer.raw \
 		--out build/mixer_spectrum_tt.png
 
 # block benches of the design review, each at every corner
@@ -26,7 +29,7 @@ rfa_block rfa_loop startup pgen_reset: deps
 	for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) $@ --corner $$c || exit 1; done
 
 pgen_timing: deps
-	for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) $@ --corner $$c --at fc=$(FC) || exit 1; done
+	for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) $@ --corner $$c --at fc=$(CARRIER) || exit 1; done
 
 review: rfa_block pgen_timing pgen_reset
 
@@ -43,4 +46,13 @@ signoff:
 
 # stretch row: in-band IIP3 of the whole circuit at typical, 400 MHz (about 15 CPU minutes)
 iip3: deps
-	$(SIGNOFF) sim $(CONFIG) iip3 --corner tt --at fc=$(FC)
+	$(SIGNOFF) sim $(CONFIG) iip3 --corner tt --samples 0 --at fc=$(CARRIER)
+
+# the master clock's requirement (the design review, L2): the mixer at typical, 400 MHz, with a duty
+# error and a CKP/CKN pin skew in both directions, one run folder each (make -j4 clock_limits:
+# about 20 CPU minutes a run)
+CLOCK_CASES := duty_0.505 duty_0.495 tskew_3p tskew_-3p
+clock_limits: $(addprefix clock_,$(CLOCK_CASES))
+clock_%: deps
+	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --samples 0 -j 1 --at fc=400e6 \
+		--at $(subst _,=,$*) --out build/signoff/clock_$*

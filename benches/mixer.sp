@@ -1,12 +1,15 @@
 mixer: whole-circuit harmonic-rejecting downconversion, three tones, one coherent window
 * The architecture, Benches (mixer). A 100 ohm differential source (two 50 ohm halves, floating
-* centre) applies three tones of -30 dBm available power each: the wanted at fc + 3 bins, the 3rd
-* harmonic tone at 3 fc + 1 bin, the 5th at 5 fc + 2 bins, a bin being fc/nw. The window of nw
+* centre) applies three tones of -30 dBm available power each: the wanted at fc + 4 bins, the 3rd
+* harmonic tone at 3 fc + 2 bins, the 5th at 5 fc - 1 bin, a bin being fc/nw. No intermodulation
+* product of the three tones up to the 7th order comes down on bin 0, a residue's bin (2, 1) or the
+* wanted's (4) (measure.tones, tests/test_measure_tones.py; the design review, L1), and the wanted
+* sits on the highest bin, so IIR droop lowers HR, never raises it. The window of nw
 * carrier periods starts after nset periods (reset release, RUN, and more than four IIR time
 * constants of about 3 periods each). measure.mixer reads mixer.raw and mixer.par.
 .param fc=400e6
 .param nw=96 nset=20
-.param kw=3 k3=1 k5=2
+.param kw=4 k3=2 k5=-1
 * -30 dBm available from 100 ohm: EMF 28.28 mV peak differential, 14.14 mV a half
 .param ahalf=14.142m
 .param fw={fc*(1+kw/nw)} f3={fc*(3+k3/nw)} f5={fc*(5+k5/nw)}

@@ -2,15 +2,19 @@
 
 Inputs, in the run folder $SIGNOFF_DIR: mixer.raw (one transient plot) and mixer.par (one line of
 key=value: fc, nw, tstart, tstop, vdd, kw, k3, k5). The window is Nw carrier periods from tstart;
-a bin is fc/Nw. With I = v(ip) - v(in), Q = v(qp) - v(qn), E = v(emfp) - v(emfn):
+a bin is fc/Nw; the tones sit at fc + kw, 3 fc + k3 and 5 fc + k5 bins (k3, k5 signed; the plan is
+checked by measure.tones). With I = v(ip) - v(in), Q = v(qp) - v(qn), E = v(emfp) - v(emfn):
 
-    hrN_db      = min over X in (I, Q) of 20 log10(|X[kw]| / |X[kN]|)     (N = 3, 5)
+    hrN_db      = min over X in (I, Q) of 20 log10(|X[kw]| / |X[|kN|]|)     (N = 3, 5)
     hr_min_db   = min(hr3_db, hr5_db)
     ir_db       = 20 log10(|Z[s kw]| / |Z[-s kw]|), Z = I - jQ, s from the weight table
                   (a tone at fc + d comes out at +d of I - jQ: s = +1)
     gain_db     = min over X in (I, Q) of 20 log10(|X[kw]| / |E[nw + kw]|)
     offset_X_mv = window mean of X, signed, in mV
     power_mw    = window mean of vdd * (-i(vdd)), in mW (negative: an error)
+    imd_max_dbc = max over X in (I, Q) and over the bins b that carry an intermodulation product of
+                  the three tones through the fundamental (measure.tones.product_bins, order 2 to 7,
+                  no tone on b) of 20 log10(|X[b]| / |X[kw]|); imd_bin is that bin (printed, not a row)
     phase_order, phase_skew_ps, phase_jitter_max_ps: falling edges of L0..L7 (measure.edges)
 
 Spectra are read on a uniform grid of 64 points per carrier period (measure.spectrum). Any missing,
@@ -24,23 +28,25 @@ import sys
 
 import numpy as np
 
-from measure import edges, runpar, spectrum
+from measure import edges, runpar, spectrum, tones
 from measure.runpar import MeasureError
 from measure.rawfile import RawFileError, read_raw
 from model.weights import NCELLS, sideband_sign
 
 PAR_KEYS = ("fc", "nw", "tstart", "tstop", "vdd", "kw", "k3", "k5")
-INT_KEYS = ("nw", "kw", "k3", "k5")
+INT_KEYS = ("nw", "kw")
+SIGNED_KEYS = ("k3", "k5")
 MIN_POINTS_PER_PERIOD = 32          # the simulator's own points inside the window, on average
 
 
 def read_par(path):
-    par = runpar.read_par(path, PAR_KEYS, INT_KEYS)
+    par = runpar.read_par(path, PAR_KEYS, INT_KEYS, SIGNED_KEYS)
     if par["fc"] <= 0 or par["vdd"] <= 0:
         raise MeasureError(f"{path}: fc and vdd must be positive")
-    bins = (par["kw"], par["k3"], par["k5"])
-    if len(set(bins)) != 3 or max(bins) >= par["nw"] // 2:
-        raise MeasureError(f"{path}: bins kw, k3, k5 = {bins} must differ and lie below nw/2")
+    try:
+        tones.check_plan(par["kw"], par["k3"], par["k5"], par["nw"])
+    except tones.PlanError as exc:
+        raise MeasureError(f"{path}: {exc}") from None
     periods = (par["tstop"] - par["tstart"]) * par["fc"]
     if abs(periods - par["nw"]) > 0.01:      # echo keeps 6 digits: allow 1/100 of a period
         raise MeasureError(f"{path}: tstop - tstart is {periods:.4f} periods, nw = {par['nw']}")
@@ -99,9 +105,10 @@ def measure(run_dir, fc_expected=None):
     ig = spectrum.resample(time, i_diff, grid)
     qg = spectrum.resample(time, q_diff, grid)
     eg = spectrum.resample(time, emf, grid)
-    kw, k3, k5 = par["kw"], par["k3"], par["k5"]
+    kw, k3, k5 = par["kw"], abs(par["k3"]), abs(par["k5"])
+    imd_bins = tones.product_bins(par["kw"], par["k3"], par["k5"], nw)
 
-    amp = {name: {k: spectrum.real_amplitude(x, k) for k in (kw, k3, k5)}
+    amp = {name: {k: spectrum.real_amplitude(x, k) for k in [kw, k3, k5] + imd_bins}
            for name, x in (("I", ig), ("Q", qg))}
     emf_amp = spectrum.real_amplitude(eg, nw + kw)
     floor = 1e-12
@@ -127,6 +134,10 @@ def measure(run_dir, fc_expected=None):
         raise MeasureError(f"supply power {power * 1e3:.4g} mW is negative: the supply takes "
                            "power (a sign or a source is wrong)")
     fig["power_mw"] = 1e3 * power
+    if imd_bins:
+        worst = max((db(max(amp[x][b], floor) / amp[x][kw]), b)
+                    for x in ("I", "Q") for b in imd_bins)
+        fig["imd_max_dbc"], fig["imd_bin"] = worst
 
     notes = []
     lines = [edges.falling_edges(time, v, vdd / 2, t0, t1) for v in phases]
@@ -159,7 +170,7 @@ def main():
     for note in notes:
         print(f"mixer: {note}", file=sys.stderr)
     for name, value in figures.items():
-        if name == "phase_order":
+        if name in ("phase_order", "imd_bin"):
             print(f"{name} = {value:d}")
         else:
             print(f"{name} = {value:.6g}")

@@ -2,8 +2,9 @@
 
 A bench's .control block echoes one line of key=value pairs separated by blanks, numbers as ngspice
 prints them (e.g. `fc=4E+08 nw=96`). read_par returns them by lower-case key as floats (the keys
-named integer as int), and refuses a missing file, a garbled token, a number that doesn't parse, a
-missing key, and an integer key that is not a positive whole number.
+named integer as int, those named signed as int of either sign), and refuses a missing file, a
+garbled token, a number that doesn't parse, a missing key, an integer key that is not a positive
+whole number and a signed key that is not a non-zero whole number.
 """
 
 
@@ -11,7 +12,7 @@ class MeasureError(ValueError):
     """An input is missing or garbled, or a measure found nothing."""
 
 
-def read_par(path, required, integers=()):
+def read_par(path, required, integers=(), signed=()):
     try:
         with open(path) as fh:
             tokens = fh.read().split()
@@ -32,5 +33,9 @@ def read_par(path, required, integers=()):
     for key in integers:
         if par[key] != round(par[key]) or par[key] < 1:
             raise MeasureError(f"{path}: {key} = {par[key]} is not a positive integer")
+        par[key] = int(round(par[key]))
+    for key in signed:
+        if par[key] != round(par[key]) or par[key] == 0:
+            raise MeasureError(f"{path}: {key} = {par[key]} is not a non-zero whole number")
         par[key] = int(round(par[key]))
     return par

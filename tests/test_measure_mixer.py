@@ -280,3 +280,45 @@ def test_run_ending_at_tstop_is_whole(tmp_path):
     fig, _ = mixer.measure(str(tmp_path))
     assert fig["hr3_db"] == pytest.approx(40.0, abs=0.05)
     assert fig["phase_order"] == 1
+
+
+def iq_plan(kw=4, k3=2, k5=-1, hr3=(41.0, 43.0), hr5=(44.0, 39.0), imd=None):
+    """The corrected plan: wanted on bin kw, residues on |k3| and |k5|; imd = (bin, dBc I, dBc Q)."""
+    extra_i, extra_q = [], []
+    if imd:
+        b, di, dq = imd
+        extra_i.append((A * db_down(-di), b, 0.4))
+        extra_q.append((A * db_down(-dq), b, 1.1))
+    i = tones(T0, FC, NW, (A, kw, 0.1), (A * db_down(hr3[0]), abs(k3), 0.5),
+              (A * db_down(hr5[0]), abs(k5), 0.2), *extra_i)
+    q = tones(T0, FC, NW, (A, kw, 0.1 + np.pi / 2), (A * db_down(hr3[1]), abs(k3), 0.9),
+              (A * db_down(hr5[1]), abs(k5), 1.2), *extra_q)
+    return i, q
+
+
+def test_signed_fifth_bin_reads_its_residue(tmp_path):
+    make_run(tmp_path, *iq_plan(), kw=4, k3=2, k5=-1)
+    fig, _ = mixer.measure(str(tmp_path))
+    assert fig["hr3_db"] == pytest.approx(41.0, abs=0.05)
+    assert fig["hr5_db"] == pytest.approx(39.0, abs=0.05)
+    assert fig["gain_db"] == pytest.approx(20 * np.log10(A / 0.0283), abs=0.02)
+
+
+@pytest.mark.parametrize("di,dq", [(-50.0, -44.0), (-44.0, -50.0)])
+def test_largest_product_in_both_orders(tmp_path, di, dq):
+    make_run(tmp_path, *iq_plan(imd=(3, di, dq)), kw=4, k3=2, k5=-1)
+    res = run_cli(tmp_path)
+    assert res.returncode == 0, res.stderr
+    fig = figures(res.stdout)
+    assert fig["imd_max_dbc"] == pytest.approx(-44.0, abs=0.05)
+    assert fig["imd_bin"] == 3
+    assert fig["hr3_db"] == pytest.approx(41.0, abs=0.05)
+
+
+@pytest.mark.parametrize("bins", ["kw=4 k3=2 k5=0", "kw=4 k3=2 k5=-1.5", "kw=2 k3=4 k5=-1",
+                                  "kw=4 k3=-4 k5=1"])
+def test_bad_signed_bins_fail(tmp_path, bins):
+    make_run(tmp_path, *iq_plan(), kw=4, k3=2, k5=-1,
+             par_text=f"fc=4E+08 nw=96 tstart={T0:.6G} tstop={T0 + 96 / FC:.6G} vdd=1.2 {bins}")
+    with pytest.raises(mixer.MeasureError):
+        mixer.measure(str(tmp_path))
