@@ -51,8 +51,39 @@ iip3: deps
 # the master clock's requirement (the design review, L2): the mixer at typical, 400 MHz, with a duty
 # error and a CKP/CKN pin skew in both directions, one run folder each (make -j4 clock_limits:
 # about 20 CPU minutes a run)
-CLOCK_CASES := duty_0.505 duty_0.495 tskew_3p tskew_-3p
+CLOCK_CASES := duty_0.504 duty_0.496 tskew_2p tskew_-2p
 clock_limits: $(addprefix clock_,$(CLOCK_CASES))
 clock_%: deps
 	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --samples 0 -j 1 --at fc=400e6 \
 		--at $(subst _,=,$*) --out build/signoff/clock_$*
+
+# the core's common mode (the design review, L7): the RF amplifier and core with ideal phases at
+# every corner and both band edges, for each length of apus_bias's VCM resistor RV (VCM about 0.157,
+# 0.20, 0.25 and 0.30 V), one run folder a corner; about 1.5 CPU minutes a run, three at a time
+VCM_RV := 2.05u,2.7u,3.5u,4.3u
+.PHONY: vcm_sweep s_ramp
+vcm_sweep: deps
+	for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) core_ideal --corner $$c --samples 0 -j 3 --schematic \
+		--at fc=100e6,400e6 --at rv_l=$(VCM_RV) --out build/signoff/vcm_sweep_$$c || exit 1; done
+
+# S-path resistance (the design review, L3): the same bench at typical, 400 MHz, with cell k's S
+# connection through k x rstep ohms (rstep 1 and 3) against the product's core side (rstep 0); on
+# the schematic, whose apus_core_cell the ramp's stand-in side instantiates
+s_ramp: deps
+	$(SIGNOFF) sim $(CONFIG) core_ideal --corner tt --samples 0 -j 3 --schematic --at fc=400e6 \
+		--at rstep=0,1,3 --out build/signoff/s_ramp
+
+# the core side's layout (layout/apus_core_side.py, with the kit's Python that has the klayout
+# module): build/layout/apus_core_side.gds and docs/core_side_layout.png
+.PHONY: layout extract
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+layout:
+	$(KLAYOUT_PY) layout/apus_core_side.py
+
+# the netlist that the whole-circuit runs simulate: Magic's capacitance-only extraction of the side
+# (signoff extract), each switch's fingers merged into one device as the schematic draws it
+# (layout/merge_fingers.py); signoff checks it against the schematic and Magic's capacitance
+extract: layout
+	$(SIGNOFF) extract signoff/apus_core.toml apus_core_side
+	$(PY) -m layout.merge_fingers build/extracted/apus_core_side.spice \
+		build/extracted/apus_core_side.merged.spice

@@ -34,8 +34,8 @@ CLIP ip 0 1p
 CLIN in 0 1p
 CLQP qp 0 1p
 CLQN qn 0 1p
-* History nodes start near their operating point (VCM, 0.155 V, less the switches' charge
-* injection: about 0.13 V). They and the sampling-capacitor plates have no DC path of their own
+* History nodes start near their operating point (VCM, 0.25 V, less the switches' charge
+* injection: about 0.22 V). They and the sampling-capacitor plates have no DC path of their own
 * (switches and capacitors only): without a path the operating point does not converge and
 * silently becomes a transient one. A 10 Gohm shunt on every node gives each a DC path (the plates
 * start near 0 V and take their level at their first sampling phase, long before the window); it
@@ -43,7 +43,7 @@ CLQN qn 0 1p
 * settling. The shunt needs no inner net name, so the same fixture serves the schematic and the
 * extracted core, whose plate nets are named otherwise.
 .option rshunt=1e10
-.ic v(xt.hip)=0.13 v(xt.hin)=0.13 v(xt.hqp)=0.13 v(xt.hqn)=0.13
+.ic v(xt.hip)=0.22 v(xt.hin)=0.22 v(xt.hqp)=0.22 v(xt.hqn)=0.22
 .save v(ip) v(in) v(qp) v(qn) v(emfp) v(emfn) i(vdd)
 .save v(xt.l0) v(xt.l1) v(xt.l2) v(xt.l3) v(xt.l4) v(xt.l5) v(xt.l6) v(xt.l7)
 * time steps no longer than 1/64 of a carrier period over the whole run

@@ -8,7 +8,7 @@ apus_pgen reset release: the eight phases in order for RSTB released across one 
 * and repeating once a carrier period.
 * reset_fails = number of copies out of order (a missing edge stops ngspice: the bench fails).
 
-.param fc=400e6 vcm=0.155
+.param fc=400e6 vcm=0.25
 .param tm={1/(4*fc)} t0={2.1*tm} tstop={t0+tm+20*tm}
 
 .subckt pgen_line_eq VSS S L0 L1 L2 L3 L4 L5 L6 L7

@@ -3,10 +3,10 @@ apus_pgen timing: windows, phase edges, order, skew, non-overlap, power (design 
 * rail to rail), RSTB released early, each phase line loaded by two core sides (P and N).
 * duty: high time of CKP over the master period (CKN is its complement); 0.5 nominal, set it to
 * 0.49 or 0.51 to see the odd/even skew that a clock duty error gives.
-* vsw: switch threshold used for the non-overlap, VCM (0.155 V) plus 0.3 V (below the sg13_lv
+* vsw: switch threshold used for the non-overlap, VCM (0.25 V) plus 0.3 V (below the sg13_lv
 * threshold of a switch at VCM at every corner, so the figure errs on the safe side).
 
-.param fc=400e6 duty=0.5 vsw=0.455 vcm=0.155
+.param fc=400e6 duty=0.5 vsw=0.55 vcm=0.25
 .param tm={1/(4*fc)} trel={2.3*tm} tstop={trel+24*tm}
 
 
@@ -27,19 +27,14 @@ xpgen vdp 0 ckp ckn rstb run fc l0 l1 l2 l3 l4 l5 l6 l7 apus_pgen
 xctl vdp 0 fc rstb run apus_ctl
 
 * ---- loads: two core sides (apus_core_side); S through about the RF amplifier's output
-* resistance, history nodes at VCM (they sit on 3 pF). The plates have no DC path: start at VCM.
+* resistance, history nodes at VCM (they sit on 3 pF).
 rsp vcm sp 200
 rsn vcm sn 200
 xsidep 0 sp l0 l1 l2 l3 l4 l5 l6 l7 vcm vcm vcm vcm apus_core_side
 xsiden 0 sn l0 l1 l2 l3 l4 l5 l6 l7 vcm vcm vcm vcm apus_core_side
-.ic v(xsidep.x0.b)=0.155 v(xsidep.x0.c)=0.155 v(xsidep.x1.b)=0.155 v(xsidep.x1.c)=0.155
-+ v(xsidep.x2.b)=0.155 v(xsidep.x2.c)=0.155 v(xsidep.x3.b)=0.155 v(xsidep.x3.c)=0.155
-+ v(xsidep.x4.b)=0.155 v(xsidep.x4.c)=0.155 v(xsidep.x5.b)=0.155 v(xsidep.x5.c)=0.155
-+ v(xsidep.x6.b)=0.155 v(xsidep.x6.c)=0.155 v(xsidep.x7.b)=0.155 v(xsidep.x7.c)=0.155
-+ v(xsiden.x0.b)=0.155 v(xsiden.x0.c)=0.155 v(xsiden.x1.b)=0.155 v(xsiden.x1.c)=0.155
-+ v(xsiden.x2.b)=0.155 v(xsiden.x2.c)=0.155 v(xsiden.x3.b)=0.155 v(xsiden.x3.c)=0.155
-+ v(xsiden.x4.b)=0.155 v(xsiden.x4.c)=0.155 v(xsiden.x5.b)=0.155 v(xsiden.x5.c)=0.155
-+ v(xsiden.x6.b)=0.155 v(xsiden.x6.c)=0.155 v(xsiden.x7.b)=0.155 v(xsiden.x7.c)=0.155
+* a 10 Gohm shunt on every node gives the plates a DC path for the operating point; it names no
+* inner net, so it serves the schematic and the extracted side alike
+.option rshunt=1e10
 
 * parameters made visible to the control script
 vpfc pfc 0 {fc}

@@ -25,12 +25,14 @@ XCC G IN cap_cmim w=50u l=50u
 * Rb about 5.2 kohm: PMOS gate bias from VBP; with Cc its corner is about 8 MHz and its time
 * constant 20 ns (start-up); it loads the input by about 1%
 XRB G VBP VSS rppd w=0.5u l=10u
-* Rf about 500 ohm (260 ohm/sq, 1.8 sq plus heads): Rin = (Rf + RL)/(1 + gm RL), 45 ohm at
-* typical, 37 to 54 ohm over the corners (S11 -17 to -32 dB); gain input to SP/SN 18.5 to
-* 20 dB. Rf was 580 ohm (Rin 41 to 60 ohm): the three bench tones then drove the amplifier's
-* third-order product f5 - f3 - fw onto the 5th residue's bin at 1.08 V (hr5 35.1 dB at
-* ss_cold, 100 MHz); 1.2 dB less swing at SP/SN gives about 1 dB more HR5 there
-XRF FB IN VSS rppd w=2u l=3.6u
+* Rf about 580 ohm (260 ohm/sq, 2.1 sq plus heads): Rin = (Rf + RL)/(1 + gm RL), 49 ohm at
+* typical, 41 to 59 ohm over the corners (S11 -20 to -36 dB); gain input to SP/SN 18.9 to
+* 20.8 dB (rfa_block at every corner). It was cut to 500 ohm (Rin 37 to 54 ohm) to chase the
+* amplifier's third-order product f5 - f3 - fw, which the first tone plan put on the 5th
+* residue's bin; with the corrected plan no product of the three tones lands on a measured bin
+* (the design review, L1), and 580 ohm costs 0.1 to 0.3 dB of HR at the slow corners against
+* 500 ohm (ideal-phase runs, VCM 0.3 V)
+XRF FB IN VSS rppd w=2u l=4.2u
 * Cac 70u x 70u, about 7.4 pF: against the core's sampling load (17 Cu, switches, wires,
 * about 0.45 pF) it loses about 0.55 dB at 400 MHz. Bottom plate (MINUS) on the driven side O.
 XCAC S O cap_cmim w=70u l=70u

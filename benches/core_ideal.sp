@@ -1,0 +1,120 @@
+core_ideal: RF amplifier and core with ideal phases, the mixer's tones, one coherent window
+* The design review, L3 and L7: design questions of the RF amplifier and the core, at about a
+* tenth of the whole circuit's cost. apus_bias, apus_rfa, two apus_core_side, apus_hist and four
+* apus_obuf as in apus_top; the phase generator and the sequencer are replaced by eight pulse
+* sources (25 ps edges through 50 ohm, 12.5 % each: L(k+1) starts to rise as Lk ends its fall).
+* The rest is the mixer's fixture: 100 ohm differential source with three tones of -30 dBm
+* available power each, 1 pF a pin, a window of nw carrier periods after nset periods, the same
+* saved vectors and mixer.par, so that measure.mixer reads it (post script).
+* Parameters: fc; rv_l, the length of apus_bias's VCM resistor (the core's common mode; 3.5 um,
+* the design's, unless a run sets it); rstep, ohms added per cell in series with each cell's S
+* connection (0: the product's apus_core_side; above 0: the ramp sides of
+* benches/core_ideal_ramp.inc, a bench, not a block; the design review, L3).
+* Tone plan as the mixer's (the architecture, Benches, mixer): the wanted at fc + 4 bins, the 3rd
+* harmonic tone at 3 fc + 2 bins, the 5th at 5 fc - 1 bin, a bin being fc/nw.
+* Also prints vcm_v (VCM), vgs_p_v (the output followers' |Vgs|, outputs less history nodes) and
+* buf_room_v = vdd - vcm_v - vgs_p_v (the architecture, Budgets, buffer headroom: at least 0.15 V
+* at ss_cold), each a window mean.
+.param fc=400e6
+.param nw=96 nset=20
+.param kw=4 k3=2 k5=-1
+.param rv_l=3.5u rstep=0
+* -30 dBm available from 100 ohm: EMF 28.28 mV peak differential, 14.14 mV a half
+.param ahalf=14.142m
+.param fw={fc*(1+kw/nw)} f3={fc*(3+k3/nw)} f5={fc*(5+k5/nw)}
+.param tper={1/fc} tedge=25p
+.param tstart={nset/fc} tstop={(nset+nw)/fc}
+* history nodes start near VCM less the switches' injection, about 0.025 V (VCM rises about
+* 63 mV for each um of rv_l from 0.157 V at 2.05 um, at every corner; a start a few mV off decays
+* over the nset periods)
+.param vh0={0.132 + 0.063*(rv_l/1u - 2.05)}
+.csparam fcv={fc}
+.csparam nwv={nw}
+.csparam t0v={tstart}
+.csparam t1v={tstop}
+.csparam vddv={vdd}
+.csparam kwv={kw}
+.csparam k3v={k3}
+.csparam k5v={k5}
+.include $ROOT/benches/core_ideal_ramp.inc
+
+* one subcircuit, so that the nets carry the whole circuit's names (xt.l0, xt.hip, ...)
+.subckt core_ideal VDD VSS RFP RFN IBIAS IP IN QP QN
+XBIAS VDD VSS IBIAS VCM VBN VBP apus_bias l_rv={rv_l}
+XRFA VDD VSS RFP RFN SP SN VCM VBP apus_rfa
+.if (rstep == 0)
+XCP VSS SP L0 L1 L2 L3 L4 L5 L6 L7 HIP HIN HQP HQN apus_core_side
+XCN VSS SN L0 L1 L2 L3 L4 L5 L6 L7 HIN HIP HQN HQP apus_core_side
+.else
+XCP VSS SP L0 L1 L2 L3 L4 L5 L6 L7 HIP HIN HQP HQN core_side_ramp
+XCN VSS SN L0 L1 L2 L3 L4 L5 L6 L7 HIN HIP HQN HQP core_side_ramp
+.endif
+XHIST VSS HIP HIN HQP HQN apus_hist
+XBIP VDD VSS HIP IP VBP apus_obuf
+XBIN VDD VSS HIN IN VBP apus_obuf
+XBQP VDD VSS HQP QP VBP apus_obuf
+XBQN VDD VSS HQN QN VBP apus_obuf
+* ideal phases: Lk rises from k/8 of the period plus one edge, falls from (k+1)/8
+VL0 L0S VSS pulse(0 {vdd} {0*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
+VL1 L1S VSS pulse(0 {vdd} {1*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
+VL2 L2S VSS pulse(0 {vdd} {2*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
+VL3 L3S VSS pulse(0 {vdd} {3*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
+VL4 L4S VSS pulse(0 {vdd} {4*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
+VL5 L5S VSS pulse(0 {vdd} {5*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
+VL6 L6S VSS pulse(0 {vdd} {6*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
+VL7 L7S VSS pulse(0 {vdd} {7*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
+RL0 L0S L0 50
+RL1 L1S L1 50
+RL2 L2S L2 50
+RL3 L3S L3 50
+RL4 L4S L4 50
+RL5 L5S L5 50
+RL6 L6S L6 50
+RL7 L7S L7 50
+.ends core_ideal
+
+VDD vdd 0 {vdd}
+* bias current from the bench
+IIB vdd ibias 20u
+* RF source: 100 ohm differential as two 50 ohm halves; the centre floats (1 Gohm for DC only)
+RCTR ctr 0 1G
+RSP emfp rfp 50
+RSN emfn rfn 50
+* each half of the EMF is three tones in series
+VWP ctr e1p sin(0 {-ahalf} {fw})
+V3P e1p e2p sin(0 {-ahalf} {f3})
+V5P e2p emfp sin(0 {-ahalf} {f5})
+VWN ctr e1n sin(0 {ahalf} {fw})
+V3N e1n e2n sin(0 {ahalf} {f3})
+V5N e2n emfn sin(0 {ahalf} {f5})
+XT vdd 0 rfp rfn ibias ip in qp qn core_ideal
+* output pins carry 1 pF each
+CLIP ip 0 1p
+CLIN in 0 1p
+CLQP qp 0 1p
+CLQN qn 0 1p
+* History nodes and sampling-capacitor plates have no DC path of their own (switches and
+* capacitors only), and without one the operating point does not converge. As in the mixer's
+* fixture: a 10 Gohm shunt on every node (a history node leaks with 30 ms against about 8 ns of
+* switched-capacitor settling; a plate takes its level at its first sampling phase) and the
+* history nodes start at vh0.
+.option rshunt=1e10
+.ic v(xt.hip)={vh0} v(xt.hin)={vh0} v(xt.hqp)={vh0} v(xt.hqn)={vh0}
+.save v(ip) v(in) v(qp) v(qn) v(emfp) v(emfn) i(vdd)
+.save v(xt.l0) v(xt.l1) v(xt.l2) v(xt.l3) v(xt.l4) v(xt.l5) v(xt.l6) v(xt.l7)
+.save v(xt.vcm) v(xt.hip) v(xt.hin) v(xt.hqp) v(xt.hqn)
+* time steps no longer than 1/64 of a carrier period over the whole run
+.tran {1/(64*fc)} {tstop} 0 {1/(64*fc)}
+.control
+run
+write mixer.raw
+echo "fc=$&fcv nw=$&nwv tstart=$&t0v tstop=$&t1v vdd=$&vddv kw=$&kwv k3=$&k3v k5=$&k5v" > mixer.par
+let vgs = (v(ip) + v(in) + v(qp) + v(qn) - v(xt.hip) - v(xt.hin) - v(xt.hqp) - v(xt.hqn))/4
+meas tran vcm_v avg v(xt.vcm) from=$&t0v to=$&t1v
+meas tran vgs_p_v avg vgs from=$&t0v to=$&t1v
+let room = $&vddv - vcm_v - vgs_p_v
+echo "buf_room_v = $&room"
+* CPU seconds of the transient, for the record of runs
+rusage trantime
+.endc
+.end

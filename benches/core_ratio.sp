@@ -1,0 +1,165 @@
+* core_ratio: the effective C_B/C_S ratio of each of the eight cells of one core side
+* (apus_core_side alone; in sign-off its extracted netlist, capacitance only).
+* S is driven through 90 ohm (about the RF amplifier's closed-loop output resistance) from a DC
+* level; the phases L0..L7 are 1 ns slots of an 8 ns period, each driven through 50 ohm with
+* 25 ps edges, non-overlapping. The history nodes are held at VCM by 0 V-drop sources, whose
+* current, integrated over cell k's transfer slot L((k+4) mod 8) of the second period, is the
+* charge that its C_B and C_S deliver. Two runs at S = VCM -/+ 50 mV; the charge difference
+* over the voltage difference is each plate's effective capacitance, with the switches'
+* charge injection and the phase lines' coupling cancelled (both are the same in the two runs).
+* Slots of 1 ns are about 20 transfer time constants, so every plate settles fully.
+*   cb_K_ff, cs_K_ff  effective C_B and C_S of cell K (fF)
+*   ratio_K           cb/cs of cell K
+*   ratio_target      the schematic's intended C_B/C_S: (12 units + trim)/(5 units) = 12.29/5,
+*                     C_B trimmed +2.4 % for the charge-sharing factor at Cb/Cu = 200 (the core's
+*                     LPTV model; the schematic's comment beside the trim unit)
+*   ratio_err_max_pct the largest |ratio_K/ratio_target - 1| over the cells (percent)
+*   ratio_mean_err_pct the mean ratio's error (percent): what the trim unit is re-sized to cancel
+.param vcm=0.25 vsig=0.2
+XDUT 0 s L0 L1 L2 L3 L4 L5 L6 L7 hip hin hqp hqn apus_core_side
+VS es 0 dc {vsig}
+RS es s 90
+* (1 ohm in series with each: an ideal source right on a switched node stalled the time step)
+VHIP hipx 0 dc {vcm}
+VHIN hinx 0 dc {vcm}
+VHQP hqpx 0 dc {vcm}
+VHQN hqnx 0 dc {vcm}
+RHIP hip hipx 1
+RHIN hin hinx 1
+RHQP hqp hqpx 1
+RHQN hqn hqnx 1
+* phase k high from k + 0.05 ns for 0.875 ns (plus the edges), every 8 ns
+VL0 el0 0 pulse(0 {vdd} 0.05n 25p 25p 0.875n 8n)
+RL0 el0 L0 50
+VL1 el1 0 pulse(0 {vdd} 1.05n 25p 25p 0.875n 8n)
+RL1 el1 L1 50
+VL2 el2 0 pulse(0 {vdd} 2.05n 25p 25p 0.875n 8n)
+RL2 el2 L2 50
+VL3 el3 0 pulse(0 {vdd} 3.05n 25p 25p 0.875n 8n)
+RL3 el3 L3 50
+VL4 el4 0 pulse(0 {vdd} 4.05n 25p 25p 0.875n 8n)
+RL4 el4 L4 50
+VL5 el5 0 pulse(0 {vdd} 5.05n 25p 25p 0.875n 8n)
+RL5 el5 L5 50
+VL6 el6 0 pulse(0 {vdd} 6.05n 25p 25p 0.875n 8n)
+RL6 el6 L6 50
+VL7 el7 0 pulse(0 {vdd} 7.05n 25p 25p 0.875n 8n)
+RL7 el7 L7 50
+* the held plates have no DC path: 10 Gohm from every node to ground (25 pA at 0.25 V, under
+* 1e-6 of the measured charge). reltol 1e-5: at 1e-4 the integrated charge scattered by about
+* 0.2 % between point-symmetric cells (the same drawn block), at 1e-5 by 0.04 %
+.option rshunt=1e10 reltol=1e-5
+.control
+set noaskquit
+let vlo = 0.105
+let vhi = 0.205
+alterparam vsig=0.2
+reset
+tran 2p 21n 0 10p
+meas tran qb0 integ i(vhip) from=12n to=13n
+meas tran qs0 integ i(vhqp) from=12n to=13n
+meas tran qb1 integ i(vhqp) from=13n to=14n
+meas tran qs1 integ i(vhip) from=13n to=14n
+meas tran qb2 integ i(vhqp) from=14n to=15n
+meas tran qs2 integ i(vhin) from=14n to=15n
+meas tran qb3 integ i(vhin) from=15n to=16n
+meas tran qs3 integ i(vhqp) from=15n to=16n
+meas tran qb4 integ i(vhin) from=16n to=17n
+meas tran qs4 integ i(vhqn) from=16n to=17n
+meas tran qb5 integ i(vhqn) from=17n to=18n
+meas tran qs5 integ i(vhin) from=17n to=18n
+meas tran qb6 integ i(vhqn) from=18n to=19n
+meas tran qs6 integ i(vhip) from=18n to=19n
+meas tran qb7 integ i(vhip) from=19n to=20n
+meas tran qs7 integ i(vhqn) from=19n to=20n
+alterparam vsig=0.3
+reset
+tran 2p 21n 0 10p
+meas tran qb0 integ i(vhip) from=12n to=13n
+meas tran qs0 integ i(vhqp) from=12n to=13n
+meas tran qb1 integ i(vhqp) from=13n to=14n
+meas tran qs1 integ i(vhip) from=13n to=14n
+meas tran qb2 integ i(vhqp) from=14n to=15n
+meas tran qs2 integ i(vhin) from=14n to=15n
+meas tran qb3 integ i(vhin) from=15n to=16n
+meas tran qs3 integ i(vhqp) from=15n to=16n
+meas tran qb4 integ i(vhin) from=16n to=17n
+meas tran qs4 integ i(vhqn) from=16n to=17n
+meas tran qb5 integ i(vhqn) from=17n to=18n
+meas tran qs5 integ i(vhin) from=17n to=18n
+meas tran qb6 integ i(vhqn) from=18n to=19n
+meas tran qs6 integ i(vhip) from=18n to=19n
+meas tran qb7 integ i(vhip) from=19n to=20n
+meas tran qs7 integ i(vhqn) from=19n to=20n
+let vlo = tran1.vlo
+let vhi = tran1.vhi
+let cb_0_ff = 1e15*(qb0 - tran1.qb0)/(vhi - vlo)
+let cs_0_ff = 1e15*(qs0 - tran1.qs0)/(vhi - vlo)
+let ratio_0 = cb_0_ff/cs_0_ff
+let cb_1_ff = 1e15*(qb1 - tran1.qb1)/(vhi - vlo)
+let cs_1_ff = 1e15*(qs1 - tran1.qs1)/(vhi - vlo)
+let ratio_1 = cb_1_ff/cs_1_ff
+let cb_2_ff = 1e15*(qb2 - tran1.qb2)/(vhi - vlo)
+let cs_2_ff = 1e15*(qs2 - tran1.qs2)/(vhi - vlo)
+let ratio_2 = cb_2_ff/cs_2_ff
+let cb_3_ff = 1e15*(qb3 - tran1.qb3)/(vhi - vlo)
+let cs_3_ff = 1e15*(qs3 - tran1.qs3)/(vhi - vlo)
+let ratio_3 = cb_3_ff/cs_3_ff
+let cb_4_ff = 1e15*(qb4 - tran1.qb4)/(vhi - vlo)
+let cs_4_ff = 1e15*(qs4 - tran1.qs4)/(vhi - vlo)
+let ratio_4 = cb_4_ff/cs_4_ff
+let cb_5_ff = 1e15*(qb5 - tran1.qb5)/(vhi - vlo)
+let cs_5_ff = 1e15*(qs5 - tran1.qs5)/(vhi - vlo)
+let ratio_5 = cb_5_ff/cs_5_ff
+let cb_6_ff = 1e15*(qb6 - tran1.qb6)/(vhi - vlo)
+let cs_6_ff = 1e15*(qs6 - tran1.qs6)/(vhi - vlo)
+let ratio_6 = cb_6_ff/cs_6_ff
+let cb_7_ff = 1e15*(qb7 - tran1.qb7)/(vhi - vlo)
+let cs_7_ff = 1e15*(qs7 - tran1.qs7)/(vhi - vlo)
+let ratio_7 = cb_7_ff/cs_7_ff
+let ratio_target = 12.29/5
+let ratio_mean_err_pct = 100*((ratio_0 + ratio_1 + ratio_2 + ratio_3 + ratio_4 + ratio_5 + ratio_6 + ratio_7)/8/ratio_target - 1)
+let ratio_err_max_pct = 0
+let e = abs(ratio_0/ratio_target - 1)*100
+if e > ratio_err_max_pct
+  let ratio_err_max_pct = e
+end
+let e = abs(ratio_1/ratio_target - 1)*100
+if e > ratio_err_max_pct
+  let ratio_err_max_pct = e
+end
+let e = abs(ratio_2/ratio_target - 1)*100
+if e > ratio_err_max_pct
+  let ratio_err_max_pct = e
+end
+let e = abs(ratio_3/ratio_target - 1)*100
+if e > ratio_err_max_pct
+  let ratio_err_max_pct = e
+end
+let e = abs(ratio_4/ratio_target - 1)*100
+if e > ratio_err_max_pct
+  let ratio_err_max_pct = e
+end
+let e = abs(ratio_5/ratio_target - 1)*100
+if e > ratio_err_max_pct
+  let ratio_err_max_pct = e
+end
+let e = abs(ratio_6/ratio_target - 1)*100
+if e > ratio_err_max_pct
+  let ratio_err_max_pct = e
+end
+let e = abs(ratio_7/ratio_target - 1)*100
+if e > ratio_err_max_pct
+  let ratio_err_max_pct = e
+end
+print cb_0_ff cs_0_ff ratio_0
+print cb_1_ff cs_1_ff ratio_1
+print cb_2_ff cs_2_ff ratio_2
+print cb_3_ff cs_3_ff ratio_3
+print cb_4_ff cs_4_ff ratio_4
+print cb_5_ff cs_5_ff ratio_5
+print cb_6_ff cs_6_ff ratio_6
+print cb_7_ff cs_7_ff ratio_7
+print ratio_target ratio_mean_err_pct ratio_err_max_pct
+.endc
+.end

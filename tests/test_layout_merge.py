@@ -1,0 +1,99 @@
+"""layout.merge_fingers: parallel fingers of an extracted switch become one device."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from layout import merge_fingers as mf
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+NET = """* test netlist
+.subckt side VSS S L0 HIP
+X1 S L0 b0 VSS sg13_lv_nmos ad=0.285p pd=1.88u as=0.51p ps=3.68u w=1.5u l=0.13u pre_layout=0
+X2 b0 VSS cap_cmim l=3.2u w=3.2u
+X3 b0 L0 S VSS sg13_lv_nmos ad=0.3p pd=2u as=0.285p ps=1.88u w=1.5u l=0.13u pre_layout=0
+X4 HIP L0 b0 VSS sg13_lv_nmos ad=0.1p pd=1u as=0.2p ps=2u w=0.67u l=0.13u pre_layout=0
+Cw0 S b0 1.5e-15
+.ends side
+"""
+
+
+def merged(text):
+    lines, devices = mf.merge(text.splitlines(True))
+    return lines, devices
+
+
+def mos(lines, name):
+    line = next(ln for ln in lines if ln.startswith(name + " "))
+    tokens = line.split()
+    return tokens[1:5], {k: v for k, _, v in (t.partition("=") for t in tokens[6:])}
+
+
+def test_two_fingers_one_flipped_known_answer():
+    lines, devices = merged(NET)
+    assert devices == 2                      # X1 + X3 (parallel, one flipped), X4 apart
+    nets, p = mos(lines, "X1")
+    assert nets == ["S", "L0", "b0", "VSS"]
+    assert float(p["w"]) == pytest.approx(3.0e-6)
+    assert p["ng"] == "2"
+    # X3 is drawn b0 -> S: its as (0.285p) is on S, the merged drain; its ad (0.3p) on b0
+    assert float(p["ad"]) == pytest.approx(0.285e-12 + 0.285e-12)
+    assert float(p["as"]) == pytest.approx(0.51e-12 + 0.3e-12)
+    assert float(p["pd"]) == pytest.approx(1.88e-6 + 1.88e-6)
+    assert float(p["ps"]) == pytest.approx(3.68e-6 + 2e-6)
+    assert p["l"] == "0.13u" and p["pre_layout"] == "0"
+    assert not any(ln.startswith("X3 ") for ln in lines)
+
+
+def test_other_lines_are_kept_in_place():
+    lines, _ = merged(NET)
+    assert "X2 b0 VSS cap_cmim l=3.2u w=3.2u" in lines
+    assert "Cw0 S b0 1.5e-15" in lines
+    assert lines[0] == "* test netlist" and lines[-1] == ".ends side"
+    assert mos(lines, "X4")[1]["w"] == "6.7e-07"
+
+
+def test_different_length_in_a_group_fails():
+    bad = NET.replace("X3 b0 L0 S VSS sg13_lv_nmos ad=0.3p pd=2u as=0.285p ps=1.88u w=1.5u l=0.13u",
+                      "X3 b0 L0 S VSS sg13_lv_nmos ad=0.3p pd=2u as=0.285p ps=1.88u w=1.5u l=0.26u")
+    with pytest.raises(mf.MergeError):
+        merged(bad)
+
+
+@pytest.mark.parametrize("line", ["X9 S L0 b0 sg13_lv_nmos w=1u l=0.13u",
+                                  "X9 S L0 b0 VSS sg13_lv_nmos w=1x l=0.13u",
+                                  "X9 S L0 b0 VSS sg13_lv_nmos w=1u l=0.13u junk",
+                                  "X9 S L0 b0 VSS sg13_lv_nmos l=0.13u"])
+def test_garbled_mos_line_fails(line):
+    with pytest.raises(mf.MergeError):
+        merged(NET.replace(".ends side", line + "\n.ends side"))
+
+
+def test_command_fails_on_a_missing_file_and_writes_nothing(tmp_path):
+    out = tmp_path / "out.spice"
+    res = subprocess.run([sys.executable, "-m", "layout.merge_fingers", str(tmp_path / "none"),
+                          str(out)], cwd=ROOT, capture_output=True, text=True)
+    assert res.returncode != 0 and "error" in res.stderr
+    assert not out.exists()
+
+
+def test_command_fails_on_a_netlist_without_mos(tmp_path):
+    src = tmp_path / "in.spice"
+    src.write_text(".subckt a VSS\nX2 b0 VSS cap_cmim l=3.2u w=3.2u\n.ends a\n")
+    res = subprocess.run([sys.executable, "-m", "layout.merge_fingers", str(src),
+                          str(tmp_path / "out.spice")], cwd=ROOT, capture_output=True, text=True)
+    assert res.returncode != 0
+
+
+def test_command_writes_a_marked_file(tmp_path):
+    src = tmp_path / "in.spice"
+    src.write_text(NET)
+    out = tmp_path / "out.spice"
+    res = subprocess.run([sys.executable, "-m", "layout.merge_fingers", str(src), str(out)],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert res.returncode == 0, res.stderr
+    assert "3 fingers into 2 devices" in res.stdout
+    assert out.read_text().startswith("* merged")

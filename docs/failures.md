@@ -98,3 +98,15 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
 - Cause: ngspice's `if` does not expand `{$i}`, so the per-release checks were skipped.
 - Fix: each value is copied into a plain vector with `let` before its `if`; a planted swap of two
   lines in a copy then gave in_order = 0.
+
+## VCM moved to 0.155 V on runs of the faulty tone plan (ideal-phase runs, ss_cold)
+- Seen: the design review, L7: the move of the core's common mode from 0.3 V to 0.155 V rested on
+  ideal-phase runs whose HR at 0.3 V included intermodulation products of the three tones on the
+  residue bins (the first tone plan, the design review, L1).
+- Cause: with the first plan the amplifier's and the switches' distortion read as a rejection
+  loss, so the switches' headroom at 0.3 V looked like the only limit.
+- Fix: the comparison again with the corrected plan (the recorded runs, "Ideal-phase runs: the
+  core's common mode"; schematic): the ideal-phase runs keep HR at least 39.2 dB at every corner
+  even at 0.3 V, but the whole circuit at ss_cold reads HR3 37.4 / 36.2 dB at 100 / 400 MHz
+  there, so the ideal phases understate what VCM costs. apus_bias's RV is now 3.5 um (VCM 0.25 V):
+  HR3 39.4 / 39.2 dB on the whole circuit at ss_cold.

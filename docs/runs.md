@@ -104,3 +104,135 @@ rfa_wireload_unit 44.1, 46.1, 43.7, 42.6 deg.
 
 Sequencer: seq_rtl failures 0, unknowns 0 (16,640 checks); seq_flow setup slack 0.111 ns, hold
 slack 0.121 ns, violations 0 (about 90 CPU s on 2 cores).
+
+## Ideal-phase runs: the core's common mode
+
+The design review, L7. Ideal-phase runs: the schematic of apus_bias, apus_rfa, two apus_core_side,
+apus_hist and four apus_obuf (the RF amplifier and the core as transistors) with the eight phases
+from ideal pulse sources, 25 ps edges through 50 ohm, 12.5 % each (benches/core_ideal.sp), the
+mixer's source, tones, pin loads and window, and the mixer's figures (measure.mixer). The tone
+plan is the corrected one: the wanted at fc + 4 bins, the 3rd-harmonic tone at 3 fc + 2, the 5th
+at 5 fc - 1, Nw = 96. VCM is set by the length of apus_bias's RV (rppd, 1 um wide) and measured in
+each run (window mean). hr3 / hr5 are the worse of I and Q; "room" is VDD - VCM - abs(Vgs,p) of
+the output followers (window means; the architecture's buffer headroom budget asks at least
+0.15 V at ss_cold); "product" is the largest in-band intermodulation product (imd_max_dbc, not a
+row); CPU is ngspice's transient time, one run a core, three runs at a time.
+
+Design of 00:12 (spice/ at 00:12: apus_core_side with the C_B trim at 1.31 x 1.31 um, transfer
+fingers 8.04 / 3.35 um and no estimated wire loads; RV swept), `make vcm_sweep`, that is for each
+corner C: `signoff sim signoff/apus.toml core_ideal --corner C --samples 0 -j 3 --at
+fc=100e6,400e6 --at rv_l=2.05u,2.7u,3.5u,4.3u --out build/signoff/vcm_sweep_C`:
+
+| corner | fc (MHz) | RV (um) | VCM (V) | hr3 / hr5 (dB) | ir (dB) | gain (dB) | room (V) | product (dBc) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 100 | 2.05 | 0.158 | 39.87 / 39.60 | 75.2 | 8.73 | 0.527 | -54.4 | 1.7 |
+| tt | 400 | 2.05 | 0.158 | 41.91 / 43.62 | 82.9 | 8.43 | 0.527 | -55.7 | 1.6 |
+| ss_hot | 100 | 2.05 | 0.159 | 39.97 / 39.98 | 82.2 | 8.59 | 0.393 | -46.5 | 1.7 |
+| ss_hot | 400 | 2.05 | 0.159 | 42.31 / 43.90 | 85.9 | 8.20 | 0.393 | -48.8 | 1.4 |
+| ss_cold | 100 | 2.05 | 0.157 | 40.12 / 40.00 | 78.4 | 9.12 | 0.351 | -43.5 | 1.4 |
+| ss_cold | 400 | 2.05 | 0.156 | 42.32 / 43.82 | 97.0 | 8.75 | 0.351 | -45.6 | 1.1 |
+| ff_cold | 100 | 2.05 | 0.158 | 40.06 / 39.86 | 78.2 | 8.59 | 0.665 | -56.3 | 1.4 |
+| ff_cold | 400 | 2.05 | 0.158 | 41.79 / 43.04 | 85.5 | 8.38 | 0.665 | -57.3 | 1.2 |
+| tt | 100 | 2.7 | 0.200 | 39.79 / 39.63 | 75.3 | 8.73 | 0.486 | -54.2 | 1.7 |
+| tt | 400 | 2.7 | 0.200 | 41.88 / 43.40 | 82.0 | 8.42 | 0.486 | -54.0 | 1.6 |
+| ss_hot | 100 | 2.7 | 0.203 | 40.13 / 39.95 | 83.9 | 8.53 | 0.352 | -45.9 | 1.7 |
+| ss_hot | 400 | 2.7 | 0.202 | 42.38 / 43.71 | 85.0 | 8.12 | 0.352 | -46.2 | 1.3 |
+| ss_cold | 100 | 2.7 | 0.199 | 40.20 / 40.01 | 87.2 | 9.08 | 0.311 | -42.3 | 1.2 |
+| ss_cold | 400 | 2.7 | 0.197 | 42.30 / 43.52 | 80.8 | 8.67 | 0.312 | -42.6 | 1.1 |
+| ff_cold | 100 | 2.7 | 0.199 | 39.97 / 39.86 | 75.4 | 8.60 | 0.625 | -57.1 | 1.5 |
+| ff_cold | 400 | 2.7 | 0.199 | 41.64 / 43.12 | 82.0 | 8.39 | 0.626 | -57.0 | 1.2 |
+| tt | 100 | 3.5 | 0.252 | 39.87 / 39.71 | 77.2 | 8.71 | 0.437 | -54.2 | 1.6 |
+| tt | 400 | 3.5 | 0.250 | 41.84 / 43.48 | 104.1 | 8.41 | 0.438 | -51.8 | 1.7 |
+| ss_hot | 100 | 3.5 | 0.256 | 40.17 / 39.85 | 79.7 | 8.43 | 0.302 | -43.9 | 1.7 |
+| ss_hot | 400 | 3.5 | 0.254 | 42.17 / 43.24 | 76.2 | 7.96 | 0.304 | -42.3 | 1.3 |
+| ss_cold | 100 | 3.5 | 0.249 | 40.09 / 39.91 | 83.5 | 8.99 | 0.264 | -39.3 | 1.5 |
+| ss_cold | 400 | 3.5 | 0.247 | 41.79 / 42.50 | 70.1 | 8.48 | 0.265 | -38.3 | 1.2 |
+| ff_cold | 100 | 3.5 | 0.249 | 39.83 / 39.79 | 74.1 | 8.61 | 0.577 | -59.1 | 1.5 |
+| ff_cold | 400 | 3.5 | 0.248 | 41.57 / 43.03 | 82.6 | 8.40 | 0.578 | -57.2 | 1.3 |
+| tt | 100 | 4.3 | 0.302 | 39.93 / 39.63 | 81.8 | 8.68 | 0.389 | -52.3 | 1.8 |
+| tt | 400 | 4.3 | 0.300 | 41.78 / 43.38 | 87.9 | 8.37 | 0.391 | -49.6 | 1.4 |
+| ss_hot | 100 | 4.3 | 0.307 | 39.97 / 39.67 | 77.7 | 8.24 | 0.255 | -40.5 | 1.5 |
+| ss_hot | 400 | 4.3 | 0.304 | 41.61 / 41.56 | 65.9 | 7.65 | 0.257 | -37.8 | 1.3 |
+| ss_cold | 100 | 4.3 | 0.298 | 39.16 / 39.72 | 72.0 | 8.79 | 0.218 | -34.8 | 1.2 |
+| ss_cold | 400 | 4.3 | 0.295 | 40.67 / 40.07 | 58.2 | 8.09 | 0.220 | -33.8 | 1.2 |
+| ff_cold | 100 | 4.3 | 0.298 | 40.06 / 39.71 | 81.4 | 8.62 | 0.530 | -62.8 | 1.6 |
+| ff_cold | 400 | 4.3 | 0.297 | 41.57 / 42.97 | 98.3 | 8.41 | 0.531 | -57.9 | 1.3 |
+
+Worst over the four corners and both band edges: RV 2.05 um (VCM 0.157 V) 39.87 / 39.60 dB; 2.7 um
+(0.20 V) 39.79 / 39.63 dB; 3.5 um (0.25 V) 39.83 / 39.71 dB; 4.3 um (0.30 V) 39.16 / 39.63 dB. At
+100 MHz HR sits near 40 dB at every corner and every VCM (the low-band-edge limit of the design
+review, L5); VCM shows at the slow corners: at ss_cold 0.3 V costs 0.96 dB of HR3 at 100 MHz and
+1.65 / 3.75 dB of HR3 / HR5 at 400 MHz against 0.157 V, lowers image rejection to 58 dB (far above
+its 30 dB row) and lifts the largest in-band product from -44 to -34 dBc; at ss_hot, 400 MHz, it
+costs 0.70 / 2.34 dB of HR3 / HR5 and 0.55 dB of gain. The buffer headroom holds at every VCM: 0.218 V at ss_cold with 0.3 V.
+
+Whole-circuit checks at ss_cold (mixer bench, every block as transistors, schematic, the same
+design of 00:12; `signoff sim signoff/apus.toml mixer --corner ss_cold --at fc=F --samples 0 -j 1`
+with RV 4.3 um, and the same from a copy of the configuration whose apus_bias has RV 2.05 or
+3.5 um, own --out folders; 15 to 20 CPU minutes each, wall time of runs two or three at a time):
+
+| RV (um), VCM | fc (MHz) | hr3 / hr5 (dB) | ir (dB) | gain (dB) | product (dBc) | ideal-phase hr3 / hr5 (dB) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| 2.05, 0.157 V | 100 | 40.03 / 39.64 | 78.6 | 9.06 | -40.5 | 40.12 / 40.00 | 19.1 |
+| 2.05, 0.157 V | 400 | 41.88 / 42.80 | 82.0 | 8.69 | -46.5 | 42.32 / 43.82 | 15.7 |
+| 3.5, 0.25 V | 100 | 39.39 / 39.63 | 78.0 | 8.90 | -35.5 | 40.09 / 39.91 | 19.7 |
+| 3.5, 0.25 V | 400 | 39.21 / 42.19 | 63.2 | 8.51 | -37.6 | 41.79 / 42.50 | 15.2 |
+| 4.3, 0.30 V | 100 | 37.35 / 39.85 | 59.4 | 8.65 | -30.4 | 39.16 / 39.72 | 18.6 |
+| 4.3, 0.30 V | 400 | 36.24 / 41.45 | 54.4 | 8.31 | -32.4 | 40.67 / 40.07 | 15.4 |
+
+Start-up with RV 4.3 um (startup bench, whole circuit, ss_hot, 100 MHz, `signoff sim
+signoff/apus.toml startup --corner ss_hot --samples 0 -j 1`): settle_ns 780 (history nodes; S
+750, VCM 560), against 580 ns at 0.155 V (CI run of commit dcd0ead); 19.7 CPU minutes.
+
+Reading: the ideal phases show only part of what VCM costs. On the whole circuit 0.3 V loses
+2.7 dB of HR3 at 100 MHz and 5.6 dB at 400 MHz against 0.157 V and falls under the 38 dB aimed at
+(still above the 35 dB row); 0.25 V keeps 39.2 dB. What the real phases add (their edges, their
+shorter tracking time, the phase generator's supply) is not separated yet.
+
+Chosen: RV = 3.5 um (about 0.97 kohm; VCM 0.247 to 0.256 V over the corners), the highest VCM
+tried that keeps HR at least 3 dB above the 35 dB row on the whole circuit at ss_cold and on the
+ideal-phase bench at every corner and band edge (39.83 / 39.71 dB worst). 0.25 V is 0.05 V under
+the specification's 0.3 V: a departure for the datasheet. The whole circuit at ss_hot and the
+start-up at 0.25 V were not run. apus_bias carries RV as the default of its parameter l_rv.
+
+Earlier passes, superseded because apus_core_side changed under them (same commands, other
+--out folders):
+
+- Design of 23:45 (apus_core_side with estimated wire loads, 40 fF on S and 20 fF on each history
+  node, C_B trim 1.7 x 1.7 um), ss_cold, the review's comparison: RV 2.05 / 2.7 / 3.5 / 4.3 um
+  (VCM 0.157 / 0.199 / 0.249 / 0.298 V) read hr3 / hr5 41.88 / 41.34, 42.07 / 41.21, 41.96 / 41.20,
+  41.13 / 40.85 dB at 100 MHz and 44.70 / 44.73, 44.55 / 44.33, 43.52 / 43.04, 41.71 / 40.31 dB at
+  400 MHz (1.2 to 1.7 CPU min each).
+- A first `make vcm_sweep` straddled two edits of the side's C_B trim (1.7 um at tt and ss_hot,
+  1.44 um at ss_cold and ff_cold): 0.5 to 2.3 dB higher than the table, the same ranking; worst at
+  4.3 um 39.78 dB (ss_cold, 100 MHz, C_B trim 1.44 um).
+
+The schematic's HR now depends on the trim, which was re-sized from the extracted side (whose
+wiring adds to C_B and C_S): without that wiring the schematic leaves C_B/C_S under its target,
+so these runs are not the drawn core's figures.
+
+## Ideal-phase runs: S-path resistance ramp
+
+The design review, L3. Ideal-phase runs as above (schematic of the RF amplifier and core, ideal
+phases, benches/core_ideal.sp), typical, 400 MHz, design of 00:12 with RV 4.3 um (VCM 0.300 V).
+With rstep above 0 the deck replaces each apus_core_side by a bench stand-in with the same eight
+apus_core_cell in which cell k reaches S through its own k x rstep ohms (benches/core_ideal_ramp.inc;
+0.27 ps of sampling delay per ohm for a 17.3 Cu cell, the architecture, Budgets, S path), on both
+sides alike. `make s_ramp`, that is `signoff sim signoff/apus.toml core_ideal --corner tt --samples
+0 -j 3 --schematic --at fc=400e6 --at rstep=0,1,3 --out build/signoff/s_ramp`; the 0.001 and
+0.143 ohm runs by the same command with --at rstep=0.001 and 0.143 and folders of their own.
+
+| S path | spread across the cells | hr3 / hr5 (dB) | ir (dB) | gain (dB) | CPU (min) |
+|---|---|---|---|---|---|
+| apus_core_side (rstep 0) | none | 41.78 / 43.39 | 87.9 | 8.37 | 1.5 |
+| stand-in, 0.001 ohm a cell | 0.007 ohm | 41.78 / 43.38 | 87.5 | 8.37 | 1.2 |
+| stand-in, 0.143 ohm a cell | 1 ohm, about 0.27 ps (the budget) | 41.79 / 43.53 | 77.0 | 8.37 | 1.3 |
+| stand-in, 1 ohm a cell | 7 ohm, about 1.9 ps | 40.93 / 43.23 | 63.1 | 8.39 | 1.5 |
+| stand-in, 3 ohm a cell | 21 ohm, about 5.7 ps | 37.79 / 42.25 | 54.2 | 8.41 | 1.5 |
+
+Reading: the stand-in at 0.001 ohm a cell reads as the product's side, so the ramp alone moves the
+figures. A ramp of 3 ohm a cell costs 4.0 dB of HR3 and 1.1 dB of HR5 and takes HR3 under the
+38 dB aimed at, at typical; it is the 3rd residue, not the 5th, that the ramp feeds here (the
+review's estimate with ideal weights, HR5 near 36.7 dB, named the 5th). A spread of 1 ohm, the
+budget, leaves HR within 0.15 dB and image rejection at 77 dB: the 1 ohm budget is enough here;
+7 ohm of spread already costs 0.85 dB of HR3 and 25 dB of image rejection.
