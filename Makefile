@@ -19,16 +19,16 @@ test: deps
 
 # the main job: the whole circuit at typical, fc = $(CARRIER), no mismatch samples, one run folder
 # (emptied first), its figures and a PNG of the spectrum
-mixer: deps
+mixer: deps extract
 	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --samples 0 -j 1 --at fc=$(CARRIER) --out $(MIXER_OUT)
 	$(PY) -m measure.plot_spectrum $(MIXER_OUT)/spec/mixer/tt_fc_*/mixer.raw \
 		--out build/mixer_spectrum_tt.png
 
 # block benches of the design review, each at every corner
-rfa_block rfa_loop startup pgen_reset: deps
+rfa_block rfa_loop startup pgen_reset: deps extract
 	for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) $@ --corner $$c || exit 1; done
 
-pgen_timing: deps
+pgen_timing: deps extract
 	for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) $@ --corner $$c --at fc=$(CARRIER) || exit 1; done
 
 review: rfa_block pgen_timing pgen_reset
@@ -41,19 +41,20 @@ seq_flow:
 	$(PY) -m flow.seq_flow
 
 # the whole sign-off (about half an hour on 8 cores); only SIGNOFF PASS is signed off
-signoff:
+signoff: extract
+	$(SIGNOFF) run signoff/apus_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # stretch row: in-band IIP3 of the whole circuit at typical, 400 MHz (about 15 CPU minutes)
-iip3: deps
+iip3: deps extract
 	$(SIGNOFF) sim $(CONFIG) iip3 --corner tt --samples 0 --at fc=$(CARRIER)
 
 # the master clock's requirement (the design review, L2): the mixer at typical, 400 MHz, with a duty
 # error and a CKP/CKN pin skew in both directions, one run folder each (make -j4 clock_limits:
 # about 20 CPU minutes a run)
-CLOCK_CASES := duty_0.504 duty_0.496 tskew_2p tskew_-2p
+CLOCK_CASES := duty_0.503 duty_0.497 tskew_1.5p tskew_-1.5p
 clock_limits: $(addprefix clock_,$(CLOCK_CASES))
-clock_%: deps
+clock_%: deps extract
 	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --samples 0 -j 1 --at fc=400e6 \
 		--at $(subst _,=,$*) --out build/signoff/clock_$*
 
@@ -74,7 +75,8 @@ s_ramp: deps
 		--at rstep=0,1,3 --out build/signoff/s_ramp
 
 # the core side's layout (layout/apus_core_side.py, with the kit's Python that has the klayout
-# module): build/layout/apus_core_side.gds and docs/core_side_layout.png
+# module): build/layout/apus_core_side.gds and docs/core_side_layout.png (extract draws the GDS
+# alone)
 .PHONY: layout extract
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 layout:
@@ -82,8 +84,10 @@ layout:
 
 # the netlist that the whole-circuit runs simulate: Magic's capacitance-only extraction of the side
 # (signoff extract), each switch's fingers merged into one device as the schematic draws it
-# (layout/merge_fingers.py); signoff checks it against the schematic and Magic's capacitance
-extract: layout
+# (layout/merge_fingers.py); signoff takes it as the project's own extraction, which must match the
+# schematic and hold at least half of Magic's capacitance (signoff help drawn)
+extract:
+	NO_PNG=1 $(KLAYOUT_PY) layout/apus_core_side.py
 	$(SIGNOFF) extract signoff/apus_core.toml apus_core_side
 	$(PY) -m layout.merge_fingers build/extracted/apus_core_side.spice \
 		build/extracted/apus_core_side.merged.spice

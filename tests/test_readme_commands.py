@@ -46,6 +46,10 @@ def signoff_sim_line(out):
 def test_main_job_arguments(env):
     out = dry_run("mixer", env)
     assert "f77" not in out
+    # the whole circuit simulates the drawn core side: its netlist is made first, in a fresh clone
+    extract = out.find("signoff extract signoff/apus_core.toml apus_core_side")
+    merge = out.find("-m layout.merge_fingers")
+    assert 0 <= extract < merge < out.find("signoff sim")
     args = signoff_sim_line(out)
     assert args[2:4] == ["signoff/apus.toml", "mixer"]
     opts = {a: b for a, b in zip(args, args[1:]) if a.startswith("--")}
