@@ -41,9 +41,9 @@ def plot(run_dir, png):
     fig, ax = plt.subplots(figsize=(5.0, 3.0), dpi=100)
     for name, style in (("I", "o-"), ("Q", "s--")):
         ax.plot(bins, 20 * np.log10(amps[name] / ref), style, ms=3, lw=1, label=name)
-    for key, label in (("kw", "wanted"), ("k3", "3rd residue"), ("k5", "5th residue")):
-        ax.axvline(par[key], color="grey", lw=0.5)
-        ax.text(par[key], 3, label, rotation=90, fontsize=7, va="bottom", ha="right")
+    for label, k in marker_bins(par).items():
+        ax.axvline(k, color="grey", lw=0.5)
+        ax.text(k, 3, label, rotation=90, fontsize=7, va="bottom", ha="right")
     ax.set_xlabel(f"baseband bin (fc/{par['nw']} = {par['fc'] / par['nw'] / 1e6:.3g} MHz)")
     ax.set_ylabel("dB re wanted on I")
     ax.set_ylim(-90, 20)
@@ -52,6 +52,12 @@ def plot(run_dir, png):
     fig.tight_layout()
     fig.savefig(png)
     return png
+
+
+def marker_bins(par):
+    """Output bins of the wanted and the two residues: a tone at 3 fc + k3 or 5 fc + k5 bins (k
+    signed) leaves its residue on bin |k| of the real outputs, as measure.mixer reads it."""
+    return {"wanted": par["kw"], "3rd residue": abs(par["k3"]), "5th residue": abs(par["k5"])}
 
 
 def main(argv=None):

@@ -22,3 +22,8 @@ def test_bins_of_a_known_run(tmp_path):
 
 def test_missing_run_fails(tmp_path):
     assert plot_spectrum.main([str(tmp_path), "--out", str(tmp_path / "x.png")]) == 1
+
+
+def test_residue_markers_sit_on_the_bins_that_the_mixer_reads():
+    marks = plot_spectrum.marker_bins({"kw": 4, "k3": 2, "k5": -1})
+    assert marks == {"wanted": 4, "3rd residue": 2, "5th residue": 1}

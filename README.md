@@ -12,7 +12,7 @@ master clock; PMOS source followers buffer the four outputs.
 ```
         VDD  IBIAS                          CKP CKN (4 fc)            RSTB
          |     |                               |   |                    |
-       +-----------+ VCM 0.3 V, VBP          +---------------------+    |
+       +-----------+ VCM 0.25 V, VBP         +---------------------+    |
        | apus_bias |------------------------>| apus_pgen           |<---+
        +-----------+        |                | clock rx, Johnson   |    |
                             v                | div-4, window       | RUN +-----------+
@@ -28,41 +28,53 @@ RFN -+ | inv, rppd |             |           +---------------------+ FC  +------
 
 Every block is hand-written SPICE on the kit's sg13_lv MOS, cap_cmim and rppd (spice/, one block a
 file; spice/apus_top.spice wires them). The start-up sequencer apus_ctl is kit standard cells, also
-written as RTL (rtl/apus_ctl.sv) that goes through the kit's stock OpenROAD flow (flow/).
+written as RTL (rtl/apus_ctl.sv) that goes through the kit's stock OpenROAD flow (flow/). One side
+of the core, apus_core_side, is drawn by a klayout.db script with the kit's PCells
+(layout/apus_core_side.py): DRC-clean, LVS-matched, and extracted (capacitance only) into every
+whole-circuit run.
+
+![the drawn core side](docs/core_side_layout.png)
 
 ## Results
 
-Schematic figures of the whole circuit (every block as transistors), from the CI run of commit
-dcd0ead (`signoff run signoff/apus.toml` on a clean clone); the worst over the corners tt, ss_hot,
-ss_cold, ff_cold and over 100 and 400 MHz unless the row says otherwise. docs/datasheet.md has
-every corner, docs/runs.md every run and its CPU cost.
+Figures of the whole circuit, every block as transistors and the core side as drawn and extracted
+(capacitance only), from the CI run of commit ae62e47 (`bash .ci/run` on a clean clone: `signoff
+run signoff/apus.toml`, SIGNOFF OPEN with only the model's two rows failing, both on the pending
+list); the worst over the corners tt, ss_hot, ss_cold, ff_cold and over 100 and 400 MHz unless the
+row says otherwise. docs/datasheet.md has every corner, docs/runs.md every run and its CPU cost.
+signoff's table words every row "met on the schematic", since six of the seven blocks are
+schematics; the core side in each of these runs is its extracted netlist.
 
-| row (specification) | limit | worst, schematic | where |
+| row (specification) | limit | worst, extracted core | where |
 |---|---|---|---|
-| 3rd harmonic rejection, I and Q | at least 35 dB | 38.8 dB | ss_cold, 100 MHz |
-| 5th harmonic rejection, I and Q | at least 35 dB | 36.3 dB | ss_cold, 100 MHz |
-| lowest HR over the mismatch run (8 samples, typical, 400 MHz) | at least 28 dB | 34.7 dB | typical, 400 MHz |
-| image rejection, 400 MHz | at least 30 dB | 55.9 dB | ss_cold |
-| conversion gain from the source EMF | at least 3 dB | 8.8 dB | ss_hot, 400 MHz |
-| output offset sigma, I / Q (mismatch run) | at most 4 mV | 2.2 / 1.4 mV | typical, 400 MHz |
-| supply power, 400 MHz, typical | at most 20 mW | 16.4 mW | typical |
-| RF amplifier loop phase margin (common mode, the lower) | at least 45 deg | 80.8 deg | tt |
-| start-up settling of the core common mode | at most 1000 ns | 580 ns | ss_hot (470 to 580 ns over the corners) |
+| 3rd harmonic rejection, I and Q | at least 35 dB | 39.27 dB | ss_cold, 100 MHz |
+| 5th harmonic rejection, I and Q | at least 35 dB | 38.96 dB | ff_cold, 100 MHz |
+| lowest HR over the mismatch run (8 samples, typical, 400 MHz) | at least 28 dB | 35.14 dB | typical, 400 MHz |
+| image rejection, 400 MHz | at least 30 dB | 48.2 dB | ss_cold |
+| conversion gain from the source EMF | at least 3 dB | 8.06 dB | ss_hot, 400 MHz |
+| output offset sigma, I / Q (mismatch run) | at most 4 mV | 1.79 / 1.02 mV | typical, 400 MHz |
+| supply power, 400 MHz, typical | at most 20 mW | 16.7 mW | typical |
+| RF amplifier loop phase margin (common mode, the lower) | at least 45 deg | 81.8 deg | tt |
+| start-up settling of the core common mode | at most 1000 ns | 730 ns | ss_hot (580 to 730 ns over the corners) |
 | sequencer logic: bench failures, reset unknowns | 0, 0 | 0, 0 | RTL, Icarus |
 | sequencer routed: setup / hold slack, violations | at least 0 ns, 0 | 0.111 / 0.121 ns, 0 | slow / fast |
 | noise figure (model) | at most 12 dB | not built yet | |
-| in-band IIP3 (stretch) | at least -6 dBm | -2.8 dBm | typical, 400 MHz |
+| in-band IIP3 (stretch) | at least -6 dBm | -5.48 dBm | typical, 400 MHz |
+
+The core side alone (`signoff run signoff/apus_core.toml`, same CI run): SIGNOFF PASS, DRC zero
+errors, LVS match, each cell's effective C_B/C_S within 0.228 % of its target at every corner
+(limit 0.38 %), the planted layout fault caught by LVS.
 
 ![output spectrum at typical, 400 MHz](docs/mixer_spectrum_tt_400.png)
 
-Every figure above comes from the schematic (no block is drawn yet; the core's layout is pending,
-so the harmonic-rejection rows are met on the schematic only). What is not met or not built yet is
-listed, with its reason, in signoff/pending, which CI prints.
+The core side is drawn; the other blocks are schematics with estimated wire loads. What is not met
+or not built yet is listed, with its reason, in signoff/pending, which CI prints.
 
 ## Use
 
-The main job, the whole circuit at typical at 400 MHz: its figures, and a PNG of the output spectrum
-in build/mixer_spectrum_tt.png (about 16 CPU minutes):
+The main job, the whole circuit at typical at 400 MHz (the core side drawn and extracted first):
+its figures, and a PNG of the output spectrum in build/mixer_spectrum_tt.png (about 16 CPU
+minutes; `make mixer CARRIER=100e6` for the low band edge):
 
     make mixer
 
@@ -71,19 +83,26 @@ The tests (measurement code, model, logic benches and flow parsers):
     make test
 
 Both install the Python packages they need (requirements.txt). The project needs these tools on
-the machine: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, Verilator,
-OpenROAD-flow-scripts in $FLOW_HOME, and `signoff`, the project's sign-off. `make signoff` runs the
-whole sign-off (`signoff run signoff/apus.toml`, about 50 minutes on 8 cores); its last line is the
+the machine: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, a Python with the klayout module
+($PYTHON_EXE), Magic (through signoff), Icarus Verilog, Verilator, OpenROAD-flow-scripts in
+$FLOW_HOME, and `signoff`, the project's sign-off. `make signoff` runs the whole sign-off (`signoff
+run signoff/apus_core.toml`, the drawn core side, then `signoff run signoff/apus.toml`, about an
+hour on 8 cores); its last line is the
 verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that everything that failed is on
 the pending list).
 
 Other targets: `make rfa_block`, `make rfa_loop`, `make startup`, `make pgen_timing`,
-`make pgen_reset` (benches of the design review at every corner), `make seq_rtl`, `make seq_flow`.
+`make pgen_reset` (benches of the design review at every corner), `make -j4 clock_limits` (the
+master clock's requirement), `make vcm_sweep` and `make s_ramp` (ideal-phase core runs), `make
+layout` (the core side's GDS and PNG), `make extract` (the netlist the whole circuit simulates),
+`make seq_rtl`, `make seq_flow`.
 
 ## Layout of the project
 
 spice/ blocks, benches/ ngspice decks, measure/ measurement code (Python), model/ the core's LPTV
-model, rtl/ and flow/ the sequencer logic, signoff/ the sign-off configuration and the pending list,
+model, rtl/ and flow/ the sequencer logic, layout/ the core side's layout script and the merge of
+its extracted switch fingers, signoff/ the sign-off configurations (apus.toml, the whole circuit,
+kind models; apus_core.toml, the drawn core side, kind analog) and the pending list,
 tests/ (cases/ inputs written here, faults/ planted-bug patches), docs/ the datasheet, the design
 review table (docs/review.md), the recorded runs (docs/runs.md) and the design failures
 (docs/failures.md).

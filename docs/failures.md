@@ -110,3 +110,15 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
   even at 0.3 V, but the whole circuit at ss_cold reads HR3 37.4 / 36.2 dB at 100 / 400 MHz
   there, so the ideal phases understate what VCM costs. apus_bias's RV is now 3.5 um (VCM 0.25 V):
   HR3 39.4 / 39.2 dB on the whole circuit at ss_cold.
+
+## The spectrum plot marked the 5th residue on bin -1 (make mixer, the corrected tone plan)
+- Cause: measure.plot_spectrum drew the markers at k3 and k5 as the run wrote them; with the 5th
+  tone at 5 fc - 1 bin its residue sits on bin 1 of the real outputs.
+- Fix: the markers sit on |k|, as measure.mixer reads the residues (a test covers it).
+
+## magic stopped with signal 11 in `signoff extract` when HOME was unset (make mixer, clean clone)
+- Seen: `env -u HOME make mixer` in a fresh clone: "magic exited with -11" at the extraction; with
+  HOME set the same command ran through.
+- Cause: Magic's start-up with no HOME (a tool trap, not the design).
+- Fix: none in the project: .ci/run gives an empty or missing HOME a scratch folder before any
+  tool runs; a shell always has one.

@@ -8,17 +8,17 @@ from the schematic unless the row says otherwise.
 
 | id | finding | test or run | result |
 |---|---|---|---|
-| R1 | a self-biased inverter RFA loses its current at the slow corners | `make rfa_block` (benches/rfa_block.sp, every corner): RFA current, gain input to SP/SN loaded by the core, Rin, S11 | RFA current 8.32 mA tt, 7.58 ss_hot, 7.20 ss_cold, 9.15 ff_cold (-13.5 % / +10 %, within 20 %); gain input to SP/SN at 100 / 400 MHz 19.7/19.3 dB tt, 19.0/18.5 ss_hot, 20.0/19.6 ss_cold, 20.3/20.0 ff_cold (at least 19 dB typical and 17 dB every corner); Rin a side 44 to 45 ohm tt, 52 to 54 ss_hot, 46 to 48 ss_cold, 37 to 38 ff_cold, S11 -17 to -32 dB. Rin at ff_cold lies outside the 20 % budget (signoff/pending, rin_budget); S11 stays under -10 dB. Schematic, `signoff sim ... rfa_block --corner X`, the design of 18:45 |
+| R1 | a self-biased inverter RFA loses its current at the slow corners | `make rfa_block` (benches/rfa_block.sp, every corner): RFA current, gain input to SP/SN loaded by the core, Rin, S11 | RFA current 8.32 mA tt, 7.58 ss_hot, 7.20 ss_cold, 9.15 ff_cold (-13.5 % / +10 %, within 20 %); with Rf 580 ohm and the extracted core side as load (commit ae62e47, `signoff sim ... rfa_block` at each corner): gain input to SP/SN at 100 / 400 MHz 20.0/19.6 dB tt, 19.3/18.8 ss_hot, 20.4/19.9 ss_cold, 20.7/20.3 ff_cold (at least 19 dB typical and 17 dB every corner); Rin a side 48.7 to 49.8 ohm tt, 58.0 to 59.9 ss_hot, 51.2 to 52.8 ss_cold, 41.1 to 41.7 ff_cold, within the 50 ohm +/- 20 % budget; S11 -20 to -46 dB. With Rf 500 ohm (the first landing) Rin at ff_cold was 37 to 38 ohm |
 | R2 | windows that change inside the half period they gate | `make pgen_timing` (benches/pgen_timing.sp, 400 MHz, every corner): window margins, Lk rise delay and high time, edge time at the switch gate, falling-edge order, odd/even skew, non-overlap; a missing edge fails | met at every corner (400 MHz, final design): window margin 104 ps tt, 85 ss_hot, 75 ss_cold, 70 ff_cold (at least 60); edge at the switch gate 20, 28, 26, 16 ps (at most 40); odd/even skew 0.016, 0.005, 0.002, 0.010 ps (at most 0.5); non-overlap 18, 30, 25, 12 ps; phase_order 1 everywhere; pgen + ctl power 4.1 mW at typical (budget 5). A missing edge makes a measure fail and the run void |
 | R3 | two counters come out of reset misaligned | `make pgen_reset` (benches/pgen_reset.sp, every corner): RSTB released at eight points of the master period; reset_fails counts releases whose phases are out of order or missing | reset_fails = 0 at every corner: eight releases spread over one master period, the first phase after RUN is L2 every time and the eight phases follow in order (tt and ss_cold run with the load switches at VCM 0.3 V, before VCM moved; ss_hot and ff_cold at 0.155 V). A swapped pair of lines in a copy gave in_order = 0 |
 | R4 | the CPU budget against the tone bins and the IIR droop | docs/runs.md (the timed whole-circuit run, Cb/Cu, Nw, bins); tests/test_measure_mixer.py (droop lowers HR, never raises it); tests/test_model_lptv.py (droop in the LPTV model) | a 50 ns whole-circuit run at typical, 400 MHz, took 165 CPU s at reltol 1e-3 (8.2 s a carrier period; 13.2 s at 1e-4); a whole mixer run takes 16 to 25 CPU minutes, so twenty take about 45 minutes on 8 cores, over the 30 aimed at (signoff/pending, ci_time); Cb/Cu = 200, Nw = 96, wanted on bin 3 at 0.6 of the IIR corner; the droop tests pass |
 | R5 | the image-rejection sign of the weight table | tests/test_measure_mixer.py: synthetic I/Q built from the weight table in both sideband orders and with a reversed phase order; the mixer bench prints phase_order | passes: fc + d gives a large positive ir_db, fc - d a large negative one, a reversed order flips it |
 | R6 | reading outputs at the clock rate folds 2fc and 4fc products onto the residue bins | tests/test_measure_mixer.py and tests/test_measure_spectrum.py: a 2fc + d3 product 36 dB below the wanted moves HR3 by less than 0.1 dB; outputs are read on 64 points a carrier period | passes |
 | R7 | kT/C noise dominates the noise figure | the model's noise contributions by source | pending: the noise model is not built (signoff/pending, model) |
-| R8 | the HR budgets stack to almost no margin; extraction parasitics unbudgeted | the core's effective ratio on the schematic and after extraction | pending: the core is not drawn (signoff/pending, core_layout); the schematic's C_B trim of +2.4 % comes from the LPTV model (model.lptv) |
+| R8 | the HR budgets stack to almost no margin; extraction parasitics unbudgeted | the core side's own row, core_ratio (signoff/apus_core.toml: each cell's effective C_B/C_S, extracted side alone, every corner); the HR rows on the extracted core | the trim re-sized from the extraction (1.7 to 1.31 um); worst cell error against 12.29/5 0.146 to 0.228 % over the corners (limit 0.38 %, the 0.3 fF budget); HR at least 38.96 dB at every corner and band edge with the drawn core (CI run of commit ae62e47); see L4 |
 | R9 | sign-off can't see the sequencer to phase-generator interface | R2's bench at every corner; the mixer prints phase_order and phase_skew_ps at every corner and both band edges | R2's bench at every corner as above; the mixer prints phase_order = 1 and phase_skew_ps at every corner and both band edges (docs/runs.md). RUN is latched inside the phase generator while CK is high, so the first window edge keeps 71 to 106 ps of margin wherever RUN arrives |
 | R10 | the planted model fault was not short | the model bench runs block benches only | pending: the model bench is not built (signoff/pending, model, fault_model) |
-| R11 | the offset budget divided injection by Cb/Cs | offset rows over the mismatch run (offset_i, offset_q, 8 samples at typical) | met: over the 8 fixed-seed samples at typical, 400 MHz, the differential offset sigma is 2.2 mV on I and 1.4 mV on Q (row: at most 4 mV), the largest single offset 4.3 mV; the architecture's 2 mV budget a output is missed on I (signoff/pending, offset_budget). CI run of commit dcd0ead, schematic |
+| R11 | the offset budget divided injection by Cb/Cs | offset rows over the mismatch run (offset_i, offset_q, 8 samples at typical) | met: over the 8 fixed-seed samples at typical, 400 MHz, the differential offset sigma is 1.79 mV on I and 1.02 mV on Q (row: at most 4 mV; the architecture's 2 mV budget a output is met), the largest single offset 3.23 mV (CI run of commit ae62e47, core side extracted); 2.2 / 1.4 mV in the CI run of commit dcd0ead (schematic) |
 
 ## Second review of the plan (cases 1 to 4)
 
@@ -28,6 +28,24 @@ shows it.
 | case | what it says | what was done | state |
 |---|---|---|---|
 | 1 | the noise figure counts folding only from 7fc and 9fc, so its row can pass on a failing circuit | the rule is written into the model's part in signoff/pending: sum source and RFA noise over every harmonic 8m +/- 1 through the pole ahead of the sampler, until the rest is negligible, and budget that noise bandwidth | not built yet (the model) |
-| 2 | harmonic rejection depends on the master clock's duty cycle, which has no limit and is ideal in every bench | the phase generator's bench takes a duty parameter: at typical, 400 MHz, duty 0.51 gives -6.27 ps of odd/even skew and 0.49 gives +6.24 ps, as the case says; the receiver has no duty correction. Holding 0.5 ps needs 0.08 % of duty, which a correction loop could only reach with an offset near 1 mV | still open, listed (signoff/pending, clock_duty) |
+| 2 | harmonic rejection depends on the master clock's duty cycle, which has no limit and is ideal in every bench | the phase generator's bench takes a duty parameter: at typical, 400 MHz, duty 0.51 gives -6.27 ps of odd/even skew and 0.49 gives +6.24 ps, as the case says; the receiver has no duty correction. Holding 0.5 ps needs 0.08 % of duty, which a correction loop could only reach with an offset near 1 mV | answered by the design review's L2: the datasheet states the duty (50 % +/- 0.3 %) and pin-skew (+/-1.5 ps) limits at which HR holds 35 dB, from mixer runs at the limits in both directions (review table L2 below) |
 | 3 | the phase-margin bench can miss the RFA's common-mode loop | benches/rfa_loop.sp breaks the loop of the full differential amplifier with the floating-centre source in both modes (Middlebrook's double injection) and prints pm_dm_deg, pm_cm_deg and pm_deg, the lower; the project row rfa_stability_cm keeps the common-mode margin | at every corner the common-mode loop is the one that crosses unity (about 1.2 to 1.5 GHz, low-frequency loop gain about 22 dB) with 80.8 to 81.2 deg of margin; the differential loop gain peaks below unity except at ff_cold (146.6 deg). The rows rfa_stability and rfa_stability_cm are met; the planted fault rfa_wireload_unit takes pm_deg to 42.6 to 46.1 deg (fixed, met) |
 | 4 | the start-up bench measures the VCM reference, not the core common mode | benches/startup.sp runs the whole circuit from a supply ramp with every capacitor discharged and the phases running; measure.settle takes settle_ns from the slowest of VCM, SP, SN, the RFA outputs and the four history nodes | fixed: settle_ns 520 ns tt, 580 ss_hot, 570 ss_cold, 470 ff_cold (at most 1000; CI run of commit dcd0ead, schematic); VCM's source resistance is about 0.6 kohm. The first tt run, before VCM moved to 0.155 V, took 690 ns, the history nodes the slowest |
+
+## Review of the first landing (L1 to L8)
+
+The findings are those of the design review's third table (the review of the first landing). Each
+row names the test or run of this project that answers it and what it showed. "CI run" is the
+sign-off run of commit ae62e47 on a clean clone (docs/runs.md, "Sign-off run of commit ae62e47"),
+with the drawn core side extracted (capacitance only) in every whole-circuit run.
+
+| id | finding | test or run | result |
+|---|---|---|---|
+| L1 | the mixer's tone plan put intermodulation products on the residue bins | measure.tones enumerates a plan's products up to the 7th order that come down through the mixer's fundamental; tests/test_measure_tones.py reports the old plan (fc + 3, 3fc + 1, 5fc + 2 bins) and checks the new one and the mixer bench's own plan; measure.mixer prints imd_max_dbc and imd_bin, the largest in-band product; the mixer at every corner with the new plan (fc + 4, 3fc + 2, 5fc - 1 bins) | old plan: 8 collisions (f5 - f3 - fw on bin 2, 2f3 - f5 on DC, 3f3 - 2f5 on bin 1, and a 7th-order one on bin 3); new plan and the bench's: none. New plan at typical, 400 MHz (schematic, commit 44f2bbd): HR3/HR5 44.03/44.37 dB, image rejection 70.6 dB, gain 8.34 dB, largest product -52.9 dBc on bin 5, against 43.55/43.45 dB with the old plan (CI run of commit dcd0ead). Every corner with the new plan and the drawn core (CI run): HR3 39.27 to 41.81 dB, HR5 38.96 to 40.94 dB, image rejection 48.2 to 53.7 dB, largest in-band product -33.7 dBc (ss_cold, 100 MHz) to -56.6 dBc. Revisited with the new plan: VCM (L7) and the RF amplifier's feedback resistor, back to 580 ohm: Rin 41.1 to 59.2 ohm a side over the corners, within the 50 ohm +/- 20 % budget (rfa_block at each corner), for 0.1 to 0.3 dB of HR at the slow corners (ideal-phase runs); rfa_loop 82.8 to 83.5 deg. Noted: the eight phases pass their 7th harmonic, through which 2 f5 - f3 (7 fc - 4 bins) comes down on the wanted's bin; measure.tones lists such products apart (a third-order product at 7 fc, through the tracking pole) |
+| L2 | HR depends on the master clock's duty and CKP/CKN skew | `make clock_limits`: the mixer at typical, 400 MHz, with a duty error and a CKN lag in both directions (benches/fixture_run.inc, duty and tskew) | on the circuit of commit ae62e47 (drawn core, extracted): duty 50.3 % and 49.7 % give HR 38.71 and 37.44 dB (odd/even skew -1.95 / +1.72 ps), CKN 1.5 ps late and early 38.49 and 37.22 dB (-1.80 / +1.63 ps); stated in the datasheet (Clock) as the requirement, each alone: duty 50 % +/- 0.3 %, pin skew within +/-1.5 ps. On the schematic of commit 44f2bbd, 49.5 % (34.56 dB) and CKN 3 ps early (33.72 dB) missed the row; one direction of skew is weaker, since the skew adds to the core's own residue with a sign. Both limits at once are not run |
+| L3 | capacitance-only extraction cannot see the S-net and plate resistance | layout/apus_core_side.py draws S as a balanced H tree and prints each cell's S-path and plate-path resistance from its geometry (the kit's typical sheet and via resistances; tests/test_layout_resistance.py); `make s_ramp`: an ideal-phase core run at typical, 400 MHz, with a deliberate ramp of resistance along the cells | S path 15.9 ohm to every cell, spread 0.000 ohm (budget 1 ohm); plate paths 17.3 ohm (C_B) and 43.1 ohm (C_S), the same R x C. Ramp (schematic, ideal phases, VCM 0.30 V): no ramp 41.78/43.39 dB; 1 ohm of spread 41.79/43.53 dB (image rejection 77 dB); 7 ohm 40.93/43.23 dB; 21 ohm (3 ohm a cell, about 5.7 ps) 37.79/42.25 dB and image rejection 54 dB: the ramp feeds the 3rd residue, and 1 ohm is enough |
+| L4 | plate wiring and switch diffusion unscaled between C_B and C_S | the core side's own row (signoff/apus_core.toml, core_ratio: each cell's effective C_B and C_S from the charge it delivers per volt, two S levels, extracted side alone, every corner); the trim unit re-sized from it | extracted, typical: C_B 233.3 to 234.1 fF, C_S 95.0 to 95.3 fF, ratio 2.4555 to 2.4598 against 12.29/5 = 2.458 (unscaled difference within +/-0.24 fF); ratio_err_max_pct 0.103 tt, 0.214 ss_hot, 0.194 ss_cold, 0.238 ff_cold (limit 0.38 %, the 0.3 fF budget over 5 Cu); trim 1.7 um -> 1.31 um. The plate wiring of C_S has 2.49 times C_B's resistance so that both plates see the same R x C. A planted fault (one C_S unit of every cell wired to C_B) fails LVS |
+| L5 | the model-agreement row at 400 MHz alone cannot fail | the locked row at both band edges; the agreement bench | not built yet (the model comes next; signoff/pending, model_agreement, agreement). Seen meanwhile: the ideal-phase runs read HR near 40 dB at 100 MHz at every corner and every VCM from 0.157 to 0.30 V, against 41.6 to 43.9 dB at 400 MHz (docs/runs.md, "Ideal-phase runs: the core's common mode"): a low-band-edge limit that does not move with the corner, for the model to name |
+| L6 | figures and texts that no longer match the design | read | README's diagram, apus_obuf's comment and the datasheet now say VCM 0.25 V, as built; the datasheet's transfer section takes its gain from the table's run; every figure names its run |
+| L7 | the core's common mode moved to 0.155 V on runs of the faulty tone plan | `make vcm_sweep` (ideal-phase runs of the RF amplifier and core, every corner and band edge, VCM 0.157, 0.20, 0.25, 0.30 V) and whole-circuit mixer runs at ss_cold | ideal phases: HR at least 39.2 dB everywhere even at 0.30 V. Whole circuit at ss_cold, schematic: HR3 37.4/36.2 dB at 100/400 MHz at 0.30 V, 39.4/39.2 dB at 0.25 V, 40.0/41.9 dB at 0.157 V. With the drawn core and Rf 580 ohm at ss_cold, 400 MHz: HR3 34.4 dB at 0.30 V (the row missed) and 38.1 dB at 0.25 V. Chosen: VCM 0.25 V (RV 3.5 um), the highest that keeps 3 dB at ss_cold; stated in the datasheet as a departure from the specification's 0.3 V |
+| L8 | the README's main command failed on a fresh machine | tests/test_readme_commands.py dry-runs the README's commands (`make -n`), with FC=f77 in the environment too, and checks the arguments: --corner tt, --samples 0, --at fc=400e6, one --out folder that the plot reads, the core side extracted first; `make mixer` once from a clean clone | the test passes (it fails on the old Makefile: FC took make's f77); `make mixer` from a clean clone of commit 1f002fe (with HOME set; with HOME unset Magic stopped at the extraction, docs/failures.md): HR3/HR5 41.81/40.94 dB, image rejection 53.0 dB, gain 8.78 dB, 16.7 mW, and the spectrum PNG in build/ |

@@ -236,3 +236,122 @@ figures. A ramp of 3 ohm a cell costs 4.0 dB of HR3 and 1.1 dB of HR5 and takes 
 review's estimate with ideal weights, HR5 near 36.7 dB, named the 5th). A spread of 1 ohm, the
 budget, leaves HR within 0.15 dB and image rejection at 77 dB: the 1 ohm budget is enough here;
 7 ohm of spread already costs 0.85 dB of HR3 and 25 dB of image rejection.
+
+## The corrected tone plan (the design review, L1)
+
+The mixer's tones moved from (fc + 3, 3 fc + 1, 5 fc + 2 bins) to (fc + 4, 3 fc + 2, 5 fc - 1
+bins), Nw = 96 (benches/mixer.sp); `python3 -m measure.tones 3 1 2` lists the old plan's eight
+collisions, `python3 -m measure.tones 4 2 -1` none. The same whole circuit under both plans:
+
+| plan | run | design | corner, fc | hr3 / hr5 (dB) | ir (dB) | gain (dB) | largest product (dBc) | CPU |
+|---|---|---|---|---|---|---|---|---|
+| old | CI run of commit dcd0ead | dcd0ead, VCM 0.155 V, Rf 500 ohm, schematic | tt, 400 MHz | 43.55 / 43.45 | 62.6 | 9.11 | not printed | 16 to 20 min |
+| new | `signoff sim signoff/apus.toml mixer --corner tt --samples 0 -j 1 --at fc=400e6` | commit 44f2bbd (the same circuit), schematic | tt, 400 MHz | 44.03 / 44.37 | 70.6 | 8.34 | -52.9 (bin 5) | 16.2 min |
+
+Every corner under the new plan, with the drawn core: "Sign-off run of commit ae62e47" below.
+
+## The drawn core in the whole circuit: VCM and the feedback resistor
+
+Whole-circuit mixer runs (`signoff sim signoff/apus.toml mixer --corner C --samples 0 -j 1 --at
+fc=F`) on a copy of the design of 01:00 with the core side's layout key (extracted, capacitance
+only, Magic's finger-by-finger netlist), Rf 580 ohm, and RV as named; several runs shared the
+cores, so the CPU figures (from the process table while running) are high:
+
+| RV, VCM | corner, fc | hr3 / hr5 (dB) | ir (dB) | gain (dB) | largest product (dBc) | CPU |
+|---|---|---|---|---|---|---|
+| 4.3 um, 0.30 V | tt, 400 MHz | 41.53 / 41.10 | 51.7 | 8.74 | -45.3 | 28 to 40 min |
+| 4.3 um, 0.30 V | ss_cold, 100 MHz | 37.81 / 39.95 | 49.3 | 9.08 | -28.8 | 28 to 40 min |
+| 4.3 um, 0.30 V | ss_cold, 400 MHz | 34.35 / 38.25 | 44.3 | 8.46 | -30.1 | 28 to 40 min |
+| 3.5 um, 0.25 V | ss_cold, 100 MHz | 39.25 / 39.49 | 52.9 | 9.36 | -33.6 | 28 to 40 min |
+| 3.5 um, 0.25 V | ss_cold, 400 MHz | 38.07 / 39.93 | 47.9 | 8.74 | -35.1 | 28 to 40 min |
+
+VCM 0.30 V misses the HR rows at ss_cold, 400 MHz, with the real phases; 0.25 V keeps 3 dB. The
+RF amplifier's feedback resistor at 580 ohm (rfa_block at each corner, the same copy): Rin 48.7 /
+49.4 ohm tt, 58.0 / 59.2 ss_hot, 51.2 / 52.3 ss_cold, 41.1 / 41.4 ff_cold at 100 / 400 MHz (500
+ohm: 37.3 to 53.8 ohm); gain input to SP/SN 18.9 to 20.8 dB; rfa_loop pm_deg 82.8 tt, 83.4 ss_hot,
+83.5 ss_cold, 82.8 ff_cold; with the planted fault rfa_wireload_unit 44.4, 46.5, 44.1, 42.9 deg
+(caught). The ideal-phase runs with Rf 580 ohm at VCM 0.30 V read HR at least 39.0 dB over the
+corners and band edges (39.2 dB with 500 ohm).
+
+## The extracted side's fingers, merged
+
+Magic extracts the kit's multi-finger MOS finger by finger: 272 devices a side where the
+schematic has 32. The ideal-phase core bench at typical, 400 MHz (RF amplifier and core, the core
+side extracted, VCM 0.30 V, Rf 580 ohm):
+
+| netlist | reltol | CPU | hr3 / hr5 (dB) | ir (dB) | gain (dB) |
+|---|---|---|---|---|---|
+| schematic | 1e-3 | 68 s | 42.05 / 43.73 | 76.4 | 9.16 |
+| Magic's, finger by finger | 1e-3 | 388 s | 42.34 / 42.36 | 54.2 | 8.78 |
+| fingers merged (layout/merge_fingers.py) | 1e-3 | 62 s | 42.48 / 41.92 | 53.3 | 8.79 |
+| Magic's, finger by finger | 1e-4 | not timed | 43.22 / 41.90 | 54.3 | 8.77 |
+| fingers merged | 1e-4 | not timed | 42.99 / 41.75 | 53.8 | 8.78 |
+
+The merged netlist reads as Magic's within 0.23 / 0.15 dB of HR and 0.6 dB of image rejection at
+reltol 1e-4, less than reltol 1e-3 moves either (0.5 dB of HR3); a whole-circuit run with Magic's
+netlist took about 30 CPU minutes against 16 on the schematic, so the sign-off simulates the
+merged one (`make extract`). Extraction itself costs image rejection (76 to 54 dB at this corner):
+the history tracks couple I to Q by 13 to 14 fF (the layout's own report).
+
+## The master clock's requirement (the design review, L2)
+
+The mixer at typical, 400 MHz, with a duty error of CKP/CKN (duty: CKP's high time over the
+master period; CKN its complement) or a lag of CKN behind CKP (tskew), one run each, `make -j4
+clock_limits` (CLOCK_CASES as named); the phase generator turns either into odd/even sampling skew
+(the mixer's phase_skew_ps):
+
+| design | case | odd/even skew (ps) | hr3 / hr5 (dB) | holds 35 dB |
+|---|---|---|---|---|
+| commit 44f2bbd (schematic, VCM 0.155 V, Rf 500 ohm) | none | -0.03 | 44.03 / 44.37 | yes |
+| same | duty 0.505 | -3.16 | 36.38 / 36.84 | yes |
+| same | duty 0.495 | +3.11 | 39.76 / 34.56 | no |
+| same | CKN late by 3 ps | -3.32 | 35.66 / 35.90 | yes |
+| same | CKN early by 3 ps | +3.28 | 38.27 / 33.72 | no |
+| schematic of 00:10 (the core side's trim at 1.31 um without its extracted wiring: C_B/C_S under its target) | duty 0.504 | -2.54 | 36.43 / 40.03 | yes |
+| same | duty 0.496 | +2.47 | 42.96 / 35.19 | yes |
+| same | CKN late by 2 ps | -2.04 | 38.17 / 43.86 | yes |
+| same | CKN early by 2 ps | +2.01 | 41.81 / 36.62 | yes |
+| commit 1f002fe (the circuit of ae62e47: drawn core side extracted, VCM 0.25 V, Rf 580 ohm) | none (`make mixer` from a clean clone) | -0.10 | 41.82 / 40.94 | yes |
+| same | duty 0.503 | -1.95 | 38.71 / 39.03 | yes |
+| same | duty 0.497 | +1.72 | 41.10 / 37.44 | yes |
+| same | CKN late by 1.5 ps | -1.80 | 38.49 / 38.74 | yes |
+| same | CKN early by 1.5 ps | +1.63 | 40.29 / 37.22 | yes |
+
+About 18 to 30 CPU minutes a run (four at a time beside other runs). A duty error moves the odd
+phases by 6.5 ps per percent at 400 MHz and a pin skew by about 1.2 ps per ps; the skew adds to the
+core's own residue with a sign, so one direction is weaker than the other. The datasheet states the
+requirement from the last design's runs: duty 50 +/- 0.3 % and CKP/CKN skew within +/-1.5 ps, each
+alone (at least 37.2 dB there); both at their limits together are not covered by a run.
+
+## Sign-off run of commit ae62e47 (the drawn core side extracted), on a clean clone
+
+`bash .ci/run` in a fresh clone with HOME unset (CI=true), with five other whole-circuit runs
+sharing the machine for its first half hour: 161 tests passed; `make extract` (the layout script,
+Magic's extraction, 272 fingers merged into 32 devices); `signoff run signoff/apus_core.toml`:
+SIGNOFF PASS (DRC 16 s, LVS 2 s, spec 82 s, the layout fault 5 s); `signoff run
+signoff/apus.toml`: SIGNOFF OPEN, exit 0, spec 18 of 20 items passed (the two that failed, nf_dsb
+and model_agreement, are on the pending list: no model bench yet), faults 2 of 2 caught. The spec
+group took 3549 s of wall time; the whole CI 61 min 15 s of wall time and 332 CPU minutes (user).
+No ../shared beside this clone, so the lock check was not applicable here. Every whole-circuit
+figure has the core side's extracted netlist (capacitance only, fingers merged; signoff's run
+folder netlists/apus_core_side.spice, "extracted by the project") and the other blocks as
+schematics.
+
+Mixer, one run a corner and band edge: the table of the datasheet (Main figures). Worst: HR3 39.27
+dB (ss_cold, 100 MHz), HR5 38.96 dB (ff_cold, 100 MHz), image rejection 48.2 dB (ss_cold, 400 MHz),
+gain 8.06 dB (ss_hot, 400 MHz), power 16.72 mW at typical, 400 MHz (20.5 mW at ff_cold).
+
+Mixer, mismatch run (8 fixed-seed samples, typical, 400 MHz): HR (lower of 3rd and 5th, I and Q)
+40.92, 40.37, 37.39, 35.92, 40.57, 35.14, 39.41, 36.64 dB; offset I 3.23, 0.54, 0.07, 1.20, 1.97,
+-1.32, -2.36, -0.36 mV (sigma 1.79 mV); offset Q -0.62, 0.39, -0.15, 1.66, -0.43, 2.19, -0.18,
+0.06 mV (sigma 1.02 mV); image rejection 50.3 to 67.9 dB; odd/even skew -1.74 to +1.69 ps.
+
+Start-up: settle_ns 650 tt, 730 ss_hot, 720 ss_cold, 580 ff_cold. In-band IIP3 (stretch):
+-5.48 dBm. rfa_loop pm_deg 81.8 to 82.4 deg; with the planted fault rfa_wireload_unit caught.
+Sequencer: seq_rtl failures 0, unknowns 0; seq_flow setup slack 0.111 ns, hold slack 0.121 ns,
+violations 0.
+
+CPU: a whole-circuit mixer run with the merged extraction costs about the schematic's (16.2 CPU
+minutes at typical, 400 MHz, `make mixer` alone on a clean clone); 21 whole-circuit runs in the
+sign-off. The CI's 61 minutes (the aim is 30, the bound 60) include the five extra runs on the
+machine; listed in signoff/pending (ci_time).
