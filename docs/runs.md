@@ -355,3 +355,12 @@ CPU: a whole-circuit mixer run with the merged extraction costs about the schema
 minutes at typical, 400 MHz, `make mixer` alone on a clean clone); 21 whole-circuit runs in the
 sign-off. The CI's 61 minutes (the aim is 30, the bound 60) include the five extra runs on the
 machine; listed in signoff/pending (ci_time).
+
+## CI run of commit c974ec6 (the final commit of this landing), on a clean clone
+
+The same `bash .ci/run` in a fresh clone with the shared folder beside it and HOME unset, nothing
+else on the machine: 162 tests passed; apus_core SIGNOFF PASS (lock, DRC 14 s, LVS, pex, spec 77 s,
+the layout fault); apus SIGNOFF OPEN, exit 0: lock 2 of 2, spec 18 of 20 (nf_dsb and
+model_agreement, pending), faults 2 of 2. The spec group took 2874 s; the whole CI 49 min 53 s of
+wall time and 325 CPU minutes (user). Every figure equals the run of commit ae62e47 above (the
+circuit did not change; docs, the spectrum plot's markers and the extract target's PNG did).
