@@ -40,7 +40,7 @@ seq_rtl:
 seq_flow:
 	$(PY) -m flow.seq_flow
 
-# the whole sign-off (about half an hour on 8 cores); only SIGNOFF PASS is signed off
+# the whole sign-off (about 50 minutes on 8 cores); only SIGNOFF PASS is signed off
 signoff: extract
 	$(SIGNOFF) run signoff/apus_core.toml
 	$(SIGNOFF) run $(CONFIG)

@@ -61,14 +61,17 @@ def parse_mos(line):
 
 
 def merge(lines):
-    """The merged netlist's lines, the MOS devices in the order of their first finger."""
+    """(the merged netlist's lines, fingers read, devices written), the MOS devices in the order
+    of their first finger."""
     groups, order, out = {}, [], []
+    fingers = 0
     for line in lines:
         mos = parse_mos(line) if line[:1] in "Xx" else None
         if mos is None:
             out.append(line.rstrip("\n"))
             continue
         name, d, g, s, b, model, p = mos
+        fingers += 1
         key = (model, g, b, frozenset((d, s)))
         if key not in groups:
             groups[key] = {"name": name, "d": d, "s": s, "g": g, "b": b, "model": model,
@@ -94,7 +97,7 @@ def merge(lines):
                         f"as={grp['as']:.6g} pd={grp['pd']:.6g} ps={grp['ps']:.6g}{extra}")
         else:
             text.append(item)
-    return text, len(order)
+    return text, fingers, len(order)
 
 
 def main(argv=None):
@@ -105,7 +108,7 @@ def main(argv=None):
     try:
         with open(argv[0]) as fh:
             lines = fh.readlines()
-        text, devices = merge(lines)
+        text, fingers, devices = merge(lines)
     except (OSError, MergeError) as exc:
         print(f"merge_fingers: error: {exc}", file=sys.stderr)
         return 1
@@ -116,8 +119,7 @@ def main(argv=None):
         fh.write("* merged finger by finger into one device a switch by layout/merge_fingers.py "
                  "(generated; do not edit)\n")
         fh.write("\n".join(text) + "\n")
-    print(f"merge_fingers: {sum(1 for ln in lines if parse_mos(ln) if ln[:1] in 'Xx')} fingers "
-          f"into {devices} devices")
+    print(f"merge_fingers: {fingers} fingers into {devices} devices")
     return 0
 
 

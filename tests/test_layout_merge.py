@@ -22,7 +22,8 @@ Cw0 S b0 1.5e-15
 
 
 def merged(text):
-    lines, devices = mf.merge(text.splitlines(True))
+    lines, fingers, devices = mf.merge(text.splitlines(True))
+    assert fingers == sum(1 for ln in text.splitlines() if "sg13_lv_" in ln and ln[:1] in "Xx")
     return lines, devices
 
 
