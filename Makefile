@@ -7,7 +7,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 CARRIER ?= 400e6
 MIXER_OUT := build/signoff/mixer_tt
 
-.PHONY: deps test clock_limits mixer spectrum rfa_block rfa_loop startup pgen_timing pgen_reset review signoff iip3 seq_rtl seq_flow
+.PHONY: deps test clock_limits model agreement datasheet mixer spectrum rfa_block rfa_loop startup pgen_timing pgen_reset review signoff iip3 seq_rtl seq_flow
 
 # Python packages that measure/, model/ and the tests import (pinned in requirements.txt)
 deps:
@@ -44,6 +44,24 @@ seq_flow:
 signoff: extract
 	$(SIGNOFF) run signoff/apus_core.toml
 	$(SIGNOFF) run $(CONFIG)
+
+# the model at every corner (block benches and the model only: a few CPU minutes a corner), one
+# run folder; and its agreement with a short whole-circuit run at both band edges of a corner
+# (AGREE_CORNER; about 10 CPU minutes a run)
+MODEL_OUT := build/signoff/model
+AGREE_CORNER ?= tt
+model: deps extract
+	$(SIGNOFF) sim $(CONFIG) model --samples 0 -j 4 --out $(MODEL_OUT)
+
+agreement: deps extract
+	$(SIGNOFF) sim $(CONFIG) agreement --corner $(AGREE_CORNER) --samples 0 -j 2 \
+		--at fc=100e6,400e6 --out build/signoff/agreement_$(AGREE_CORNER)
+
+# the datasheet, its PNGs and the README's results from a whole sign-off run (its model outputs
+# included): `make datasheet RUN=build/signoff/apus`
+RUN ?= build/signoff/apus
+datasheet: deps
+	$(PY) docs/datasheet.py $(RUN) --out docs/datasheet.md --readme README.md
 
 # stretch row: in-band IIP3 of the whole circuit at typical, 400 MHz (about 15 CPU minutes)
 iip3: deps extract

@@ -5,8 +5,13 @@ paths; NUM_CORES from nproc, at most 2) from synthesis to the final database, th
 database in openroad (flow/report.tcl): worst setup and hold slack at the slow and the fast corner
 with the SDC's 5% derate and RC from the platform's extraction rules, and the violations, which add
 the router's final count, the router's DRC check on the final database, antenna violations and
-unrouted signal nets. Prints setup_slack_ns, hold_slack_ns (the worse corner of each) and
-violations. Exits non-zero, with no figure, if the flow or a report fails or a parse finds nothing.
+unrouted signal nets. Then runs the self-checking bench of the RTL (rtl/tb_apus_ctl.sv against
+rtl/apus_ctl_model.sv) on the routed design's gate-level netlist (6_final.v) with the kit's
+standard-cell Verilog models, in Icarus. The kit's models carry zero delays: this checks the
+netlist's function and its reset, and the timing is the slack figures'. Prints setup_slack_ns,
+hold_slack_ns (the worse corner of each), violations and gl_failures (the bench's failed checks on
+the netlist; like seq_rtl, a bench that made no check gives no figure). Exits non-zero, with no
+figure, if the flow, a report or the bench fails or a parse finds nothing.
 
     python3 -m flow.seq_flow
 """
@@ -18,7 +23,7 @@ import sys
 import time
 
 from measure import slack
-from flow import ToolError, run_logged
+from flow import ToolError, run_logged, seq_rtl
 
 WORK = os.path.join("build", "flow", "apus_ctl")
 CONFIG = os.path.join("flow", "config.mk")
@@ -30,13 +35,41 @@ CORNER_LIBS = {
 }
 
 
+# the gate-level bench: the RTL's self-checking bench and model, the netlist in place of the RTL,
+# and the kit's cell models (their user-defined primitives in the second file)
+GL_BENCH = ["rtl/apus_ctl_model.sv", "rtl/tb_apus_ctl.sv"]
+GL_TOP = "tb_apus_ctl"
+CELL_MODELS = ["sg13g2_stdcell.v", "sg13g2_udp.v"]
+
 FlowError = ToolError
+
+
+def read_gl_failures(text):
+    """The gate-level bench's failed checks, read as seq_rtl reads the RTL's: one 'failures = N'
+    line after a 'checks: N' line with N > 0, or BenchError."""
+    return seq_rtl.read_figure(text, "failures", "checks")
+
+
+def gate_level_bench(netlist, pdk_root, out):
+    """Compile and run the self-checking bench on the routed netlist; its failed checks."""
+    models = os.path.join(pdk_root, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
+    cells = [os.path.join(models, name) for name in CELL_MODELS]
+    for path in [netlist, *cells]:
+        if not os.path.isfile(path):
+            raise FlowError(f"the gate-level bench has no {path}")
+    vvp = os.path.join(out, "gl_" + GL_TOP + ".vvp")
+    # the netlist after the bench, so that it takes the bench's timescale (it carries none)
+    run_logged(["iverilog", "-g2012", "-gspecify", "-s", GL_TOP, "-o", vvp,
+                *GL_BENCH, netlist, *cells], os.path.join(out, "gl_compile.log"))
+    text = run_logged(["vvp", "-n", vvp], os.path.join(out, "gl_" + GL_TOP + ".log"))
+    return read_gl_failures(text)
 
 
 def main():
     flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home:
-        print("seq_flow: FLOW_HOME is not set", file=sys.stderr)
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not flow_home or not pdk_root:
+        print("seq_flow: FLOW_HOME and PDK_ROOT must be set", file=sys.stderr)
         return 1
     platform = os.path.join(flow_home, "platforms", "ihp-sg13g2")
     cores = max(1, min(2, os.cpu_count() or 1))
@@ -76,12 +109,14 @@ def main():
             "unrouted": slack.unrouted_nets(text),
         }
         print("violations by check: " + ", ".join(f"{k} {v}" for k, v in counts.items()))
+        gl_failures = gate_level_bench(os.path.join(WORK, RESULTS, "6_final.v"), pdk_root, WORK)
         figures = {
             "setup_slack_ns": f"{slack.worst(setups):.4f}",
             "hold_slack_ns": f"{slack.worst(holds):.4f}",
             "violations": str(sum(counts.values())),
+            "gl_failures": str(gl_failures),
         }
-    except (FlowError, slack.ReportError, OSError) as exc:
+    except (FlowError, seq_rtl.BenchError, slack.ReportError, OSError) as exc:
         print(f"seq_flow: {exc}", file=sys.stderr)
         return 1
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

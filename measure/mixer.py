@@ -75,16 +75,17 @@ def db(ratio):
     return 20.0 * math.log10(ratio)
 
 
-def measure(run_dir, fc_expected=None):
-    """Returns (figures, notes): figures as an ordered dict name -> number."""
-    par = read_par(os.path.join(run_dir, "mixer.par"))
-    fc, nw, vdd = par["fc"], par["nw"], par["vdd"]
+def load_window(run_dir, raw_name, par, fc_expected=None):
+    """(data, time, t0, t1, grid) of a run's raw file over its window of nw periods from tstart:
+    the run must be at the carrier asked for and hold enough of its own points in the window."""
+    fc, nw = par["fc"], par["nw"]
     if fc_expected is not None and abs(fc / fc_expected - 1) > 1e-5:
-        raise MeasureError(f"mixer.par has fc = {fc:g}, the run asked for {fc_expected:g}")
+        raise MeasureError(f"the run's parameters have fc = {fc:g}, the run asked for "
+                           f"{fc_expected:g}")
     try:
-        data = read_raw(os.path.join(run_dir, "mixer.raw"))
+        data = read_raw(os.path.join(run_dir, raw_name))
     except OSError as exc:
-        raise MeasureError(f"cannot read mixer.raw: {exc.strerror}") from None
+        raise MeasureError(f"cannot read {raw_name}: {exc.strerror}") from None
     time = vector(data, "time")
     t0 = par["tstart"]
     t1 = t0 + nw / fc
@@ -94,8 +95,14 @@ def measure(run_dir, fc_expected=None):
     if inside < MIN_POINTS_PER_PERIOD * nw:
         raise MeasureError(f"{inside} time points in the window of {nw} periods: fewer than "
                            f"{MIN_POINTS_PER_PERIOD} a period")
+    return data, time, t0, t1, spectrum.uniform_grid(fc, t0, nw)
 
-    grid = spectrum.uniform_grid(fc, t0, nw)
+
+def measure(run_dir, fc_expected=None):
+    """Returns (figures, notes): figures as an ordered dict name -> number."""
+    par = read_par(os.path.join(run_dir, "mixer.par"))
+    fc, nw, vdd = par["fc"], par["nw"], par["vdd"]
+    data, time, t0, t1, grid = load_window(run_dir, "mixer.raw", par, fc_expected)
     out = outputs(data)
     i_diff, q_diff = out["I"], out["Q"]
     emf = vector(data, "v(emfp)") - vector(data, "v(emfn)")

@@ -62,6 +62,13 @@ def collisions(kw, k3, k5, order=ORDER):
     return [p for p in products(kw, k3, k5, order) if abs(p[3]) in guarded]
 
 
+def two_tone_collisions(kw, k3, order=ORDER):
+    """The same for a bench with the wanted and the 3rd-harmonic tone only (the agreement bench):
+    products of fw and f3 alone (n5 = 0) through the fundamental on bin 0, |k3| or kw."""
+    guarded = {0, abs(k3), abs(kw)}
+    return [p for p in products(kw, k3, 0, order) if p[1][2] == 0 and abs(p[3]) in guarded]
+
+
 def product_bins(kw, k3, k5, nw, order=ORDER):
     """Output bins (0 < bin < nw/2) that carry a product through the fundamental and no tone."""
     signal = {abs(kw), abs(k3), abs(k5)}

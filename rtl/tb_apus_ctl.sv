@@ -1,4 +1,6 @@
-// Self-checking bench of apus_ctl against its reference model (Icarus -g2012 or Verilator).
+// Self-checking bench of apus_ctl against its reference model (Icarus -g2012 or Verilator). The same
+// bench runs on the RTL (bench seq_rtl) and on the routed gate-level netlist with the kit's cell
+// models (bench seq_flow, figure gl_failures).
 //
 // FC runs at 400 MHz, then at 100 MHz (the band's ends). RSTB is driven by directed sequences
 // (power-up, a reset shorter than half an FC period, a release cut short after one edge, a long

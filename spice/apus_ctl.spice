@@ -3,8 +3,9 @@
 * rises, RUN rises on the second rising edge of FC. apus_pgen latches RUN while its master clock
 * is high and gates its one-hot decode with it before the window latches, so the phases start with
 * a whole window pair (L2j, L2j+1) and run on whole carrier periods from there (the architecture,
-* Logic). RSTB low is an abort, not a stop: it clears RUN and the divider of apus_pgen at once.
-* The same function is to be written as rtl/apus_ctl.sv.
+* Logic). RSTB low is the stop (the architecture, Leaf blocks): an abort that clears RUN and the
+* divider of apus_pgen at once, so the last phase may be cut short, which is harmless since the
+* outputs are not used while stopped. The RTL of the same function goes through the stock flow.
 .subckt apus_ctl VDD VSS FC RSTB RUN
 xhi one VDD VSS sg13g2_tiehi
 * first flop: takes the constant 1 after reset; may resolve late if RSTB rises near an FC edge

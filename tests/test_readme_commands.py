@@ -19,7 +19,7 @@ def readme_make_commands():
     with open(os.path.join(ROOT, "README.md")) as fh:
         text = fh.read()
     use = text.split("## Use", 1)[1].split("\n## ", 1)[0]
-    return re.findall(r"^    (make [\w.-]+)\s*$", use, flags=re.M)
+    return re.findall(r"^    (make [\w.-]+(?: [\w]+=[\w./-]+)*)\s*$", use, flags=re.M)
 
 
 def dry_run(target, env_extra=None):
@@ -32,8 +32,10 @@ def dry_run(target, env_extra=None):
     return res.stdout.replace("\\\n", " ")
 
 
-def test_readme_names_the_main_job_and_the_tests():
-    assert readme_make_commands() == ["make mixer", "make test"]
+def test_readme_names_the_main_job_the_tests_and_the_model():
+    assert readme_make_commands() == ["make mixer", "make test", "make model",
+                                      "make agreement AGREE_CORNER=ss_cold",
+                                      "make datasheet RUN=build/signoff/apus"]
 
 
 def signoff_sim_line(out):
@@ -71,3 +73,25 @@ def test_main_job_takes_another_carrier():
 def test_tests_command_runs_pytest():
     out = dry_run("test")
     assert re.search(r"-m pytest -q tests\b", out)
+
+
+def test_model_runs_every_corner_without_samples():
+    args = signoff_sim_line(dry_run("model"))
+    assert args[2:4] == ["signoff/apus.toml", "model"]
+    opts = {a: b for a, b in zip(args, args[1:]) if a.startswith("--")}
+    assert opts["--samples"] == "0" and "--corner" not in opts
+
+
+def test_agreement_runs_both_band_edges_of_the_corner_given():
+    args = signoff_sim_line(dry_run("agreement", {"AGREE_CORNER": "ss_cold"}))
+    opts = {a: b for a, b in zip(args, args[1:]) if a.startswith("--")}
+    assert args[3] == "agreement" and opts["--corner"] == "ss_cold"
+    assert opts["--at"] == "fc=100e6,400e6" and opts["--samples"] == "0"
+
+
+def test_datasheet_reads_the_run_given():
+    out = dry_run("datasheet", {"RUN": "build/signoff/apus"})
+    line = [ln for ln in out.splitlines() if "docs/datasheet.py" in ln]
+    assert len(line) == 1
+    args = shlex.split(line[0])
+    assert args[2] == "build/signoff/apus" and "--out" in args and "--readme" in args

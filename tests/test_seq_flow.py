@@ -1,9 +1,11 @@
-"""Parsers of the routed apus_ctl's reports (measure.slack), on report texts in tests/cases."""
+"""Parsers of the routed apus_ctl's reports (measure.slack), on report texts in tests/cases, and the
+reader of the gate-level bench's output (flow.seq_flow)."""
 
 from pathlib import Path
 
 import pytest
 
+from flow import seq_flow
 from measure import slack
 
 CASES = Path(__file__).parent / "cases"
@@ -83,3 +85,30 @@ def test_router_count_is_the_last_iteration():
 def test_router_log_without_count_fails():
     with pytest.raises(slack.ReportError):
         slack.route_violations(text("seq_route_none.log"))
+
+
+# the gate-level bench's output (flow.seq_flow.read_gl_failures): the RTL bench's own lines, with
+# Icarus's closing line, as vvp prints them for the routed netlist
+GL_KNOWN = """checks: 16640
+failures = 3
+rtl/tb_apus_ctl.sv:140: $finish called at 50413750 (1ps)
+"""
+
+
+def test_known_gl_failures():
+    assert seq_flow.read_gl_failures(GL_KNOWN) == 3
+    assert seq_flow.read_gl_failures(GL_KNOWN.replace("failures = 3", "failures = 0")) == 0
+
+
+@pytest.mark.parametrize("bad", [
+    GL_KNOWN.replace("failures = 3", "failures = 3x"),     # garbled figure
+    GL_KNOWN.replace("failures = 3", "failures = -3"),     # not a count
+    GL_KNOWN.replace("failures = 3\n", ""),                # no figure (bench cut short)
+    GL_KNOWN.replace("checks: 16640\n", ""),               # no count of checks
+    GL_KNOWN.replace("checks: 16640", "checks: 0"),        # ran but checked nothing
+    GL_KNOWN + "failures = 0\n",                           # figure given twice
+    "",
+])
+def test_unreadable_gl_output_fails(bad):
+    with pytest.raises(seq_flow.FlowError):
+        seq_flow.read_gl_failures(bad)

@@ -1,0 +1,42 @@
+# A made-up sign-off configuration for tests/test_datasheet.py: a few rows of the specification's
+# kinds (at least, at most, a count, a stretch row, a row the run did not measure).
+[[spec]]
+name = "hr3"
+figure = "mixer.hr3_db"
+min = 35
+unit = "dB"
+about = "3rd harmonic rejection"
+
+[[spec]]
+name = "hr5"
+figure = "mixer.hr5_db"
+min = 35
+unit = "dB"
+about = "5th harmonic rejection"
+
+[[spec]]
+name = "hr_mismatch"
+figure = "mixer.hr_min_db"
+min = 28
+unit = "dB"
+about = "Lowest HR over the mismatch run"
+
+[[spec]]
+name = "power"
+figure = "mixer.power_mw"
+max = 20
+unit = "mW"
+about = "Supply power"
+
+[[spec]]
+name = "seq_bench"
+figure = "seq_rtl.failures"
+max = 0
+about = "Sequencer bench failures"
+
+[[spec]]
+name = "nf_dsb"
+figure = "model.nf_dsb_db"
+max = 12
+unit = "dB"
+about = "DSB noise figure, model"

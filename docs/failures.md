@@ -122,3 +122,31 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
 - Cause: Magic's start-up with no HOME (a tool trap, not the design).
 - Fix: none in the project: .ci/run gives an empty or missing HOME a scratch folder before any
   tool runs; a shell always has one.
+
+## The model's HR3 2 to 4 dB below the transistors: plates summed from the netlist (agreement, tt)
+- Seen: the first agreement run at typical, 100 MHz (`signoff sim signoff/apus.toml agreement
+  --corner tt --at fc=100e6`, extracted core side): the model read HR3 42.52 dB against the
+  transistors' 44.39 dB (1.87 dB); at the mixer's tones the model read 38.5 dB at typical, against
+  39.0 to 41.8 dB in the CI run of commit c974ec6.
+- Cause: the model summed each plate's capacitance from the netlist (cap_cmim at the corner plus
+  the plate net's extracted capacitors), which gives C_B/C_S = 2.404 at typical. That sum has no
+  charge of the switches' junctions and channels, which the 12:5 fingers do not scale exactly with
+  the units: the charge that a plate actually delivers to a held history node gives 2.453
+  (benches/core_ratio.sp, against the trimmed target 12.29/5 = 2.458). Near the trim, HR3 moves
+  about 2 dB for each 1 % of ratio (model.lptv).
+- Fix: the model's c_plate is each plate's effective capacitance from the core-ratio deck, which
+  the model runs itself (model.blocks.plates_effective); the netlist's sum stays beside it as
+  c_plate_netlist. The same run then read 44.18 dB against 44.39 dB (0.21 dB).
+
+## The model's HR3 on Q 1.7 dB low at ss_cold, 400 MHz: edges read at vdd/2 (agreement, ss_cold)
+- Seen: the agreement bench at every corner and both band edges (extracted core side): the error
+  was 0.04 to 1.12 dB everywhere but at ss_cold, 400 MHz: model 46.30 dB, transistors 47.99 dB
+  (1.69 dB), both on Q (I read 53.2 dB in the model, 57.9 dB in the transistors).
+- Cause: the model took each phase's sampling instant as its falling edge at vdd/2. A switch stops
+  tracking where its gate passes its source (VCM) plus its threshold: 0.76 V at ss_cold against
+  vdd/2 = 0.54 V. The eight edges differ a little in slope (L0 and L7 most), so the level moves
+  the skew pattern: read at 0.72 V in place of 0.54 V the extremes shrink from -0.75 / -1.15 ps to
+  -0.53 / -0.79 ps, and the model's Q rises from 46.30 to 46.94 dB.
+- Fix: benches/model_pgen.sp finds the turn-off level of a C_B sampling switch at the corner (a DC
+  sweep: the gate voltage at which it passes 1 % of its full current, source at VCM) and reads
+  the edges there.

@@ -364,3 +364,45 @@ the layout fault); apus SIGNOFF OPEN, exit 0: lock 2 of 2, spec 18 of 20 (nf_dsb
 model_agreement, pending), faults 2 of 2. The spec group took 2874 s; the whole CI 49 min 53 s of
 wall time and 325 CPU minutes (user). Every figure equals the run of commit ae62e47 above (the
 circuit did not change; docs, the spectrum plot's markers and the extract target's PNG did).
+
+## The model and its agreement (model bench and agreement bench, extracted core side)
+
+`signoff sim signoff/apus.toml model --corner C --samples 0` and `signoff sim signoff/apus.toml
+agreement --corner C --samples 0 --at fc=100e6,400e6` at every corner, the core side extracted,
+the other blocks schematics; while the model was being built (run folders build/signoff/lead-*).
+
+- The model's block benches take 52 to 71 CPU s a corner (model.blocks; the phase transient about
+  50 s of it); the model bench runs once for each row that reads it (nf_dsb at 400 MHz and
+  hr_population_mean), so twice a corner. An agreement run (44 carrier periods of the whole circuit
+  and the block benches) took 7.1 CPU minutes at typical, 400 MHz, and 8.5 at 100 MHz, alone.
+- The noise check of the RF amplifier's .noise (model_rfa): this ngspice uses its sparse solver by
+  default, `.options sparse` gives the same figures to the last digit, and `.options klu` refuses
+  .noise outright; the 100 ohm source's share (a run with the two source resistors noiseless,
+  subtracted) equals 4kT 100 |H|^2 within 4e-7 from 1 MHz to 40 GHz.
+- First agreement runs (plates summed from the netlist): tt, 100 MHz, model 42.52 dB against the
+  transistors' 44.39 dB (1.87 dB). With each plate's effective capacitance (docs/failures.md):
+
+  | corner | fc | HR3 transistors (dB) | HR3 model (dB) | error (dB) | gain transistors / model (dB) |
+  |---|---|---|---|---|---|
+  | tt | 100 MHz | 44.39 | 44.18 | 0.21 | 9.23 / 9.75 |
+  | tt | 400 MHz | 45.82 | 45.52 | 0.30 | 8.81 / 9.40 |
+  | ss_hot | 100 MHz | 45.08 | 44.34 | 0.74 | 8.93 / 9.35 |
+  | ss_hot | 400 MHz | 47.28 | 46.16 | 1.12 | 8.17 / 8.87 |
+  | ss_cold | 100 MHz | 45.03 | 44.37 | 0.67 | 9.52 / 9.93 |
+  | ss_cold | 400 MHz | 47.99 | 46.30 | 1.69 | 8.75 / 9.45 |
+  | ff_cold | 100 MHz | 43.83 | 44.03 | 0.20 | 9.15 / 9.73 |
+  | ff_cold | 400 MHz | 45.15 | 45.19 | 0.04 | 8.86 / 9.47 |
+
+  The transistors' HR3 on I and Q differ at 400 MHz at the slow corners (ss_cold: I 57.9, Q 48.0
+  dB), and so do the model's (I 53.2, Q 46.3 dB): the systematic skew of the end phases L0 and L7
+  sets the split. With the edges read at the switch's turn-off level (docs/failures.md) the model
+  reads Q 46.94 dB at ss_cold, 400 MHz (1.05 dB from the transistors); the other points are in the
+  CI run below.
+- The model's gain is 0.4 to 0.7 dB above the transistors' at every point; no mechanism for it is
+  in the model yet (candidates: the switched load on the RF amplifier, which its .ac sees only with
+  one cell on; the history node's switch junctions). The row is on HR3.
+- The model bench with the edges at the turn-off level (build/signoff/lead-model2-tt): NF 9.54 dB
+  at typical, 400 MHz; mean HR over 200 draws, lowest from 100 to 400 MHz, 40.36 dB (stretch row:
+  45); the model's lowest HR3 over the band at the mixer's tones 40.74 dB, HR5 41.02 dB, gain
+  9.40 dB, image rejection 62.8 dB. The planted fault obuf_follower_width in a patched copy: NF
+  14.44 dB.
