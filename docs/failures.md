@@ -150,3 +150,30 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
 - Fix: benches/model_pgen.sp finds the turn-off level of a C_B sampling switch at the corner (a DC
   sweep: the gate voltage at which it passes 1 % of its full current, source at VCM) and reads
   the edges there.
+
+## The model's HR3 4.2 to 4.8 dB high on other tones at ss_cold, 400 MHz (open)
+- Seen (whole circuit, extracted core side, ss_cold, 400 MHz; `signoff sim` runs recorded in the
+  recorded runs, "The model off its bench's tones"): on the agreement bench's tones the model reads
+  HR3 46.99 dB against the transistors' 47.99 dB (Q). On two other two-tone plans with 48-period
+  windows it does not agree:
+  - the 3rd at 3 fc + 2/96 fc: transistors 38.72 dB, model 43.56 dB;
+  - the 3rd at 3 fc - 6/96 fc: transistors 41.44 dB, model 45.66 dB.
+  The model moves 1.3 to 3.4 dB between the plans (the IIR's droop at the residue's bin); the
+  transistors move up to 9 dB. Against the mixer's three-tone runs (the CI run of commit 84514a0)
+  the model reads HR5 1.7 to 3.1 dB high at every corner and HR3 up to 4.3 dB high at ss_hot and
+  ss_cold, 400 MHz.
+- Ruled out so far:
+  - The 5th tone: the two-tone run on the mixer's wanted and 3rd tones (38.72 dB) reads as the
+    mixer does (39.29 dB).
+  - Only part of it is distortion: the mixer at -40 dBm reads 40.72 dB at ss_cold, 400 MHz
+    (39.29 dB at -30 dBm), and HR5 at typical, 100 MHz is unchanged at -40 dBm (38.90 against
+    38.97 dB), so that part of the gap is linear.
+  - A second-order product through an even harmonic of the phases: these are present at about
+    -49 dBc (2 fw through the 2nd harmonic), and f3 - fw falls on the mixer's 3rd residue bin
+    through the 2nd harmonic. But the plan with the 3rd at 3 fc - 6/96 fc has no second-order
+    product on its residue bin through any harmonic, and it still disagrees by 4.2 dB.
+- Seen, not yet tied to it: at ss_cold the outputs still settle at the window's start (the
+  differential per-period mean decays with about 3.7 periods and is near 0.5 mV at period 20),
+  against residues of 0.5 to 0.65 mV. The model takes the steady state.
+- Fix: none yet; the row model_agreement is met on its bench's tones, and the gap is listed in
+  signoff/pending (model_tones).

@@ -396,8 +396,8 @@ the other blocks schematics; while the model was being built (run folders build/
   The transistors' HR3 on I and Q differ at 400 MHz at the slow corners (ss_cold: I 57.9, Q 48.0
   dB), and so do the model's (I 53.2, Q 46.3 dB): the systematic skew of the end phases L0 and L7
   sets the split. With the edges read at the switch's turn-off level (docs/failures.md) the model
-  reads Q 46.94 dB at ss_cold, 400 MHz (1.05 dB from the transistors); the other points are in the
-  CI run below.
+  reads Q 46.94 dB at ss_cold, 400 MHz (1.05 dB from the transistors); the same runs at every point
+  are in the CI run below (their transistor halves did not change).
 - The model's gain is 0.4 to 0.7 dB above the transistors' at every point; no mechanism for it is
   in the model yet (candidates: the switched load on the RF amplifier, which its .ac sees only with
   one cell on; the history node's switch junctions). The row is on HR3.
@@ -406,3 +406,49 @@ the other blocks schematics; while the model was being built (run folders build/
   45); the model's lowest HR3 over the band at the mixer's tones 40.74 dB, HR5 41.02 dB, gain
   9.40 dB, image rejection 62.8 dB. The planted fault obuf_follower_width in a patched copy: NF
   14.44 dB.
+
+## CI run of commit 84514a0 (the model, its agreement and fault), on a clean clone
+
+`bash .ci/run` in a fresh clone of commit 84514a0 with the shared folder beside it and HOME unset,
+nothing else on the machine: 282 tests passed; apus_core SIGNOFF PASS (DRC, LVS, pex, core_ratio,
+the layout fault); apus SIGNOFF PASS, exit 0: lock 2 of 2, spec 20 of 20 (2920 s), faults 3 of 3
+(94 s; obuf_follower_width caught by nf_dsb). The whole CI took 52 min 10 s of wall time and about
+379 CPU minutes of user time (the machine's counters over the run). Its report, tables and logs,
+without waveforms, are kept as build/signoff/apus-ci-84514a0 (not committed), from which
+docs/datasheet.md, its PNGs and the README's results are generated (`make datasheet
+RUN=build/signoff/apus-ci-84514a0`). Transistor figures equal the CI run of commit c974ec6 (the
+circuit did not change). The model (extracted core side; model bench, every corner):
+
+| corner | NF, 400 MHz (dB) | HR3 / HR5, lowest over the band (dB) | gain (dB) | image rejection (dB) | mean HR over 200 draws, lowest over the band (dB) |
+|---|---|---|---|---|---|
+| tt | 9.54 | 40.74 / 41.02 | 9.40 | 62.8 | 40.36 |
+| ss_hot | 9.54 | 40.92 / 41.01 | 8.86 | 59.6 | 40.60 |
+| ss_cold | 8.68 | 41.00 / 40.94 | 9.44 | 60.6 | 40.66 |
+| ff_cold | 9.54 | 40.60 / 40.79 | 9.47 | 64.5 | 40.23 |
+
+(nf_dsb is a row at typical only; the bench prints the figure at every corner.) The agreement bench
+at every corner and band edge (the model's HR3 against the 44-period whole-circuit run, the same
+two tones): error 0.15 / 0.10 dB at tt (100 / 400 MHz), 0.62 / 0.64 at ss_hot, 0.50 / 1.00 at
+ss_cold, 0.21 / 0.08 at ff_cold; the transistors read 43.83 to 47.99 dB, the model 44.04 to 46.99
+dB (docs/datasheet.md has the table). Against the mixer's three-tone runs of the same CI run the
+model reads high: HR3 by 0.4 to 1.7 dB at 100 MHz and 0.5 to 4.3 dB at 400 MHz (most at ss_hot and
+ss_cold), HR5 by 1.7 to 3.1 dB at every corner and band edge. Part of it is the three-tone
+distortion, which the model does not have; the rest is open (the next section; signoff/pending,
+model_tones).
+
+## The model off its bench's tones (ss_cold, 400 MHz, and typical, 100 MHz)
+
+After the CI run of commit 84514a0, the same netlists (core side extracted), one run each
+(`signoff sim`, run folders build/signoff/lead-mix40-* and, in a copy with the agreement deck's
+plan changed, build/signoff/ag48 and ag48b of that copy):
+
+| run | HR3 I / Q (dB) | HR5 (dB) | model HR3 (dB) |
+|---|---|---|---|
+| mixer, ss_cold, 400 MHz, tones at -40 dBm (`--at ahalf=4.4721m`) | 40.72 (lower) | 40.55 | 43.55 (the mixer's tones) |
+| mixer, tt, 100 MHz, tones at -40 dBm | 40.40 (lower) | 38.90 | 40.74 (the mixer's tones) |
+| two tones, nw 48, wanted +2 bins, 3rd +1 bin (the mixer's frequencies), ss_cold, 400 MHz | 47.16 / 38.72 | - | 43.56 |
+| two tones, nw 48, wanted +2 bins, 3rd -3 bins, ss_cold, 400 MHz | 43.84 / 41.44 | - | 45.66 |
+
+The same points at -30 dBm in the CI run: mixer ss_cold 400 MHz HR3 39.29, HR5 39.98 dB; tt 100
+MHz HR3 40.34, HR5 38.97 dB. Each two-tone run took about 12 CPU minutes. What they show is in
+docs/failures.md ("The model's HR3 4.2 to 4.8 dB high on other tones").
