@@ -202,3 +202,4 @@ What is not met or not built yet (the pending list at the time of generation):
 | core_centroid | the drawn core side puts each cell's C_B and C_S on one centroid and each pair of cells k, k+4 point-symmetric about the array's centre, but the eight cells do not share one centroid as the architecture's layout plan asks: every cell is the same drawn block so that its plate wiring is the same (the 0.3 fF budget); the cost of a gradient across the array is not quantified yet |
 | hr_population_mean | the stretch row on the population mean of the lower of HR3 and HR5 reads 40.23 (ff_cold) to 40.66 dB (ss_cold) in the model (lowest from 100 to 400 MHz, 200 draws, each corner; the CI run of commit 84514a0) against 45: the mean sits near the nominal, which the core's charge sharing holds near 40.7 dB at the mixer's tones (history node 175 Cu, effective C_B/C_S 2.453); a larger history capacitor or a finer trim would raise it, at the cost of longer runs (the architecture, Budgets, Cb/Cu); the row gates nothing |
 | model_tones | the model agrees with the transistors within 1.0 dB on the agreement bench's two tones (wanted fc + 4/96 fc, 3rd 3 fc - 8/96 fc) at every corner, but not on other tones at ss_cold, 400 MHz: two-tone runs with the 3rd at 3 fc + 2/96 fc and at 3 fc - 6/96 fc (48-period windows) read HR3 38.72 and 41.44 dB on Q against the model's 43.56 and 45.66 dB (4.84 and 4.22 dB), and against the mixer's three-tone runs the model reads HR5 1.7 to 3.1 dB and HR3 0.4 to 4.3 dB high (the CI run of commit 84514a0); the three-tone distortion explains 1.4 dB of the HR3 gap at ss_cold, 400 MHz (a run at -40 dBm), and the HR5 gap at 100 MHz is linear (unchanged at -40 dBm); the mechanism is not found yet (docs/failures.md) |
+| hr_settling | the mixer and agreement benches settle 20 carrier periods before their window, 50 ns at 400 MHz, and at ss_cold, 400 MHz that is too short: the outputs still carry a slow component (about +/-1 mV between periods 20 and 36), and the mixer with 40 periods reads HR3 42.50 dB and HR5 41.19 dB against 39.29 and 39.98 dB with 20 (at 100 MHz, 200 ns of settling, 39.37 / 39.22 against 39.27 / 39.28 dB); the HR rows are met on the pessimistic figures; the settling should be set in time (at least 100 ns), which adds about a sixth to every 400 MHz whole-circuit run and about 6 minutes to CI |

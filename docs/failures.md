@@ -175,5 +175,11 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
 - Seen, not yet tied to it: at ss_cold the outputs still settle at the window's start (the
   differential per-period mean decays with about 3.7 periods and is near 0.5 mV at period 20),
   against residues of 0.5 to 0.65 mV. The model takes the steady state.
-- Fix: none yet; the row model_agreement is met on its bench's tones, and the gap is listed in
-  signoff/pending (model_tones).
+- Then: the two plans again with 40 periods before the window in place of 20 read HR3 41.71 and
+  48.82 dB (the lower of I and Q) against 38.72 and 41.44 dB: the settling time alone moves the
+  transistors' figure by up to 7 dB (10 dB on I), while the model does not move. At ss_cold,
+  400 MHz the outputs carry a slow component besides the tones (the per-period mean swings by about
+  +/-1 mV between periods 20 and 36), so the transistor figures there, the mixer's included, are
+  not yet a steady-state HR, and the gap is not the model's alone.
+- Fix: none yet; the row model_agreement is met on its bench's tones, and the gap and the
+  settling are listed in signoff/pending (model_tones, hr_settling).

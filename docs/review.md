@@ -45,7 +45,7 @@ with the drawn core side extracted (capacitance only) in every whole-circuit run
 | L2 | HR depends on the master clock's duty and CKP/CKN skew | `make clock_limits`: the mixer at typical, 400 MHz, with a duty error and a CKN lag in both directions (benches/fixture_run.inc, duty and tskew) | on the circuit of commit ae62e47 (drawn core, extracted): duty 50.3 % and 49.7 % give HR 38.71 and 37.44 dB (odd/even skew -1.95 / +1.72 ps), CKN 1.5 ps late and early 38.49 and 37.22 dB (-1.80 / +1.63 ps); stated in the datasheet (Clock) as the requirement, each alone: duty 50 % +/- 0.3 %, pin skew within +/-1.5 ps. On the schematic of commit 44f2bbd, 49.5 % (34.56 dB) and CKN 3 ps early (33.72 dB) missed the row; one direction of skew is weaker, since the skew adds to the core's own residue with a sign. Both limits at once are not run |
 | L3 | capacitance-only extraction cannot see the S-net and plate resistance | layout/apus_core_side.py draws S as a balanced H tree and prints each cell's S-path and plate-path resistance from its geometry (the kit's typical sheet and via resistances; tests/test_layout_resistance.py); `make s_ramp`: an ideal-phase core run at typical, 400 MHz, with a deliberate ramp of resistance along the cells | S path 15.9 ohm to every cell, spread 0.000 ohm (budget 1 ohm); plate paths 17.3 ohm (C_B) and 43.1 ohm (C_S), the same R x C. Ramp (schematic, ideal phases, VCM 0.30 V): no ramp 41.78/43.39 dB; 1 ohm of spread 41.79/43.53 dB (image rejection 77 dB); 7 ohm 40.93/43.23 dB; 21 ohm (3 ohm a cell, about 5.7 ps) 37.79/42.25 dB and image rejection 54 dB: the ramp feeds the 3rd residue, and 1 ohm is enough |
 | L4 | plate wiring and switch diffusion unscaled between C_B and C_S | the core side's own row (signoff/apus_core.toml, core_ratio: each cell's effective C_B and C_S from the charge it delivers per volt, two S levels, extracted side alone, every corner); the trim unit re-sized from it | extracted, typical: C_B 233.3 to 234.1 fF, C_S 95.0 to 95.3 fF, ratio 2.4555 to 2.4598 against 12.29/5 = 2.458 (unscaled difference within +/-0.24 fF); ratio_err_max_pct 0.103 tt, 0.214 ss_hot, 0.194 ss_cold, 0.238 ff_cold (limit 0.38 %, the 0.3 fF budget over 5 Cu); trim 1.7 um -> 1.31 um. The plate wiring of C_S has 2.49 times C_B's resistance so that both plates see the same R x C. A planted fault (one C_S unit of every cell wired to C_B) fails LVS |
-| L5 | the model-agreement row at 400 MHz alone cannot fail | the locked row at both band edges of every corner; the agreement bench (model.agreement: benches/agreement.sp, the whole circuit with the wanted at fc + fc/24 and the 3rd at 3 fc - fc/12, 44 carrier periods, against the model at the same tones and bins) | met at every corner and band edge (figures in docs/runs.md, "The model and its agreement"). What the model names at the low band edge: at the mixer's tones the core's own charge sharing (effective C_B/C_S 2.453, history node 175 Cu) limits HR to about 40.7 dB at 100 MHz at every corner, a capacitor ratio that does not move with the corner; at 400 MHz the RF path's response at 3 fc and 5 fc against fc (the RF amplifier and the tracking pole) adds about 2.1 dB of HR3 (model at typical, the measured path against a flat one; 0.2 dB at 100 MHz). Two mechanisms were missing at first and were added: the switches' charge on the plates (effective plate capacitance) and the sampling instant at the switch's turn-off level (docs/failures.md). Open: on two other two-tone plans at ss_cold, 400 MHz the model reads HR3 4.2 and 4.8 dB above the transistors, and against the mixer's three-tone runs it reads HR5 1.7 to 3.1 dB high (signoff/pending, model_tones) |
+| L5 | the model-agreement row at 400 MHz alone cannot fail | the locked row at both band edges of every corner; the agreement bench (model.agreement: benches/agreement.sp, the whole circuit with the wanted at fc + fc/24 and the 3rd at 3 fc - fc/12, 44 carrier periods, against the model at the same tones and bins) | met at every corner and band edge (figures in docs/runs.md, "The model and its agreement"). What the model names at the low band edge: at the mixer's tones the core's own charge sharing (effective C_B/C_S 2.453, history node 175 Cu) limits HR to about 40.7 dB at 100 MHz at every corner, a capacitor ratio that does not move with the corner; at 400 MHz the RF path's response at 3 fc and 5 fc against fc (the RF amplifier and the tracking pole) adds about 2.1 dB of HR3 (model at typical, the measured path against a flat one; 0.2 dB at 100 MHz). Two mechanisms were missing at first and were added: the switches' charge on the plates (effective plate capacitance) and the sampling instant at the switch's turn-off level (docs/failures.md). Open: on two other two-tone plans at ss_cold, 400 MHz the model reads HR3 4.2 and 4.8 dB above the transistors, and against the mixer's three-tone runs it reads HR5 1.7 to 3.1 dB high (signoff/pending, model_tones); at ss_cold, 400 MHz the transistors' own HR moves by up to 7 dB with the settling time before the window, and the mixer with 40 periods in place of 20 reads HR3 42.50 dB, 1.05 dB from the model (signoff/pending, hr_settling) |
 | L6 | figures and texts that no longer match the design | read | README's diagram, apus_obuf's comment and the datasheet now say VCM 0.25 V, as built; the datasheet's transfer section takes its gain from the table's run; every figure names its run |
 | L7 | the core's common mode moved to 0.155 V on runs of the faulty tone plan | `make vcm_sweep` (ideal-phase runs of the RF amplifier and core, every corner and band edge, VCM 0.157, 0.20, 0.25, 0.30 V) and whole-circuit mixer runs at ss_cold | ideal phases: HR at least 39.2 dB everywhere even at 0.30 V. Whole circuit at ss_cold, schematic: HR3 37.4/36.2 dB at 100/400 MHz at 0.30 V, 39.4/39.2 dB at 0.25 V, 40.0/41.9 dB at 0.157 V. With the drawn core and Rf 580 ohm at ss_cold, 400 MHz: HR3 34.4 dB at 0.30 V (the row missed) and 38.1 dB at 0.25 V. Chosen: VCM 0.25 V (RV 3.5 um), the highest that keeps 3 dB at ss_cold; stated in the datasheet as a departure from the specification's 0.3 V |
 | L8 | the README's main command failed on a fresh machine | tests/test_readme_commands.py dry-runs the README's commands (`make -n`), with FC=f77 in the environment too, and checks the arguments: --corner tt, --samples 0, --at fc=400e6, one --out folder that the plot reads, the core side extracted first; `make mixer` once from a clean clone | the test passes (it fails on the old Makefile: FC took make's f77); `make mixer` from a clean clone of commit 1f002fe (with HOME set; with HOME unset Magic stopped at the extraction, docs/failures.md): HR3/HR5 41.81/40.94 dB, image rejection 53.0 dB, gain 8.78 dB, 16.7 mW, and the spectrum PNG in build/ |

@@ -449,6 +449,31 @@ plan changed, build/signoff/ag48 and ag48b of that copy):
 | two tones, nw 48, wanted +2 bins, 3rd +1 bin (the mixer's frequencies), ss_cold, 400 MHz | 47.16 / 38.72 | - | 43.56 |
 | two tones, nw 48, wanted +2 bins, 3rd -3 bins, ss_cold, 400 MHz | 43.84 / 41.44 | - | 45.66 |
 
+The two two-tone plans again with 40 periods before the window (nset 40 in place of 20; run
+folders build/signoff/ag48c and ag48d of copies of the project):
+
+| run | HR3 I / Q (dB) | model HR3 (dB) |
+|---|---|---|
+| two tones, nw 48, wanted +2, 3rd +1 bin, nset 40, ss_cold, 400 MHz | 41.71 / 42.96 | 43.56 |
+| two tones, nw 48, wanted +2, 3rd -3 bins, nset 40, ss_cold, 400 MHz | 53.98 / 48.82 | 45.66 |
+
+The transistors' HR3 moves by up to 10 dB with the settling time alone (the model does not move), so
+at ss_cold, 400 MHz these figures are limited by what the outputs still carry besides the tones:
+the differential per-period mean, with the tones fitted out, swings by about +/-1 mV between
+periods 20 and 36 and by +/-0.2 to 0.6 mV in the window, against residues of 0.5 to 0.65 mV.
+
 The same points at -30 dBm in the CI run: mixer ss_cold 400 MHz HR3 39.29, HR5 39.98 dB; tt 100
 MHz HR3 40.34, HR5 38.97 dB. Each two-tone run took about 12 CPU minutes. What they show is in
 docs/failures.md ("The model's HR3 4.2 to 4.8 dB high on other tones").
+
+The mixer itself with 40 periods before its window (`--at nset=40`, ss_cold; run folders
+build/signoff/lead-mixn40-ssc400 and -ssc100; about 25 CPU minutes each):
+
+| run | HR3 (dB) | HR5 (dB) | image rejection (dB) | gain (dB) | with nset 20 (CI run of commit 84514a0), HR3 / HR5 |
+|---|---|---|---|---|---|
+| ss_cold, 400 MHz, nset 40 | 42.50 | 41.19 | 49.1 | 8.57 | 39.29 / 39.98 |
+| ss_cold, 100 MHz, nset 40 | 39.37 | 39.22 | 53.6 | 9.33 | 39.27 / 39.28 |
+
+At 400 MHz 20 periods (50 ns) leave the outputs unsettled at ss_cold; at 100 MHz 20 periods are
+200 ns and the figures do not move. The model at the mixer's tones reads HR3 43.55 dB at ss_cold,
+400 MHz: 1.05 dB from the settled run. Listed in signoff/pending (hr_settling).
