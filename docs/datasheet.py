@@ -315,7 +315,6 @@ def one_model_per_corner(models):
             if abs(v - first["figures"][k]) > 1e-6 * max(1.0, abs(v)):
                 raise InputError(f"two model outputs at {m['corner']} differ in {k}: "
                                  f"{first['path']} and {m['path']}")
-        first.setdefault("also", []).append(m["path"])
     return list(kept.values())
 
 

@@ -54,15 +54,15 @@ def measure(run_dir, fc_expected=None):
     emf = spectrum.resample(time, vector(data, "v(emfp)") - vector(data, "v(emfn)"), grid)
     emf_amp = spectrum.real_amplitude(emf, nw + kw)
     floor = 1e-12
+    if emf_amp < floor:
+        raise MeasureError(f"no source EMF at RF bin {nw + kw}")
     fig = {}
     for x in ("I", "Q"):
         wanted, residue = (spectrum.real_amplitude(out[x], k) for k in (kw, k3))
         if wanted < floor or residue < floor:
             raise MeasureError(f"no tone on {x} at bin {kw if wanted < floor else k3}")
         fig[f"hr3_{x.lower()}_db"] = 20 * math.log10(wanted / residue)
-        fig[f"gain_{x.lower()}_db"] = 20 * math.log10(wanted / max(emf_amp, floor))
-    if emf_amp < floor:
-        raise MeasureError(f"no source EMF at RF bin {nw + kw}")
+        fig[f"gain_{x.lower()}_db"] = 20 * math.log10(wanted / emf_amp)
     fig["hr3_db"] = min(fig["hr3_i_db"], fig["hr3_q_db"])
     fig["gain_db"] = min(fig["gain_i_db"], fig["gain_q_db"])
     bad = [k for k, v in fig.items() if not math.isfinite(v)]

@@ -41,13 +41,12 @@ def finite(name, value):
 
 
 def run(env):
-    from model import blocks, noise as noise_mod, predict
+    from model import blocks, predict
     p = blocks.measure(env)
     band = predict.band(p, BAND_HZ)
-    predict.check(p)
     # the noise report goes to its own file: the bench's output carries the figures alone
     report = []
-    nz = noise_mod.noise(p, NF_FC, out=report.append)
+    nz = predict.noise(p, NF_FC, out=report.append)
     with open(os.path.join(env["SIGNOFF_DIR"], "model_noise.txt"), "w") as fh:
         fh.write("\n".join(report) + "\n")
     pop = predict.population(p, POP_HZ, POP_N, POP_SEED)

@@ -116,10 +116,12 @@ def band(p, fcs, nw=96, kw=4, k3=2, k5=-1):
     return out
 
 
-def noise(p, fc=400e6, nw=96, kw=4):
-    """Noise contributions (V^2/Hz at one differential output) and nf_dsb_db at kw fc / nw."""
+def noise(p, fc=400e6, nw=96, kw=4, out=None):
+    """Noise contributions (V^2/Hz at one differential output) and nf_dsb_db at kw fc / nw; the
+    report's lines go to out (a callable) if given, never to stdout, where a command bench's
+    figures are read."""
     check(p)
-    return noise_mod.noise(p, fc, nw, kw)
+    return noise_mod.noise(p, fc, nw, kw, out=out)
 
 
 def population(p, fcs, n, seed, nw=96, kw=4, k3=2, k5=-1):
