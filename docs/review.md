@@ -27,7 +27,7 @@ shows it.
 
 | case | what it says | what was done | state |
 |---|---|---|---|
-| 1 | the noise figure counts folding only from 7fc and 9fc, so its row can pass on a failing circuit | the rule is written into the model's part in signoff/pending: sum source and RFA noise over every harmonic 8m +/- 1 through the pole ahead of the sampler, until the rest is negligible, and budget that noise bandwidth | not built yet (the model) |
+| 1 | the noise figure counts folding only from 7fc and 9fc, so its row can pass on a failing circuit | model/noise.py sums the source's and the RF amplifier's noise (.noise of SP - SN, RF amplifier loaded by the core) from every n fc +/- d up to the end of the 1 MHz to 100 GHz grid through the tracking pole and the core's conversion at each n, adds a tail estimate for the 8m +/- 1 bands beyond it, and prints a bound for the rest; tests/test_model_noise.py holds the limit cases (a source below 2 fc: NF 0 dB; below 7.5 fc: 3.01 dB; a white source through a 50 ps pole: the closed form) | built: at typical, 400 MHz the noise folded from 8m +/- 1 is 4.70 nV/sqrt(Hz) at one output against the source's 5.39 (model, extracted core side, CI run of commit 84514a0); NF 9.54 dB |
 | 2 | harmonic rejection depends on the master clock's duty cycle, which has no limit and is ideal in every bench | the phase generator's bench takes a duty parameter: at typical, 400 MHz, duty 0.51 gives -6.27 ps of odd/even skew and 0.49 gives +6.24 ps, as the case says; the receiver has no duty correction. Holding 0.5 ps needs 0.08 % of duty, which a correction loop could only reach with an offset near 1 mV | answered by the design review's L2: the datasheet states the duty (50 % +/- 0.3 %) and pin-skew (+/-1.5 ps) limits at which HR holds 35 dB, from mixer runs at the limits in both directions (review table L2 below) |
 | 3 | the phase-margin bench can miss the RFA's common-mode loop | benches/rfa_loop.sp breaks the loop of the full differential amplifier with the floating-centre source in both modes (Middlebrook's double injection) and prints pm_dm_deg, pm_cm_deg and pm_deg, the lower; the project row rfa_stability_cm keeps the common-mode margin | at every corner the common-mode loop is the one that crosses unity (about 1.2 to 1.5 GHz, low-frequency loop gain about 22 dB) with 80.8 to 81.2 deg of margin; the differential loop gain peaks below unity except at ff_cold (146.6 deg). The rows rfa_stability and rfa_stability_cm are met; the planted fault rfa_wireload_unit takes pm_deg to 42.6 to 46.1 deg (fixed, met) |
 | 4 | the start-up bench measures the VCM reference, not the core common mode | benches/startup.sp runs the whole circuit from a supply ramp with every capacitor discharged and the phases running; measure.settle takes settle_ns from the slowest of VCM, SP, SN, the RFA outputs and the four history nodes | fixed: settle_ns 520 ns tt, 580 ss_hot, 570 ss_cold, 470 ff_cold (at most 1000; CI run of commit dcd0ead, schematic); VCM's source resistance is about 0.6 kohm. The first tt run, before VCM moved to 0.155 V, took 690 ns, the history nodes the slowest |
