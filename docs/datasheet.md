@@ -196,7 +196,7 @@ What is not met or not built yet (the pending list at the time of generation):
 
 | open item | reason |
 |---|---|
-| ci_time | CI takes 52 minutes of wall time on 8 cores alone on the machine (the CI run of commit 84514a0: 52 min 10 s, about 379 CPU minutes of user time, the spec group 2920 s) against the 30 minutes aimed at: 21 whole-circuit runs of 16 to 25 CPU minutes each, mostly in the phase generator and the sequencer, and 8 short agreement runs of 7 to 9 CPU minutes |
+| ci_time | CI takes 52 to 59 minutes of wall time on 8 cores alone on the machine, close to the 60-minute limit and against the 30 minutes aimed at (the CI run of commit 84514a0: 52 min 10 s, about 379 CPU minutes of user time, the spec group 2920 s; of commit ae4ab5f, the same circuit and figures: 59 min 11 s, about 420 CPU minutes, the spec group 3377 s): 21 whole-circuit runs of 16 to 25 CPU minutes each, mostly in the phase generator and the sequencer, and 8 short agreement runs of 7 to 9 CPU minutes |
 | rfa_power_budget | the RF amplifier takes 10.0 mW at typical (8.32 mA) against the architecture's budget of about 9 mW; the whole circuit's 16.7 mW (CI run of commit ae62e47) is over the 16.5 mW budget; the 20 mW row is met |
 | tracking_budget | the tracking time constant is about 40 to 60 ps against the 30 ps budget: the RFA's closed-loop output resistance is about 90 ohm (budget: tens of ohms) and the drawn S tree adds 15.9 ohm to every cell (layout/apus_core_side.py's print); HR is met at every corner |
 | core_centroid | the drawn core side puts each cell's C_B and C_S on one centroid and each pair of cells k, k+4 point-symmetric about the array's centre, but the eight cells do not share one centroid as the architecture's layout plan asks: every cell is the same drawn block so that its plate wiring is the same (the 0.3 fF budget); the cost of a gradient across the array is not quantified yet |

@@ -477,3 +477,13 @@ build/signoff/lead-mixn40-ssc400 and -ssc100; about 25 CPU minutes each):
 At 400 MHz 20 periods (50 ns) leave the outputs unsettled at ss_cold; at 100 MHz 20 periods are
 200 ns and the figures do not move. The model at the mixer's tones reads HR3 43.55 dB at ss_cold,
 400 MHz: 1.05 dB from the settled run. Listed in signoff/pending (hr_settling).
+
+## CI run of commit ae4ab5f (the final commit of this landing), on a clean clone
+
+The same `bash .ci/run` in a fresh clone with the shared folder beside it, HOME unset, nothing else
+on the machine: 282 tests passed; apus_core SIGNOFF PASS; apus SIGNOFF PASS, exit 0: lock 2 of 2,
+spec 20 of 20 (3377 s), faults 3 of 3 (77 s). 59 min 11 s of wall time and about 420 CPU minutes of
+user time, against 52 min 10 s and 379 for commit 84514a0: the same circuit, and values.csv equal to
+that run's in every row, so the spread is the machine's. Since commit 84514a0 the code changed only
+in model.bench's call of the noise report, measure.hr3's order of checks and the datasheet
+generator.
