@@ -487,3 +487,10 @@ user time, against 52 min 10 s and 379 for commit 84514a0: the same circuit, and
 that run's in every row, so the spread is the machine's. Since commit 84514a0 the code changed only
 in model.bench's call of the noise report, measure.hr3's order of checks and the datasheet
 generator.
+
+## The README's main command from a clean clone (commit 4440852)
+
+`make mixer` in a fresh clone (HOME set, as typed): the layout, its extraction and merge, then the
+whole circuit at typical, 400 MHz, one run folder and the spectrum PNG; exit 0 in 975 s of wall
+time. Figures (schematic blocks, extracted core side): HR3 41.81 dB, HR5 40.94 dB, as in both CI
+runs above. `make test` ran in both CI runs.
