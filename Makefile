@@ -17,11 +17,14 @@ deps:
 test: deps
 	$(PY) -m pytest -q tests
 
-# the main job: the whole circuit at typical, fc = $(CARRIER), no mismatch samples, one run folder
-# (emptied first), its figures and a PNG of the spectrum
+# the main job: the whole circuit at typical, fc = $(CARRIER), mode pin EQ = $(EQ) (1: equal
+# shares, the default; 0: the share capacitors out), no mismatch samples, one run folder (emptied
+# first), its figures and a PNG of the spectrum
+EQ ?= 1
 mixer: deps extract
-	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --samples 0 -j 1 --at fc=$(CARRIER) --out $(MIXER_OUT)
-	$(PY) -m measure.plot_spectrum $(MIXER_OUT)/spec/mixer/tt_fc_*/mixer.raw \
+	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --samples 0 -j 1 --at fc=$(CARRIER) --at eq=$(EQ) \
+		--out $(MIXER_OUT)
+	$(PY) -m measure.plot_spectrum $(MIXER_OUT)/spec/mixer/tt_eq_*_fc_*/mixer.raw \
 		--out build/mixer_spectrum_tt.png
 
 # block benches of the design review, each at every corner
@@ -73,8 +76,17 @@ iip3: deps extract
 CLOCK_CASES := duty_0.503 duty_0.497 tskew_1.5p tskew_-1.5p
 clock_limits: $(addprefix clock_,$(CLOCK_CASES))
 clock_%: deps extract
-	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --samples 0 -j 1 --at fc=400e6 \
+	$(SIGNOFF) sim $(CONFIG) mixer --corner tt --samples 0 -j 1 --at fc=400e6 --at eq=1 \
 		--at $(subst _,=,$*) --out build/signoff/clock_$*
+
+# the settling before the window (the design review, M2): the mixer at every corner and both band
+# edges, mode EQ high, with twice the fixture's settling (tsettle 300 ns, at least 48 periods); the
+# sign-off's own runs are the other half of the comparison (they must agree within 0.5 dB). One run
+# folder, the eight runs at once (about 20 to 45 CPU minutes a run)
+.PHONY: settling
+settling: deps extract
+	$(SIGNOFF) sim $(CONFIG) mixer --samples 0 -j 8 --at fc=100e6,400e6 --at eq=1 \
+		--at tsettle=300n --at nsetmin=48 --out build/signoff/settling_2n
 
 # the core's common mode (the design review, L7): the RF amplifier and core with ideal phases at
 # every corner and both band edges, for each length of apus_bias's VCM resistor RV (VCM about 0.157,
@@ -103,9 +115,11 @@ layout:
 # the netlist that the whole-circuit runs simulate: Magic's capacitance-only extraction of the side
 # (signoff extract), each switch's fingers merged into one device as the schematic draws it
 # (layout/merge_fingers.py); signoff takes it as the project's own extraction, which must match the
-# schematic and hold at least half of Magic's capacitance (signoff help drawn)
+# schematic and hold at least half of Magic's capacitance (signoff help drawn); then the extracted
+# coupling between the I and Q history nodes (layout.iq_coupling; the design review, M4)
 extract:
 	NO_PNG=1 $(KLAYOUT_PY) layout/apus_core_side.py
 	$(SIGNOFF) extract signoff/apus_core.toml apus_core_side
 	$(PY) -m layout.merge_fingers build/extracted/apus_core_side.spice \
 		build/extracted/apus_core_side.merged.spice
+	$(PY) -m layout.iq_coupling build/extracted/apus_core_side.merged.spice

@@ -18,7 +18,7 @@ core_ideal: RF amplifier and core with ideal phases, the mixer's tones, one cohe
 .param fc=400e6
 .param nw=96 nset=20
 .param kw=4 k3=2 k5=-1
-.param rv_l=3.5u rstep=0
+.param rv_l=3.5u rstep=0 eq=1
 * -30 dBm available from 100 ohm: EMF 28.28 mV peak differential, 14.14 mV a half
 .param ahalf=14.142m
 .param fw={fc*(1+kw/nw)} f3={fc*(3+k3/nw)} f5={fc*(5+k5/nw)}
@@ -43,13 +43,15 @@ core_ideal: RF amplifier and core with ideal phases, the mixer's tones, one cohe
 XBIAS VDD VSS IBIAS VCM VBN VBP apus_bias l_rv={rv_l}
 XRFA VDD VSS RFP RFN SP SN VCM VBP apus_rfa
 .if (rstep == 0)
-XCP VSS SP L0 L1 L2 L3 L4 L5 L6 L7 HIP HIN HQP HQN apus_core_side
-XCN VSS SN L0 L1 L2 L3 L4 L5 L6 L7 HIN HIP HQN HQP apus_core_side
+XCP VSS SP L0 L1 L2 L3 L4 L5 L6 L7 HIP HIN HQP HQN DR EQ apus_core_side
+XCN VSS SN L0 L1 L2 L3 L4 L5 L6 L7 HIN HIP HQN HQP DR EQ apus_core_side
 .else
-XCP VSS SP L0 L1 L2 L3 L4 L5 L6 L7 HIP HIN HQP HQN core_side_ramp
-XCN VSS SN L0 L1 L2 L3 L4 L5 L6 L7 HIN HIP HQN HQP core_side_ramp
+XCP VSS SP L0 L1 L2 L3 L4 L5 L6 L7 HIP HIN HQP HQN DR EQ core_side_ramp
+XCN VSS SN L0 L1 L2 L3 L4 L5 L6 L7 HIN HIP HQN HQP DR EQ core_side_ramp
 .endif
 XHIST VSS HIP HIN HQP HQN apus_hist
+* mode pin EQ (eq = 1: equal shares, the product's default; 0: the share capacitors out)
+VEQ EQ VSS {eq*vdd}
 XBIP VDD VSS HIP IP VBP apus_obuf
 XBIN VDD VSS HIN IN VBP apus_obuf
 XBQP VDD VSS HQP QP VBP apus_obuf
@@ -100,6 +102,9 @@ CLQN qn 0 1p
 * history nodes start at vh0.
 .option rshunt=1e10
 .ic v(xt.hip)={vh0} v(xt.hin)={vh0} v(xt.hqp)={vh0} v(xt.hqn)={vh0}
+* the sampling cells' plates and DR start at vh0 too (benches/plates_ic.inc says why)
+.param vplate={vh0}
+.include $ROOT/benches/plates_ic.inc
 .save v(ip) v(in) v(qp) v(qn) v(emfp) v(emfn) i(vdd)
 .save v(xt.l0) v(xt.l1) v(xt.l2) v(xt.l3) v(xt.l4) v(xt.l5) v(xt.l6) v(xt.l7)
 .save v(xt.vcm) v(xt.hip) v(xt.hin) v(xt.hqp) v(xt.hqn)

@@ -1,10 +1,30 @@
 * Whole-circuit fixture shared by the mixer and iip3 decks (included; signoff inlines it).
-* The deck sets .param fc, nw (window periods), nset (periods before the window), and connects its
-* EMF sources from the floating centre ctr to emfp and emfn; the fixture holds the rest: supply,
-* bias current, the source's 50 ohm halves, the master clock, reset, the circuit, the output loads,
-* the initial conditions, the saved vectors and the transient.
+* The deck sets .param fc and nw (window periods), and connects its EMF sources from the floating
+* centre ctr to emfp and emfn; the fixture holds the rest: supply, bias current, the source's 50 ohm
+* halves, the master clock, reset, the circuit, the output loads, the initial conditions, the
+* settling before the window, the saved vectors and the transient.
+* Settling (the design review, M2). The differential outputs settle from the start with the IIR's
+* time constant, about 2.3 carrier periods at ss_cold (core_ideal, 400 MHz, 200 settling periods:
+* 13 mV at period 0, 0.45 mV at 8, 0.07 mV at 12). The slow part is the common mode's time
+* constant, about 150 ns at ss_cold (the RF amplifier's Rcm, VCM's resistor and some 30 pF of S,
+* history and coupling capacitance): a history level that starts a few mV off its switching steady
+* state (VCM less the switches' charge injection, which the operating point, with the phases
+* stopped, cannot know) decays that slowly, and it moves the wanted's gain (0.35 mV of the wanted
+* between two windows after 40 periods at ss_cold, 400 MHz, with a start 20 mV off). So the run
+* finds the start first (the .control block below): a pre-run of npre periods, in which the history
+* nodes settle on S's common mode within a few IIR time constants, gives the steady offset between
+* them, and the run proper starts the history nodes, plates and DR at S's operating level less that
+* offset. Then nset = the larger of nsetmin periods and tsettle covers reset release, RUN and the
+* IIR; measure.mixer's drift figure judges every window and refuses one that still drifts.
+.param npre=24
+.param tsettle=0 nsetmin=32
+.param nset={max(nsetmin, ceil(tsettle*fc-1e-6))}
+.param vplate=0.22
+.csparam tprev={npre/fc}
+.csparam tlastv={(npre-1)/fc}
+.csparam tstepv={1/(64*fc)}
 .include $ROOT/spice/apus_top.spice
-.param tck={1/(4*fc)} tedge=25p duty=0.5 tskew=0
+.param tck={1/(4*fc)} tedge=25p duty=0.5 tskew=0 eq=1
 .param tstart={nset/fc} tstop={(nset+nw)/fc}
 .csparam fcv={fc}
 .csparam nwv={nw}
@@ -28,7 +48,10 @@ RCKN ckn0 ckn 50
 * reset released after one carrier period, through 50 ohm
 VRST rst0 0 pulse(0 {vdd} {1/fc} 100p 100p 1 2)
 RRST rst0 rstb 50
-XT vdd 0 rfp rfn ckp ckn ibias rstb ip in qp qn apus_top
+* mode pin EQ: eq = 1 (high, equal shares, the default of every row) or 0, through 50 ohm
+VEQ eq0 0 {eq*vdd}
+REQ eq0 eq 50
+XT vdd 0 rfp rfn ckp ckn ibias rstb eq ip in qp qn apus_top
 * output pins carry 1 pF each
 CLIP ip 0 1p
 CLIN in 0 1p
@@ -37,14 +60,39 @@ CLQN qn 0 1p
 * History nodes start near their operating point (VCM, 0.25 V, less the switches' charge
 * injection: about 0.22 V). They and the sampling-capacitor plates have no DC path of their own
 * (switches and capacitors only): without a path the operating point does not converge and
-* silently becomes a transient one. A 10 Gohm shunt on every node gives each a DC path (the plates
-* start near 0 V and take their level at their first sampling phase, long before the window); it
-* leaks a history node with a time constant of 30 ms against about 8 ns of switched-capacitor
-* settling. The shunt needs no inner net name, so the same fixture serves the schematic and the
-* extracted core, whose plate nets are named otherwise.
+* silently becomes a transient one. A 10 Gohm shunt on every node gives each a DC path; it leaks a
+* history node with a time constant of 30 ms against about 8 ns of switched-capacitor settling.
+* The shunt alone would leave the plates near 0 V, and their first tracking phase would draw about
+* 1.5 pC a side from S, a common-mode step that decays only with the common mode's 150 ns: the
+* plates and DR start at the history nodes' level too (benches/plates_ic.inc).
 .option rshunt=1e10
-.ic v(xt.hip)=0.22 v(xt.hin)=0.22 v(xt.hqp)=0.22 v(xt.hqn)=0.22
+.ic v(xt.hip)={vplate} v(xt.hin)={vplate} v(xt.hqp)={vplate} v(xt.hqn)={vplate}
+.include $ROOT/benches/plates_ic.inc
 .save v(ip) v(in) v(qp) v(qn) v(emfp) v(emfn) i(vdd)
+.save v(xt.vcm) v(xt.sp) v(xt.sn) v(xt.hip) v(xt.hin) v(xt.hqp) v(xt.hqn)
 .save v(xt.l0) v(xt.l1) v(xt.l2) v(xt.l3) v(xt.l4) v(xt.l5) v(xt.l6) v(xt.l7)
 * time steps no longer than 1/64 of a carrier period over the whole run
 .tran {1/(64*fc)} {tstop} 0 {1/(64*fc)}
+* The start level (see Settling above). An operating point (`op` takes no initial conditions)
+* gives VCM with nothing drawing on it; in the switching steady state S sits at that VCM (the core
+* passes no DC), and the history nodes below it by the switches' injection. A pre-run of npre
+* periods with every plate and history node started at VCM gives that offset (the common modes of
+* S and of the four history nodes over its last period), and the run proper (the deck's own
+* .control block, after this one) starts the history nodes, the plates and DR at VCM less the
+* offset.
+.control
+op
+let vcm_op = v(xt.vcm)
+set vcm_dc = "$&vcm_op"
+alterparam vplate=$vcm_dc
+reset
+tran $&tstepv $&tprev 0 $&tstepv
+let scm = (v(xt.sp) + v(xt.sn))/2
+let hcm = (v(xt.hip) + v(xt.hin) + v(xt.hqp) + v(xt.hqn))/4
+meas tran s_end avg scm from=$&tlastv to=$&tprev
+meas tran h_end avg hcm from=$&tlastv to=$&tprev
+let vstart = $vcm_dc - (s_end - h_end)
+echo "start level: VCM $vcm_dc V, S less the history nodes $&s_end - $&h_end V, start $&vstart V"
+alterparam vplate=$&vstart
+reset
+.endc

@@ -4,7 +4,7 @@ iip3: whole-circuit in-band IIP3 from two tones (stretch row)
 * -20 dBm is 14 dB below the stretch row's -6 dBm, so the products follow the cubic law.
 * measure.iip3 reads iip3.raw and iip3.par.
 .param fc=400e6
-.param nw=96 nset=20
+.param nw=64
 .param k1=2 k2=3 pin_dbm=-20
 * available power P from 100 ohm: EMF peak = sqrt(8 x 100 x P); -20 dBm: 89.44 mV, 44.72 mV a half
 .param ahalf={0.5*sqrt(800*1e-3*pwr(10, pin_dbm/10))}

@@ -4,11 +4,12 @@ mixer: whole-circuit harmonic-rejecting downconversion, three tones, one coheren
 * harmonic tone at 3 fc + 2 bins, the 5th at 5 fc - 1 bin, a bin being fc/nw. No intermodulation
 * product of the three tones up to the 7th order comes down on bin 0, a residue's bin (2, 1) or the
 * wanted's (4) (measure.tones, tests/test_measure_tones.py; the design review, L1), and the wanted
-* sits on the highest bin, so IIR droop lowers HR, never raises it. The window of nw
-* carrier periods starts after nset periods (reset release, RUN, and more than four IIR time
-* constants of about 3 periods each). measure.mixer reads mixer.raw and mixer.par.
+* sits on the highest bin, so IIR droop lowers HR, never raises it. The window of nw = 64 carrier
+* periods (the wanted at 0.0625 fc, under the equal-share IIR's corner of about 0.09 fc) starts
+* after the fixture's settling, set in time (benches/fixture_run.inc). measure.mixer reads
+* mixer.raw and mixer.par, and refuses a window that still drifts.
 .param fc=400e6
-.param nw=96 nset=20
+.param nw=64
 .param kw=4 k3=2 k5=-1
 * -30 dBm available from 100 ohm: EMF 28.28 mV peak differential, 14.14 mV a half
 .param ahalf=14.142m

@@ -39,8 +39,8 @@ xctl vdp 0 fc rstb run apus_ctl
 * pgen_timing bench), history nodes at VCM (they sit on 3 pF)
 rsp vcm sp 200
 rsn vcm sn 200
-xsidep 0 sp l0 l1 l2 l3 l4 l5 l6 l7 vcm vcm vcm vcm apus_core_side
-xsiden 0 sn l0 l1 l2 l3 l4 l5 l6 l7 vcm vcm vcm vcm apus_core_side
+xsidep 0 sp l0 l1 l2 l3 l4 l5 l6 l7 vcm vcm vcm vcm vcm vdp apus_core_side
+xsiden 0 sn l0 l1 l2 l3 l4 l5 l6 l7 vcm vcm vcm vcm vcm vdp apus_core_side
 * a 10 Gohm shunt on every node gives the held plates a DC path for the operating point
 .option rshunt=1e10
 

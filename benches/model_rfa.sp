@@ -25,8 +25,8 @@ IIB vddb ibias 20u
 XB vddb 0 ibias vcm vbn vbp apus_bias
 XR vddr 0 inp inn sp sn vcm vbp apus_rfa
 * core load, phase L0 high, the other seven low; side N with each output pair swapped
-XCP 0 sp vddl 0 0 0 0 0 0 0 hip hin hqp hqn apus_core_side
-XCN 0 sn vddl 0 0 0 0 0 0 0 hin hip hqn hqp apus_core_side
+XCP 0 sp vddl 0 0 0 0 0 0 0 hip hin hqp hqn dr vddl apus_core_side
+XCN 0 sn vddl 0 0 0 0 0 0 0 hin hip hqn hqp dr vddl apus_core_side
 XH 0 hip hin hqp hqn apus_hist
 * history nodes: DC path to VCM for the operating point only (100 Mohm: no load at RF)
 RH1 hip vcm 100Meg

@@ -30,8 +30,8 @@ xctl vdp 0 fc rstb run apus_ctl
 * resistance, history nodes at VCM (they sit on 3 pF).
 rsp vcm sp 200
 rsn vcm sn 200
-xsidep 0 sp l0 l1 l2 l3 l4 l5 l6 l7 vcm vcm vcm vcm apus_core_side
-xsiden 0 sn l0 l1 l2 l3 l4 l5 l6 l7 vcm vcm vcm vcm apus_core_side
+xsidep 0 sp l0 l1 l2 l3 l4 l5 l6 l7 vcm vcm vcm vcm vcm vdp apus_core_side
+xsiden 0 sn l0 l1 l2 l3 l4 l5 l6 l7 vcm vcm vcm vcm vcm vdp apus_core_side
 * a 10 Gohm shunt on every node gives the plates a DC path for the operating point; it names no
 * inner net, so it serves the schematic and the extracted side alike
 .option rshunt=1e10

@@ -30,8 +30,8 @@ IIP 0 fbp dc 0 ac {ip}
 IIN 0 fbn dc 0 ac {in}
 .param vp=1 vn=-1 ip=0 in=0
 * core load, phase L0 high, the other seven low
-XCP 0 sp vddl 0 0 0 0 0 0 0 hip hin hqp hqn apus_core_side
-XCN 0 sn vddl 0 0 0 0 0 0 0 hin hip hqn hqp apus_core_side
+XCP 0 sp vddl 0 0 0 0 0 0 0 hip hin hqp hqn dr vddl apus_core_side
+XCN 0 sn vddl 0 0 0 0 0 0 0 hin hip hqn hqp dr vddl apus_core_side
 XH 0 hip hin hqp hqn apus_hist
 RH1 hip vcm 100Meg
 RH2 hin vcm 100Meg

@@ -9,7 +9,9 @@ startup: supply ramp of the whole circuit, core common mode settling
 * history nodes has its highest resistance at the lowest fc.
 .include $ROOT/spice/apus_top.spice
 .param fc=100e6
-.param tramp=100n trst=200n tstop=1.5u
+* the run ends at 1.2 us: 200 ns past the row's 1000 ns, and measure.settle also wants every node
+* within 5 mV over the last quarter (300 ns), so a node still settling at the end is never a pass
+.param tramp=100n trst=200n tstop=1.2u
 .param tck={1/(4*fc)} tedge=25p
 .csparam fcv={fc}
 .csparam trampv={tramp}
@@ -28,7 +30,8 @@ RCKP ckp0 ckp 50
 RCKN ckn0 ckn 50
 VRST rst0 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
 RRST rst0 rstb 50
-XT vdd 0 rfp rfn ckp ckn ibias rstb ip in qp qn apus_top
+* mode pin EQ high (equal shares), tied to the ramping supply
+XT vdd 0 rfp rfn ckp ckn ibias rstb vdd ip in qp qn apus_top
 CLIP ip 0 1p
 CLIN in 0 1p
 CLQP qp 0 1p

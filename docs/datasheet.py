@@ -4,16 +4,22 @@
                               [--readme README.md] [--readme-out README.md] [--commit HASH]
 
 RUN_DIR is a sign-off run folder (build/signoff/apus): its spec/values.csv (every value of every
-row), report.json (the verdict, each row's limit and status, the pending reasons), netlists/ (which
-cells were simulated as extracted layout), spec/mixer/<corner>_fc_<fc>/post.log (the whole
-circuit's printed figures a corner and band edge) and spec/seq_flow/tt/command.log (the gate-level
-bench's figure). The rows' limits and units come from the sign-off configuration (signoff/apus.toml
-and the limits file it includes), each checked against the limit that the run's report judged. MODEL is a model.json, or a folder holding one (default: every
-RUN_DIR/spec/model/<corner>/model.json). The text that is not a run's figure comes from
-docs/datasheet.in.md; the pending rows from signoff/pending. Writes the datasheet, three PNGs beside
-it, and the results block between the marker lines of the README. Everything is read and checked
-before anything is written: a missing or garbled input exits non-zero and leaves every output as
-it was.
+row, each at a place such as 'tt fc=400000000.0' or, in mode EQ low, 'tt eq=0 fc=400000000.0'),
+report.json (the verdict, each row's limit and status, the pending reasons), netlists/ (which
+cells were simulated as extracted layout), spec/mixer/<folder>/post.log and mixer.par (each
+whole-circuit mixer run's printed figures and its window and settling; <folder> is the place's
+corner and parameters, tt_eq_0_fc_400000000.0), spec/agreement/<folder>/command.log (the model's
+agreement) and spec/seq_flow/tt/command.log (the gate-level bench's figure). The rows' limits,
+units and figures come from the sign-off configuration (signoff/apus.toml and the limits file it
+includes), each checked against the limit that the run's report judged. Every row is judged in
+mode EQ high (equal shares) except the project's mode EQ low rows (EQ_LOW_ROWS), which stay lines
+of their own. MODEL is a model.json, or a folder holding one (default: every
+RUN_DIR/spec/model/<folder>/model.json): mode EQ high's curves at its top level, mode EQ low's
+under "eq_low", and the history nodes' capacitance c_hist_f (the IIR corner); one without either
+fails. The text that is not a run's figure comes from docs/datasheet.in.md; the pending rows from
+signoff/pending. Writes the datasheet, three PNGs beside it, and the results block between the
+marker lines of the README. Everything is read and checked before anything is written: a missing
+or garbled input exits non-zero and leaves every output as it was.
 """
 
 import argparse
@@ -59,6 +65,8 @@ LABELS = {
     "seq_setup_slack": "sequencer routed: worst setup slack",
     "seq_hold_slack": "sequencer routed: worst hold slack",
     "seq_violations": "sequencer routed: violations",
+    "eqlow_hr": "mode EQ low, typical: lower of HR3 and HR5, I and Q",
+    "eqlow_gain": "mode EQ low, typical: conversion gain from the source EMF",
 }
 # What a row's values come from, by the netlist column of values.csv.
 LOGIC_SOURCE = {
@@ -77,6 +85,8 @@ LOGIC_WHERE = {
     "seq_violations": "the routed block",
 }
 MODEL_ROWS = {"nf_dsb", "hr_population_mean", "model_agreement"}
+# The project's rows in mode EQ low (signoff/apus.toml); every other row is judged in mode EQ high.
+EQ_LOW_ROWS = {"eqlow_hr", "eqlow_gain"}
 
 
 class InputError(ValueError):
@@ -104,20 +114,41 @@ def _number(text, what):
 
 
 def parse_where(where):
-    """(corner, fc in Hz or None, fc as written or None, sample or None) from a values.csv place,
-    such as 'tt fc=400000000.0 sample 6' or 'tt fc=400000000.0, sigma of 8 samples' or 'ss_hot'."""
+    """(corner, parameters, sample or None) from a values.csv place, such as
+    'tt fc=400000000.0 sample 6', 'tt fc=400000000.0, sigma of 8 samples', 'tt eq=0 fc=100000000.0'
+    or 'ss_hot'. The parameters are {name: value as written}, in the place's order (signoff names a
+    run's folder <corner>_<name>_<value>... in that order)."""
     words = where.replace(",", " ").split()
     if not words or "=" in words[0]:
         raise InputError(f"values.csv: no corner in {where!r}")
-    fc = re.search(r"\bfc=(\S+?)(?:,|\s|$)", where)
+    params = dict(re.findall(r"(?:^|\s)(\w+)=([^\s,]+)", where))
+    for name, text in params.items():
+        _number(text, f"{name} in {where!r}")
     sample = re.search(r"\bsample (\d+)\b", where)
-    return (words[0], _number(fc.group(1), f"fc in {where!r}") if fc else None,
-            fc.group(1) if fc else None, int(sample.group(1)) if sample else None)
+    return words[0], params, int(sample.group(1)) if sample else None
+
+
+# Mode pin EQ (the architecture, Beyond the specification, Equal shares): a run with no eq
+# parameter is in the fixture's default, eq = 1, mode EQ high (equal shares), in which every row
+# of the specification is judged; eq = 0 is mode EQ low (the share capacitors out).
+EQ_HIGH, EQ_LOW = "high", "low"
+
+
+def mode_of(params, where):
+    if "eq" not in params:
+        return EQ_HIGH
+    eq = float(params["eq"])
+    if eq == 1.0:
+        return EQ_HIGH
+    if eq == 0.0:
+        return EQ_LOW
+    raise InputError(f"values.csv: eq={params['eq']} in {where!r} is neither 0 nor 1")
 
 
 def read_values(path):
     """values.csv as a list of dicts: row, where, value (float), unit, netlist, corner, fc, fc_text,
-    sample. At least one row; every value a finite number."""
+    sample, params, mode ('high' or 'low', from the eq parameter) and folder (the run's folder
+    name under spec/<bench>/). At least one row; every value a finite number."""
     text = _read(path, "values.csv")
     reader = csv.reader(io.StringIO(text))
     header = next(reader, None)
@@ -133,7 +164,11 @@ def read_values(path):
         if not re.fullmatch(r"\w+", row["row"]):
             raise InputError(f"values.csv line {line}: row name {row['row']!r}")
         row["value"] = _number(row["value"], f"values.csv line {line}")
-        row["corner"], row["fc"], row["fc_text"], row["sample"] = parse_where(row["where"])
+        row["corner"], row["params"], row["sample"] = parse_where(row["where"])
+        row["fc_text"] = row["params"].get("fc")
+        row["fc"] = float(row["fc_text"]) if row["fc_text"] is not None else None
+        row["mode"] = mode_of(row["params"], row["where"])
+        row["folder"] = row["corner"] + "".join(f"_{k}_{v}" for k, v in row["params"].items())
         rows.append(row)
     if not rows:
         raise InputError("values.csv has no rows")
@@ -186,7 +221,9 @@ def _spec_tables(path, root, seen=()):
 
 def read_limits(path, root="."):
     """The specification's rows of a sign-off configuration and its includes (paths from the
-    project's root), in order: {name: {'sense', 'limit', 'unit', 'about', 'stretch'}}."""
+    project's root), in order: {name: {'sense', 'limit', 'unit', 'about', 'figure', 'samples',
+    'stretch'}} (figure: 'bench.name', the printed figure the row judges; samples: the row's
+    mismatch samples, 0 for none)."""
     try:
         rows = {}
         for spec in _spec_tables(path, root):
@@ -196,6 +233,7 @@ def read_limits(path, root="."):
             rows[spec["name"]] = {
                 "sense": sense, "limit": float(spec["min"] if "min" in spec else spec["max"]),
                 "unit": spec.get("unit", ""), "about": spec["about"],
+                "figure": str(spec["figure"]), "samples": int(spec.get("samples", 0)),
                 "stretch": bool(spec.get("stretch", False))}
     except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as exc:
         if isinstance(exc, InputError):
@@ -264,41 +302,82 @@ def _series(block, key, n=None):
     return values
 
 
+def _mode_block(block, where):
+    """One mode's curves of a model.json: band, population and noise (the top level holds mode EQ
+    high's, "eq_low" mode EQ low's, with the same keys)."""
+    band, pop, noise = block["band"], block["population"], block["noise"]
+    fc = _series(band, "fc_hz")
+    mode = {"band": {k: _series(band, k, len(fc)) for k in ("hr3_db", "hr5_db", "gain_db", "ir_db")},
+            "n": int(pop["n"]), "seed": int(pop["seed"]),
+            "noise_fc": _number(noise["fc_hz"], f"{where} noise fc_hz"),
+            "noise_offset": _number(noise["offset_hz"], f"{where} noise offset_hz"),
+            "nf_dsb_db": _number(noise["nf_dsb_db"], f"{where} noise nf_dsb_db"),
+            "contributions": {str(k): _number(v, f"{where} noise contribution {k}")
+                              for k, v in noise["contributions_v2hz"].items()},
+            "sum_c": {str(k): _number(v, f"{where} noise sum_c_node_f {k}")
+                      for k, v in noise["sum_c_node_f"].items()}}
+    mode["band"]["fc_hz"] = fc
+    pfc = _series(pop, "fc_hz")
+    mode["pop"] = {"fc_hz": pfc, "hr3_mean_db": _series(pop, "hr3_mean_db", len(pfc)),
+                   "hr5_mean_db": _series(pop, "hr5_mean_db", len(pfc)),
+                   "draws": _series(pop, "hr_min_draws_400_db", mode["n"])}
+    if not mode["contributions"] or min(mode["contributions"].values()) < 0:
+        raise InputError(f"{where}: noise contributions empty or negative")
+    if not mode["sum_c"] or min(mode["sum_c"].values()) <= 0:
+        raise InputError(f"{where}: sum_c_node_f empty or not positive")
+    return mode
+
+
+# the model bench's printed figures that the datasheet reads, by mode (model.bench's names)
+MODEL_FIGURES = {EQ_HIGH: {"nf_dsb": "nf_dsb_db", "hr_pop_mean": "hr_pop_mean_db",
+                           "hr3": "hr3_model_db"},
+                 EQ_LOW: {"nf_dsb": "nf_dsb_eqlow_db", "hr_pop_mean": "hr_pop_mean_eqlow_db",
+                          "hr3": "hr3_eqlow_db"}}
+
+
 def read_model(path):
-    """One corner's model.json (a file, or a folder holding model.json), checked."""
+    """One corner's model.json (a file, or a folder holding model.json), checked: mode EQ high at
+    its top level and mode EQ low under "eq_low" (both required), the history nodes' capacitance
+    c_hist_f (node: F) for the IIR corner, and the printed figures of both modes."""
     if os.path.isdir(path):
         path = os.path.join(path, "model.json")
     try:
         data = json.loads(_read(path, "model.json"))
-        corner, netlist = data["corner"], data["netlist"]
-        band, pop, noise, figs = data["band"], data["population"], data["noise"], data["figures"]
-        fc = _series(band, "fc_hz")
+        corner, netlist, figs = data["corner"], data["netlist"], data["figures"]
+        if "eq_low" not in data:
+            raise InputError(f"{path}: no \"eq_low\" block (mode EQ low): a model output made "
+                             "before the mode pin, or not by model.bench")
         model = {
-            "path": path, "corner": str(corner), "netlist": str(netlist),
-            "band": {k: _series(band, k, len(fc)) for k in ("hr3_db", "hr5_db", "gain_db", "ir_db")},
-            "n": int(pop["n"]), "seed": int(pop["seed"]),
-            "noise_fc": _number(noise["fc_hz"], "noise fc_hz"),
-            "noise_offset": _number(noise["offset_hz"], "noise offset_hz"),
-            "nf_dsb_db": _number(noise["nf_dsb_db"], "noise nf_dsb_db"),
-            "contributions": {str(k): _number(v, f"noise contribution {k}")
-                              for k, v in noise["contributions_v2hz"].items()},
+            "path": path, "corner": str(corner), "netlist": str(netlist), "case": data.get("case"),
+            "modes": {EQ_HIGH: _mode_block(data, f"{path}"),
+                      EQ_LOW: _mode_block(data["eq_low"], f"{path} eq_low")},
             "figures": {k: _number(figs[k], f"figure {k}")
-                        for k in ("nf_dsb_db", "hr_pop_mean_db", "hr3_model_db")},
-            "case": data.get("case"),
+                        for names in MODEL_FIGURES.values() for k in names.values()},
         }
-        model["band"]["fc_hz"] = fc
-        pfc = _series(pop, "fc_hz")
-        model["pop"] = {"fc_hz": pfc, "hr3_mean_db": _series(pop, "hr3_mean_db", len(pfc)),
-                        "hr5_mean_db": _series(pop, "hr5_mean_db", len(pfc)),
-                        "draws": _series(pop, "hr_min_draws_400_db", model["n"])}
+        if "c_hist_f" not in data:
+            raise InputError(f"{path}: no \"c_hist_f\" (the history nodes' capacitance, which the "
+                             "IIR corner needs)")
+        model["c_hist"] = {str(k): _number(v, f"c_hist_f {k}") for k, v in data["c_hist_f"].items()}
     except (KeyError, TypeError, AttributeError, ValueError, json.JSONDecodeError) as exc:
         if isinstance(exc, InputError):
             raise
         raise InputError(f"{path}: not a model output ({exc!r})") from None
     if model["netlist"] not in ("extracted", "schematic"):
         raise InputError(f"{path}: netlist {model['netlist']!r}")
-    if not model["contributions"] or min(model["contributions"].values()) < 0:
-        raise InputError(f"{path}: noise contributions empty or negative")
+    if not model["c_hist"] or min(model["c_hist"].values()) <= 0:
+        raise InputError(f"{path}: c_hist_f empty or not positive")
+    high, low = model["modes"][EQ_HIGH], model["modes"][EQ_LOW]
+    if set(high["contributions"]) != set(low["contributions"]):
+        raise InputError(f"{path}: the modes' noise parts differ: "
+                         f"{sorted(high['contributions'])} and {sorted(low['contributions'])}")
+    for key in ("noise_fc", "noise_offset"):
+        if abs(high[key] - low[key]) > 1.0:
+            raise InputError(f"{path}: the modes' noise {key} differ")
+    for mode, names in MODEL_FIGURES.items():
+        printed, curve = model["figures"][names["nf_dsb"]], model["modes"][mode]["nf_dsb_db"]
+        if abs(printed - curve) > 1e-3:
+            raise InputError(f"{path}: {names['nf_dsb']} {printed} is not the noise block's "
+                             f"{curve} (mode EQ {mode})")
     return model
 
 
@@ -358,6 +437,8 @@ def place(row):
     where = row["corner"]
     if row["fc"] is not None:
         where += f", {mhz(row['fc'])} MHz"
+    if row["mode"] == EQ_LOW:
+        where += ", mode EQ low"
     if row["sample"] is not None:
         where += f", sample {row['sample']}"
     elif "sigma" in row["where"]:
@@ -397,6 +478,14 @@ def results(values, report, limits, circuit):
     for name in list(by_row) + list(report["rows"]):
         if name not in limits:
             raise InputError(f"row {name} of the run is not in the limits file")
+    for name, rows in by_row.items():
+        # a row is judged in one mode: EQ low points never enter an EQ high row's worst
+        modes = {r["mode"] for r in rows}
+        if len(modes) != 1:
+            raise InputError(f"row {name} mixes the modes EQ high and EQ low")
+        if (modes == {EQ_LOW}) != (name in EQ_LOW_ROWS):
+            raise InputError(f"row {name} is judged in mode EQ {modes.pop()}; the datasheet "
+                             f"keeps mode EQ low to the rows {sorted(EQ_LOW_ROWS)}")
     lines = ["| row (specification) | limit | worst | where | from |", "|---|---|---|---|---|"]
     for name, spec in limits.items():
         info = report["rows"].get(name)
@@ -433,60 +522,282 @@ def pick(values, row, corner=None, fc=None, sample=None):
     return found
 
 
-def corners_table(values, run):
-    """Every corner and band edge of the mixer bench: values.csv's rows and the bench's printed
-    offsets and largest in-band product (spec/mixer/<corner>_fc_<fc>/post.log)."""
-    points = [(r["corner"], r["fc"], r["fc_text"]) for r in values
-              if r["row"] == "hr3" and r["sample"] is None]
-    if not points:
-        raise InputError("values.csv has no hr3 rows")
+# measure.mixer's printed figures that the datasheet reads from each run's post.log
+MIXER_PRINTED = ("hr3_db", "hr5_db", "hr_min_db", "ir_db", "gain_db", "offset_i_mv", "offset_q_mv",
+                 "power_mw", "imd_max_dbc", "drift_i_mv", "drift_q_mv", "drift_frac")
+DRIFT_FRAC_MAX = 0.1    # measure.mixer refuses a window whose drift_frac is above this
+
+
+def read_par(path):
+    """A mixer run's mixer.par: one line of key=value (fc, nw, tstart, tstop, kw, k3, k5, ...)."""
+    text = _read(path, "mixer.par")
+    pairs = dict(re.findall(r"(\w+)=(\S+)", text))
+    par = {}
+    for key in ("fc", "nw", "tstart", "tstop", "kw", "k3", "k5"):
+        if key not in pairs:
+            raise InputError(f"{path}: no {key}=")
+        par[key] = _number(pairs[key], f"{key} in {path}")
+    for key in ("nw", "kw", "k3", "k5"):
+        if par[key] != round(par[key]):
+            raise InputError(f"{path}: {key} = {par[key]} is not a whole number")
+        par[key] = int(round(par[key]))
+    nset = par["tstart"] * par["fc"]
+    if abs(nset - round(nset)) > 0.01 or round(nset) < 1:
+        raise InputError(f"{path}: tstart is {nset:.4f} carrier periods, not a whole number")
+    par["nset"] = int(round(nset))
+    if abs((par["tstop"] - par["tstart"]) * par["fc"] - par["nw"]) > 0.01:
+        raise InputError(f"{path}: the window is not nw = {par['nw']} carrier periods")
+    return par
+
+
+def mixer_points(values, run, limits):
+    """Every whole-circuit mixer run of the sign-off run (a corner, band edge and mode), with the
+    figures its post.log printed and its mixer.par; each row of values.csv that a mixer run made
+    (the rows whose figure is mixer.*, mismatch rows aside) must equal that run's printed figure.
+    EQ high runs first, then EQ low, each in values.csv's order."""
+    points = {}
+    for r in values:
+        spec = limits.get(r["row"])
+        if spec is None or not spec["figure"].startswith("mixer.") or spec["samples"] \
+                or r["sample"] is not None:
+            continue
+        if r["fc"] is None:
+            raise InputError(f"values.csv: mixer row {r['row']} at {r['where']!r} has no fc")
+        pt = points.setdefault(r["folder"], {"corner": r["corner"], "fc": r["fc"],
+                                             "fc_text": r["fc_text"], "mode": r["mode"],
+                                             "folder": r["folder"], "rows": []})
+        pt["rows"].append((r["row"], spec["figure"].split(".", 1)[1], r["value"]))
+    if not any(p["mode"] == EQ_HIGH for p in points.values()):
+        raise InputError("values.csv has no mixer run in mode EQ high")
+    out = []
+    for pt in points.values():
+        folder = os.path.join(run, "spec", "mixer", pt["folder"])
+        pt["printed"] = read_printed(os.path.join(folder, "post.log"), MIXER_PRINTED)
+        pt["par"] = read_par(os.path.join(folder, "mixer.par"))
+        if not math.isclose(pt["par"]["fc"], pt["fc"], rel_tol=1e-6):
+            raise InputError(f"{folder}/mixer.par: fc {pt['par']['fc']}, the run's is {pt['fc']}")
+        for row, figure, value in pt["rows"]:
+            got = pt["printed"].get(figure)
+            if got is None:
+                got = read_printed(os.path.join(folder, "post.log"), [figure])[figure]
+            if abs(got - value) > 1e-3 * max(1.0, abs(value)):
+                raise InputError(f"{folder}/post.log: {figure} = {got}, but values.csv's {row} "
+                                 f"there is {value}")
+        out.append(pt)
+    return sorted(out, key=lambda p: p["mode"] != EQ_HIGH)
+
+
+def where_of(pt):
+    return (f"{pt['corner']}, {mhz(pt['fc'])} MHz"
+            + (", mode EQ low" if pt["mode"] == EQ_LOW else ""))
+
+
+def corners_table(points):
+    """Every corner and band edge of the mixer bench in mode EQ high, then the mode EQ low runs as
+    their own lines: the figures each run printed (post.log)."""
     lines = ["| corner | fc (MHz) | HR3 (dB) | HR5 (dB) | image rejection (dB) | gain (dB) | "
-             "offset I / Q (mV) | supply power (mW) | largest in-band product (dBc) |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    for corner, fc, fc_text in points:
-        def one(row):
-            found = [r for r in pick(values, row, corner, fc) if r["sample"] is None]
-            if len(found) > 1:
-                raise InputError(f"values.csv: {row} twice at {corner} {fc_text}")
-            return found[0]["value"] if found else None
-        hr5 = one("hr5")
-        if hr5 is None:
-            raise InputError(f"values.csv: no hr5 at {corner} {fc_text}")
-        printed = read_printed(os.path.join(run, "spec", "mixer", f"{corner}_fc_{fc_text}",
-                                            "post.log"),
-                               ["offset_i_mv", "offset_q_mv", "power_mw", "imd_max_dbc",
-                                "ir_db", "gain_db"])
-        ir = one("image_rejection")
+             "offset I / Q (mV) | supply power (mW) | largest in-band product (dBc) | "
+             "drift / smaller residue |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for pt in points:
+        f = pt["printed"]
+        corner = pt["corner"] + (", mode EQ low" if pt["mode"] == EQ_LOW else "")
         lines.append(
-            f"| {corner} | {mhz(fc)} | {fmt(one('hr3'))} | {fmt(hr5)} | "
-            f"{fmt(ir if ir is not None else printed['ir_db'], 1)} | "
-            f"{fmt(one('gain') if one('gain') is not None else printed['gain_db'])} | "
-            f"{fmt(printed['offset_i_mv'])} / {fmt(printed['offset_q_mv'])} | "
-            f"{fmt(printed['power_mw'], 1)} | {fmt(printed['imd_max_dbc'], 1)} |")
+            f"| {corner} | {mhz(pt['fc'])} | {fmt(f['hr3_db'])} | {fmt(f['hr5_db'])} | "
+            f"{fmt(f['ir_db'], 1)} | {fmt(f['gain_db'])} | "
+            f"{fmt(f['offset_i_mv'])} / {fmt(f['offset_q_mv'])} | {fmt(f['power_mw'], 1)} | "
+            f"{fmt(f['imd_max_dbc'], 1)} | {fmt(f['drift_frac'], 3)} |")
     return "\n".join(lines)
 
 
+def signal_text(points, run_name, circuit):
+    """The tone plan, window and settling as the runs used them (mixer.par), and the worst drift."""
+    plans = {(p["par"]["nw"], p["par"]["kw"], p["par"]["k3"], p["par"]["k5"]) for p in points}
+    if len(plans) != 1:
+        raise InputError(f"the mixer runs differ in their tone plan (nw, kw, k3, k5): {plans}")
+    nw, kw, k3, k5 = plans.pop()
+    nset = {}
+    for p in points:
+        nset.setdefault(p["fc"], set()).add(p["par"]["nset"])
+    settle = "; ".join(
+        f"{' or '.join(str(n) for n in sorted(ns))} carrier periods at {mhz(fc)} MHz "
+        f"({' or '.join(f'{n / fc * 1e9:g}' for n in sorted(ns))} ns)"
+        for fc, ns in sorted(nset.items()))
+    drift = max(points, key=lambda p: p["printed"]["drift_frac"])
+    d = drift["printed"]
+    return (f"Every mixer run of the {run_name} ({circuit}) used a window of nw = {nw} carrier "
+            f"periods, a bin being fc/{nw}: the wanted at fc + {kw} bins ({kw / nw:g} fc), the "
+            f"3rd-harmonic tone at 3 fc {'+-'[k3 < 0]} {abs(k3)} bins, the 5th at 5 fc "
+            f"{'+-'[k5 < 0]} {abs(k5)} bins (mixer.par of each run). Settling before the window, set in time by the fixture "
+            f"(benches/fixture_run.inc: the larger of 24 periods and 150 ns): {settle}. The drift "
+            f"figure compares each output's per-period means one window apart (measure.mixer); "
+            f"a run whose drift exceeds {DRIFT_FRAC_MAX:g} of the smaller residue (about 0.3 dB "
+            f"on it) is refused. Largest drift in the run: {fmt(d['drift_frac'], 3)} of the "
+            f"smaller residue (I {fmt(d['drift_i_mv'], 4)} mV, Q {fmt(d['drift_q_mv'], 4)} mV "
+            f"over the window) at {where_of(drift)}.")
+
+
+AGREEMENT_PRINTED = ("hr3_tran_db", "hr5_tran_db", "gain_tran_db", "drift_frac", "hr3_model_db",
+                     "hr5_model_db", "gain_model_db", "hr3_err_db", "hr5_err_db")
+
+
 def agreement_table(values, run):
-    """The model's HR3 against the whole-circuit transient at each corner and band edge (the
-    agreement bench's printed figures, spec/agreement/<corner>_fc_<fc>/command.log), or None
-    when the run has no model_agreement rows."""
-    points = [(r["corner"], r["fc"], r["fc_text"], r["value"]) for r in values
-              if r["row"] == "model_agreement" and r["sample"] is None]
+    """The model's HR3 and HR5 against the whole-circuit transient at each corner and band edge
+    (the agreement bench's printed figures, spec/agreement/<folder>/command.log), or None when the
+    run has no model_agreement rows. The row is HR3's error; HR5's is printed beside it. Each
+    error must be the difference of the two sides the log printed, and HR3's the row's value."""
+    points = [r for r in values if r["row"] == "model_agreement" and r["sample"] is None]
     if not points:
         return None
-    lines = ["| corner | fc (MHz) | HR3, transistors (dB) | HR3, model (dB) | error (dB) | "
-             "gain, transistors (dB) | gain, model (dB) |", "|---|---|---|---|---|---|---|"]
-    for corner, fc, fc_text, err in points:
-        got = read_printed(os.path.join(run, "spec", "agreement", f"{corner}_fc_{fc_text}",
-                                        "command.log"),
-                           ["hr3_tran_db", "hr3_model_db", "hr3_err_db", "gain_tran_db",
-                            "gain_model_db"])
-        if abs(got["hr3_err_db"] - err) > 1e-3 * max(1.0, abs(err)):
-            raise InputError(f"agreement at {corner} {fc_text}: the log's hr3_err_db "
-                             f"{got['hr3_err_db']} is not values.csv's {err}")
-        lines.append(f"| {corner} | {mhz(fc)} | {fmt(got['hr3_tran_db'])} | "
-                     f"{fmt(got['hr3_model_db'])} | {fmt(err)} | {fmt(got['gain_tran_db'])} | "
-                     f"{fmt(got['gain_model_db'])} |")
+    lines = ["| corner | fc (MHz) | HR3, transistors (dB) | HR3, model (dB) | HR3 error (dB, the "
+             "row) | HR5, transistors (dB) | HR5, model (dB) | HR5 error (dB) | gain, transistors "
+             "(dB) | gain, model (dB) | drift / smaller residue |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in points:
+        log = os.path.join(run, "spec", "agreement", r["folder"], "command.log")
+        got = read_printed(log, AGREEMENT_PRINTED)
+        if abs(got["hr3_err_db"] - r["value"]) > 1e-3 * max(1.0, abs(r["value"])):
+            raise InputError(f"agreement at {r['corner']} {r['fc_text']}: the log's hr3_err_db "
+                             f"{got['hr3_err_db']} is not values.csv's {r['value']}")
+        for n in ("hr3", "hr5"):
+            diff = abs(got[f"{n}_model_db"] - got[f"{n}_tran_db"])
+            if abs(diff - got[f"{n}_err_db"]) > 2e-3:
+                raise InputError(f"{log}: {n}_err_db {got[f'{n}_err_db']} is not |{n}_model_db - "
+                                 f"{n}_tran_db| = {diff:.4g}")
+        lines.append(f"| {r['corner']} | {mhz(r['fc'])} | {fmt(got['hr3_tran_db'])} | "
+                     f"{fmt(got['hr3_model_db'])} | {fmt(got['hr3_err_db'])} | "
+                     f"{fmt(got['hr5_tran_db'])} | {fmt(got['hr5_model_db'])} | "
+                     f"{fmt(got['hr5_err_db'])} | {fmt(got['gain_tran_db'])} | "
+                     f"{fmt(got['gain_model_db'])} | {fmt(got['drift_frac'], 3)} |")
+    return "\n".join(lines)
+
+
+# ---- the model's figures -----------------------------------------------------------------------
+
+# Shares onto one history node per carrier period, in units (the architecture, Clock and weight
+# plan; Beyond the specification, Equal shares): four C_B shares of 12 units and four C_S shares,
+# each of 12 units in mode EQ high (C_S + C_D, 5 + 7) and of 5 in mode EQ low.
+SHARE_UNITS = {EQ_HIGH: (12,) * 8, EQ_LOW: (12,) * 4 + (5,) * 4}
+
+
+def iir_corner(model, mode):
+    """The IIR's -3 dB corner as a fraction of fc, as a first-order IIR of one pole a carrier
+    period: each history node X (model.json's c_hist_f[X]) shares, per period, the capacitance
+    noise.sum_c_node_f[X] of the mode, split into the mode's shares in proportion to their units
+    (SHARE_UNITS); each share keeps Cb/(Cb + C) of the node's charge, so the pole is
+    r = prod(Cb/(Cb + C_k)) and the corner x solves |1 - r|/|1 - r e^(-j 2 pi x)| = 1/sqrt 2,
+    cos(2 pi x) = 1 - (1 - r)^2/(2 r). Returns (x, r, node) for the node with the lowest corner."""
+    shares = SHARE_UNITS[mode]
+    best = None
+    for node, csum in sorted(model["modes"][mode]["sum_c"].items()):
+        cb = model["c_hist"].get(node)
+        if cb is None:
+            raise InputError(f"{model['path']}: sum_c_node_f has {node}, c_hist_f does not")
+        r = math.prod(cb / (cb + csum * u / sum(shares)) for u in shares)
+        c = 1.0 - (1.0 - r) ** 2 / (2.0 * r)
+        if not -1.0 <= c <= 1.0:
+            raise InputError(f"{model['path']}: pole {r:.4g} a period has no corner below fc/2")
+        x = math.acos(c) / (2.0 * math.pi)
+        if best is None or x < best[0]:
+            best = (x, r, node)
+    return best
+
+
+def band_at(model, mode, fc):
+    """The model's band figures (hr3_db, hr5_db, gain_db, ir_db) of one mode at the carrier fc,
+    which must be a point of its curve."""
+    band = model["modes"][mode]["band"]
+    at = [i for i, f in enumerate(band["fc_hz"]) if abs(f - fc) < 1.0]
+    if len(at) != 1:
+        raise InputError(f"{model['path']}: the model's band has no point at {mhz(fc)} MHz "
+                         f"(mode EQ {mode})")
+    return {k: band[k][at[0]] for k in ("hr3_db", "hr5_db", "gain_db", "ir_db")}
+
+
+def modes_table(points, typical, run_name):
+    """Mode EQ high and mode EQ low side by side at typical, at both band edges: the mixer runs'
+    HR3, HR5, image rejection and gain, then the model's figures and IIR corner."""
+    tt = {(p["fc"], p["mode"]): p for p in points if p["corner"] == "tt"}
+    edges = sorted({fc for fc, mode in tt if mode == EQ_HIGH})
+    if not edges:
+        raise InputError("values.csv has no mixer run at typical (tt) in mode EQ high")
+    for fc in edges:
+        if (fc, EQ_LOW) not in tt:
+            raise InputError(f"values.csv has no mixer run in mode EQ low at typical, "
+                             f"{mhz(fc)} MHz (the rows eqlow_hr, eqlow_gain)")
+    cols = [(fc, mode) for fc in edges for mode in (EQ_HIGH, EQ_LOW)]
+    head = ("| figure, typical | " + " | ".join(f"EQ {m}, {mhz(fc)} MHz" for fc, m in cols)
+            + " | from |")
+    lines = [head, "|" + "---|" * (len(cols) + 2)]
+    for label, key, digits in (("HR3 (dB)", "hr3_db", 2), ("HR5 (dB)", "hr5_db", 2),
+                               ("image rejection (dB)", "ir_db", 1), ("gain (dB)", "gain_db", 2)):
+        lines.append(f"| {label} | " + " | ".join(fmt(tt[c]["printed"][key], digits) for c in cols)
+                     + f" | transistors, mixer bench, {run_name} |")
+    for label, key, digits in (("HR3 (dB)", "hr3_db", 2), ("HR5 (dB)", "hr5_db", 2),
+                               ("image rejection (dB)", "ir_db", 1), ("gain (dB)", "gain_db", 2)):
+        lines.append(f"| {label} | "
+                     + " | ".join(fmt(band_at(typical, m, fc)[key], digits) for fc, m in cols)
+                     + f" | model, {typical['path']} |")
+    corner = {m: iir_corner(typical, m)[0] for m in (EQ_HIGH, EQ_LOW)}
+    lines.append("| IIR corner, the channel's bandwidth (MHz) | "
+                 + " | ".join(fmt(corner[m] * fc / 1e6, 1) for fc, m in cols)
+                 + f" | model, {typical['path']} (Transfer, below) |")
+    nf = {m: typical["modes"][m] for m in (EQ_HIGH, EQ_LOW)}
+    lines.append("| DSB noise figure (dB) | "
+                 + " | ".join(fmt(nf[m]["nf_dsb_db"], 2) if abs(fc - nf[m]["noise_fc"]) < 1.0
+                              else "-" for fc, m in cols)
+                 + f" | model, {typical['path']} (an estimate from .noise and kT/C) |")
+    return "\n".join(lines)
+
+
+BAND_EDGES_HZ = (100e6, 400e6)
+
+
+def transfer_text(model, points):
+    """The IIR corner as built (the model's capacitances, iir_corner) in both modes, in Hz at both
+    band edges, and where the mixer's wanted sits against it."""
+    par = points[0]["par"]
+    wanted = par["kw"] / par["nw"]
+    items = []
+    for mode, units in ((EQ_HIGH, "96 units (eight shares of 12: C_B, or C_S with C_D)"),
+                        (EQ_LOW, "68 units (four shares of C_B's 12, four of C_S's 5)")):
+        x, r, node = iir_corner(model, mode)
+        items.append(
+            f"mode EQ {mode}: {fmt(x, 4)} fc, "
+            + ", ".join(f"{fmt(x * fc / 1e6, 2)} MHz at {mhz(fc)} MHz" for fc in BAND_EDGES_HZ)
+            + f" (per carrier period node {node} of {fmt(model['c_hist'][node] * 1e12, 3)} pF "
+            f"shares {units}, {fmt(model['modes'][mode]['sum_c'][node] * 1e12, 3)} pF in the "
+            f"model; pole {fmt(r, 4)} a period); the mixer's wanted at {wanted:g} fc sits at "
+            f"{fmt(wanted / x)} of it")
+    return (f"- IIR low-pass, the channel's bandwidth (-3 dB, at baseband): first order, from the "
+            f"model's capacitances ({model['path']}, {model['netlist']} core side), computed by "
+            f"docs/datasheet.py as one pole a carrier period, the period's shares split in the "
+            f"ratio of their units:\n  - " + ";\n  - ".join(items) + ".")
+
+
+NOISE_PARTS = {
+    "source": "the source's own noise at fc +/- the offset (the noise figure's reference)",
+    "rfa": "the RF amplifier, at fc +/- the offset",
+    "folded_8m1": "the source and RF amplifier folded from (8m +/- 1) fc, through the tracking pole",
+    "folded_other": "folded from the other harmonics",
+    "ktc": "kT/C of both history nodes (4kT/(sum C fc) each)",
+    "buffers": "both output buffers: the pair's differential noise (their bias noise is common "
+               "to both pins and cancels)",
+}
+
+
+def noise_table(model):
+    """The model's noise parts at one differential output in both modes, nV/sqrt(Hz)."""
+    high, low = model["modes"][EQ_HIGH], model["modes"][EQ_LOW]
+    lines = ["| part | mode EQ high (nV/sqrt(Hz)) | mode EQ low (nV/sqrt(Hz)) |", "|---|---|---|"]
+    for k in high["contributions"]:
+        lines.append(f"| {k}: {NOISE_PARTS.get(k, 'as the model names it')} | "
+                     f"{fmt(math.sqrt(high['contributions'][k]) * 1e9)} | "
+                     f"{fmt(math.sqrt(low['contributions'][k]) * 1e9)} |")
+    total = {m: math.sqrt(sum(b["contributions"].values())) * 1e9 for m, b in ((EQ_HIGH, high),
+                                                                                (EQ_LOW, low))}
+    lines.append(f"| all parts (their power sum) | {fmt(total[EQ_HIGH])} | {fmt(total[EQ_LOW])} |")
+    lines.append(f"| DSB noise figure (dB) | {fmt(high['nf_dsb_db'])} | {fmt(low['nf_dsb_db'])} |")
     return "\n".join(lines)
 
 
@@ -517,12 +828,13 @@ def plot_band(models, values, run_name, path):
     plt, fig, ax = _figure()
     for m in models:
         c = CORNER_COLOURS.get(m["corner"], "black")
-        f = [x / 1e6 for x in m["band"]["fc_hz"]]
-        ax.plot(f, m["band"]["hr3_db"], "-", color=c, lw=1.2, label=f"model HR3, {m['corner']}")
-        ax.plot(f, m["band"]["hr5_db"], "--", color=c, lw=1.2, label=f"model HR5, {m['corner']}")
+        band = m["modes"][EQ_HIGH]["band"]
+        f = [x / 1e6 for x in band["fc_hz"]]
+        ax.plot(f, band["hr3_db"], "-", color=c, lw=1.2, label=f"model HR3, {m['corner']}")
+        ax.plot(f, band["hr5_db"], "--", color=c, lw=1.2, label=f"model HR5, {m['corner']}")
     for row, marker in (("hr3", "o"), ("hr5", "s")):
         for r in values:
-            if r["row"] == row and r["sample"] is None:
+            if r["row"] == row and r["sample"] is None and r["mode"] == EQ_HIGH:
                 ax.plot(r["fc"] / 1e6, r["value"], marker, color=CORNER_COLOURS.get(r["corner"],
                         "black"), mfc="none", ms=6)
     for corner in dict.fromkeys(r["corner"] for r in values if r["row"] == "hr3"):
@@ -530,7 +842,8 @@ def plot_band(models, values, run_name, path):
                 label=f"transistors, {corner}: HR3 o, HR5 s")
     ax.set_xlabel("carrier fc (MHz)")
     ax.set_ylabel("rejection (dB)")
-    ax.set_title(f"HR over the band: model (lines), transistors (points)\n{run_name}", fontsize=8)
+    ax.set_title(f"HR over the band, mode EQ high: model (lines), transistors (points)\n"
+                 f"{run_name}", fontsize=8)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=6, ncol=2)
     _save(plt, fig, path)
@@ -538,12 +851,13 @@ def plot_band(models, values, run_name, path):
 
 def plot_population(model, samples, run_name, path):
     plt, fig, ax = _figure()
-    ax.hist(model["pop"]["draws"], bins=20, color="tab:blue", alpha=0.6,
-            label=f"model, {model['n']} draws (seed {model['seed']})")
+    high = model["modes"][EQ_HIGH]
+    ax.hist(high["pop"]["draws"], bins=20, color="tab:blue", alpha=0.6,
+            label=f"model, {high['n']} draws (seed {high['seed']})")
     for i, r in enumerate(samples):
         ax.axvline(r["value"], color="tab:red", lw=1.0,
                    label=f"transistors, {len(samples)} samples" if i == 0 else None)
-    ax.set_xlabel("lower of HR3 and HR5, I and Q, 400 MHz, typical (dB)")
+    ax.set_xlabel("lower of HR3 and HR5, I and Q, 400 MHz, typical, mode EQ high (dB)")
     ax.set_ylabel("draws")
     ax.set_title(f"HR under mismatch: model draws, transistor samples\n{run_name}", fontsize=8)
     ax.legend(fontsize=7)
@@ -551,13 +865,23 @@ def plot_population(model, samples, run_name, path):
 
 
 def plot_noise(model, path):
-    plt, fig, ax = _figure(height=2.8)
-    items = sorted(model["contributions"].items(), key=lambda kv: kv[1])
-    exp = math.floor(math.log10(max(v for _, v in items) or 1.0))
-    ax.barh([k for k, _ in items], [v / 10 ** exp for _, v in items], color="tab:gray")
-    ax.set_xlabel(f"output noise density (1e{exp} V^2/Hz)")
-    ax.set_title(f"noise contributions, model, {model['corner']}, "
-                 f"{mhz(model['noise_fc'])} MHz\n{model['path']}", fontsize=8)
+    """The model's noise parts at one differential output, both modes side by side."""
+    plt, fig, ax = _figure(height=3.0)
+    high, low = model["modes"][EQ_HIGH], model["modes"][EQ_LOW]
+    keys = sorted(high["contributions"], key=lambda k: high["contributions"][k])
+    y = list(range(len(keys)))
+    nv = {m: [math.sqrt(b["contributions"][k]) * 1e9 for k in keys]
+          for m, b in ((EQ_HIGH, high), (EQ_LOW, low))}
+    ax.barh([v + 0.2 for v in y], nv[EQ_HIGH], height=0.4, color="tab:blue",
+            label=f"mode EQ high (NF {fmt(high['nf_dsb_db'], 1)} dB)")
+    ax.barh([v - 0.2 for v in y], nv[EQ_LOW], height=0.4, color="tab:gray",
+            label=f"mode EQ low (NF {fmt(low['nf_dsb_db'], 1)} dB)")
+    ax.set_yticks(y)
+    ax.set_yticklabels(keys)
+    ax.set_xlabel("output noise density at one differential output (nV/sqrt(Hz))")
+    ax.set_title(f"noise parts, model, {model['corner']}, {mhz(high['noise_fc'])} MHz\n"
+                 f"{model['path']}", fontsize=8)
+    ax.legend(fontsize=7)
     _save(plt, fig, path)
 
 
@@ -598,6 +922,9 @@ def build(args):
     model_what = (f"the model (model bench at {', '.join(m['corner'] for m in models)}, with its "
                   f"parameters from the {typical['netlist']} core side: "
                   f"{', '.join(m['path'] for m in models)})")
+    if any(m["netlist"] != typical["netlist"] for m in models):
+        raise InputError("the model outputs differ in their core side: "
+                         + ", ".join(f"{m['corner']} {m['netlist']}" for m in models))
     case = [m["case"] for m in models if m["case"]]
     source = (f"*Generated by docs/datasheet.py from the {run_name} (verdict {report['verdict']});"
               f" do not edit by hand.* Transistor figures are ngspice runs with the kit's models of "
@@ -619,39 +946,54 @@ def build(args):
             with open(os.path.join(tmp, name), "rb") as fh:
                 images[os.path.join(out_dir, name)] = fh.read()
 
-    table = (f"From the {run_name}; 'transistors' is the {circuit}.\n\n"
+    points = mixer_points(values, run, limits)
+    table = (f"From the {run_name}; 'transistors' is the {circuit}. Every row is judged in mode "
+             f"EQ high (equal shares), except the lines marked mode EQ low.\n\n"
              + results(values, report, limits, circuit))
+    high = typical["modes"][EQ_HIGH]
     low = worst(samples, "at least")
     offs = {n: pick(values, n) for n in ("offset_i", "offset_q")}
     mismatch = (
-        f"Mismatch run ({len(samples)} fixed-seed samples, typical, 400 MHz; {circuit}; "
-        f"{run_name}): lowest HR {fmt(low['value'])} dB (sample {low['sample']}), HR per sample "
-        f"{fmt(min(r['value'] for r in samples))} to {fmt(max(r['value'] for r in samples))} dB"
+        f"Mismatch run ({len(samples)} fixed-seed samples, typical, 400 MHz, mode EQ high; "
+        f"{circuit}; {run_name}): lowest HR {fmt(low['value'])} dB (sample {low['sample']}), HR "
+        f"per sample {fmt(min(r['value'] for r in samples))} to "
+        f"{fmt(max(r['value'] for r in samples))} dB"
         + "".join(f"; {n[-1].upper()} offset sigma {fmt(o[0]['value'])} {o[0]['unit']}"
                   for n, o in offs.items() if o)
         + f".\n\n![HR under mismatch]({pngs['population']})\n\n"
-        f"The lower of HR3 and HR5 at 400 MHz, typical: the histogram is {model_what}, "
-        f"{typical['n']} draws with seed {typical['seed']}; the red lines are "
-        f"the transistor samples of the {run_name} ({circuit}). The model's mean HR over "
-        f"populations, lowest from 100 to 400 MHz: {fmt(typical['figures']['hr_pop_mean_db'])} dB.")
+        f"The lower of HR3 and HR5 at 400 MHz, typical, mode EQ high: the histogram is "
+        f"{model_what}, {high['n']} draws with seed {high['seed']}; the red lines are the "
+        f"transistor samples of the {run_name} ({circuit}). The model's mean HR over populations, "
+        f"lowest from 100 to 400 MHz: {fmt(typical['figures']['hr_pop_mean_db'])} dB in mode EQ "
+        f"high, {fmt(typical['figures']['hr_pop_mean_eqlow_db'])} dB in mode EQ low "
+        f"({typical['path']}).")
     band = (f"![HR over the band]({pngs['band']})\n\n"
-            f"HR3 (solid) and HR5 (dashed) from {model_what},"
+            f"Mode EQ high. HR3 (solid) and HR5 (dashed) from {model_what},"
             f" with the mixer bench's transistor points at every corner and both band edges "
-            f"(circles HR3, squares HR5; {circuit}; {run_name}). The model's HR3 at the bench's "
-            f"tones: {fmt(typical['figures']['hr3_model_db'])} dB at typical.")
+            f"(circles HR3, squares HR5; {circuit}; {run_name}). The model's HR3, lowest over the "
+            f"band: {fmt(typical['figures']['hr3_model_db'])} dB at typical.")
     agree = agreement_table(values, run)
-    band += ("\n\nThe model against the transistors on the same two tones (agreement bench: the "
-             "wanted at fc + fc/24 and the 3rd-harmonic tone at 3 fc - fc/12, a 44-period "
-             f"whole-circuit run of the {circuit}, against the model at the same corner, tones and "
-             f"bins; {run_name}):\n\n" + agree if agree else
+    band += ("\n\nThe model against the transistors on the mixer's three tones (agreement bench: "
+             "the wanted at fc + 4 bins, the 3rd-harmonic tone at 3 fc + 2 bins and the 5th at "
+             "5 fc - 1 bin, a bin being fc/56, a short whole-circuit run of the "
+             f"{circuit}, mode EQ high, against the model at the same corner, tones and bins; "
+             f"{run_name}). The row holds HR3's error; HR5's is printed beside it, and gates "
+             "nothing:\n\n" + agree if agree else
              "\n\nThe agreement bench is not in this run.")
-    noise = (f"![noise contributions]({pngs['noise']})\n\n"
-             f"Output noise contributions at {mhz(typical['noise_fc'])} MHz, "
-             f"{mhz(typical['noise_offset'])} MHz offset, typical, from {model_what}: an "
-             f"estimate from .noise and kT/C. DSB noise figure "
-             f"{fmt(typical['nf_dsb_db'], 1)} dB (model).")
-    corners = (f"The {run_name}, mixer bench, one run a corner and band edge ({circuit}):\n\n"
-               + corners_table(values, run))
+    noise = (f"![noise parts]({pngs['noise']})\n\n"
+             f"Output noise parts at one differential output at {mhz(high['noise_fc'])} MHz, "
+             f"{mhz(high['noise_offset'])} MHz offset, typical, in both modes, from the model "
+             f"({typical['path']}, parameters from the {typical['netlist']} core side): an "
+             f"estimate from .noise and kT/C (ngspice has no periodic noise analysis).\n\n"
+             + noise_table(typical))
+    corners = (f"The {run_name}, mixer bench, one run a corner and band edge ({circuit}), mode EQ "
+               f"high; then the runs in mode EQ low, on lines of their own:\n\n"
+               + corners_table(points))
+    modes = (f"At typical, both band edges: the whole-circuit mixer runs of the {run_name} "
+             f"({circuit}) and the model ({typical['netlist']} core side).\n\n"
+             + modes_table(points, typical, run_name))
+    transfer = transfer_text(typical, points)
+    signal = signal_text(points, run_name, circuit)
     logic_lines = [f"- {LABELS[n]}: {value_text(pick(values, n)[0]['value'], limits[n]['unit'])}"
                    f" ({LOGIC_SOURCE[n]})" for n in LOGIC_SOURCE if pick(values, n)]
     logic_lines.append(
@@ -665,8 +1007,9 @@ def build(args):
     pend = f"What is not met or not built yet (the pending list at the time of generation):\n\n{pend}"
     text = template
     for key, value in (("HEADER", header), ("SOURCE", source), ("RESULTS", table),
-                       ("CORNERS", corners), ("BAND", band), ("MISMATCH", mismatch),
-                       ("NOISE", noise), ("LOGIC", logic), ("PENDING", pend)):
+                       ("CORNERS", corners), ("MODES", modes), ("BAND", band),
+                       ("MISMATCH", mismatch), ("NOISE", noise), ("SIGNAL", signal),
+                       ("TRANSFER", transfer), ("LOGIC", logic), ("PENDING", pend)):
         if text.count(f"@@{key}@@") != 1:
             raise InputError(f"template: expected one @@{key}@@")
         text = text.replace(f"@@{key}@@", value)

@@ -6,25 +6,43 @@ Run with the kit's Python:  $PYTHON_EXE layout/apus_core_side.py
 Writes build/layout/apus_core_side.gds and docs/core_side_layout.png (the PNG is made by this
 script), and prints each cell's S-path and plate-path resistance and each phase line's length.
 
-Plan (the architecture, Layout): unit Cu = cmim 3.2 x 3.2 um on a 5 um slot. One cell is a block of
-3 x 6 slots: C_B in the outer two columns (6 + 6 units), C_S in the middle column (5 units, shifted by
-half a slot), so C_B and C_S of a cell share one centroid exactly (5 is odd: the half-slot shift
-puts the middle C_S unit on the centroid and the other four in two symmetric pairs). The eight blocks sit
-in two rows of four on a 20 um pitch with a VSS shield (TopMetal1 and TopMetal2) between
-neighbours; cell k+4 is cell k's block rotated by 180 degrees about the array's centre (cells k
-and k+4 point-symmetric, so each pair shares the array's centroid; the eight cells do not share
-one). A fully interleaved array would give
-each cell its own plate wiring, several fF apart from cell to cell (the 0.3 fF budget of the
-architecture, Budgets); here every cell is the same drawn block, so every cell's plate wiring is
-the same. The trim unit of C_B sits beside the cell's switches, outside the array (0.3 Cu: its
-place does not move the cell's centroid measurably). A ring of dummy units, both plates on VSS,
-surrounds the array; the bottom plates (Metal5) of all units form one VSS sheet.
+Plan (the architecture, Layout; Beyond the specification, Equal shares): unit Cu = cmim 3.2 x 3.2 um
+on a 5 um slot. One cell is a block of 5 columns x 6 slots: C_B in the outer two columns (6 + 6
+units), C_S in the middle column (5 units, shifted by half a slot, so its middle unit sits on the
+block's centre), C_D in the two columns between (3 + 3 units, rows 1 to 3) and its seventh unit on
+the middle column above C_S. Each of C_B, C_S and C_D has its centroid on the block's centre exactly:
+C_B and C_S by symmetry; C_D because its lone unit (local y 30) and its three pairs (y 7.5, 12.5,
+17.5) average to 15. Two odd counts cannot both be point-symmetric about one centre, and C_D may
+share a column with C_S: the two share onto the same history node together, so their coupling
+carries no charge into a weight. The eight blocks sit in two rows of four on a 30 um pitch with a
+VSS shield (TopMetal1 and TopMetal2) between neighbours; cell k+4 is cell k's block rotated by 180
+degrees about the array's centre (cells k and k+4 point-symmetric, so each pair shares the array's
+centroid). Every cell is the same drawn block, so every cell's plate wiring is the same (the 0.3 fF
+budget of the architecture, Budgets). The trim units (a fraction of a unit: their places move no
+centroid measurably): C_D's in the block's free slot under C_D's strap; slots for C_S's, at the
+block's inner edge, and C_B's, beside the switches, which the extraction leaves empty. A ring of dummy
+units, both plates on VSS, surrounds the array; the bottom plates (Metal5) of all units form one VSS
+sheet.
 
-Plate wiring: each column's top plates are joined by a TopMetal1 strap; each column leaves the array
-on TopMetal2 (two exits for C_B, one for C_S) down a via stack to the switches. Switches (the
-sampling pair on the phase LS, the transfer pair on LT) sit at the array's edge, the plate side
-on the even diffusion strips. S is a balanced H tree (Metal3, Metal2 risers) to every cell's
-sampling switches; the phase lines L0..L7 run around the left side, each with the same length.
+Plate wiring: each column's top plates are joined by a TopMetal1 strap; C_D's two straps and its lone
+unit are joined by a TopMetal1 bar above C_S. C_B leaves the array on TopMetal2 from both outer
+columns (joined by a bar above), C_S and C_D from one column each, down a via stack to the
+switches. C_B's outer columns face the VSS shields and C_D's straps, whose capacitance counts in
+C_B's effective value; C_S's column faces only C_D's straps, which share onto the same node and
+count in neither, so a Metal4 plate under the VSS sheet below C_S's via stack gives C_S the same
+fixed (non-MIM) capacitance a unit as C_B: the ratio then holds when the MIM's corner moves the
+units by +/-10 % (the plate's length is sized from the extraction at tt, ss_cold and ff_cold).
+Switches sit at the array's edge, the plate side on the even diffusion strips: the
+transfer row (TB, TS, TD on LT), the sampling row (SB, SS on LS, and C_D's reset RD, also on LS),
+and the mode switch ED (gate EQ) between TD and the C_S history node. S is a balanced H tree
+(Metal3, Metal2 risers) to every cell's sampling switches; the phase lines L0..L7 run around the
+left side, each with the same length. DR (the C_D resets) and EQ run as tracks next to the blocks.
+
+History tracks (the design review, M4): I and Q never run side by side. Inner to outer, the tracks
+are I+, I-, a VSS shield, then the two Q tracks, whose order is swapped between the top and bottom
+halves, so that what couples across the shield to I- is Q+ on one half and Q- on the other. The I
+tracks join their two halves on the right of the array, the Q tracks on the left, so no I riser
+runs beside a Q riser; every Q riser in the channel crosses both I tracks, once each.
 """
 import os
 import sys
@@ -61,30 +79,50 @@ def path_resistance(path):
 # ---- geometry (um) ----
 P = 5.0            # unit slot
 CU = 3.2           # unit cmim side
-TRIM = 1.31        # C_B trim cmim side, re-sized from the extraction (core_ratio at tt)
+# trim units (cmim sides), sized from the extraction (core_ratio at tt, ss_cold and ff_cold); the
+# schematic carries the same (LVS). None leaves a trim out. With equal shares the weights' ratio
+# is 1 + sqrt 2 itself (no charge-sharing trim), and the drawn side's 12:5 units with their wiring
+# land within a tenth of a percent of it, so C_B needs none (the review's 1.31u would put it
+# +1.2 % over); C_D's trim makes the share totals equal.
+TRIM_B = None      # C_B trim, beside the switches
+TRIM_S = None      # C_S trim, in the block's free slot at its inner edge
+TRIM_D = 1.80      # C_D trim, under C_D's strap
 TM1W = 1.64        # TopMetal1 strap (TM1.a)
 TM2W = 2.0         # TopMetal2 exit (TM2.a)
-NCOL, NROW = 12, 12          # active slots of the array (4 x 3 columns, 2 x 6 rows)
-BLK_W = 15.0                 # one cell's block (its units and switches)
-BP = 20.0                    # block pitch: the block and its shield
-# block-local places (slot centres): C_B columns at x 2.5 and 12.5 (rows at 2.5 + 5 r),
-# C_S column at x 7.5 (rows at 5 + 5 r: half a slot up, same centroid (7.5, 15))
-B_UNITS = [(2.5, 2.5 + P * r) for r in range(6)] + [(12.5, 2.5 + P * r) for r in range(6)]
-S_UNITS = [(7.5, 5.0 + P * r) for r in range(5)]
-TRIM_XY = (13.5, 40.5)
-XB_DROP, XC_DROP = (5.0, 40.5), (7.5, 36.5)   # plate via stacks (TopMetal2 down to Metal2)
-Y_T, Y_S = 42.7, 45.2         # transfer and sampling rows (active bottom)
-X_L, X_R = 0.6, 9.0           # left devices (12 fingers), right devices (5 fingers)
-H_T, H_S = 0.67, 1.5          # finger widths: transfer, sampling
-# Metal2 risers of a block (x): gates, history and S
-XG_TB, XG_SB, X_HB, X_S, X_HS, XG_SS, XG_TS = 1.77, 2.79, 3.8, 8.3, 9.55, 10.17, 11.19
-X_VSS = 14.3                  # the block's VSS stack (tap stripe to the Metal5 sheet)
-Y_TAP = 48.3
-# channel above the blocks (block-local y): S tree levels, history tracks, phase tracks
-Y_S2, Y_S1, Y_S0 = 51.0, 53.5, 56.0
-Y_H = [58.0 + 2.0 * i for i in range(4)]  # HIP HIN HQP HQN, 1.6 um apart (I/Q coupling)
-Y_L = [66.0 + i for i in range(8)]        # phase tracks, inner to outer
-Y_TOP = Y_L[-1] + 0.5
+NROW = 12                    # slot rows of the array (2 x 6)
+BLK_W = 25.0                 # one cell's block (its units and switches)
+BP = 30.0                    # block pitch: the block and its shield
+XC = (2.5, 7.5, 12.5, 17.5, 22.5)   # block columns: C_B, C_D, C_S, C_D, C_B
+# block-local places (slot centres)
+B_UNITS = [(XC[0], 2.5 + P * r) for r in range(6)] + [(XC[4], 2.5 + P * r) for r in range(6)]
+S_UNITS = [(XC[2], 5.0 + P * r) for r in range(5)]
+D_UNITS = [(XC[1], 7.5 + P * r) for r in range(3)] + [(XC[3], 7.5 + P * r) for r in range(3)] + \
+          [(XC[2], 30.0)]
+Y_DBAR = 30.0                 # C_D's TopMetal1 bar (through its lone unit)
+TRIM_D_XY = (XC[1], 22.5)
+TRIM_S_XY = (XC[3], 2.5)
+TRIM_B_XY = (20.5, 43.6)
+Y_DROP = 39.5                 # C_S and C_D via stacks (TopMetal2 down to Metal2)
+S_LOAD = (3.0, 24.8)          # C_S's Metal4 load plate: width, lower end (sized from the extraction)
+XS_DROP, XD_DROP = XC[2], XC[3]
+Y_BBAR = 43.6                 # C_B's TopMetal2 join bar and its via stack
+XB_DROP = 5.0
+Y_RING = 35.0                 # the dummy ring's row, block-local (above C_D's lone unit)
+Y_T, Y_S, Y_E = 46.0, 48.5, 51.8   # transfer, sampling and mode-switch rows (active bottom)
+X_L, X_M, X_R, X_E = 0.6, 11.0, 16.0, 8.0   # TB/SB, TS/SS, TD/RD, ED origins
+H_T, H_S = 0.67, 1.5          # finger widths: transfer (and RD, ED), sampling
+# Metal2 risers of a block (x): gates, history, S, DR, EQ, and the node X between TD and ED
+XG_TB, XG_SB, X_HB, X_S = 1.77, 2.79, 3.8, 9.0
+XG_SS, X_HS, XG_TS, XG_ED = 11.15, 11.7, 13.19, 14.27
+XG_TD, X_DR, XG_RD, X_X = 16.15, 16.9, 18.19, 19.0
+X_VSS = 24.3                  # the block's VSS stack (tap stripe to the Metal5 sheet)
+Y_TAP = 54.0
+Y_CH = 55.5                   # the block's risers end here; the side extends each to its track
+# channel above the blocks (block-local y): EQ and DR, S tree levels, history tracks, phase tracks
+Y_EQ, Y_DR = 56.5, 58.0
+Y_S2, Y_S1, Y_S0 = 60.5, 63.0, 65.5
+Y_H = [68.0 + 2.0 * i for i in range(5)]  # I+, I-, VSS shield, Q, Q (2 um pitch)
+Y_L = [78.0 + i for i in range(8)]        # phase tracks, inner to outer
 
 
 def main():
@@ -101,8 +139,8 @@ def main():
     L = {n: ly.layer(a, b) for n, (a, b) in {
         'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0), 'Metal2': (10, 0),
         'Metal3': (30, 0), 'Metal4': (50, 0), 'Metal5': (67, 0), 'TopMetal1': (126, 0),
-        'TopMetal2': (134, 0), 'Via1': (19, 0), 'Via2': (29, 0), 'TopVia1': (125, 0),
-        'TopVia2': (133, 0), 'Metal2.pin': (10, 2), 'Metal3.pin': (30, 2),
+        'TopMetal2': (134, 0), 'Via1': (19, 0), 'Via2': (29, 0), 'Via3': (49, 0), 'Via4': (66, 0),
+        'TopVia1': (125, 0), 'TopVia2': (133, 0), 'Metal2.pin': (10, 2), 'Metal3.pin': (30, 2),
         'Metal5.pin': (67, 2)}.items()}
 
     def um(v):
@@ -164,42 +202,69 @@ def main():
         """A cmim centred at (cx, cy)."""
         place(cell, pcell('cmim', w=f'{side}u', l=f'{side}u'), cx - side / 2, cy - side / 2)
 
+    def single_stack(cell, x, y):
+        """A via stack TopMetal2 -> Metal2 with single cuts, and the pads they need (Mn.d area)."""
+        place(cell, pcell('via_stack', b_layer='Metal2', t_layer='TopMetal2', vn_columns=1,
+                          vn_rows=1), x, y)
+        for m in ('Metal2', 'Metal3', 'Metal4'):
+            sq(cell, m, x, y, 0.4)
+
     # ---------------- one cell's block ----------------
     blk = ly.create_cell('apus_core_blk')
-    for (x, y) in B_UNITS + S_UNITS:
+    for (x, y) in B_UNITS + S_UNITS + D_UNITS:
         cap(blk, x, y, CU)
-    # column straps: top plates joined on TopMetal1
-    plate_B, plate_C = [], []   # from the farthest unit to the switch's plate bar
-    wire(blk, 'TopMetal1', 2.5, 2.5, 2.5, 27.5, TM1W, plate_B)
-    wire(blk, 'TopMetal1', 12.5, 2.5, 12.5, 27.5, TM1W)
-    wire(blk, 'TopMetal1', 7.5, 5.0, 7.5, 25.0, TM1W, plate_C)
+    # column straps: top plates joined on TopMetal1 (each path from the farthest unit to the
+    # switch's plate bar)
+    plate_B, plate_C, plate_D = [], [], []
+    wire(blk, 'TopMetal1', XC[0], 2.5, XC[0], 27.5, TM1W, plate_B)
+    wire(blk, 'TopMetal1', XC[4], 2.5, XC[4], 27.5, TM1W)
+    wire(blk, 'TopMetal1', XC[2], 5.0, XC[2], 25.0, TM1W, plate_C)
+    # C_D: both straps up to the bar through the lone unit; the bar's via to TopMetal2 at XD_DROP
+    wire(blk, 'TopMetal1', XC[1], 7.5, XC[1], Y_DBAR, TM1W)
+    wire(blk, 'TopMetal1', XC[3], 7.5, XC[3], Y_DBAR, TM1W, plate_D)
+    wire(blk, 'TopMetal1', XC[1] - TM1W / 2, Y_DBAR, XC[3] + TM1W / 2, Y_DBAR, TM1W)
+    sq(blk, 'TopMetal1', XD_DROP, Y_DBAR, 1.9)
+    cap(blk, TRIM_D_XY[0], TRIM_D_XY[1], TRIM_D)
+    if TRIM_S is not None:
+        # the C_S trim in the free slot at the inner edge, joined to C_S's first unit
+        cap(blk, TRIM_S_XY[0], TRIM_S_XY[1], TRIM_S)
+        wire(blk, 'TopMetal1', XC[2] - TM1W / 2, TRIM_S_XY[1], TRIM_S_XY[0], TRIM_S_XY[1], TM1W)
+        wire(blk, 'TopMetal1', XC[2], TRIM_S_XY[1] - TM1W / 2, XC[2], 5.0, TM1W)
     # exits on TopMetal2 over the dummy row
-    for x, y in ((2.5, 27.5), (12.5, 27.5), (7.5, 25.0)):
+    for x, y in ((XC[0], 27.5), (XC[4], 27.5), (XC[2], 25.0), (XD_DROP, Y_DBAR)):
         sq(blk, 'TopVia2', x, y, 0.9)
-    plate_B.append(('TopVia2', 1))
-    plate_C.append(('TopVia2', 1))
-    wire(blk, 'TopMetal2', 2.5, 26.5, 2.5, 41.5, TM2W)
-    plate_B.append(('TopMetal2', 41.5 - 1 - 27.5, TM2W))
-    wire(blk, 'TopMetal2', 12.5, 26.5, 12.5, 41.5, TM2W)
-    wire(blk, 'TopMetal2', 7.5, 24.0, 7.5, XC_DROP[1] + 1.0, TM2W)
-    plate_C.append(('TopMetal2', XC_DROP[1] - 25.0, TM2W))
+    for path in (plate_B, plate_C, plate_D):
+        path.append(('TopVia2', 1))
+    wire(blk, 'TopMetal2', XC[0], 26.5, XC[0], Y_BBAR + 1.0, TM2W)
+    wire(blk, 'TopMetal2', XC[4], 26.5, XC[4], Y_BBAR + 1.0, TM2W)
+    plate_B.append(('TopMetal2', Y_BBAR - 27.5, TM2W))
+    wire(blk, 'TopMetal2', XC[2], 24.0, XC[2], Y_DROP + 1.0, TM2W)
+    plate_C.append(('TopMetal2', Y_DROP - 25.0, TM2W))
+    wire(blk, 'TopMetal2', XD_DROP, Y_DBAR - 1.0, XD_DROP, Y_DROP + 1.0, TM2W)
+    plate_D.append(('TopMetal2', Y_DROP - Y_DBAR, TM2W))
     # C_B join bar, and the trim unit's landing
-    wire(blk, 'TopMetal2', 1.5, 40.5, 12.85, 40.5, TM2W)
-    plate_B.append(('TopMetal2', XB_DROP[0] - 2.5, TM2W))
-    cap(blk, TRIM_XY[0], TRIM_XY[1], TRIM)
-    sq(blk, 'TopVia2', 11.85, 40.5, 0.9)
-    box(blk, 'TopMetal1', 10.9, 39.55, TRIM_XY[0] + TM1W / 2, 41.45)
-    # via stacks TopMetal2 -> Metal2 for C_B (2 x 2 cuts) and C_S (single cuts): with the single
-    # Via1 cuts below, C_S's plate path has about 12/5 of C_B's resistance, as its switches have,
-    # so both plates see the same R x C (the schematic's sizing)
+    wire(blk, 'TopMetal2', XC[0] - 1.0, Y_BBAR, XC[4] + 1.0, Y_BBAR, TM2W)
+    plate_B.append(('TopMetal2', XB_DROP - XC[0], TM2W))
+    if TRIM_B is not None:
+        cap(blk, TRIM_B_XY[0], TRIM_B_XY[1], TRIM_B)
+        xv = TRIM_B_XY[0] - TRIM_B / 2 - 1.3      # the landing's via, off the MIM
+        sq(blk, 'TopVia2', xv, Y_BBAR, 0.9)
+        box(blk, 'TopMetal1', xv - 0.95, Y_BBAR - 0.95, TRIM_B_XY[0] + TRIM_B / 2, Y_BBAR + 0.95)
+    # via stacks TopMetal2 -> Metal2: C_B 2 x 2 cuts, C_S and C_D single cuts: with the single Via1
+    # cuts below, the plate path's resistance falls with the plate's units, as its switches' do
     place(blk, pcell('via_stack', b_layer='Metal2', t_layer='TopMetal2', vn_columns=2,
-                     vn_rows=2), *XB_DROP)
-    place(blk, pcell('via_stack', b_layer='Metal2', t_layer='TopMetal2', vn_columns=1,
-                     vn_rows=1), *XC_DROP)
-    for m in ('Metal2', 'Metal3', 'Metal4'):
-        sq(blk, m, XC_DROP[0], XC_DROP[1], 0.4)      # pads of the single cuts (Mn.d area)
+                     vn_rows=2), XB_DROP, Y_BBAR)
+    single_stack(blk, XS_DROP, Y_DROP)
+    single_stack(blk, XD_DROP, Y_DROP)
+    # C_S's wiring load: a Metal4 plate from its stack down under the VSS sheet. C_B's plates
+    # face the VSS shields and C_D's straps, which count in its effective capacitance; C_S's face
+    # only C_D's straps, and share onto the same node as C_D, which count in none. Without the
+    # plate, C_S carries half the fixed (non-MIM) capacitance a unit that C_B does, and the
+    # ratio moves with the MIM's corner (cap wcs/bcs: +/-10 % on the units alone)
+    box(blk, 'Metal4', XS_DROP - S_LOAD[0] / 2, S_LOAD[1], XS_DROP + S_LOAD[0] / 2, Y_DROP + 0.2)
     plate_B += [('TopVia2', 1), ('TopVia1', 1), ('Via4', 4), ('Via3', 4), ('Via2', 4)]
     plate_C += [('TopVia2', 1), ('TopVia1', 1), ('Via4', 1), ('Via3', 1), ('Via2', 1)]
+    plate_D += [('TopVia2', 1), ('TopVia1', 1), ('Via4', 1), ('Via3', 1), ('Via2', 1)]
 
     # switches: nmos PCells with their fingers joined here. Even strips (plate side) go down to a
     # Metal1 bar, odd strips up to a Metal1 bar, gates to a poly bar above the active.
@@ -215,54 +280,73 @@ def main():
         box(blk, 'Metal1', ev[0], y0 - 0.5, ev[1], y0 - 0.2)
         od = ext_odd or (xs[1], xs[-1 if ng % 2 == 1 else -2] + 0.16)
         box(blk, 'Metal1', od[0], y0 + h + 0.7, od[1], y0 + h + 1.0)
-        box(blk, 'GatPoly', x0 + 0.34, y0 + h + 0.18, x0 + 0.34 + 0.51 * (ng - 1) + 0.13,
-            y0 + h + 0.48)
         xg = xs[gate_k] + 0.08
+        # the poly bar over the gates' tops, long enough to hold the contact at an end strip
+        box(blk, 'GatPoly', min(x0 + 0.34, xg - 0.15), y0 + h + 0.18,
+            max(x0 + 0.34 + 0.51 * (ng - 1) + 0.13, xg + 0.15), y0 + h + 0.48)
         sq(blk, 'Cont', xg, y0 + h + 0.33, 0.16)
         sq(blk, 'Metal1', xg, y0 + h + 0.33, 0.30)
         via12(blk, xg, y0 + h + 0.33)
         return xg
 
-    # transfer row: TB (8.04 um, 12 x 0.67) and TS (3.35 um, 5 x 0.67)
-    nmos(X_L, Y_T, 8.04, 12, H_T, 2)
-    nmos(X_R, Y_T, 3.35, 5, H_T, 4, ext_even=(7.3, X_R + 0.07 + 0.51 * 4 + 0.16),
-         ext_odd=(9.4, X_R + 0.07 + 0.51 * 5 + 0.16))
-    # sampling row: SB (18 um, 12 x 1.5) and SS (7.5 um, 5 x 1.5); one S bar over both
-    nmos(X_L, Y_S, 18, 12, H_S, 4)
-    nmos(X_R, Y_S, 7.5, 5, H_S, 2, ext_even=(7.3, X_R + 0.07 + 0.51 * 4 + 0.16),
-         ext_odd=(X_L + 0.58, X_R + 0.07 + 0.51 * 5 + 0.16))
+    def odd_end(x0, ng):
+        return x0 + 0.07 + 0.51 * (ng if ng % 2 == 1 else ng - 1) + 0.16
+
+    # transfer row: TB (8.04 um, 12 x 0.67), TS (3.35 um, 5 x 0.67), TD (4.69 um, 7 x 0.67)
+    g = [nmos(X_L, Y_T, 8.04, 12, H_T, 2), nmos(X_M, Y_T, 3.35, 5, H_T, 4),
+         nmos(X_R, Y_T, 4.69, 7, H_T, 0)]
+    # sampling row: SB (18 um, 12 x 1.5) and SS (7.5 um, 5 x 1.5) with one S bar over both, and
+    # C_D's reset RD (4.69 um, 7 x 0.67), on the same phase
+    g += [nmos(X_L, Y_S, 18, 12, H_S, 4),
+          nmos(X_M, Y_S, 7.5, 5, H_S, 0, ext_odd=(X_L + 0.58, odd_end(X_M, 5))),
+          nmos(X_R, Y_S, 4.69, 7, H_T, 4)]
+    # mode row: ED (18.76 um, 28 x 0.67) from X (even strips) to HS (odd strips)
+    g.append(nmos(X_E, Y_E, 18.76, 28, H_T, 12))
+    want = [XG_TB, XG_TS, XG_TD, XG_SB, XG_SS, XG_RD, XG_ED]
+    if any(abs(a - b) > 1e-9 for a, b in zip(g, want)):
+        raise SystemExit(f'gate contacts moved: {g} against {want}')
     # plate risers (Metal2) from the stacks to both plate bars
-    wire(blk, 'Metal2', XB_DROP[0], XB_DROP[1], XB_DROP[0], Y_S - 0.35, 0.3, plate_B)
-    wire(blk, 'Metal2', XC_DROP[0], XC_DROP[1], XC_DROP[0], Y_S - 0.35, 0.3, plate_C)
+    wire(blk, 'Metal2', XB_DROP, Y_BBAR, XB_DROP, Y_S - 0.35, 0.3, plate_B)
+    wire(blk, 'Metal2', XS_DROP, Y_DROP, XS_DROP, Y_S - 0.35, 0.3, plate_C)
+    wire(blk, 'Metal2', XD_DROP, Y_DROP, XD_DROP, Y_S - 0.35, 0.3, plate_D)
     for y in (Y_T - 0.35, Y_S - 0.35):
-        via12(blk, XB_DROP[0], y, 2)
-        via12(blk, XC_DROP[0], y)
+        via12(blk, XB_DROP, y, 2)
+        via12(blk, XS_DROP, y)
+        via12(blk, XD_DROP, y)
     plate_B.append(('Via1', 2))
     plate_C.append(('Via1', 1))
-    # history and S risers from the odd bars
+    plate_D.append(('Via1', 1))
+    # history, S, DR risers from the odd bars; X from TD's odd bar to ED's even bar
     via12(blk, X_HB, Y_T + H_T + 0.85)
     via12(blk, X_HS, Y_T + H_T + 0.85)
+    via12(blk, X_HS, Y_E + H_T + 0.85)
+    via12(blk, X_DR, Y_S + H_T + 0.85)
+    via12(blk, X_X, Y_T + H_T + 0.85)
+    via12(blk, X_X, Y_E - 0.35)
+    wire(blk, 'Metal2', X_X, Y_T + H_T + 0.85, X_X, Y_E - 0.35, 0.3)
     via12(blk, X_S - 0.41, Y_S + H_S + 0.85, 3)
     s_blk = []   # S path inside the block: riser from the S tree's leaf level down to the S bar
     wire(blk, 'Metal2', X_S, Y_S + H_S + 0.85, X_S, Y_S2, 1.0, s_blk)
     s_blk.append(('Via1', 3))
     for x, y in ((X_HB, Y_T + H_T + 0.85), (X_HS, Y_T + H_T + 0.85),
-                 (XG_TB, Y_T + H_T + 0.33), (XG_TS, Y_T + H_T + 0.33),
-                 (XG_SB, Y_S + H_S + 0.33), (XG_SS, Y_S + H_S + 0.33)):
-        wire(blk, 'Metal2', x, y, x, Y_TOP, 0.3)
-    # substrate tap stripe and its VSS stack up to a Metal5 strap into the sheet
-    place(blk, pcell('ptap1', w='14.4u', l='0.78u'), 0.2, Y_TAP)
+                 (XG_TB, Y_T + H_T + 0.33), (XG_TS, Y_T + H_T + 0.33), (XG_TD, Y_T + H_T + 0.33),
+                 (XG_SB, Y_S + H_S + 0.33), (XG_SS, Y_S + H_S + 0.33), (XG_RD, Y_S + H_T + 0.33)):
+        wire(blk, 'Metal2', x, y, x, Y_CH, 0.3)
+    wire(blk, 'Metal2', X_DR, Y_S + H_T + 0.85, X_DR, Y_DR, 0.3)
+    wire(blk, 'Metal2', XG_ED, Y_E + H_T + 0.33, XG_ED, Y_EQ, 0.3)
+    # substrate tap stripe and its VSS stack down to a Metal5 strap into the sheet; the C_B trim's
+    # bottom plate joins that strap
+    place(blk, pcell('ptap1', w='24.4u', l='0.78u'), 0.2, Y_TAP)
     place(blk, pcell('via_stack', b_layer='Metal1', t_layer='Metal5', vn_columns=2, vn_rows=2),
           X_VSS, Y_TAP + 0.39)
-    box(blk, 'Metal5', X_VSS - 0.4, 34.0, X_VSS + 0.4, Y_TAP + 0.8)
-    box(blk, 'Metal5', TRIM_XY[0] - TRIM / 2 - 0.6, TRIM_XY[1] - TRIM / 2 - 0.6,
-        X_VSS + 0.4, TRIM_XY[1] + TRIM / 2 + 0.6)
+    box(blk, 'Metal5', X_VSS - 0.4, Y_RING, X_VSS + 0.4, Y_TAP + 0.8)
+    if TRIM_B is not None:
+        box(blk, 'Metal5', TRIM_B_XY[0] - TRIM_B / 2 - 0.6, TRIM_B_XY[1] - TRIM_B / 2 - 0.6,
+            X_VSS + 0.4, TRIM_B_XY[1] + TRIM_B / 2 + 0.6)
 
     # ---------------- the side: 8 blocks, dummy ring, sheet, channels ----------------
     top = ly.create_cell('apus_core_side')
-    # blocks on a 20 um pitch: between neighbours a VSS shield (TopMetal1 and TopMetal2) keeps
-    # one cell's plates from moving another's held sample
-    CX = (4 * BP - 5.0) / 2                     # array centre x (37.5); y = 30
+    CX = (4 * BP - 5.0) / 2                     # array centre x (57.5); y = 30
     for j in range(4):
         top.insert(db.CellInstArray(blk.cell_index(), db.Trans(um(BP * j), um(30.0))))
     for j in range(4):                           # cells 4..7: rotated about the centre
@@ -276,15 +360,17 @@ def main():
         jj = j - 4
         return 2 * CX - BP * jj - x, 30.0 - y
 
+    def side_y(j, y):
+        return 30.0 + y if j < 4 else 30.0 - y
+
     # dummy ring around the array, top plates joined by a TopMetal1 ring tied to the sheet by
-    # TopVia1 in the gaps; the shields run between the ring's rows
+    # TopVia1 in the gaps; the shields run between the blocks
     xl_r, xr_r = -7.5, 2 * CX + 7.5
-    lo, hi = -2.5, NROW * P + 2.5
-    xs = [xl_r] + [BP * j + d for j in range(4) for d in (-2.5, 2.5, 7.5, 12.5)] + \
-         [2 * CX + 2.5, xr_r]
-    for x in xs:
-        cap(top, x, lo, CU)
-        cap(top, x, hi, CU)
+    lo, hi = 30.0 - Y_RING, 30.0 + Y_RING
+    nx = int(round((xr_r - xl_r) / P))
+    for i in range(nx + 1):
+        cap(top, xl_r + P * i, lo, CU)
+        cap(top, xl_r + P * i, hi, CU)
     for r in range(NROW):
         cap(top, xl_r, 2.5 + P * r, CU)
         cap(top, xr_r, 2.5 + P * r, CU)
@@ -301,7 +387,8 @@ def main():
     for j in range(5):
         xsh = BP * j - 2.5
         wire(top, 'TopMetal1', xsh, lo, xsh, hi, 2.0)
-        for y0, y1, yv in ((30.0 + 26.0, 30.0 + 42.0, 30.0 + 29.0), (30.0 - 42.0, 30.0 - 26.0, 1.0)):
+        for y0, y1, yv in ((30.0 + 26.0, 30.0 + Y_BBAR + 1.0, 30.0 + 29.0),
+                           (30.0 - Y_BBAR - 1.0, 30.0 - 26.0, 1.0)):
             wire(top, 'TopMetal2', xsh, y0, xsh, y1, TM2W)
             sq(top, 'TopVia2', xsh, yv, 0.9)
     box(top, 'Metal5', xl_r - 2.2, lo - 2.2, xr_r + 2.2, hi + 2.2)   # the VSS sheet
@@ -310,14 +397,14 @@ def main():
     # roots joined around the left side, the port at the middle of that path
     SW = 2.0      # S tree tracks (Metal3); its risers (Metal2) are 1 um wide, Via2 2 x 4 cuts
     s_paths = {}
+    leaves = [BP * jj + X_S for jj in range(4)]
+    mids = [(leaves[0] + leaves[1]) / 2, (leaves[2] + leaves[3]) / 2]
+    root = (mids[0] + mids[1]) / 2
     for half in (0, 1):
         cells = range(4) if half == 0 else range(4, 8)
-        # all points in top-block-local y (for half 1 the point reflection maps them)
-        def P2(x, y):
+
+        def P2(x, y, half=half):
             return (x, 30.0 + y) if half == 0 else (2 * CX - x, 30.0 - y)
-        leaves = [BP * jj + X_S for jj in range(4)]
-        mids = [(leaves[0] + leaves[1]) / 2, (leaves[2] + leaves[3]) / 2]
-        root = (mids[0] + mids[1]) / 2
         for i, j in enumerate(cells):
             xl = leaves[i]
             xm = mids[i // 2]
@@ -332,19 +419,22 @@ def main():
             for (xa, ya) in ((root, Y_S0), (root, Y_S1), (xm, Y_S1), (xm, Y_S2), (xl, Y_S2)):
                 via23c(top, *P2(xa, ya), 2, 4)
             s_paths[j] = path
-    # join: top root at (rootT, 30 + Y_S0), bottom root at (60 - rootB, 30 - Y_S0); Metal3 to the
+    # left side, from the array outwards: DR and EQ risers, the Q risers, the S join, the phase
+    # line risers
+    XDR, XEQ = xl_r - 3.5, xl_r - 4.5
+    XQ_IN, XQ_OUT = xl_r - 6.5, xl_r - 8.5
+    XS_LEFT = xl_r - 11.5
+    XL0 = xl_r - 14.5
+    # join: top root at (root, 30 + Y_S0), bottom root at (2CX - root, 30 - Y_S0); Metal3 to the
     # left riser at x = XS_LEFT (Metal2), port at the path's middle
-    XS_LEFT = -12.5
-    leavesT = [BP * jj + X_S for jj in range(4)]
-    rootT = ((leavesT[0] + leavesT[1]) / 2 + (leavesT[2] + leavesT[3]) / 2) / 2
-    rootB = 2 * CX - rootT
+    rootB = 2 * CX - root
     yT, yB = 30.0 + Y_S0, 30.0 - Y_S0
-    wire(top, 'Metal3', XS_LEFT, yT, rootT, yT, SW)
+    wire(top, 'Metal3', XS_LEFT, yT, root, yT, SW)
     wire(top, 'Metal3', XS_LEFT, yB, rootB, yB, SW)
     wire(top, 'Metal2', XS_LEFT, yB - SW / 2, XS_LEFT, yT + SW / 2, SW)
     via23c(top, XS_LEFT, yT, 4, 4)
     via23c(top, XS_LEFT, yB, 4, 4)
-    lenT, lenB = rootT - XS_LEFT, rootB - XS_LEFT
+    lenT, lenB = root - XS_LEFT, rootB - XS_LEFT
     ymid = yB + ((lenT + lenB + (yT - yB)) / 2 - lenB)   # equal length up and down
     for j in range(8):
         d = ('Metal3', lenT, SW) if j < 4 else ('Metal3', lenB, SW)
@@ -352,48 +442,82 @@ def main():
         s_paths[j] = [v, ('Via2', 16), d, ('Via2', 8)] + s_paths[j]
     port_S = (XS_LEFT, ymid)
 
-    # history tracks: top and bottom, joined on the right side
-    hnames = ['HIP', 'HIN', 'HQP', 'HQN']
-    # cell k: C_B to HB, C_S to HS (the architecture, Clock and weight plan; side P)
+    # the block risers that each cell takes on to its own track
+    def riser(j, x, y):
+        a, b = to_top(j, x, Y_CH), to_top(j, x, y)
+        wire(top, 'Metal2', a[0], a[1], b[0], b[1], 0.3)
+        via23(top, b[0], b[1])
+
+    # EQ and DR: a track on each half across every block, joined on the left
+    x_far = 2 * CX + 0.5
+    for y_t, x_j, w, name, xb in ((Y_EQ, XEQ, 0.4, 'EQ', XG_ED), (Y_DR, XDR, 0.6, 'DR', X_DR)):
+        for y in (30.0 + y_t, 30.0 - y_t):
+            wire(top, 'Metal3', x_j - 0.3, y, x_far, y, w)
+            via23(top, x_j, y)
+        wire(top, 'Metal2', x_j, 30.0 - y_t, x_j, 30.0 + y_t, 0.4)
+        for j in range(8):
+            via23(top, *to_top(j, xb, y_t))
+
+    # history tracks (the design review, M4): I+, I-, VSS shield, Q, Q inward to outward; the Q
+    # pair's order swapped between the halves; I joined on the right, Q on the left
     HB = ['HIP', 'HQP', 'HQP', 'HIN', 'HIN', 'HQN', 'HQN', 'HIP']
     HS = ['HQP', 'HIP', 'HIN', 'HQP', 'HQN', 'HIN', 'HIP', 'HQN']
-    XR0 = 2 * CX + 12.0
+    order = {0: ['HIP', 'HIN', 'VSS', 'HQP', 'HQN'], 1: ['HIP', 'HIN', 'VSS', 'HQN', 'HQP']}
+
+    def y_h(net, half):
+        y = Y_H[order[half].index(net)]
+        return 30.0 + y if half == 0 else 30.0 - y
+    XI = {'HIP': xr_r + 3.5, 'HIN': xr_r + 5.5}
+    XQ = {'HQP': XQ_IN, 'HQN': XQ_OUT}
+    X_SHV = xr_r + 8.5            # the shield's tie: Metal3 -> Metal5 stacks on a Metal5 strap
     hports = {}
-    for i, n in enumerate(hnames):
-        xr = XR0 + 1.0 * i
-        yt, yb = 30.0 + Y_H[i], 30.0 - Y_H[i]
-        wire(top, 'Metal3', -0.5, yt, xr, yt, 0.4)
-        wire(top, 'Metal3', -0.5, yb, xr, yb, 0.4)
-        wire(top, 'Metal2', xr, yb, xr, yt, 0.4)
-        via23(top, xr, yt)
-        via23(top, xr, yb)
-        hports[n] = (xr, 30.0)
+    for n in ('HIP', 'HIN'):
+        ya, yb = y_h(n, 0), y_h(n, 1)
+        for y in (ya, yb):
+            wire(top, 'Metal3', 0.5, y, XI[n] + 0.3, y, 0.4)
+            via23(top, XI[n], y)
+        wire(top, 'Metal2', XI[n], yb, XI[n], ya, 0.4)
+        hports[n] = (XI[n], 30.0)
+    for n in ('HQP', 'HQN'):
+        ya, yb = y_h(n, 0), y_h(n, 1)
+        for y in (ya, yb):
+            wire(top, 'Metal3', XQ[n] - 0.3, y, x_far, y, 0.4)
+            via23(top, XQ[n], y)
+        wire(top, 'Metal2', XQ[n], yb, XQ[n], ya, 0.4)
+        hports[n] = (XQ[n], 30.0)
+    for y in (30.0 + Y_H[2], 30.0 - Y_H[2]):
+        wire(top, 'Metal3', XQ_OUT - 1.5, y, X_SHV, y, 0.6)
+        place(top, pcell('via_stack', b_layer='Metal3', t_layer='Metal5', vn_columns=2,
+                         vn_rows=2), X_SHV, y)
+    box(top, 'Metal5', X_SHV - 0.5, 30.0 - Y_H[2] - 0.5, X_SHV + 0.5, 30.0 + Y_H[2] + 0.5)
+    box(top, 'Metal5', xr_r, 28.0, X_SHV, 32.0)
     for j in range(8):
-        for xloc, net in ((X_HB, HB[j]), (X_HS, HS[j])):
-            via23(top, *to_top(j, xloc, Y_H[hnames.index(net)]))
+        half = 0 if j < 4 else 1
+        riser(j, X_HB, abs(y_h(HB[j], half) - 30.0))
+        riser(j, X_HS, abs(y_h(HS[j], half) - 30.0))
 
     # phase lines: L_k drives cell k's sampling gates and cell (k+4) mod 8's transfer gates.
-    # Line k: left riser at x = -9 - k (Metal2), top and bottom tracks at distance 7 - k from
+    # Line k: left riser at x = XL0 - k (Metal2), top and bottom tracks at distance 7 - k from
     # the array (Metal3): 2 x riser offset + both track offsets is the same for every line, and
     # each track runs across its whole block, so every line has the same length.
     lines = {}
     for k in range(8):
-        xl = -15.0 - 1.0 * k
+        xl = XL0 - 1.0 * k
         t = 7 - k
         path = []
         cs, ct = k, (k + 4) % 8   # sampling cell, transfer cell
-        for j, gates in ((cs, (XG_SB, XG_SS)), (ct, (XG_TB, XG_TS))):
+        for j, gates in ((cs, (XG_SB, XG_SS, XG_RD)), (ct, (XG_TB, XG_TS, XG_TD))):
             y = Y_L[t]
             if j < 4:
                 xa, ya = to_top(j, 0.0, y)
                 xb, _ = to_top(j, BLK_W - 1.0, y)
             else:
-                xa, ya = to_top(j, BLK_W, y)     # far side of a rotated block: local x = 15
+                xa, ya = to_top(j, BLK_W, y)     # far side of a rotated block: local x = 25
                 xb, _ = to_top(j, 1.0, y)
                 xa, xb = min(xa, xb), max(xa, xb)
             wire(top, 'Metal3', xl, ya, max(xa, xb), ya, 0.4, path)
-            for g in gates:
-                via23(top, *to_top(j, g, y))
+            for gx in gates:
+                riser(j, gx, y)
         yt, yb = 30.0 + Y_L[t], 30.0 - Y_L[t]
         wire(top, 'Metal2', xl, yb, xl, yt, 0.4, path)
         via23(top, xl, yt)
@@ -411,26 +535,29 @@ def main():
         label('Metal2', f'L{k}', xl, 30.0)
     for n, (x, y) in hports.items():
         label('Metal2', n, x, y)
+    label('Metal2', 'DR', XDR, 30.0)
+    label('Metal2', 'EQ', XEQ, 30.0)
 
     # ---------------- report ----------------
     r_bplate = path_resistance(plate_B)
     r_cplate = path_resistance(plate_C)
-    print('cell  S_path_ohm  plate_B_ohm  plate_C_ohm   (typical sheet and via values)')
+    r_dplate = path_resistance(plate_D)
+    print('cell  S_path_ohm  plate_B_ohm  plate_C_ohm  plate_D_ohm   (typical sheet and via values)')
     rs = {}
     for j in range(8):
         rs[j] = path_resistance(s_paths[j] + s_blk)
-        print(f'{j:4d}  {rs[j]:10.3f}  {r_bplate:11.3f}  {r_cplate:11.3f}')
+        print(f'{j:4d}  {rs[j]:10.3f}  {r_bplate:11.3f}  {r_cplate:11.3f}  {r_dplate:11.3f}')
     print(f's_path_spread_ohm = {max(rs.values()) - min(rs.values()):.3f}')
     for k, (_, path) in lines.items():
         print(f'L{k}_length_um = {sum(p[1] for p in path if len(p) == 3):.2f}')
 
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    os.makedirs(os.path.join(root, 'build/layout'), exist_ok=True)
-    gds = os.path.join(root, 'build/layout/apus_core_side.gds')
+    root_dir = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    os.makedirs(os.path.join(root_dir, 'build/layout'), exist_ok=True)
+    gds = os.path.join(root_dir, 'build/layout/apus_core_side.gds')
     ly.write(gds)
     print('wrote', gds)
     if os.environ.get('NO_PNG') != '1':
-        write_png(gds, os.path.join(root, 'docs/core_side_layout.png'), K)
+        write_png(gds, os.path.join(root_dir, 'docs/core_side_layout.png'), K)
 
 
 def write_png(gds, png, K):

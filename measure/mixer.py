@@ -1,9 +1,11 @@
 """Figures of the mixer bench (the architecture, Benches, mixer).
 
 Inputs, in the run folder $SIGNOFF_DIR: mixer.raw (one transient plot) and mixer.par (one line of
-key=value: fc, nw, tstart, tstop, vdd, kw, k3, k5). The window is Nw carrier periods from tstart;
-a bin is fc/Nw; the tones sit at fc + kw, 3 fc + k3 and 5 fc + k5 bins (k3, k5 signed; the plan is
-checked by measure.tones). With I = v(ip) - v(in), Q = v(qp) - v(qn), E = v(emfp) - v(emfn):
+key=value: fc, nw, tstart, tstop, vdd, kw, k3, k5); the agreement bench writes the same two files
+as agreement.raw and agreement.par and reads them with this code (measure(..., name="agreement")).
+The window is Nw carrier periods from tstart; a bin is fc/Nw; the tones sit at fc + kw, 3 fc + k3
+and 5 fc + k5 bins (k3, k5 signed; the plan is checked by measure.tones). With I = v(ip) - v(in),
+Q = v(qp) - v(qn), E = v(emfp) - v(emfn):
 
     hrN_db      = min over X in (I, Q) of 20 log10(|X[kw]| / |X[|kN|]|)     (N = 3, 5)
     hr_min_db   = min(hr3_db, hr5_db)
@@ -16,6 +18,26 @@ checked by measure.tones). With I = v(ip) - v(in), Q = v(qp) - v(qn), E = v(emfp
                   the three tones through the fundamental (measure.tones.product_bins, order 2 to 7,
                   no tone on b) of 20 log10(|X[b]| / |X[kw]|); imd_bin is that bin (printed, not a row)
     phase_order, phase_skew_ps, phase_jitter_max_ps: falling edges of L0..L7 (measure.edges)
+    drift_i_mv, drift_q_mv = D_X in mV, signed (X = I, Q), the drift over the window (below)
+    drift_frac  = max over X of |D_X| / min(|X[|k3|]|, |X[|k5|]|); above 0.1 the window is refused
+
+The drift D_X (V over the window; the design review, M2) compares the per-carrier-period means m[n]
+of X (from a uniform grid; a period's mean removes the carrier and its harmonics) one window apart:
+
+    D_X = mean over n = -p .. -1 of (m[n + nw] - m[n]),   p = min(nw, floor(nset/2))
+
+with n counted from the window's first period, so the p periods just before the window are set
+against the window's last p periods. Every tone and every product of the plan sits on a whole bin
+of fc/nw, so in a steady state each period repeats nw periods later and every coherent component
+cancels exactly (a fit of a line beside the tones inside the window cannot do that: a ramp has a
+component on every bin, and the unfitted products of tens of uV pinned its slope no better than
+about 30 uV). A decay left from the start reads as the change over one window length, taken a
+little before the window (pessimistic). p is at most half the settling, so the first periods after
+reset and RUN never enter; fewer than 8 pairs are refused. Its standard error is the pairs'
+spread over sqrt(p). A drift D over the window is a sawtooth to the coherent DFT, with D/(pi k)
+on bin k: a drift of a tenth of the smaller residue moves that residue by up to 1/(10 pi), about
+3 %, 0.3 dB, on bin 1. A window drifting more is not a steady state, and its HR figures are
+refused (MeasureError, no figure printed) rather than flattered or spoiled.
 
 Spectra are read on a uniform grid of 64 points per carrier period (measure.spectrum). Any missing,
 garbled or short input, or a figure that is not a finite number, exits non-zero before any figure is
@@ -37,6 +59,8 @@ PAR_KEYS = ("fc", "nw", "tstart", "tstop", "vdd", "kw", "k3", "k5")
 INT_KEYS = ("nw", "kw")
 SIGNED_KEYS = ("k3", "k5")
 MIN_POINTS_PER_PERIOD = 32          # the simulator's own points inside the window, on average
+DRIFT_FRAC_MAX = 0.1                # drift over the window against the smaller residue: 0.3 dB
+DRIFT_PAIRS_MIN = 8                 # period pairs one window apart, at least
 
 
 def read_par(path):
@@ -62,7 +86,7 @@ def vector(data, name):
     for alias in aliases:
         if alias in data:
             return data[alias]
-    raise MeasureError(f"mixer.raw has no vector {name}")
+    raise MeasureError(f"the raw file has no vector {name}")
 
 
 def outputs(data):
@@ -98,11 +122,36 @@ def load_window(run_dir, raw_name, par, fc_expected=None):
     return data, time, t0, t1, spectrum.uniform_grid(fc, t0, nw)
 
 
-def measure(run_dir, fc_expected=None):
-    """Returns (figures, notes): figures as an ordered dict name -> number."""
-    par = read_par(os.path.join(run_dir, "mixer.par"))
+def drift_pairs(nw, nset):
+    """p, the number of period pairs one window apart that the drift compares: at most a window,
+    at most half the settling periods before the window, at least DRIFT_PAIRS_MIN."""
+    p = min(int(nw), int(nset) // 2)
+    if p < DRIFT_PAIRS_MIN:
+        raise MeasureError(f"{int(nset)} settling periods before the window: the drift needs at "
+                           f"least {2 * DRIFT_PAIRS_MIN}")
+    return p
+
+
+def drift(x, nw, p):
+    """(D, se): the drift over one window (V) of one output sampled on a uniform grid of p + nw
+    whole periods that starts p periods before the window: the mean of m[n + nw] - m[n] over its
+    first p periods n, m the per-period means, and the standard error of that mean."""
+    x = np.asarray(x, dtype=float)
+    n = nw + p
+    if nw < 1 or p < DRIFT_PAIRS_MIN or x.size % n:
+        raise MeasureError(f"{x.size} grid points are not whole periods of {p} pairs and a "
+                           f"{nw}-period window")
+    means = x.reshape(n, -1).mean(axis=1)
+    pairs = means[nw:] - means[:p]
+    return float(pairs.mean()), float(pairs.std(ddof=1) / math.sqrt(p))
+
+
+def measure(run_dir, fc_expected=None, name="mixer"):
+    """Returns (figures, notes): figures as an ordered dict name -> number. name is the stem of
+    the run's files (name.raw, name.par)."""
+    par = read_par(os.path.join(run_dir, f"{name}.par"))
     fc, nw, vdd = par["fc"], par["nw"], par["vdd"]
-    data, time, t0, t1, grid = load_window(run_dir, "mixer.raw", par, fc_expected)
+    data, time, t0, t1, grid = load_window(run_dir, f"{name}.raw", par, fc_expected)
     out = outputs(data)
     i_diff, q_diff = out["I"], out["Q"]
     emf = vector(data, "v(emfp)") - vector(data, "v(emfn)")
@@ -141,12 +190,31 @@ def measure(run_dir, fc_expected=None):
         raise MeasureError(f"supply power {power * 1e3:.4g} mW is negative: the supply takes "
                            "power (a sign or a source is wrong)")
     fig["power_mw"] = 1e3 * power
+    p = drift_pairs(nw, round(t0 * fc))
+    pre = spectrum.uniform_grid(fc, t0 - p / fc, nw + p)
+    fracs, errors = [], []
+    for x, xd in (("I", i_diff), ("Q", q_diff)):
+        d, se = drift(spectrum.resample(time, xd, pre), nw, p)
+        fig[f"drift_{x.lower()}_mv"] = 1e3 * d
+        errors.append(f"{x} {1e3 * d:.4g} +/- {1e3 * se:.2g} mV")
+        residue = min(amp[x][k3], amp[x][k5])
+        if residue < floor:
+            raise MeasureError(f"no residue on {x} at bin {k3 if amp[x][k3] < floor else k5}: "
+                               "the drift has nothing to be judged against")
+        fracs.append(abs(d) / residue)
+    fig["drift_frac"] = float(max(fracs))
+    drift_note = (f"drift over the window ({p} period pairs one window apart) and its standard "
+                  "error: " + ", ".join(errors))
+    if not fig["drift_frac"] <= DRIFT_FRAC_MAX:
+        raise MeasureError(f"the window drifts: drift_frac = {fig['drift_frac']:.3g} of the "
+                           f"smaller residue, more than {DRIFT_FRAC_MAX} (not a steady state); "
+                           + drift_note)
     if imd_bins:
         worst = max((db(max(amp[x][b], floor) / amp[x][kw]), b)
                     for x in ("I", "Q") for b in imd_bins)
         fig["imd_max_dbc"], fig["imd_bin"] = worst
 
-    notes = []
+    notes = [drift_note]
     lines = [edges.falling_edges(time, v, vdd / 2, t0, t1) for v in phases]
     ok, reason, skew, jitter = edges.phase_timing(lines, fc, nw)
     fig["phase_order"] = 1 if ok else 0

@@ -1,4 +1,4 @@
-"""The mixer bench's tone plan and the intermodulation products of its three tones.
+"""The tone plan of the mixer and agreement benches, and the intermodulation products of its tones.
 
 The bench applies the wanted at fc + kw bins, the 3rd-harmonic tone at 3 fc + k3 bins and the 5th at
 5 fc + k5 bins (a bin is fc/Nw; k3 and k5 signed). A product n1 fw + n3 f3 + n5 f5 lies at
@@ -60,13 +60,6 @@ def collisions(kw, k3, k5, order=ORDER):
     """Products through the fundamental on bin 0, a residue's bin or the wanted's."""
     guarded = {0, abs(k3), abs(k5), abs(kw)}
     return [p for p in products(kw, k3, k5, order) if abs(p[3]) in guarded]
-
-
-def two_tone_collisions(kw, k3, order=ORDER):
-    """The same for a bench with the wanted and the 3rd-harmonic tone only (the agreement bench):
-    products of fw and f3 alone (n5 = 0) through the fundamental on bin 0, |k3| or kw."""
-    guarded = {0, abs(k3), abs(kw)}
-    return [p for p in products(kw, k3, 0, order) if p[1][2] == 0 and abs(p[3]) in guarded]
 
 
 def product_bins(kw, k3, k5, nw, order=ORDER):

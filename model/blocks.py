@@ -9,13 +9,17 @@ $SIGNOFF_NETLIST, run by ngspice in batch mode in $SIGNOFF_DIR/model/<deck>, one
                  noise_s_v2hz, and the tracking plates' one pole tau_track_s
     model_pgen   transient of apus_pgen and apus_ctl with both core sides: edge_s, t_track_s,
                  t_share_s, the fall slew (for skew_sigma_s)
-    model_core   one core side with pulse phases: tau_share_s, inj_offset_v, inj_gain
-    model_obuf   apus_obuf and apus_bias: buf_gain, buf_noise_v2hz at the test offset
-    core_ratio   one core side, history nodes held, two S levels: each plate's effective
-                 capacitance (the charge it delivers per volt), c_plate
+    model_core   one core side with pulse phases: tau_share_s (C_B, C_S and C_D), tau_reset_s,
+                 inj_offset_v, inj_gain
+    model_obuf   one output's two apus_obuf and apus_bias: buf_gain, buf_noise_v2hz (the pair's
+                 differential noise) and buf_noise_pin_v2hz at the test offset; the buffers'
+                 current and headroom for the record
+    core_ratio   one core side, history nodes held, two S levels and two DR levels: each plate's
+                 effective capacitance (the charge it delivers per volt), C_D's included, c_plate
 
 c_hist and c_plate_netlist are the netlist's capacitors (model.netlist) at the corner's cmim
 values; c_plate is the effective one, which also holds the switches' junction and overlap charge.
+C_D's net is found by its connections (model.netlist), so model_core probes it by that name.
 A simulation that fails, or a figure that is missing or not a finite number, raises: no default.
 
 Fits (numbers from the decks' outputs):
@@ -198,11 +202,10 @@ def cmim_values(runner, sizes):
     return {s: fig[f"cmim_{i}"] for i, s in enumerate(sizes)}
 
 
-def plate_nodes(kind):
-    """Cell 0's plate nets in the model_rfa deck (sides XCP, XCN) for the netlist's kind."""
-    sep = "_" if kind == "extracted" else "."
-    return {"plate_pb": f"xcp.x0{sep}b", "plate_pc": f"xcp.x0{sep}c",
-            "plate_nb": f"xcn.x0{sep}b", "plate_nc": f"xcn.x0{sep}c"}
+def plate_nodes(nets):
+    """Cell 0's plate nets in the model_rfa deck (sides XCP, XCN); nets: model.netlist's names."""
+    return {"plate_pb": f"xcp.{nets[(0, 'B')]}", "plate_pc": f"xcp.{nets[(0, 'S')]}",
+            "plate_nb": f"xcn.{nets[(0, 'B')]}", "plate_nc": f"xcn.{nets[(0, 'S')]}"}
 
 
 def fit_tau(freq, ratio, band=TAU_FIT_HZ):
@@ -218,8 +221,8 @@ def fit_tau(freq, ratio, band=TAU_FIT_HZ):
     return tau
 
 
-def rfa(runner, kind):
-    sets = plate_nodes(kind)
+def rfa(runner, nets):
+    sets = plate_nodes(nets)
     runner.bench("model_rfa", outputs=("model_rfa_ac.dat", "model_rfa_noise.dat"), sets=sets)
     folder = runner.folder("model_rfa")
     ac = read_table(os.path.join(folder, "model_rfa_ac.dat"),
@@ -270,13 +273,17 @@ def skew_sigma(slew, switch):
 
 
 CORE_NAMES = [f"co_{q}_{c}_{i}" for i in (0, 1) for c in ("b", "s") for q in ("held", "end", "tau")] + \
-             ["co_vs_0", "co_vs_1", "co_vcm"]
+             ["co_vs_0", "co_vs_1", "co_vcm"] + \
+             ["co_rst0_d", "co_rst1_d", "co_taur_d", "co_held_d", "co_end_d", "co_tau_d"]
 MIN_SHARE_SWING_V = 0.02
 
 
-def core(runner, kind):
-    sep = "_" if kind == "extracted" else "."
-    out = runner.bench("model_core", sets={"plate_b": f"xdut.x0{sep}b", "plate_c": f"xdut.x0{sep}c"})
+def core(runner, nets):
+    """Cell 0's share and injection figures; nets: model.netlist's plate names (C_D's found by its
+    connections)."""
+    out = runner.bench("model_core", sets={"plate_b": f"xdut.{nets[(0, 'B')]}",
+                                           "plate_c": f"xdut.{nets[(0, 'S')]}",
+                                           "plate_d": f"xdut.{nets[(0, 'D')]}"})
     fig = read_figures(out, CORE_NAMES)
     vs = np.array([fig["co_vs_0"], fig["co_vs_1"]])
     vcm = fig["co_vcm"]
@@ -296,7 +303,16 @@ def core(runner, kind):
         tau[cap] = fig[f"co_tau_{c}_{i}"]
         if not 0 < tau[cap] < 1e-9:
             raise BlockError(f"share time constant out of range: {tau[cap]}")
-    return {"gain": gain, "offset": offset, "tau": tau}
+    # C_D: its reset (toward DR, 100 mV away) and its share (toward the node)
+    for name, a, b in (("reset", "co_rst0_d", "co_rst1_d"), ("share", "co_held_d", "co_end_d")):
+        if abs(fig[b] - fig[a]) < MIN_SHARE_SWING_V:
+            raise BlockError(f"model_core: C_D's {name} moves it by {abs(fig[b] - fig[a])} V only")
+    tau["D"] = fig["co_tau_d"]
+    tau_reset = fig["co_taur_d"]
+    for name, t in (("C_D's share", tau["D"]), ("C_D's reset", tau_reset)):
+        if not 0 < t < 1e-9:
+            raise BlockError(f"{name} time constant out of range: {t}")
+    return {"gain": gain, "offset": offset, "tau": tau, "tau_reset": tau_reset}
 
 
 # effective plate capacitance against the netlist's sum: the switches' junctions and overlaps add
@@ -312,12 +328,12 @@ def plates_effective(runner, c_netlist):
     the extracted core at typical against an effective 2.46 (0.4 dB of HR3 a 0.1 % of ratio near
     the trim), and the model's HR3 3 dB low against the transistors (docs/failures.md)."""
     out = runner.bench("core_ratio")
-    names = [f"c{c}_{k}_ff" for k in range(8) for c in ("b", "s")]
+    names = [f"c{c}_{k}_ff" for k in range(8) for c in ("b", "s", "d")]
     fig = read_figures(out, names)
     eff = {}
     for side in ("P", "N"):
         for k in range(8):
-            for cap, c in (("B", "b"), ("S", "s")):
+            for cap, c in (("B", "b"), ("S", "s"), ("D", "d")):
                 value = fig[f"c{c}_{k}_ff"] * 1e-15
                 ratio = value / c_netlist[(side, k, cap)]
                 if not PLATE_EFF_RANGE[0] < ratio < PLATE_EFF_RANGE[1]:
@@ -327,10 +343,19 @@ def plates_effective(runner, c_netlist):
     return eff
 
 
-def obuf(runner, c_hist):
-    out = runner.bench("model_obuf", params={"fo": F_OFFSET_HZ, "chist": c_hist})
-    fig = read_figures(out, ["ob_gain", "ob_noise"])
-    return fig["ob_gain"], fig["ob_noise"] ** 2
+OBUF_NAMES = ["ob_gain", "ob_noise", "ob_noise_pin", "ob_current_ma", "ob_vgs_v", "ob_headroom_v"]
+
+
+def obuf(runner, c_hist, r_hist):
+    """The pair's figures: gain (V/V), differential and one pin's noise PSDs (V^2/Hz), one buffer's
+    current (A), |Vgs| and the headroom budget's margin (V)."""
+    out = runner.bench("model_obuf", params={"fo": F_OFFSET_HZ, "chist": c_hist, "rh": r_hist})
+    fig = read_figures(out, OBUF_NAMES)
+    if not 0 < fig["ob_gain"] < 1.5 or not fig["ob_noise"] > 0 or not fig["ob_noise_pin"] > 0:
+        raise BlockError(f"model_obuf: gain or noise out of range: {fig}")
+    return {"gain": fig["ob_gain"], "noise": fig["ob_noise"] ** 2,
+            "noise_pin": fig["ob_noise_pin"] ** 2, "current": fig["ob_current_ma"] * 1e-3,
+            "vgs": fig["ob_vgs_v"], "headroom": fig["ob_headroom_v"]}
 
 
 def measure(env):
@@ -341,11 +366,15 @@ def measure(env):
     cmim = cmim_values(runner, nl.cmim_sizes(caps))
     c_plate_netlist, c_hist = nl.capacitances(caps, cmim)
     c_plate = plates_effective(runner, c_plate_netlist)
-    freq, h, noise, tau_track = rfa(runner, caps["kind"])
+    freq, h, noise, tau_track = rfa(runner, caps["nets"])
     pg = pgen(runner)
-    co = core(runner, caps["kind"])
+    co = core(runner, caps["nets"])
     c_node = float(np.mean(list(c_hist.values())))
-    buf_gain, buf_noise = obuf(runner, c_node)
+    # the history node's switched-capacitor resistance in mode EQ high: 1/(sum C fc), sum C the
+    # mean over the nodes of 4 (C_B + C_S + C_D)
+    sum_c = 4 * sum(float(np.mean([c_plate[(s, k, c)] for s in "PN" for k in range(8)]))
+                    for c in "BSD")
+    ob = obuf(runner, c_node, 1.0 / (sum_c * FC_EDGE_HZ))
     sigma = {cap: skew_sigma(pg["slew"], sw) for cap, sw in (("B", SW_B), ("S", SW_S))}
     src = {name: runner.source(name)
            for name in ("model_rfa", "model_pgen", "model_core", "model_obuf", "core_ratio")}
@@ -359,9 +388,11 @@ def measure(env):
         "fc_edge_hz": src["model_pgen"],
         "edge_s": src["model_pgen"] + f" (falling edges at the switch's turn-off level, {pg['vthr']:.3f} V)",
         "skew_sigma_s": src["model_pgen"] + " (fall slew) and the kit's Pelgrom figures (model.blocks)",
-        "tau_share_s": src["model_core"], "inj_gain": src["model_core"],
-        "inj_offset_v": src["model_core"],
-        "buf_gain": src["model_obuf"], "buf_noise_v2hz": src["model_obuf"],
+        "tau_share_s": src["model_core"], "tau_reset_s": src["model_core"],
+        "inj_gain": src["model_core"], "inj_offset_v": src["model_core"],
+        "buf_gain": src["model_obuf"],
+        "buf_noise_v2hz": src["model_obuf"] + " (the pair's differential noise)",
+        "buf_noise_pin_v2hz": src["model_obuf"],
     }
     temp_c = float(env.get("SIGNOFF_TEMP", "nan"))
     vdd = float(env.get("SIGNOFF_VDD", "nan"))
@@ -372,7 +403,8 @@ def measure(env):
         c_plate=c_plate, c_hist=c_hist, freq_hz=freq, h_emf_s=h, noise_s_v2hz=noise,
         tau_track_s=tau_track, t_track_s=pg["high"], tau_share_s=co["tau"], t_share_s=pg["high"],
         fc_edge_hz=pg["fc"], edge_s=pg["edge"], skew_sigma_s=sigma["B"], inj_gain=co["gain"],
-        inj_offset_v=co["offset"], buf_gain=buf_gain, buf_noise_v2hz=buf_noise, sources=sources,
+        inj_offset_v=co["offset"], buf_gain=ob["gain"], buf_noise_v2hz=ob["noise"], sources=sources,
+        tau_reset_s=co["tau_reset"], buf_noise_pin_v2hz=ob["noise_pin"], buf_figures=ob,
         fall_slew_v_per_s=pg["slew"], skew_sigma_by_cap_s=sigma, cmim_f=cmim, cpu_s=runner.cpu_s,
         c_plate_netlist=c_plate_netlist)
     return p
@@ -381,7 +413,7 @@ def measure(env):
 def summary(p):
     """name = value lines of every scalar figure (and a few points of the curves)."""
     out = [f"netlist_extracted = {1 if p.netlist == 'extracted' else 0}", f"temp_k = {p.temp_k:.6g}"]
-    for cap in ("B", "S"):
+    for cap in ("B", "S", "D"):
         cp = [p.c_plate[(s, k, cap)] for s in ("P", "N") for k in range(8)]
         out += [f"c_plate_{cap.lower()}_mean_ff = {np.mean(cp) * 1e15:.6g}",
                 f"c_plate_{cap.lower()}_spread_ff = {(max(cp) - min(cp)) * 1e15:.6g}"]
@@ -399,12 +431,19 @@ def summary(p):
                 f"inj_gain_{c} = {p.inj_gain[cap]:.6g}",
                 f"inj_offset_{c}_mv = {p.inj_offset_v[cap] * 1e3:.6g}",
                 f"skew_sigma_{c}_ps = {p.skew_sigma_by_cap_s[cap] * 1e12:.6g}"]
+    out += [f"tau_share_d_ps = {p.tau_share_s['D'] * 1e12:.6g}",
+            f"tau_reset_d_ps = {p.tau_reset_s * 1e12:.6g}"]
     out += [f"t_track_ps = {p.t_track_s * 1e12:.6g}", f"t_share_ps = {p.t_share_s * 1e12:.6g}",
             f"fc_edge_mhz = {p.fc_edge_hz / 1e6:.6g}",
             f"fall_slew_v_per_ns = {p.fall_slew_v_per_s * 1e-9:.6g}",
             f"skew_sigma_ps = {p.skew_sigma_s * 1e12:.6g}"]
     out += [f"edge_l{k}_ps = {e * 1e12:.6g}" for k, e in enumerate(p.edge_s)]
-    out += [f"buf_gain = {p.buf_gain:.6g}", f"buf_noise_nv = {math.sqrt(p.buf_noise_v2hz) * 1e9:.6g}"]
+    out += [f"buf_gain = {p.buf_gain:.6g}", f"buf_noise_nv = {math.sqrt(p.buf_noise_v2hz) * 1e9:.6g}",
+            f"buf_noise_pin_nv = {math.sqrt(p.buf_noise_pin_v2hz) * 1e9:.6g}"]
+    for key, scale, name in (("current", 1e3, "buf_current_ma"), ("vgs", 1.0, "buf_vgs_v"),
+                             ("headroom", 1.0, "buf_headroom_v")):
+        if key in p.buf_figures:
+            out.append(f"{name} = {p.buf_figures[key] * scale:.6g}")
     return out
 
 

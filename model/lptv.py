@@ -25,6 +25,16 @@ every frequency f - n; its component at f - n (the baseband image of harmonic n)
 and a real input cos(2 pi f t) gives Re(c_n exp(j 2 pi (f - n) t)) there: amplitude |c_n|. On
 Z = I - jQ the +d bin is (c_I - j c_Q)/2 and the -d bin (conj c_I - j conj c_Q)/2.
 
+Equal shares (the architecture, Beyond the specification): with a share capacitor of D units per
+cell, reset to zero and shared together with C_S, a slot of C_S moves C_S + D units onto the node
+but brings the sample of C_S alone:
+
+    h[n, m] = (1 - a_m) h[n, m-1] + b_m s_m v(n + m/8 - 1/2),
+    a_m = (C_m + D_m) / (C_m + D_m + Cb),   b_m = C_m / (C_m + D_m + Cb)
+
+(D_m = D for a C_S slot, 0 for C_B). With D = 12 - 5 every a_m is the same: a time-invariant IIR
+after the 12:5 weighting. `d_units` gives D; 0 is the core of the first landings.
+
 Run `python3 -m model.lptv` for the table of HR3, HR5, gain and image rejection against Cb/Cu and a
 fractional trim t of C_B (C_B = 12 (1 + t) Cu).
 """
@@ -41,34 +51,43 @@ def slot_cells():
     return [(m + NSLOTS // 2) % NSLOTS for m in range(NSLOTS)]
 
 
-def share_coefficients(output, cb_over_cu, trim=0.0):
-    """(a_m, s_m) of slots m = 0..7 on the differential output 'I' or 'Q'."""
-    size = {"B": wt.B_UNITS * (1.0 + trim), "S": float(wt.S_UNITS)}
-    a, s = np.zeros(NSLOTS), np.zeros(NSLOTS)
+def share_coefficients(output, cb_over_cu, trim=0.0, d_units=0.0, b_units=None):
+    """(a_m, s_m) of slots m = 0..7 on the differential output 'I' or 'Q'; with d_units (or
+    b_units, C_B's units before the trim, not 12) also b_m: (a_m, s_m, b_m)."""
+    size = {"B": (wt.B_UNITS if b_units is None else b_units) * (1.0 + trim),
+            "S": float(wt.S_UNITS)}
+    a, s, b = np.zeros(NSLOTS), np.zeros(NSLOTS), np.zeros(NSLOTS)
     for m, k in enumerate(slot_cells()):
         cap, pol = wt.cap_to(output, k)
-        a[m] = size[cap] / (size[cap] + cb_over_cu)
+        d = d_units if cap == "S" else 0.0
+        a[m] = (size[cap] + d) / (size[cap] + d + cb_over_cu)
+        b[m] = size[cap] / (size[cap] + d + cb_over_cu)
         s[m] = pol
-    return a, s
+    if d_units == 0 and b_units is None:
+        return a, s
+    return a, s, b
 
 
-def slot_levels(f, a, s):
-    """H_0..H_7 of the steady state for v(t) = exp(j 2 pi f t), f in units of fc."""
+def slot_levels(f, a, s, b=None):
+    """H_0..H_7 of the steady state for v(t) = exp(j 2 pi f t), f in units of fc; b, the drive
+    coefficients, default to a (no share capacitor)."""
+    b = a if b is None else b
     z = np.exp(2j * np.pi * f)
     alpha, beta = 1.0 / z, 0.0j                  # H_{-1} = H_7 / z
     levels = []
     for m in range(NSLOTS):
-        drive = a[m] * s[m] * np.exp(2j * np.pi * f * (m / NSLOTS - 0.5))
+        drive = b[m] * s[m] * np.exp(2j * np.pi * f * (m / NSLOTS - 0.5))
         alpha, beta = (1 - a[m]) * alpha, (1 - a[m]) * beta + drive
         levels.append((alpha, beta))
     h7 = levels[-1][1] / (1 - levels[-1][0])
     return np.array([al * h7 + be for al, be in levels])
 
 
-def baseband(output, f, n, cb_over_cu, trim=0.0):
+def baseband(output, f, n, cb_over_cu, trim=0.0, d_units=0.0, b_units=None):
     """c_n: complex amplitude at f - n of the output for a unit input cos(2 pi f t)."""
-    a, s = share_coefficients(output, cb_over_cu, trim)
-    h = slot_levels(f, a, s)
+    a, s, b = share_coefficients(output, cb_over_cu, trim, d_units, b_units if b_units is not None
+                                 else wt.B_UNITS)
+    h = slot_levels(f, a, s, b)
     delta = f - n
     edges = np.arange(NSLOTS + 1) / NSLOTS
     if abs(delta) < 1e-15:
@@ -79,12 +98,14 @@ def baseband(output, f, n, cb_over_cu, trim=0.0):
     return np.sum(h * hold)
 
 
-def figures(cb_over_cu, trim=0.0, dw=3 / 96, d3=1 / 96, d5=2 / 96):
+def figures(cb_over_cu, trim=0.0, dw=3 / 96, d3=1 / 96, d5=2 / 96, d_units=0.0, b_units=None):
     """HR3, HR5 (lower over I and Q), core gain (RF node to output, lower over I and Q) and image
-    rejection, for the wanted at fc + dw, the 3rd at 3 fc + d3, the 5th at 5 fc + d5 (units of fc)."""
-    c = {x: {1: baseband(x, 1 + dw, 1, cb_over_cu, trim),
-             3: baseband(x, 3 + d3, 3, cb_over_cu, trim),
-             5: baseband(x, 5 + d5, 5, cb_over_cu, trim)} for x in ("I", "Q")}
+    rejection, for the wanted at fc + dw, the 3rd at 3 fc + d3, the 5th at 5 fc + d5 (units of fc);
+    d_units: the share capacitor (0: none); b_units: C_B's units (12)."""
+    kw = dict(d_units=d_units, b_units=b_units)
+    c = {x: {1: baseband(x, 1 + dw, 1, cb_over_cu, trim, **kw),
+             3: baseband(x, 3 + d3, 3, cb_over_cu, trim, **kw),
+             5: baseband(x, 5 + d5, 5, cb_over_cu, trim, **kw)} for x in ("I", "Q")}
 
     def db(x):
         return 20 * np.log10(x)

@@ -16,10 +16,16 @@ SP - SN and the charge-sharing core's kT/C, not simulated through the switching 
    harmonics; everything left (the other harmonics beyond N, and all beyond that count) is bounded
    with |c_n| <= buf_gain q / (1 - q eps) |P(f)| (a node level is a convex mix of held samples)
    and printed as the remainder bound, never added.
-2. kT/C of each history node X: 4 k T / (sum C_X fc), sum C_X the plates that share with X in a
-   period (from c_plate), at low frequency; both nodes of the differential output, uncorrelated;
-   at d through the same IIR droop as the signal, |c_1(fc +/- d)|^2 / |c_1(fc)|^2.
-3. The buffers: buf_noise_v2hz at each of the two output pins.
+2. kT/C of each history node X: 4 k T / (sum C_X fc), sum C_X the capacitance that shares with X in
+   a period (from c_plate), at low frequency; both nodes of the differential output, uncorrelated;
+   at d through the same IIR droop as the signal, |c_1(fc +/- d)|^2 / |c_1(fc)|^2. In mode EQ
+   high each share of C_S also carries C_D: C_S's sample leaves charge noise k T C_S, C_D's reset
+   k T C_D (the P/N pair is reset by shorting it: its difference carries 2 k T / C_D, as two
+   independent resets to a fixed level would), so a share of C_S + C_D is one 12-unit plate's
+   sample and the formula holds with sum C_X = 4 (C_B + C_S + C_D), 96 units a node a period
+   instead of 68 (the architecture, Equal shares: about 1.5 dB lower kT/C density).
+3. The buffers: buf_noise_v2hz, the differential noise of the output's two buffers (their bias
+   network's noise is common to both pins and leaves the difference; model_obuf measures the pair).
 Everything but the buffers passes buf_gain (inside c_n; squared for kT/C).
 
 DSB NF = total output noise at d over the part due to the 100 ohm source at fc + d and fc - d alone:
@@ -29,6 +35,7 @@ DSB NF = total output noise at d over the part due to the 100 ohm source at fc +
 import numpy as np
 
 from model import folding, rfpath, sharing
+from model.params import EQ_HIGH
 
 K_B = 1.380649e-23
 R_SOURCE = 100.0
@@ -40,11 +47,11 @@ def _pole2(tau, f):
     return 1.0 / (1.0 + (2 * np.pi * f * tau) ** 2)
 
 
-def noise(p, fc=400e6, nw=96, kw=4, out=print):
+def noise(p, fc=400e6, nw=96, kw=4, out=print, mode=EQ_HIGH):
     d = kw * fc / nw
     if not 0 < d < fc / 2:
         raise ValueError("the offset kw fc / nw must lie in (0, fc/2)")
-    pl = sharing.plates(p, fc)
+    pl = sharing.plates(p, fc, mode=mode)
     f_top = float(np.asarray(p.freq_hz)[-1])
     n_count = int(min(MAX_COUNT, np.floor((f_top - d) / fc)))
     ns = np.arange(1, n_count + 1)
@@ -92,10 +99,11 @@ def noise(p, fc=400e6, nw=96, kw=4, out=print):
         nodes = (x + "P", x + "N")
         ktc_node = {nd: 4 * kt / (sc[nd] * fc) for nd in nodes}
         ktc = p.buf_gain ** 2 * droop * sum(ktc_node.values())
-        buffers = 2 * p.buf_noise_v2hz
+        buffers = p.buf_noise_v2hz
         source = 4 * kt * R_SOURCE * float(np.sum(np.abs(h_pm) ** 2 * c1))
         total = fund + image + other + tail + ktc + buffers
-        res[x] = {"fold_fundamental_v2hz": float(fund), "fold_images_8m1_v2hz": float(image),
+        res[x] = {"sum_c_node_f": {nd: sc[nd] for nd in nodes},
+                  "fold_fundamental_v2hz": float(fund), "fold_images_8m1_v2hz": float(image),
                   "fold_other_v2hz": float(other), "fold_tail_v2hz": float(tail),
                   "ktc_v2hz": float(ktc), "ktc_node_v2hz": ktc_node, "buffers_v2hz": float(buffers),
                   "total_v2hz": float(total), "source_fc_v2hz": source,
@@ -103,7 +111,8 @@ def noise(p, fc=400e6, nw=96, kw=4, out=print):
                   "nf_dsb_upper_db": 10 * np.log10((total + bound) / source)}
     worst = max(("I", "Q"), key=lambda x: res[x]["nf_dsb_db"])
     result = dict(res[worst])
-    result.update({"output": worst, "fc_hz": fc, "offset_hz": d, "harmonics_summed": n_count,
+    result.update({"output": worst, "mode": mode, "fc_hz": fc, "offset_hz": d,
+                   "harmonics_summed": n_count,
                    "tail_harmonics": TAIL_COUNT, "I": res["I"], "Q": res["Q"]})
     if out is not None:
         for line in report(result):
@@ -113,6 +122,7 @@ def noise(p, fc=400e6, nw=96, kw=4, out=print):
 
 def report(r):
     lines = [f"DSB NF estimate (.noise and kT/C; ngspice has no periodic noise analysis), "
+             f"mode EQ {r['mode']}, "
              f"fc {r['fc_hz'] / 1e6:.1f} MHz, offset {r['offset_hz'] / 1e6:.3f} MHz, output "
              f"{r['output']}, {r['harmonics_summed']} harmonics summed, "
              f"{r['tail_harmonics']} more estimated:"]

@@ -6,7 +6,8 @@ Each draw (numpy's default_rng(seed), so a seed gives the same population every 
   draws 0.31 %), C from Params.cmim_f at the corner where given, else 1.5 fF/um^2 x area +
   40 aF/um x perimeter (typical); the instances and their sizes are
   read from the core side's and the history caps' netlists (spice/apus_core_side.spice,
-  spice/apus_hist.spice), so a 12-unit C_B with its trim unit draws 13 instances;
+  spice/apus_hist.spice), so a 12-unit C_B with its trim unit draws 13 instances, and C_D (7 units
+  and its trim, net D of the cell) 8, which breaks the equal shares at random;
 - the sampling instant of each of the 8 phase lines: skew_sigma_s N(0, 1), shared by both sides;
 - each plate's injection: inj_gain[c] (1 + INJ_GAIN_REL_SIGMA N) and inj_offset_v[c]
   (1 + INJ_OFFSET_REL_SIGMA N). The stated sigma, 10 % of the nominal per plate, stands for the
@@ -54,7 +55,8 @@ def cmim_instances(spice_dir=SPICE):
     """{'B': [(w, l), ...], 'S': [...], 'hist': (w, l)} from the netlists."""
     cell = _subckt_caps(Path(spice_dir) / "apus_core_side.spice", "apus_core_cell")
     units = {"B": [(w, l) for node, w, l in cell if node.upper() == "B"],
-             "S": [(w, l) for node, w, l in cell if node.upper() == "C"]}
+             "S": [(w, l) for node, w, l in cell if node.upper() == "C"],
+             "D": [(w, l) for node, w, l in cell if node.upper() == "D"]}
     hist = _subckt_caps(Path(spice_dir) / "apus_hist.spice", "apus_hist")
     if not units["B"] or not units["S"] or len({(w, l) for _, w, l in hist}) != 1:
         raise ValueError("unexpected cap_cmim instances in the core cell or the history caps")
@@ -81,10 +83,13 @@ def draws(p, n, seed, units=None, cap_sigma_um=CMIM_SIGMA_UM, inj_gain_rel=INJ_G
     rng = np.random.default_rng(seed)
     cmim_f = getattr(p, "cmim_f", None)
     sig = {cap: np.array([cmim_sigma_f(w, l, cap_sigma_um, cmim_f) for w, l in units[cap]])
-           for cap in "BS"}
+           for cap in units if cap != "hist"}
+    if any(key[2] not in sig or not sig[key[2]].size for key in p.c_plate):
+        raise ValueError("a plate kind of Params.c_plate has no cap_cmim instances in the netlist")
     sig_h = cmim_sigma_f(*units["hist"], cap_sigma_um, cmim_f)
     keys = sorted(p.c_plate)
-    per_plate = [sig[key[2]] for key in keys]
+    # a plate of zero capacitance (no C_D: a core without share capacitors) draws nothing
+    per_plate = [sig[key[2]] if p.c_plate[key] > 0 else np.zeros(sig[key[2]].size) for key in keys]
     split = np.cumsum([s.size for s in per_plate])[:-1]
     flat = np.concatenate(per_plate)
     hists = sorted(p.c_hist)
@@ -96,16 +101,18 @@ def draws(p, n, seed, units=None, cap_sigma_um=CMIM_SIGMA_UM, inj_gain_rel=INJ_G
                                   for x, z in zip(hists, rng.standard_normal(len(hists)))]))
         skew_s = p.skew_sigma_s * rng.standard_normal(8)
         zg, zo = rng.standard_normal((2, len(keys)))
-        inj_gain = {key: p.inj_gain[key[2]] * (1 + inj_gain_rel * z) for key, z in zip(keys, zg)}
+        inj_gain = {key: p.inj_gain[key[2]] * (1 + inj_gain_rel * z)
+                    for key, z in zip(keys, zg) if key[2] in p.inj_gain}
         inj_off = {key: p.inj_offset_v[key[2]] * (1 + inj_offset_rel * z)
-                   for key, z in zip(keys, zo)}
+                   for key, z in zip(keys, zo) if key[2] in p.inj_offset_v}
         out.append({"c_plate": c_plate, "c_hist": c_hist, "skew_s": skew_s,
                     "inj_gain": inj_gain, "inj_offset_v": inj_off})
     return out
 
 
-def population(p, fcs, n, seed, nw=96, kw=4, k3=2, k5=-1, units=None, **sigmas):
-    """HR3, HR5 of n draws at each fc; sigmas (draws' keywords) override the stated sigmas."""
+def population(p, fcs, n, seed, nw=96, kw=4, k3=2, k5=-1, units=None, mode="high", **sigmas):
+    """HR3, HR5 of n draws at each fc in mode EQ `mode`; sigmas (draws' keywords) override the
+    stated sigmas."""
     from model.predict import figures_at          # predict imports this module
     if n < 1:
         raise ValueError("a population needs at least one draw")
@@ -114,8 +121,8 @@ def population(p, fcs, n, seed, nw=96, kw=4, k3=2, k5=-1, units=None, **sigmas):
     hr5 = np.zeros((n, len(fcs)))
     for i, dr in enumerate(draws(p, n, seed, units, **sigmas)):
         for j, fc in enumerate(fcs):
-            f = figures_at(p, sharing.plates(p, fc, dr), fc, kw * fc / nw, k3 * fc / nw,
-                           k5 * fc / nw)
+            f = figures_at(p, sharing.plates(p, fc, dr, mode=mode), fc, kw * fc / nw,
+                           k3 * fc / nw, k5 * fc / nw)
             hr3[i, j], hr5[i, j] = f["hr3_db"], f["hr5_db"]
     hr_min = np.minimum(hr3, hr5)
     mean_min = hr_min.mean(axis=0)

@@ -8,6 +8,10 @@ at fc + dw, the 3rd at 3 fc + d3, the 5th at 5 fc + d5, each read on its own bin
 over I and Q of the wanted's amplitude over the nth residue's; gain_db the lower over I and Q of
 the output over the differential EMF (buffer gain included); ir_db the wanted over its mirror bin of
 I - jQ, with the sign of the weight table (model.weights.sideband_sign).
+
+Every function takes the mode pin's level, mode = EQ_HIGH (equal shares: C_D shares with C_S; the
+default, on which the rows are judged) or EQ_LOW (C_D out: the core of the first landings); see
+model.params.
 """
 
 import dataclasses
@@ -17,12 +21,14 @@ import numpy as np
 
 from model import folding, noise as noise_mod, population as pop_mod, sharing
 from model import weights as wt
+from model.params import EQ_HIGH, MODES
 
 FIELDS = ("corner", "temp_k", "vdd", "netlist", "c_plate", "c_hist", "freq_hz", "h_emf_s",
           "noise_s_v2hz", "tau_track_s", "t_track_s", "tau_share_s", "t_share_s", "fc_edge_hz",
           "edge_s", "skew_sigma_s", "inj_gain", "inj_offset_v", "buf_gain", "buf_noise_v2hz",
           "sources")
 PLATES = [(side, k, cap) for side in "PN" for k in range(8) for cap in "BS"]
+PLATES_D = [(side, k, "D") for side in "PN" for k in range(8)]
 
 
 def _finite(name, v):
@@ -31,8 +37,12 @@ def _finite(name, v):
         raise ValueError(f"Params.{name} is empty, NaN or infinite")
 
 
-def check(p):
-    """Raise ValueError on a missing, NaN or malformed field (never a silent default)."""
+def check(p, mode=EQ_HIGH):
+    """Raise ValueError on a missing, NaN or malformed field (never a silent default). Mode EQ
+    high also needs every C_D (zero allowed: no share capacitor), C_D's share time constant and
+    its reset time constant."""
+    if mode not in MODES:
+        raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
     for name in FIELDS:
         if not hasattr(p, name) or getattr(p, name) is None:
             raise ValueError(f"Params.{name} is missing")
@@ -54,9 +64,20 @@ def check(p):
         _finite(name, [d[k] for k in keys])
     for name in ("c_plate", "c_hist", "tau_track_s", "tau_share_s"):
         d = getattr(p, name)
-        if any(v < 0 for v in d.values()) or (name.startswith("c_") and
-                                              any(v <= 0 for v in d.values())):
+        if any(v < 0 for v in d.values()) or (name.startswith("c_") and any(
+                v <= 0 for key, v in d.items() if not (isinstance(key, tuple) and key[2] == "D"))):
             raise ValueError(f"Params.{name} holds a negative (or zero) value")
+    if mode == EQ_HIGH:
+        missing = [k for k in PLATES_D if k not in p.c_plate]
+        if missing:
+            raise ValueError(f"Params.c_plate lacks C_D {missing[:3]} (mode EQ high)")
+        _finite("c_plate", [p.c_plate[k] for k in PLATES_D])
+        if "D" not in p.tau_share_s:
+            raise ValueError("Params.tau_share_s lacks 'D' (mode EQ high)")
+        _finite("tau_share_s", p.tau_share_s["D"])
+        _finite("tau_reset_s", getattr(p, "tau_reset_s", float("nan")))
+        if p.tau_reset_s < 0:
+            raise ValueError("Params.tau_reset_s is negative")
     f = np.asarray(p.freq_hz, dtype=float)
     _finite("freq_hz", f)
     for name in ("h_emf_s", "noise_s_v2hz"):
@@ -98,17 +119,18 @@ def figures_at(p, pl, fc, dw, d3, d5):
             "ir_db": ir, "hr7_db": hr[7], "hr9_db": hr[9]}
 
 
-def figures(p, fc, dw, d3, d5):
+def figures(p, fc, dw, d3, d5, mode=EQ_HIGH):
     """HR3, HR5, their lower, gain and image rejection (and HR7, HR9 of tones at 7 fc + dw and
     9 fc + dw, the residual folding) at carrier fc for the tones fc + dw, 3 fc + d3, 5 fc + d5."""
-    check(p)
-    return figures_at(p, sharing.plates(p, fc), fc, dw, d3, d5)
+    check(p, mode)
+    return figures_at(p, sharing.plates(p, fc, mode=mode), fc, dw, d3, d5)
 
 
-def band(p, fcs, nw=96, kw=4, k3=2, k5=-1):
+def band(p, fcs, nw=96, kw=4, k3=2, k5=-1, mode=EQ_HIGH):
     """figures over fcs with the mixer's tone plan: bins of fc/nw, wanted kw, 3rd k3, 5th k5."""
-    check(p)
-    rows = [figures_at(p, sharing.plates(p, fc), fc, kw * fc / nw, k3 * fc / nw, k5 * fc / nw)
+    check(p, mode)
+    rows = [figures_at(p, sharing.plates(p, fc, mode=mode), fc, kw * fc / nw, k3 * fc / nw,
+                       k5 * fc / nw)
             for fc in fcs]
     out = {"fc_hz": [float(fc) for fc in fcs]}
     for key in rows[0]:
@@ -116,19 +138,19 @@ def band(p, fcs, nw=96, kw=4, k3=2, k5=-1):
     return out
 
 
-def noise(p, fc=400e6, nw=96, kw=4, out=None):
+def noise(p, fc=400e6, nw=96, kw=4, out=None, mode=EQ_HIGH):
     """Noise contributions (V^2/Hz at one differential output) and nf_dsb_db at kw fc / nw; the
     report's lines go to out (a callable) if given, never to stdout, where a command bench's
     figures are read."""
-    check(p)
-    return noise_mod.noise(p, fc, nw, kw, out=out)
+    check(p, mode)
+    return noise_mod.noise(p, fc, nw, kw, out=out, mode=mode)
 
 
-def population(p, fcs, n, seed, nw=96, kw=4, k3=2, k5=-1):
+def population(p, fcs, n, seed, nw=96, kw=4, k3=2, k5=-1, mode=EQ_HIGH):
     """Mismatch draws (population.py): HR3, HR5 per draw and fc, means, the lowest, and
     hr_pop_mean_db, the lowest over fcs of the mean over draws of min(HR3, HR5)."""
-    check(p)
-    return pop_mod.population(p, fcs, n, seed, nw, kw, k3, k5)
+    check(p, mode)
+    return pop_mod.population(p, fcs, n, seed, nw, kw, k3, k5, mode=mode)
 
 
 def params_dict(p):

@@ -6,6 +6,22 @@
 * for 1:(1+sqrt2) (the discrete-time harmonic-rejection mixing receiver paper, section II).
 * Ports on side P as listed; the top level connects side N with each output pair swapped.
 *
+* Equal shares (the architecture, Beyond the specification, Equal shares): each cell also holds
+* a share capacitor C_D = C_B - C_S (7 units), reset while the cell tracks (LS) and shared with
+* C_S onto C_S's history node while the cell transfers (LT). Every share then moves the same
+* capacitance onto its node, so each node decays by the same factor after every share and the
+* core is the 12:5 weighting followed by a time-invariant first-order IIR (HR set by the ratio
+* and the skew, not by the slot); with C_B and C_S alone the sharing factor differs from share to
+* share and the core's HR stays near 43 dB whatever the trim (the design review, M1). C_D only
+* carries charge of the reset level, never a sample, so the weights stay 12:5.
+* DR: the reset node. The top level ties side P's DR to side N's: cell k's C_D on both sides is
+* reset at once (both on Lk), so the pair is shorted, its differential charge goes and it keeps
+* the history nodes' common mode. DR has no DC path and loads VCM with nothing (a reset to VSS
+* moved VCM from 0.252 to 0.231 V in the review's copy).
+* EQ: the mode pin. High, equal shares (every row of the specification is judged in this mode);
+* low, C_D stays out (its series switch XED off) and the core is the high-gain core of the first
+* landings.
+*
 * Unit Cu: cap_cmim 3.2u x 3.2u = 15.4 fF area + 0.5 fF perimeter, about 15.9 fF (kT/C budget).
 * Every unit is its own instance, so each draws its own mismatch. Bottom plate (MINUS) to VSS,
 * top plate (PLUS) to the switches.
@@ -20,9 +36,13 @@
 *   transfer: 0.67 um fingers, 12 (8.04 um, about 260 ohm) on C_B, 5 (3.35 um) on C_S; Ron x C_B
 *     about 50 ps at ss_cold (transfer budget). l = 0.13 um, the shortest, for the least gate charge.
 *     (0.67 um, not 8u/12 = 0.667 um: the layout's PCell fingers lie on the 10 nm grid; 12:5 exact)
-.subckt apus_core_cell VSS S LS LT HB HS
+* B, C, D: the cell's plates (C_B, C_S, C_D), ports so that the side names them x{k}_b, x{k}_c,
+* x{k}_d as the drawn side's labels do: the whole-circuit benches start every plate at the history
+* nodes' level by name (benches/plates_ic.inc), the same names on the schematic and the extraction
+.subckt apus_core_cell VSS S LS LT HB HS DR EQ B C D
 * one sampling cell: tracks S while LS is high, holds at its falling edge, then shares charge
-* with HB (C_B) and HS (C_S) while LT is high
+* with HB (C_B) and HS (C_S, with C_D in mode EQ high) while LT is high; C_D is reset to DR
+* while LS is high
 XSB S LS B VSS sg13_lv_nmos w=18u l=0.13u ng=12
 XSS S LS C VSS sg13_lv_nmos w=7.5u l=0.13u ng=5
 XTB B LT HB VSS sg13_lv_nmos w=8.04u l=0.13u ng=12
@@ -40,31 +60,57 @@ XB8 B VSS cap_cmim w=3.2u l=3.2u
 XB9 B VSS cap_cmim w=3.2u l=3.2u
 XB10 B VSS cap_cmim w=3.2u l=3.2u
 XB11 B VSS cap_cmim w=3.2u l=3.2u
-* C_B trim: the target is C_B/C_S = 12.29/5 (+2.4 % on C_B): the charge-sharing factor
-* C/(C + Cb) is not linear in C, which acts as a ratio error; the core's LPTV model (model.lptv)
-* puts the best trim at Cb/Cu = 200 near +2.4 % (HR 43 dB at the bench bins against 39 dB).
-* On the schematic that was 1.7u x 1.7u (4.6 fF = 0.29 Cu). Re-sized from the extracted side
-* (the core_ratio bench at tt: the plates' wiring and the switches' diffusion put the mean
-* effective ratio +0.54 % over 12.29/5 with 1.7u, +0.24 % with 1.44u): 1.31u x 1.31u = 2.8 fF
-XBT B VSS cap_cmim w=1.31u l=1.31u
+* no C_B trim: with equal shares the sharing factor is the same for every share, so the target is
+* the weights' ratio itself, C_B/C_S = 1 + sqrt 2 (no charge-sharing trim, unlike the first core's
+* +2.4 %). 12:5 units is 0.6 % under it; the drawn side's plate wiring and switch diffusion (more
+* of it on C_B) bring the extracted ratio's mean within 0.08 % of it at tt, ss_hot, ss_cold and
+* ff_cold, every cell within 0.2 % (core_ratio on the extracted side); the first core's 1.31u trim
+* would put it about 1.2 % over. The schematic alone has no wiring and reads about 1 % under
 * C_S: 5 units
 XS0 C VSS cap_cmim w=3.2u l=3.2u
 XS1 C VSS cap_cmim w=3.2u l=3.2u
 XS2 C VSS cap_cmim w=3.2u l=3.2u
 XS3 C VSS cap_cmim w=3.2u l=3.2u
 XS4 C VSS cap_cmim w=3.2u l=3.2u
+* share capacitor C_D: 7 units (C_B - C_S)
+XD0 D VSS cap_cmim w=3.2u l=3.2u
+XD1 D VSS cap_cmim w=3.2u l=3.2u
+XD2 D VSS cap_cmim w=3.2u l=3.2u
+XD3 D VSS cap_cmim w=3.2u l=3.2u
+XD4 D VSS cap_cmim w=3.2u l=3.2u
+XD5 D VSS cap_cmim w=3.2u l=3.2u
+XD6 D VSS cap_cmim w=3.2u l=3.2u
+* C_D trim: C_B's plate carries the 12 sampling fingers' diffusion and C_S's the 5, C_D none, so
+* 7 units leave C_S + C_D about 4.4 % under C_B (core_ratio, schematic, tt: 207.5 against 217.1 fF).
+* Sized on the extracted side (its wiring included): 1.8u x 1.8u (5.1 fF) puts every cell's share
+* totals within 0.46 % of equal at tt, ss_hot, ss_cold and ff_cold (core_ratio, extracted side)
+XDT D VSS cap_cmim w=1.8u l=1.8u
+* reset of C_D while the cell tracks: 7 transfer fingers (4.69 um, about 450 ohm at ss_cold);
+* the P/N pair resets through two in series, time constant about 60 ps against the 280 ps slot at
+* 400 MHz. What is left (about 1 %) is one share's echo of the same node a period before, some
+* 4e-4 of the node: negligible against the 1/300 that 50 dB of HR needs. On LS, the sampling
+* line: every phase line carries one cell's reset, so each is loaded alike.
+XRD D LS DR VSS sg13_lv_nmos w=4.69u l=0.13u ng=7
+* share of C_D onto HS: the transfer unit scaled to 7 units (7 x 0.67 um, the same R x C as C_B's
+* and C_S's transfer switches), in series with the mode switch XED. XED is static (gate EQ), so
+* its width loads no phase line: 28 fingers, a quarter of XTD's resistance, so C_D's path is
+* 1.25 x the unit R x C (at ss_cold, 400 MHz, about 1 % of C_D's share left against 0.4 % of
+* C_S's: 0.4 % of a share, under the share-total budget). X, between them, stays on HS while EQ
+* is high (part of the history node).
+XTD D LT X VSS sg13_lv_nmos w=4.69u l=0.13u ng=7
+XED X EQ HS VSS sg13_lv_nmos w=18.76u l=0.13u ng=28
 .ends apus_core_cell
 
-.subckt apus_core_side VSS S L0 L1 L2 L3 L4 L5 L6 L7 HIP HIN HQP HQN
+.subckt apus_core_side VSS S L0 L1 L2 L3 L4 L5 L6 L7 HIP HIN HQP HQN DR EQ
 * no estimated wire loads: the side is drawn (layout/apus_core_side.py) and its extracted
 * netlist carries the wiring
 *    cell  samples transfers  C_B  C_S     angle (deg)
-X0 VSS S L0 L4 HIP HQP apus_core_cell  $ 22.5
-X1 VSS S L1 L5 HQP HIP apus_core_cell  $ 67.5
-X2 VSS S L2 L6 HQP HIN apus_core_cell  $ 112.5
-X3 VSS S L3 L7 HIN HQP apus_core_cell  $ 157.5
-X4 VSS S L4 L0 HIN HQN apus_core_cell  $ 202.5
-X5 VSS S L5 L1 HQN HIN apus_core_cell  $ 247.5
-X6 VSS S L6 L2 HQN HIP apus_core_cell  $ 292.5
-X7 VSS S L7 L3 HIP HQN apus_core_cell  $ 337.5
+X0 VSS S L0 L4 HIP HQP DR EQ x0_b x0_c x0_d apus_core_cell  $ 22.5
+X1 VSS S L1 L5 HQP HIP DR EQ x1_b x1_c x1_d apus_core_cell  $ 67.5
+X2 VSS S L2 L6 HQP HIN DR EQ x2_b x2_c x2_d apus_core_cell  $ 112.5
+X3 VSS S L3 L7 HIN HQP DR EQ x3_b x3_c x3_d apus_core_cell  $ 157.5
+X4 VSS S L4 L0 HIN HQN DR EQ x4_b x4_c x4_d apus_core_cell  $ 202.5
+X5 VSS S L5 L1 HQN HIN DR EQ x5_b x5_c x5_d apus_core_cell  $ 247.5
+X6 VSS S L6 L2 HQN HIP DR EQ x6_b x6_c x6_d apus_core_cell  $ 292.5
+X7 VSS S L7 L3 HIP HQN DR EQ x7_b x7_c x7_d apus_core_cell  $ 337.5
 .ends apus_core_side

@@ -14,9 +14,27 @@ datasheet = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(datasheet)
 
 COMMIT = "0123456789abcdef0123456789abcdef01234567"
-# printed figures of the mixer bench at each corner and band edge of the values case
-POST = "offset_i_mv = -0.0110\noffset_q_mv = 0.0230\npower_mw = {p}\nimd_max_dbc = -50.3\n" \
-       "ir_db = 53.0\ngain_db = 8.78\n"
+# What each mixer run of the values case printed (post.log), by its folder under spec/mixer/: the
+# figures that values.csv holds agree with it; mode EQ low's runs carry the eq parameter.
+POINTS = {
+    "tt_fc_100000000.0": dict(hr3=40.5, hr5=38.9, ir=53.6, gain=9.20, power=13.3, drift=0.021),
+    "tt_fc_400000000.0": dict(hr3=41.8, hr5=40.9, ir=53.0, gain=8.78, power=16.7, drift=0.034),
+    "ss_cold_fc_100000000.0": dict(hr3=39.1, hr5=39.3, ir=53.4, gain=9.34, power=10.3, drift=0.05),
+    "ss_cold_fc_400000000.0": dict(hr3=39.6, hr5=40.0, ir=48.2, gain=8.60, power=13.0, drift=0.012),
+    "tt_eq_0_fc_100000000.0": dict(hr3=37.5, hr5=38.2, ir=51.0, gain=10.1, power=13.2, drift=0.008),
+    "tt_eq_0_fc_400000000.0": dict(hr3=41.1, hr5=40.8, ir=50.5, gain=9.6, power=16.6, drift=0.062),
+}
+POST = ("hr3_db = {hr3}\nhr5_db = {hr5}\nhr_min_db = {hmin}\nir_db = {ir}\ngain_db = {gain}\n"
+        "offset_i_mv = -0.0110\noffset_q_mv = 0.0230\npower_mw = {power}\nimd_max_dbc = -50.3\n"
+        "imd_bin = 9\nphase_order = 1\ndrift_i_mv = -0.0031\ndrift_q_mv = 0.0024\n"
+        "drift_frac = {drift}\n")
+
+
+def mixer_par(fc):
+    """mixer.par as the fixture writes it: the settling of max(24 periods, 150 ns), nw = 64."""
+    nset = max(24, round(150e-9 * fc))
+    return (f"fc={fc:.0E} nw=64 tstart={nset / fc:.6G} tstop={(nset + 64) / fc:.6G} vdd=1.2 "
+            "kw=4 k3=2 k5=-1\n")
 
 
 def make_run(tmp_path, values_lines=None):
@@ -30,11 +48,11 @@ def make_run(tmp_path, values_lines=None):
     if values_lines is not None:
         values = "\n".join(values_lines) + "\n"
     (run / "spec" / "values.csv").write_text(values)
-    for corner in ("tt", "ss_cold"):
-        for fc in ("100000000.0", "400000000.0"):
-            folder = run / "spec" / "mixer" / f"{corner}_fc_{fc}"
-            folder.mkdir(parents=True)
-            (folder / "post.log").write_text(POST.format(p=16.7 if fc[0] == "4" else 13.3))
+    for name, f in POINTS.items():
+        folder = run / "spec" / "mixer" / name
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(POST.format(hmin=min(f["hr3"], f["hr5"]), **f))
+        (folder / "mixer.par").write_text(mixer_par(float(name.rsplit("_", 1)[1])))
     (run / "spec" / "seq_flow" / "tt" / "command.log").write_text(
         "setup_slack_ns = 0.1111\ngl_failures = 0\n")
     (run / "netlists" / "apus_core_side.spice").write_text("* apus_core_side, extracted by the project\n")
@@ -62,7 +80,7 @@ def test_known_run_gives_the_right_lines(tmp_path):
     assert "| supply power, 400 MHz, typical | at most 20 mW | 16.70 mW | tt, 400 MHz | transistors |" in text
     assert "| sequencer RTL bench: failed checks | at most 0 | 0 | RTL, no corner | RTL, Icarus |" in text
     assert "not measured | pending: the model bench is not built yet | model |" in text
-    assert "| ss_cold | 100 | 39.10 | 39.30 | 53.0 | 8.78 | -0.01 / 0.02 | 13.3 | -50.3 |" in text
+    assert "| ss_cold | 100 | 39.10 | 39.30 | 53.4 | 9.34 | -0.01 / 0.02 | 10.3 | -50.3 | 0.050 |" in text
     assert "lowest HR 35.50 dB (sample 2), HR per sample 35.50 to 40.20 dB" in text
     assert "self-checking bench on the routed gate-level netlist: 0 failed checks" in text
     assert "| ctl_stop | a made-up open item for the generator's test |" in text
@@ -171,16 +189,18 @@ def test_readme_without_markers_fails(tmp_path):
     assert code != 0 and not out.exists() and readme.read_text() == "intro\n| a table |\n"
 
 
-AGREE_LOG = ("hr3_tran_db = 47.987\nhr3_tran_i_db = 57.867\nhr3_tran_q_db = 47.987\n"
-             "gain_tran_db = 8.7529\nhr3_model_db = 46.94\ngain_model_db = 9.4471\n"
-             "hr3_err_db = {e}\n")
+AGREE_LOG = ("hr3_tran_db = 47.987\nhr5_tran_db = 45.1\ngain_tran_db = 8.7529\n"
+             "drift_i_mv = 0.0012\ndrift_q_mv = -0.0008\ndrift_frac = 0.021\n"
+             "hr3_model_db = 46.94\nhr5_model_db = 46.3\ngain_model_db = 9.4471\n"
+             "hr3_err_db = {e}\nhr5_err_db = {e5}\n")
 
 
-def agreement_run(tmp_path, err_csv, err_log):
+def agreement_run(tmp_path, err_csv, err_log, err5_log=1.2, log=None):
     run = tmp_path / "arun"
     folder = run / "spec" / "agreement" / "ss_cold_fc_400000000.0"
     folder.mkdir(parents=True)
-    (folder / "command.log").write_text(AGREE_LOG.format(e=err_log))
+    (folder / "command.log").write_text(log if log is not None else
+                                        AGREE_LOG.format(e=err_log, e5=err5_log))
     csv_text = ("row,where,value,unit,netlist\n"
                 f"model_agreement,ss_cold fc=400000000.0,{err_csv},dB,schematic\n")
     (run / "values.csv").write_text(csv_text)
@@ -190,20 +210,236 @@ def agreement_run(tmp_path, err_csv, err_log):
 def test_agreement_table_reads_each_point(tmp_path):
     run, values = agreement_run(tmp_path, 1.047, 1.047)
     table = datasheet.agreement_table(values, str(run))
-    row = table.splitlines()[2]
-    assert row.startswith("| ss_cold | 400 |") and "47.99" in row and "46.94" in row
-    assert "1.047" in row or "1.05" in row
+    assert "HR5 error" in table.splitlines()[0]
+    assert table.splitlines()[2] == ("| ss_cold | 400 | 47.99 | 46.94 | 1.05 | 45.10 | 46.30 | 1.20 | "
+                                     "8.75 | 9.45 | 0.021 |")
 
 
-def test_agreement_table_refuses_a_log_that_disagrees_or_is_garbled(tmp_path):
+def _agree_garbled(n):
+    good = AGREE_LOG.format(e=1.047, e5=1.2)
+    return [good.replace("hr5_err_db = 1.2\n", ""),                 # HR5's error missing
+            good.replace("hr5_tran_db = 45.1", "hr5_tran_db = 45,1"),  # not a number
+            good + "hr3_tran_db = 47.987\n",                         # printed twice
+            good.replace("hr5_err_db = 1.2", "hr5_err_db = 2.4"),     # not |model - tran|
+            good.replace("hr3_model_db = 46.94", "hr3_model_db = 49.03"),  # HR3's sides disagree
+            good[:60]][n]                                             # cut short
+
+
+@pytest.mark.parametrize("n", range(6))
+def test_agreement_table_refuses_a_garbled_log(tmp_path, n):
+    run, values = agreement_run(tmp_path, 1.047, None, log=_agree_garbled(n))
+    with pytest.raises(datasheet.InputError):
+        datasheet.agreement_table(values, str(run))
+
+
+def test_agreement_table_refuses_a_log_that_disagrees_with_the_row(tmp_path):
     run, values = agreement_run(tmp_path, 1.047, 2.5)
     with pytest.raises(datasheet.InputError):
         datasheet.agreement_table(values, str(run))
-    run2, values2 = agreement_run(tmp_path / "g", 1.047, "x1")
-    with pytest.raises(datasheet.InputError):
-        datasheet.agreement_table(values2, str(run2))
 
 
 def test_agreement_table_is_none_without_the_bench(tmp_path):
     values = datasheet.read_values(str(CASES / "datasheet_values.csv"))
     assert datasheet.agreement_table(values, str(tmp_path)) is None
+
+
+# ---- the modes (pin EQ) ---------------------------------------------------------------------
+
+def test_values_name_the_mode_from_the_eq_parameter():
+    values = datasheet.read_values(str(CASES / "datasheet_values.csv"))
+    low = [r for r in values if r["row"] == "eqlow_hr"]
+    assert [r["mode"] for r in low] == ["low", "low"]
+    assert low[0]["folder"] == "tt_eq_0_fc_100000000.0" and low[0]["fc"] == 100e6
+    assert {r["mode"] for r in values if r["row"] == "hr3"} == {"high"}
+    assert datasheet.parse_where("tt eq=1.0 fc=4e8")[1] == {"eq": "1.0", "fc": "4e8"}
+    with pytest.raises(datasheet.InputError):
+        datasheet.mode_of({"eq": "0.5"}, "tt eq=0.5")
+
+
+EQ_LOW_HR = ("| mode EQ low, typical: lower of HR3 and HR5, I and Q | at least 35 dB | 37.50 dB | "
+             "tt, 100 MHz, mode EQ low | transistors |")
+EQ_LOW_GAIN = ("| mode EQ low, typical: conversion gain from the source EMF | at least 3 dB | 9.60 dB | "
+               "tt, 400 MHz, mode EQ low | transistors |")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_eq_low_rows_are_lines_of_their_own_in_both_orders(tmp_path, reverse):
+    lines = (CASES / "datasheet_values.csv").read_text().splitlines()
+    if reverse:
+        lines = [lines[0]] + lines[:0:-1]
+    code, out = generate(tmp_path, make_run(tmp_path, lines))
+    assert code == 0
+    text = out.read_text()
+    assert EQ_LOW_HR in text and EQ_LOW_GAIN in text
+    # the EQ high rows keep their own worst (the EQ low run's 37.5 dB is lower than all of them)
+    assert "| 5th harmonic rejection, I and Q | at least 35 dB | 38.90 dB | tt, 100 MHz |" in text
+    assert "| 3rd harmonic rejection, I and Q | at least 35 dB | 39.10 dB | ss_cold, 100 MHz |" in text
+    assert ("| tt, mode EQ low | 100 | 37.50 | 38.20 | 51.0 | 10.10 | -0.01 / 0.02 | 13.2 | -50.3 "
+            "| 0.008 |") in text
+    # the corner table: EQ high's lines first, EQ low's after them
+    table = text[text.index("| corner | fc (MHz) | HR3 (dB)"):]
+    assert table.index("| ss_cold | 400 |") < table.index("| tt, mode EQ low | 100 |")
+
+
+@pytest.mark.parametrize("line", ["hr3,tt eq=0 fc=100000000.0,37.5,dB,schematic",
+                                  "eqlow_gain,tt fc=100000000.0,10.1,dB,schematic"])
+def test_a_row_in_the_wrong_mode_fails(tmp_path, line):
+    lines = (CASES / "datasheet_values.csv").read_text().splitlines() + [line]
+    code, out = generate(tmp_path, make_run(tmp_path, lines))
+    assert code != 0 and not out.exists()
+
+
+def test_no_eq_low_runs_fails(tmp_path):
+    lines = [l for l in (CASES / "datasheet_values.csv").read_text().splitlines()
+             if not l.startswith("eqlow")]
+    code, out = generate(tmp_path, make_run(tmp_path, lines))
+    assert code != 0 and not out.exists()
+
+
+def _swap_eq_low_logs(run):
+    a = run / "spec" / "mixer" / "tt_eq_0_fc_100000000.0" / "post.log"
+    b = run / "spec" / "mixer" / "tt_eq_0_fc_400000000.0" / "post.log"
+    ta, tb = a.read_text(), b.read_text()
+    a.write_text(tb)
+    b.write_text(ta)
+
+
+def _swap_modes(run):
+    a = run / "spec" / "mixer" / "tt_eq_0_fc_400000000.0" / "post.log"
+    b = run / "spec" / "mixer" / "tt_fc_400000000.0" / "post.log"
+    ta, tb = a.read_text(), b.read_text()
+    a.write_text(tb)
+    b.write_text(ta)
+
+
+def _no_eq_low_post(run):
+    (run / "spec" / "mixer" / "tt_eq_0_fc_400000000.0" / "post.log").unlink()
+
+
+def _no_par(run):
+    (run / "spec" / "mixer" / "tt_fc_100000000.0" / "mixer.par").unlink()
+
+
+def _par_other_window(run):
+    par = run / "spec" / "mixer" / "ss_cold_fc_400000000.0" / "mixer.par"
+    par.write_text(par.read_text().replace("nw=64", "nw=96"))
+
+
+def _no_drift(run):
+    post = run / "spec" / "mixer" / "tt_fc_400000000.0" / "post.log"
+    post.write_text(post.read_text().replace("drift_frac", "drift_fraction"))
+
+
+@pytest.mark.parametrize("spoil", [_swap_eq_low_logs, _swap_modes, _no_eq_low_post, _no_par,
+                                   _par_other_window, _no_drift])
+def test_mixer_runs_that_disagree_or_are_missing_fail(tmp_path, spoil):
+    run = make_run(tmp_path)
+    spoil(run)
+    code, out = generate(tmp_path, run)
+    assert code != 0 and not out.exists()
+
+
+def test_modes_side_by_side_at_typical(tmp_path):
+    code, out = generate(tmp_path, make_run(tmp_path))
+    assert code == 0
+    text = out.read_text()
+    assert ("| figure, typical | EQ high, 100 MHz | EQ low, 100 MHz | EQ high, 400 MHz | "
+            "EQ low, 400 MHz | from |") in text
+    assert "| HR3 (dB) | 40.50 | 37.50 | 41.80 | 41.10 | transistors, mixer bench, sign-off run" in text
+    assert "| gain (dB) | 9.20 | 10.10 | 8.78 | 9.60 | transistors, mixer bench" in text
+    assert "| HR5 (dB) | 39.50 | 38.10 | 41.00 | 40.60 | model, " in text
+    assert "| gain (dB) | 9.30 | 11.40 | 8.80 | 10.80 | model, " in text
+    # 0.07557 fc and 0.05331 fc (iir_corner's known answer below), at 100 and 400 MHz
+    assert "| IIR corner, the channel's bandwidth (MHz) | 7.6 | 5.3 | 30.2 | 21.3 | model" in text
+    assert "| DSB noise figure (dB) | - | - | 9.10 | 8.20 | model" in text
+
+
+def test_noise_parts_in_both_modes(tmp_path):
+    code, out = generate(tmp_path, make_run(tmp_path))
+    assert code == 0
+    text = out.read_text()
+    # sqrt(4e-18) = 2.00 nV/sqrt(Hz) in mode EQ high, sqrt(6.4e-18) = 2.53 in mode EQ low
+    assert "| source: the source's own noise" in text and "| 2.00 | 2.53 |" in text
+    assert "| DSB noise figure (dB) | 9.10 | 8.20 |" in text
+    # sqrt(13.5e-18) = 3.67, sqrt(19.7e-18) = 4.44 nV/sqrt(Hz)
+    assert "| all parts (their power sum) | 3.67 | 4.44 |" in text
+    assert "pair's differential noise" in text
+
+
+def test_test_signal_and_transfer_from_the_runs(tmp_path):
+    code, out = generate(tmp_path, make_run(tmp_path))
+    assert code == 0
+    text = out.read_text()
+    assert "a window of nw = 64 carrier periods, a bin being fc/64" in text
+    assert "the wanted at fc + 4 bins (0.0625 fc)" in text
+    assert "24 carrier periods at 100 MHz (240 ns); 60 carrier periods at 400 MHz (150 ns)" in text
+    assert "Largest drift in the run: 0.062 of the smaller residue" in text
+    assert "at tt, 400 MHz, mode EQ low." in text
+    assert "mode EQ high: 0.0756 fc, 7.56 MHz at 100 MHz, 30.23 MHz at 400 MHz" in text
+    assert "mode EQ low: 0.0533 fc, 5.33 MHz at 100 MHz, 21.32 MHz at 400 MHz" in text
+
+
+def _model(**change):
+    m = {"path": "m.json", "c_hist": {"IP": 200.0, "IN": 200.0},
+         "modes": {"high": {"sum_c": {"IP": 96.0, "IN": 96.0}},
+                   "low": {"sum_c": {"IP": 68.0, "IN": 68.0}}}}
+    m.update(change)
+    return m
+
+
+def test_iir_corner_known_answer():
+    # one pole a period: (200/212)^8 = 0.6274 in mode EQ high, (200/212)^4 (200/205)^4 = 0.7176
+    # in mode EQ low; cos(2 pi x) = 1 - (1 - r)^2/(2 r)
+    x, r, _ = datasheet.iir_corner(_model(), "high")
+    assert r == pytest.approx(0.62741, rel=1e-4) and x == pytest.approx(0.075572, rel=1e-4)
+    x, r, _ = datasheet.iir_corner(_model(), "low")
+    assert r == pytest.approx(0.71760, rel=1e-4) and x == pytest.approx(0.053306, rel=1e-4)
+    # twice the history capacitance: about half the corner
+    x2, _, _ = datasheet.iir_corner(_model(c_hist={"IP": 400.0, "IN": 400.0}), "low")
+    assert x2 == pytest.approx(x / 2, rel=0.05)
+
+
+def test_iir_corner_takes_the_lowest_node_in_both_orders():
+    for hist in ({"IP": 200.0, "IN": 300.0}, {"IN": 300.0, "IP": 200.0}):
+        x, _, node = datasheet.iir_corner(_model(c_hist=hist), "high")
+        assert node == "IN"
+
+
+def test_iir_corner_without_the_history_capacitance_fails():
+    with pytest.raises(datasheet.InputError):
+        datasheet.iir_corner(_model(c_hist={"IP": 200.0}), "high")
+
+
+def _model_json(change):
+    data = json.loads((CASES / "datasheet_model.json").read_text())
+    change(data)
+    return json.dumps(data)
+
+
+MODEL_SPOILS = {
+    "no_eq_low": lambda d: d.pop("eq_low"),
+    "no_c_hist": lambda d: d.pop("c_hist_f"),
+    "eq_low_no_noise": lambda d: d["eq_low"].pop("noise"),
+    "eq_low_no_sum_c": lambda d: d["eq_low"]["noise"].pop("sum_c_node_f"),
+    "eq_low_short_band": lambda d: d["eq_low"]["band"]["hr3_db"].pop(),
+    "eq_low_nf_disagrees": lambda d: d["figures"].update(nf_dsb_eqlow_db=7.0),
+    "no_eqlow_figure": lambda d: d["figures"].pop("hr_pop_mean_eqlow_db"),
+    "eq_low_other_parts": lambda d: d["eq_low"]["noise"]["contributions_v2hz"].pop("ktc"),
+    "no_band_edge": lambda d: d["eq_low"]["band"].update(
+        fc_hz=[1.1e8] + d["eq_low"]["band"]["fc_hz"][1:]),
+}
+
+
+@pytest.mark.parametrize("spoil", sorted(MODEL_SPOILS))
+def test_model_without_both_modes_fails_and_writes_nothing(tmp_path, spoil):
+    model = tmp_path / "model.json"
+    model.write_text(_model_json(MODEL_SPOILS[spoil]))
+    code, out = generate(tmp_path, make_run(tmp_path), model=model)
+    assert code != 0 and not out.exists()
+
+
+def test_model_with_both_modes_passes(tmp_path):
+    model = tmp_path / "model.json"
+    model.write_text(_model_json(lambda d: None))
+    code, out = generate(tmp_path, make_run(tmp_path), model=model)
+    assert code == 0 and out.exists()

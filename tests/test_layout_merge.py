@@ -98,3 +98,35 @@ def test_command_writes_a_marked_file(tmp_path):
     assert res.returncode == 0, res.stderr
     assert "3 fingers into 2 devices" in res.stdout
     assert out.read_text().startswith("* merged")
+
+
+# one cell's share path as Magic extracts it: C_D's reset RD (D to DR on L0), its share switch TD
+# (D to X on L4) and the mode switch ED (X to HS on EQ), two fingers each; TD and RD share the
+# plate D, TD and ED the node X, ED and the C_S transfer switch TS the history node
+SHARE = """* share path
+.subckt side VSS L0 L4 EQ HQP DR
+X1 x0_d L0 DR VSS sg13_lv_nmos ad=0.1p pd=1u as=0.2p ps=2u w=0.67u l=0.13u pre_layout=0
+X2 DR L0 x0_d VSS sg13_lv_nmos ad=0.1p pd=1u as=0.2p ps=2u w=0.67u l=0.13u pre_layout=0
+X3 x0_d L4 x0_x VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.67u l=0.13u pre_layout=0
+X4 x0_d L4 x0_x VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.67u l=0.13u pre_layout=0
+X5 x0_x EQ HQP VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.67u l=0.13u pre_layout=0
+X6 HQP EQ x0_x VSS sg13_lv_nmos ad=0.3p pd=3u as=0.1p ps=1u w=0.67u l=0.13u pre_layout=0
+X7 x0_c L4 HQP VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.67u l=0.13u pre_layout=0
+.ends side
+"""
+
+
+def test_share_path_devices_stay_apart():
+    lines, devices = merged(SHARE)
+    assert devices == 4                      # RD, TD, ED, TS: none merged into another
+    rd_nets, rd = mos(lines, "X1")
+    assert rd_nets == ["x0_d", "L0", "DR", "VSS"] and rd["ng"] == "2"
+    assert float(rd["w"]) == pytest.approx(1.34e-6)
+    td_nets, td = mos(lines, "X3")
+    assert td_nets == ["x0_d", "L4", "x0_x", "VSS"] and td["ng"] == "2"
+    ed_nets, ed = mos(lines, "X5")
+    assert ed_nets == ["x0_x", "EQ", "HQP", "VSS"] and ed["ng"] == "2"
+    # X6 is drawn HQP -> x0_x: its as (0.1p) lies on x0_x, the merged drain
+    assert float(ed["ad"]) == pytest.approx(0.2e-12)
+    assert float(ed["as"]) == pytest.approx(0.4e-12)
+    assert mos(lines, "X7")[0] == ["x0_c", "L4", "HQP", "VSS"]

@@ -125,7 +125,7 @@ def test_one_late_edge_is_the_jitter(tmp_path):
 
 
 def test_missing_edge_gives_order_zero_and_a_reason(tmp_path):
-    make_run(tmp_path, *iq(), skip_edges={3: (10,)})
+    make_run(tmp_path, *iq(), skip_edges={3: (30,)})     # period 30: inside the window
     res = run_cli(tmp_path)
     assert res.returncode == 0
     fig = figures(res.stdout)
@@ -140,7 +140,7 @@ def test_swapped_phases_give_order_zero(tmp_path):
     make_run(tmp_path, *iq(), phase_shift=shifts)
     fig, notes = mixer.measure(str(tmp_path))
     assert fig["phase_order"] == 0
-    assert "out of cyclic order" in notes[0]
+    assert any("out of cyclic order" in n for n in notes)
 
 
 def test_iir_droop_only_lowers_hr(tmp_path):
@@ -175,10 +175,13 @@ def weighted_iq(offset_bins, order):
     f = FC + offset_bins * FC / NW
     slots = np.asarray(order) / 8
 
+    # residues about 32 dB below the wanted: the drift figure needs residues to judge against
+    residues = tones(T0, FC, NW, (2e-4, 1, 0.3), (2e-4, 2, 0.7))
+
     def sampled(w):
         def wave(t):
             s = (np.floor(t[:, None] * FC - slots[None, :]) + slots[None, :]) / FC
-            return 0.01 * (np.cos(2 * np.pi * f * s) @ w) / 68
+            return 0.01 * (np.cos(2 * np.pi * f * s) @ w) / 68 + residues(t)
         return wave
     return sampled(w_i), sampled(w_q)
 
@@ -216,8 +219,11 @@ def test_second_harmonic_product_does_not_move_hr3(tmp_path):
 
 
 def test_ascii_raw_reads_the_same(tmp_path):
-    make_run(tmp_path / "b", *iq(), nw=16, kw=3, k3=1, k5=2)
-    make_run(tmp_path / "a", *iq(), nw=16, kw=3, k3=1, k5=2, ascii_format=True)
+    nw = 32                                   # short, and long enough for the drift fit
+    i = tones(T0, FC, nw, (A, 3, 0.1), (A * 1e-2, 1, 0.5), (A * 1e-2, 2, 0.2))
+    q = tones(T0, FC, nw, (A, 3, 1.7), (A * 1e-2, 1, 0.9), (A * 1e-2, 2, 1.2))
+    make_run(tmp_path / "b", i, q, nw=nw, kw=3, k3=1, k5=2)
+    make_run(tmp_path / "a", i, q, nw=nw, kw=3, k3=1, k5=2, ascii_format=True)
     fa, _ = mixer.measure(str(tmp_path / "a"))
     fb, _ = mixer.measure(str(tmp_path / "b"))
     assert fa == pytest.approx(fb, rel=1e-9, abs=1e-9)
@@ -322,3 +328,141 @@ def test_bad_signed_bins_fail(tmp_path, bins):
              par_text=f"fc=4E+08 nw=96 tstart={T0:.6G} tstop={T0 + 96 / FC:.6G} vdd=1.2 {bins}")
     with pytest.raises(mixer.MeasureError):
         mixer.measure(str(tmp_path))
+
+
+# ---- drift over the window (the design review, M2) ---------------------------------------------
+
+TW = NW / FC
+
+
+def ramp(wave, d):
+    """wave plus a straight line rising by d volts over the window."""
+    return lambda t: wave(t) + d * (t - T0) / TW
+
+
+def residues(hr3=(41.0, 43.0), hr5=(44.0, 39.0)):
+    """The smaller of each output's 3rd and 5th residue amplitudes in iq_plan (I: the 5th on bin
+    1, Q: the 3rd on bin 2)."""
+    return (A * db_down(max(hr3[0], hr5[0])), A * db_down(max(hr3[1], hr5[1])))
+
+
+@pytest.mark.parametrize("di,dq", [(20e-6, -12e-6), (-12e-6, 20e-6)])
+def test_known_drift_in_both_orders(tmp_path, di, dq):
+    i, q = iq_plan()
+    make_run(tmp_path, ramp(i, di), ramp(q, dq), kw=4, k3=2, k5=-1)
+    res = run_cli(tmp_path)
+    assert res.returncode == 0, res.stderr
+    fig = figures(res.stdout)
+    assert fig["drift_i_mv"] == pytest.approx(di * 1e3, rel=0.03)
+    assert fig["drift_q_mv"] == pytest.approx(dq * 1e3, rel=0.03)
+    ri, rq = residues()
+    assert fig["drift_frac"] == pytest.approx(max(abs(di) / ri, abs(dq) / rq), rel=0.03)
+    assert fig["hr3_db"] == pytest.approx(41.0, abs=0.1)
+
+
+@pytest.mark.parametrize("output", ["I", "Q"])
+@pytest.mark.parametrize("frac", [0.095, 0.105])
+def test_drift_against_a_tenth_of_the_smaller_residue(tmp_path, output, frac):
+    """I's smaller residue is its 5th (bin 1), Q's its 3rd (bin 2): a drift just under a tenth of
+    it passes, just over is refused with no figure printed."""
+    i, q = iq_plan()
+    ri, rq = residues()
+    if output == "I":
+        i = ramp(i, -frac * ri)
+    else:
+        q = ramp(q, frac * rq)
+    make_run(tmp_path, i, q, kw=4, k3=2, k5=-1)
+    res = run_cli(tmp_path)
+    if frac < 0.1:
+        assert res.returncode == 0, res.stderr
+        # against the measured residue, which the drift itself lowers by up to 1/(10 pi) on bin 1
+        assert figures(res.stdout)["drift_frac"] == pytest.approx(frac, rel=0.04)
+    else:
+        assert res.returncode != 0 and res.stdout == ""
+        assert "drifts" in res.stderr
+        with pytest.raises(mixer.MeasureError):
+            mixer.measure(str(tmp_path))
+
+
+def test_no_drift_reads_near_zero(tmp_path):
+    make_run(tmp_path, *iq_plan(), kw=4, k3=2, k5=-1)
+    fig, _ = mixer.measure(str(tmp_path))
+    assert abs(fig["drift_i_mv"]) < 2e-4 and abs(fig["drift_q_mv"]) < 2e-4
+    assert fig["drift_frac"] < 2e-3
+
+
+def test_tones_do_not_leak_into_the_drift(tmp_path):
+    """A wanted of 1 V and a product of 20 mV on bin 3, with the residues of about 0.3 mV: no
+    drift. Without the tones in the fit, the wanted alone would read as hundreds of mV."""
+    big = 1.0
+    extra = [(big, 4, 0.3), (0.02, 3, 1.0)]
+    i = tones(T0, FC, NW, *extra, (A * db_down(41), 2, 0.5), (A * db_down(44), 1, 0.2))
+    q = tones(T0, FC, NW, (big, 4, 0.3 + np.pi / 2), (0.02, 3, 2.0), (A * db_down(43), 2, 0.9),
+              (A * db_down(39), 1, 1.2))
+    make_run(tmp_path, i, q, kw=4, k3=2, k5=-1)
+    fig, _ = mixer.measure(str(tmp_path))
+    assert abs(fig["drift_i_mv"]) < 5e-4 and abs(fig["drift_q_mv"]) < 5e-4
+    # the same per-period means fitted with a constant and a line only
+    u = (np.arange(NW) + 0.5) / NW - 0.5
+    wave = tones(T0, FC, NW, (big, 4, 0.3))(T0 + (u + 0.5) * TW)
+    naive = np.polyfit(u, wave, 1)[0]
+    assert abs(naive) > 0.05
+
+
+def test_drift_known_answer_and_refusals():
+    """p pairs of periods one window apart: tones on whole bins cancel, a ramp reads as its rise
+    over one window, noise as sigma sqrt(2/p) of standard error."""
+    nw, p, k = 40, 12, 8                                   # k grid points a period
+    t = np.arange((nw + p) * k) / k                        # time in periods from p before the window
+    waves = 0.3 + 0.2 * np.cos(2 * np.pi * 4 * t / nw + 0.4) + 0.01 * np.sin(2 * np.pi * t / nw)
+    x = waves + 7e-3 * t / nw                              # 7 mV over a window
+    d, se = mixer.drift(x, nw, p)
+    assert d == pytest.approx(7e-3, rel=1e-9) and se < 1e-12
+    assert mixer.drift(waves - 7e-3 * t / nw, nw, p)[0] == pytest.approx(-7e-3, rel=1e-9)
+    assert abs(mixer.drift(waves, nw, p)[0]) < 1e-12
+    # a decay: the change over one window, taken before the window
+    tau = 5.0
+    d, _ = mixer.drift(waves + 1e-3 * np.exp(-(t + 20) / tau), nw, p)
+    means = (1e-3 * np.exp(-(t + 20) / tau)).reshape(nw + p, k).mean(axis=1)
+    assert d == pytest.approx(np.mean(means[nw:] - means[:p]), rel=1e-9) and d < 0
+    sigma = 1e-4
+    noise = np.repeat(np.random.default_rng(3).normal(0, sigma, nw + p), k)
+    d, se = mixer.drift(x + noise, nw, p)
+    assert se == pytest.approx(sigma * np.sqrt(2 / p), rel=0.35)
+    assert abs(d - 7e-3) < 4 * se
+    with pytest.raises(mixer.MeasureError):
+        mixer.drift(x[:-3], nw, p)                         # not whole periods
+    with pytest.raises(mixer.MeasureError):
+        mixer.drift(x[: (nw + 7) * k], nw, 7)              # fewer than 8 pairs
+    assert mixer.drift_pairs(64, 40) == 20 and mixer.drift_pairs(64, 200) == 64
+    with pytest.raises(mixer.MeasureError):
+        mixer.drift_pairs(64, 15)                          # 7 pairs: too few
+
+
+def test_too_short_a_settling_is_refused(tmp_path):
+    make_run(tmp_path, *iq_plan(), kw=4, k3=2, k5=-1, settle_periods=10)
+    res = run_cli(tmp_path)
+    assert res.returncode != 0 and res.stdout == ""
+    assert "settling periods" in res.stderr
+
+
+def test_no_residue_leaves_the_drift_unjudged(tmp_path):
+    """No 5th residue: no window can be judged steady against it, and none is passed."""
+    i = tones(T0, FC, NW, (A, 4, 0.1), (A * db_down(41), 2, 0.5))
+    q = tones(T0, FC, NW, (A, 4, 0.1 + np.pi / 2), (A * db_down(43), 2, 0.9))
+    make_run(tmp_path, i, q, kw=4, k3=2, k5=-1)
+    res = run_cli(tmp_path)
+    assert res.returncode != 0 and res.stdout == ""
+    assert "error" in res.stderr
+
+
+def test_the_agreement_bench_files_read_the_same(tmp_path):
+    """The agreement bench writes agreement.raw and agreement.par and reads them with this code."""
+    make_run(tmp_path, *iq_plan(), kw=4, k3=2, k5=-1)
+    ref, _ = mixer.measure(str(tmp_path))
+    os.rename(tmp_path / "mixer.raw", tmp_path / "agreement.raw")
+    os.rename(tmp_path / "mixer.par", tmp_path / "agreement.par")
+    fig, _ = mixer.measure(str(tmp_path), 4e8, name="agreement")
+    assert fig == ref
+    with pytest.raises(mixer.MeasureError):
+        mixer.measure(str(tmp_path))                       # no mixer.par in an agreement run

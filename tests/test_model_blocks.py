@@ -99,13 +99,17 @@ def test_pgen_garbled_log_fails():
         blocks.pgen(FakeRunner(read("model_pgen_garbled.log")))
 
 
-def core_log(vs, held, end, tau):
+def core_log(vs, held, end, tau, d=(0.26, 0.35, 40e-12, 0.35, 0.255, 55e-12)):
+    """A model_core log; d: C_D's (reset from, reset to, reset tau, held, share end, share tau)."""
     lines = ["co_vcm = 0.25"]
     for i in (0, 1):
         lines.append(f"co_vs_{i} = {vs[i]}")
         for c in ("b", "s"):
             lines += [f"co_held_{c}_{i} = {held[i]}", f"co_end_{c}_{i} = {end[i]}",
                       f"co_tau_{c}_{i} = {tau[i]}"]
+    for name, v in zip(("co_rst0_d", "co_rst1_d", "co_taur_d", "co_held_d", "co_end_d",
+                        "co_tau_d"), d):
+        lines.append(f"{name} = {v}")
     return "\n".join(lines) + "\n"
 
 
@@ -115,22 +119,66 @@ def test_core_injection_known_answer():
     held = [v + 0.03 * (v - 0.25) - 0.04 for v in vs]
     end = (0.25, 0.251)          # the first run's share moves the plate farther
     runner = FakeRunner(core_log(vs, held, end, (30e-12, 1e-12)))
-    co = blocks.core(runner, "extracted")
-    assert runner.sets == {"plate_b": "xdut.x0_b", "plate_c": "xdut.x0_c"}
+    co = blocks.core(runner, NETS_X)
+    assert runner.sets == {"plate_b": "xdut.x0_b", "plate_c": "xdut.x0_c", "plate_d": "xdut.a_0_d#"}
     for cap in ("B", "S"):
         assert co["gain"][cap] == pytest.approx(0.03, abs=1e-9)
         assert co["offset"][cap] == pytest.approx(-0.04, abs=1e-9)
         assert co["tau"][cap] == 30e-12
+    assert co["tau"]["D"] == 55e-12 and co["tau_reset"] == 40e-12     # not swapped
     runner = FakeRunner(core_log(vs, held, end, (30e-12, 1e-12)))
-    blocks.core(runner, "schematic")
-    assert runner.sets == {"plate_b": "xdut.x0.b", "plate_c": "xdut.x0.c"}
+    blocks.core(runner, {(0, "B"): "x0.b", (0, "S"): "x0.c", (0, "D"): "x0.d"})
+    assert runner.sets == {"plate_b": "xdut.x0.b", "plate_c": "xdut.x0.c", "plate_d": "xdut.x0.d"}
 
 
 def test_core_share_too_small_fails():
     vs = (0.2, 0.3)
     runner = FakeRunner(core_log(vs, (0.16, 0.26), (0.165, 0.255), (30e-12, 30e-12)))
     with pytest.raises(blocks.BlockError):
-        blocks.core(runner, "extracted")
+        blocks.core(runner, NETS_X)
+
+
+@pytest.mark.parametrize("d, why", [
+    ((0.34, 0.35, 40e-12, 0.35, 0.255, 55e-12), "reset"),      # C_D's reset moves it 10 mV
+    ((0.26, 0.35, 40e-12, 0.35, 0.345, 55e-12), "share"),      # its share 5 mV
+    ((0.26, 0.35, -4e-12, 0.35, 0.255, 55e-12), "reset"),      # a negative time constant
+    ((0.26, 0.35, 40e-12, 0.35, 0.255, 2e-9), "share"),        # a share slower than the phase
+])
+def test_core_share_capacitor_figures_checked(d, why):
+    vs = (0.2, 0.3)
+    held = [v - 0.04 for v in vs]
+    runner = FakeRunner(core_log(vs, held, (0.25, 0.251), (30e-12, 1e-12), d))
+    with pytest.raises(blocks.BlockError, match=why):
+        blocks.core(runner, NETS_X)
+
+
+def test_core_share_capacitor_figure_missing_fails():
+    text = core_log((0.2, 0.3), (0.16, 0.26), (0.25, 0.251), (30e-12, 1e-12))
+    runner = FakeRunner("\n".join(ln for ln in text.splitlines() if "co_taur_d" not in ln))
+    with pytest.raises(blocks.BlockError, match="co_taur_d"):
+        blocks.core(runner, NETS_X)
+
+
+def obuf_log(**over):
+    fig = dict(ob_gain=0.95, ob_noise=5e-9, ob_noise_pin=8.6e-9, ob_current_ma=0.378,
+               ob_vgs_v=0.51, ob_headroom_v=0.29)
+    fig.update(over)
+    return "".join(f"{k} = {v}\n" for k, v in fig.items() if v is not None)
+
+
+def test_obuf_known_answer():
+    runner = FakeRunner(obuf_log())
+    ob = blocks.obuf(runner, 3.2e-12, 1.6e3)
+    assert ob["gain"] == 0.95
+    assert ob["noise"] == pytest.approx(25e-18) and ob["noise_pin"] == pytest.approx(73.96e-18)
+    assert ob["current"] == pytest.approx(0.378e-3) and ob["headroom"] == 0.29
+
+
+@pytest.mark.parametrize("over", [dict(ob_noise=None), dict(ob_noise=0.0), dict(ob_gain=-0.9),
+                                  dict(ob_current_ma="nan")])
+def test_obuf_garbled_fails(over):
+    with pytest.raises(blocks.BlockError):
+        blocks.obuf(FakeRunner(obuf_log(**over)), 3.2e-12, 1.6e3)
 
 
 def test_skew_sigma_pelgrom():
@@ -144,6 +192,9 @@ def test_skew_sigma_pelgrom():
     assert blocks.skew_sigma(36e9, blocks.SW_S) > s     # the narrower switch of C_S
 
 
+NETS_X = {(0, "B"): "x0_b", (0, "S"): "x0_c", (0, "D"): "a_0_d#"}
+
+
 def test_plate_nodes():
-    assert blocks.plate_nodes("extracted")["plate_nc"] == "xcn.x0_c"
-    assert blocks.plate_nodes("schematic")["plate_pb"] == "xcp.x0.b"
+    assert blocks.plate_nodes(NETS_X)["plate_nc"] == "xcn.x0_c"
+    assert blocks.plate_nodes({(0, "B"): "x0.b", (0, "S"): "x0.c"})["plate_pb"] == "xcp.x0.b"

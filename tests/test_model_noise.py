@@ -106,12 +106,15 @@ def test_white_source_through_the_tracking_pole():
     assert r["nf_dsb_upper_db"] > r["nf_dsb_db"]
 
 
-def test_buffers_add_two_pins():
-    p = band_limited(ideal(cu=HUGE, buf_noise_v2hz=1e-17), 2 * FC)
-    r = noise.noise(p, FC, **QUIET)
-    assert r["buffers_v2hz"] == pytest.approx(2e-17)
-    assert r["nf_dsb_db"] == pytest.approx(
-        10 * np.log10((r["source_fc_v2hz"] + 2e-17) / r["source_fc_v2hz"]), abs=1e-3)
+def test_buffers_are_the_pairs_differential_noise():
+    """buf_noise_v2hz is the two pins' differential noise (model_obuf measures the pair): added
+    once, whatever the mode."""
+    for mode in ("high", "low"):
+        p = band_limited(ideal(cu=HUGE, d=7, buf_noise_v2hz=2e-17), 2 * FC)
+        r = noise.noise(p, FC, mode=mode, **QUIET)
+        assert r["buffers_v2hz"] == pytest.approx(2e-17)
+        assert r["nf_dsb_db"] == pytest.approx(
+            10 * np.log10((r["source_fc_v2hz"] + 2e-17) / r["source_fc_v2hz"]), abs=1e-3)
 
 
 def test_unbounded_white_noise_with_no_pole_has_no_finite_bound():
@@ -126,3 +129,65 @@ def test_contributions_are_printed():
     for word in ("ktc_v2hz", "fold_images_8m1_v2hz", "buffers_v2hz", "remainder_bound_v2hz",
                  "nf_dsb_db", "estimate"):
         assert word in text
+
+
+def test_ktc_equal_shares_is_96_units_a_period():
+    """Mode EQ high: C_S's shares carry C_D too, 96 units a period leave each node (4 x 12 of C_B
+    and 4 x (5 + 7)): 4kT/(96 Cu fc), 1.5 dB under the 68 units of mode EQ low (the architecture,
+    Equal shares); near DC, both nodes, through buf_gain^2."""
+    p = band_limited(ideal(d=7, cu=10e-15), 1.0)
+    hi = noise.noise(p, FC, nw=96000, kw=1, mode="high", **QUIET)
+    lo = noise.noise(p, FC, nw=96000, kw=1, mode="low", **QUIET)
+    one = 4 * K_B * 300.0 / (96 * 10e-15 * FC)
+    assert all(v == pytest.approx(one, rel=1e-9) for v in hi["ktc_node_v2hz"].values())
+    assert hi["ktc_v2hz"] == pytest.approx(2 * one, rel=1e-3)
+    assert 10 * np.log10(lo["ktc_v2hz"] / hi["ktc_v2hz"]) == pytest.approx(
+        10 * np.log10(96 / 68), abs=1e-3)
+
+
+def test_ktc_equal_shares_against_a_time_step_run():
+    """One output's two nodes X (side P's shares) and X~ (side N's), Cb = 200 Cu, run share by
+    share with every kT/C mechanism (fixed seed): each C_B and C_S samples with variance kT/C;
+    before each C_S share the cell's C_D on both sides is reset by shorting the pair: their mean
+    stays (charge) and their difference takes variance kT/(C_D/2); C_S and C_D share together
+    (one plate of C_S + C_D) and each share adds its switch-noise step kT C_p/(Cb (C_p + Cb)).
+    The PSD of X - X~ near DC matches 2 x 4kT/(96 Cu fc), the model's kT/C part, within 8 %."""
+    kt = K_B * 300.0
+    cap = ["B", "S", "S", "B", "B", "S", "S", "B"]
+    cs, cd, cbu = 5 * CU, 7 * CU, 12 * CU
+    cx = 200 * CU
+    rng = np.random.default_rng(11)
+    chains, block, nblocks, settle = 300, 300, 8, 60
+    h = np.zeros((2, chains))                  # X, X~
+    dlev = np.zeros((2, chains))               # each side's C_D after its last share
+    acc = np.zeros(chains)
+    means = []
+    for n in range(settle + block * nblocks):
+        for m in range(8):
+            if cap[m] == "B":
+                cp = cbu
+                plate = np.sqrt(kt / cbu) * rng.standard_normal((2, chains))
+            else:
+                cp = cs + cd
+                mean = dlev.mean(axis=0)
+                diff = np.sqrt(kt / (cd / 2)) * rng.standard_normal(chains)
+                r = np.stack([mean + diff / 2, mean - diff / 2])
+                x = np.sqrt(kt / cs) * rng.standard_normal((2, chains))
+                plate = (cs * x + cd * r) / cp
+            a = cp / (cp + cx)
+            h = (1 - a) * h + a * plate + np.sqrt(kt * cp / (cx * (cp + cx))) * \
+                rng.standard_normal((2, chains))
+            if cap[m] == "S":
+                dlev = h.copy()
+            acc += (h[0] - h[1]) / 8
+        if n >= settle and (n - settle + 1) % block == 0:
+            means.append(acc / block)
+            acc = np.zeros(chains)
+        elif n < settle:
+            acc = np.zeros(chains)
+    psd = 2 * (block / FC) * np.var(np.concatenate(means))
+    want = 2 * 4 * kt / (96 * CU * FC)
+    assert psd == pytest.approx(want, rel=0.08)
+    # the model's kT/C at one differential output near DC, Cb = 200 Cu
+    p = band_limited(ideal(r=200, d=7), 1.0)
+    assert noise.noise(p, FC, nw=960000, kw=1, **QUIET)["ktc_v2hz"] == pytest.approx(want, rel=1e-3)

@@ -56,7 +56,7 @@ def test_incomplete_share_scales_a():
     """No memory: a share reaching a fraction g acts as a -> g a in lptv's recursion."""
     t_share, tau = 250e-12, 100e-12
     g = 1 - np.exp(-t_share / tau)
-    p = ideal(r=200, tau_share_s={"B": tau, "S": tau}, t_share_s=t_share)
+    p = ideal(r=200, tau_share_s={"B": tau, "S": tau, "D": tau}, t_share_s=t_share)
     pl = sharing.plates(p, FC)
     f = 1 + 1 / 96
     h = sharing.levels(p, pl, [f * FC])[0]
@@ -70,7 +70,7 @@ def test_steady_state_matches_a_time_step_run():
     the equations run slot by slot from rest with exp(j 2 pi f t), read after settling."""
     rng = np.random.default_rng(3)
     p = ideal(r=150, tau_track_s={"B": 60e-12, "S": 40e-12}, t_track_s=150e-12,
-              tau_share_s={"B": 70e-12, "S": 50e-12}, t_share_s=200e-12,
+              tau_share_s={"B": 70e-12, "S": 50e-12, "D": 60e-12}, t_share_s=200e-12,
               edge_s=rng.normal(0, 2e-12, 8), inj_gain={"B": 0.02, "S": -0.01})
     p.c_plate = {k: v * (1 + 0.02 * rng.standard_normal()) for k, v in p.c_plate.items()}
     p.c_hist = {k: v * (1 + 0.02 * rng.standard_normal()) for k, v in p.c_hist.items()}
@@ -133,6 +133,166 @@ def test_built_caps_explain_the_flat_hr_at_100_mhz():
     cu = cmim(3.2, 3.2)
     p = ideal(r=cmim(45.9, 45.9) / cu, cu=cu)
     p.c_plate = {k: (12 * cu + cmim(1.31, 1.31) if k[2] == "B" else 5 * cu) for k in p.c_plate}
-    f = predict.band(p, [100e6, 400e6])
+    f = predict.band(p, [100e6, 400e6], mode="low")
     assert f["hr3_db"] == pytest.approx([41.87, 41.87], abs=0.05)
     assert f["hr5_db"] == pytest.approx([41.36, 41.36], abs=0.05)
+
+
+# ---------------------------------------------------------------- equal shares (mode EQ high)
+
+EQUAL = dict(dw=2 / 96, d3=2 / 96, d5=2 / 96)       # equal offsets: the IIR is the same for all
+
+
+def weighting_limit_db(n):
+    """HRn of the 12:5 weights sampled ideally: |sum w_k e^(j 2 pi k/8)| / |sum w_k e^(j 2 pi n k/8)|,
+    53.59 dB for n = 3 and 5 (the specification, The IP: the ratio error alone, near 53 dB)."""
+    w, k = wt.weights("I"), np.arange(8)
+    return 20 * np.log10(abs(np.sum(w * np.exp(2j * np.pi * k / 8)))
+                         / abs(np.sum(w * np.exp(2j * np.pi * n * k / 8))))
+
+
+@pytest.mark.parametrize("r", [50, 175, 400, 1e4])
+@pytest.mark.parametrize("fc", [100e6, 400e6])
+def test_equal_shares_reach_the_weighting_limit_whatever_cb(r, fc):
+    """C_D = 7 units, complete shares and resets, no memory, flat path: every share moves 12 units,
+    the core is the 12:5 weighting and a time-invariant IIR, and HR3 = HR5 = 53.59 dB at equal
+    offsets for any history capacitance (the first landings' core: 34.7 to 53.5 dB over these)."""
+    assert weighting_limit_db(3) == pytest.approx(53.59, abs=0.005)
+    assert weighting_limit_db(5) == pytest.approx(53.59, abs=0.005)
+    got = predict.figures(ideal(r=r, d=7), fc, *(EQUAL[k] * fc for k in ("dw", "d3", "d5")))
+    assert got["hr3_db"] == pytest.approx(weighting_limit_db(3), abs=1e-6)
+    assert got["hr5_db"] == pytest.approx(weighting_limit_db(5), abs=1e-6)
+    assert got["ir_db"] > 100
+    low = predict.figures(ideal(r=r, d=7), fc, *(EQUAL[k] * fc for k in ("dw", "d3", "d5")),
+                          mode="low")
+    assert low["hr_min_db"] < 53.5                       # the unequal shares' limit, mode EQ low
+
+
+def test_exact_weights_with_equal_shares_cancel_the_residues():
+    """C_B = (1 + sqrt 2) C_S and C_D = C_B - C_S: the 3rd and 5th residues vanish (to rounding),
+    at Cb = 175 units; without C_D the same plates leave the charge-sharing error (about 43 dB)."""
+    cb = (1 + np.sqrt(2)) * 5
+    p = ideal(r=175, d=cb - 5)
+    p.c_plate = {k: (cb * CU if k[2] == "B" else v) for k, v in p.c_plate.items()}
+    got = predict.figures(p, FC, *(EQUAL[k] * FC for k in ("dw", "d3", "d5")))
+    assert got["hr_min_db"] > 150
+    low = predict.figures(p, FC, *(EQUAL[k] * FC for k in ("dw", "d3", "d5")), mode="low")
+    assert 40 < low["hr_min_db"] < 46
+
+
+@pytest.mark.parametrize("r", [100, 200])
+def test_no_share_capacitor_or_mode_low_is_the_first_landings_core(r):
+    """C_D = 0 in mode EQ high, and C_D = 7 units in mode EQ low, both give model.lptv's figures
+    of the core without share capacitors (today's answers)."""
+    want = lptv.figures(r, 0.0, **PLAN)
+    for p, mode in ((ideal(r=r, d=0), "high"), (ideal(r=r, d=7), "low")):
+        got = predict.figures(p, FC, *(PLAN[k] * FC for k in ("dw", "d3", "d5")), mode=mode)
+        for key in ("hr3_db", "hr5_db", "gain_db"):
+            assert got[key] == pytest.approx(want[key], abs=1e-6)
+
+
+@pytest.mark.parametrize("r, d, hr_want", [(200, 6, 50.18), (200, 8, 56.65), (100, 6, 47.58),
+                                           (100, 8, 55.81)])
+def test_share_capacitor_one_unit_off(r, d, hr_want):
+    """C_D one unit short (6) leaves C_S's shares lighter than C_B's: HR falls below 53.59 dB, by
+    3.4 dB at Cb = 200 units and 6.0 dB at 100. One unit over (8) moves the other way and, since
+    12:5 is 0.6 % heavy on C_S against 1 + sqrt 2, partly cancels the ratio error: HR rises above
+    the 12:5 limit at these Cb. The figures at equal offsets (2 bins of fc/96), against
+    model.lptv's equal-share
+    recursion (a slot-by-slot solution, independent of sharing.py's linear system)."""
+    got = predict.figures(ideal(r=r, d=d), FC, *(EQUAL[k] * FC for k in ("dw", "d3", "d5")))
+    ref = lptv.figures(r, 0.0, d_units=d, **EQUAL)
+    assert got["hr_min_db"] == pytest.approx(ref["hr_min_db"], abs=1e-6)
+    assert got["hr_min_db"] == pytest.approx(hr_want, abs=0.01)
+    assert (got["hr_min_db"] < weighting_limit_db(3)) == (d < 7)
+
+
+@pytest.mark.parametrize("r", [50, 175, 1000])
+def test_gain_is_the_weights_over_96_units(r):
+    """Near DC an equal-share node settles to its shares' mean: |sum w_k e^(j 2 pi k/8)| / 96
+    units, -5.33 dB (the weighted mixing's -2.33 dB and 20 log10(68/96) = -3.0 dB) for any Cb."""
+    near = dict(dw=1e-6, d3=1e-6, d5=1e-6)
+    w, k = wt.weights("I"), np.arange(8)
+    want = 20 * np.log10(abs(np.sum(w * np.exp(2j * np.pi * k / 8))) / 96)
+    assert want == pytest.approx(-5.33, abs=0.005)
+    hi = predict.figures(ideal(r=r, d=7), FC, *(near[k] * FC for k in ("dw", "d3", "d5")))
+    assert hi["gain_db"] == pytest.approx(want, abs=1e-4)
+
+
+def test_sum_c_is_96_units_in_mode_high_and_68_in_low():
+    p = ideal(d=7)
+    for mode, units in (("high", 96), ("low", 68)):
+        sc = sharing.sum_c(sharing.plates(p, FC, mode=mode))
+        assert all(v == pytest.approx(units * CU) for v in sc.values())
+
+
+def test_reset_partner_is_the_other_sides_cap_of_the_same_cell():
+    pl = sharing.plates(ideal(d=7), FC)
+    for j in range(32):
+        if pl["cap"][j] == "S":
+            o = pl["partner"][j]
+            assert pl["k"][o] == pl["k"][j] and pl["side"][o] != pl["side"][j]
+            assert pl["cap"][o] == "S" and o // 8 != j // 8          # on another node
+            assert pl["c_d"][j] == 7 * CU
+        else:
+            assert pl["c_d"][j] == 0.0
+
+
+def test_mode_high_refuses_params_without_share_capacitors():
+    p = ideal(d=7)
+    for key in [k for k in p.c_plate if k[2] == "D"][:1]:
+        del p.c_plate[key]
+    with pytest.raises(ValueError, match="C_D"):
+        predict.figures(p, FC, 1e7, 1e7, 1e7)
+    predict.figures(p, FC, 1e7, 1e7, 1e7, mode="low")             # mode low needs none
+    q = ideal(d=7, tau_reset_s=float("nan"))
+    with pytest.raises(ValueError, match="tau_reset_s"):
+        predict.figures(q, FC, 1e7, 1e7, 1e7)
+    with pytest.raises(ValueError, match="mode"):
+        predict.figures(ideal(), FC, 1e7, 1e7, 1e7, mode="EQ")
+
+
+def test_equal_share_steady_state_matches_a_time_step_run():
+    """Mode EQ high with memory, incomplete shares (C_S, C_D, C_B each its own tau), an
+    incomplete reset, unequal C_D on the two sides, skew and injection gain: the solved levels
+    equal the module's equations run slot by slot from rest, read after settling. Within a slot
+    every C_D pair is reset from its levels of the period before, then every node shares."""
+    rng = np.random.default_rng(5)
+    p = ideal(r=150, d=7, tau_track_s={"B": 60e-12, "S": 40e-12}, t_track_s=150e-12,
+              tau_share_s={"B": 70e-12, "S": 50e-12, "D": 90e-12}, t_share_s=200e-12,
+              tau_reset_s=60e-12, edge_s=rng.normal(0, 2e-12, 8),
+              inj_gain={"B": 0.02, "S": -0.01})
+    p.c_plate = {k: v * (1 + 0.03 * rng.standard_normal()) for k, v in p.c_plate.items()}
+    p.c_hist = {k: v * (1 + 0.02 * rng.standard_normal()) for k, v in p.c_hist.items()}
+    f = 1.03 * FC
+    pl = sharing.plates(p, FC)
+    assert 0.05 < pl["e_r"] < 0.2 and np.all(pl["g_d"][pl["cap"] == "S"] < 0.95)
+    want = sharing.levels(p, pl, [f])[0].reshape(32)
+    u = sharing.drive(p, pl, [f])[0]
+    e_r, part = pl["e_r"], pl["partner"]
+    h = np.zeros(4, complex)
+    xp = np.zeros(32, complex)
+    dp = np.zeros(32, complex)
+    periods = 150
+    for n in range(periods):
+        z = np.exp(2j * np.pi * f / FC * n)
+        for m in range(8):
+            js = [8 * i + m for i in range(4)]
+            r = {}
+            for j in js:                                        # resets first, from d' of n - 1
+                if pl["c_d"][j] > 0:
+                    o = part[j]
+                    lr = (pl["c_d"][j] * dp[j] + pl["c_d"][o] * dp[o]) / (pl["c_d"][j] + pl["c_d"][o])
+                    r[j] = lr + e_r * (dp[j] - lr)
+            for i, j in enumerate(js):
+                s = pl["q"][j] * (u[j] * z + pl["eps"][j] * xp[j])
+                cp, cd, cx = pl["c_p"][j], pl["c_d"][j], pl["c_x"][j]
+                rr = r.get(j, 0.0)
+                lv = (cp * s + cd * rr + cx * h[i]) / (cp + cd + cx)
+                ep, ed = 1 - pl["g"][j], 1 - pl["g_d"][j]
+                h[i] = h[i] + (cp * (1 - ep) * (s - lv) + cd * (1 - ed) * (rr - lv)) / cx
+                xp[j] = lv + ep * (s - lv)
+                if cd > 0:
+                    dp[j] = lv + ed * (rr - lv)
+                if n == periods - 1:
+                    assert h[i] / z == pytest.approx(want[j], rel=1e-6, abs=1e-9)

@@ -57,12 +57,14 @@ def test_main_job_arguments(env):
     opts = {a: b for a, b in zip(args, args[1:]) if a.startswith("--")}
     assert opts["--corner"] == "tt"
     assert opts["--samples"] == "0"
-    assert opts["--at"] == "fc=400e6"
+    # one run: the carrier and mode EQ high (the project rows in mode EQ low would add a run)
+    ats = [b for a, b in zip(args, args[1:]) if a == "--at"]
+    assert sorted(ats) == ["eq=1", "fc=400e6"]
     folder = opts["--out"]
     plot = [ln for ln in out.splitlines() if "measure.plot_spectrum" in ln]
     assert len(plot) == 1
     raw = shlex.split(plot[0])[3]
-    assert raw.startswith(folder + "/spec/mixer/tt_fc_") and raw.endswith("/mixer.raw")
+    assert raw.startswith(folder + "/spec/mixer/tt_eq_*_fc_") and raw.endswith("/mixer.raw")
 
 
 def test_main_job_takes_another_carrier():

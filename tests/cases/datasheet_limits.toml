@@ -1,5 +1,6 @@
 # A made-up sign-off configuration for tests/test_datasheet.py: a few rows of the specification's
-# kinds (at least, at most, a count, a stretch row, a row the run did not measure).
+# kinds (at least, at most, a count, a stretch row, a row the run did not measure) and the two
+# project rows in mode EQ low.
 [[spec]]
 name = "hr3"
 figure = "mixer.hr3_db"
@@ -20,6 +21,7 @@ figure = "mixer.hr_min_db"
 min = 28
 unit = "dB"
 about = "Lowest HR over the mismatch run"
+samples = 3
 
 [[spec]]
 name = "power"
@@ -40,3 +42,23 @@ figure = "model.nf_dsb_db"
 max = 12
 unit = "dB"
 about = "DSB noise figure, model"
+
+[[spec]]
+name = "eqlow_hr"
+figure = "mixer.hr_min_db"
+min = 35
+unit = "dB"
+about = "Mode EQ low: lower of 3rd and 5th rejection"
+at = { fc = [100e6, 400e6], eq = [0] }
+corners = ["tt"]
+reason = "a mode beyond the specification"
+
+[[spec]]
+name = "eqlow_gain"
+figure = "mixer.gain_db"
+min = 3
+unit = "dB"
+about = "Mode EQ low: conversion gain"
+at = { fc = [100e6, 400e6], eq = [0] }
+corners = ["tt"]
+reason = "a mode beyond the specification"

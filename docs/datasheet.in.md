@@ -13,6 +13,7 @@ Zero-IF discrete-time harmonic-rejection downconverter, 100 to 400 MHz, IHP SG13
 | CKP, CKN | input | master clock at 4 fc (400 MHz to 1.6 GHz), differential, rail to rail; duty 50 % +/- 0.3 %, CKP/CKN skew within +/-1.5 ps (Clock, below) |
 | IBIAS | input | 20 uA into the pin |
 | RSTB | input | active-low reset; the phases start after RSTB rises (RUN two FC periods later); RSTB low stops them at once |
+| EQ | input | mode: high, equal shares (every row of the specification is judged so); low, the share capacitors out (Modes, below) |
 | IP, IN, QP, QN | output | I and Q, differential, each loaded by 1 pF |
 
 ## Operating conditions
@@ -22,7 +23,7 @@ ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C); carrier 100 to 400 MHz.
 
 ## Use
 
-1. Apply VDD and 20 uA into IBIAS, with RSTB low.
+1. Apply VDD and 20 uA into IBIAS, with RSTB low; set EQ high (equal shares) or low (Modes, below).
 2. Run the master clock at 4 fc on CKP/CKN (the requirement under Clock, below).
 3. Release RSTB: the phases start on a whole carrier period two FC periods later, and the outputs
    settle within the start-up time below.
@@ -37,6 +38,24 @@ ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C); carrier 100 to 400 MHz.
 ## Whole circuit by corner (mixer bench)
 
 @@CORNERS@@
+
+## Modes (pin EQ)
+
+Each sampling cell holds, besides C_B (12 units) and C_S (5 units), a share capacitor C_D (7 units
+plus a trim): reset while the cell tracks, then shared together with C_S onto C_S's history node
+while the cell transfers. With EQ high (equal shares) every share then moves 12 units onto its
+node, so each history node decays by the same factor after every share: the core is the 12:5
+weighting followed by a time-invariant first-order IIR, and HR is set by the 12:5 ratio and the
+sampling skew, not by a sample's slot in the period (the architecture, Beyond the specification,
+Equal shares). C_D carries only the reset level, never a sample, so the weights stay 12:5; it
+adds capacitance to every C_S share, which lowers the gain and widens the IIR (the table below;
+Transfer). With EQ low the share capacitors stay out (their series switch off): the core of the
+first landings, whose unequal shares limit its HR whatever the trim, with higher gain and less
+noise, for a receiver with no harmonic blocker. Every row of the specification is judged
+with EQ high; the two mode EQ low rows (HR and gain at typical, both band edges) are the project's
+own.
+
+@@MODES@@
 
 ## Harmonic rejection over the band
 
@@ -53,23 +72,24 @@ ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C); carrier 100 to 400 MHz.
 ## Test signal
 
 The architecture, Benches, mixer: three tones of -30 dBm available power each, the wanted at
-fc + 4 bins, the 3rd-harmonic tone at 3 fc + 2 bins, the 5th at 5 fc - 1 bin, a bin being fc/96;
-no intermodulation product of the three up to the 7th order lands on bin 0, a residue's bin or the
-wanted's. HR is the lower over I and Q; gain is from the source EMF, at the wanted offset
-(0.042 fc), with nothing de-embedded: it includes the IIR's droop there. The largest in-band
-product is the largest output on a bin that carries an intermodulation product of the three tones
-(printed, not a row).
+fc + 4 bins, the 3rd-harmonic tone at 3 fc + 2 bins, the 5th at 5 fc - 1 bin, a bin being fc/64
+(a window of 64 carrier periods); no intermodulation product of the three up to the 7th order
+lands on bin 0, a residue's bin or the wanted's. HR is the lower over I and Q; gain is from the
+source EMF, at the wanted offset (0.0625 fc; where it sits against the IIR's corner in each mode:
+Transfer), with nothing de-embedded: it includes the IIR's droop there. The largest in-band product is the largest
+output on a bin that carries an intermodulation product of the three tones (printed, not a row).
+
+@@SIGNAL@@
 
 ![output spectrum at typical, 400 MHz](mixer_spectrum_tt_400.png)
 
-Output spectrum at typical, 400 MHz, in baseband bins of fc/96, relative to the wanted on I: the
-whole circuit (blocks as schematics, the core side extracted) in the run of `make mixer`
-(build/signoff/mixer_tt, plotted by measure.plot_spectrum), not the sign-off run above.
+Output spectrum at typical, 400 MHz, mode EQ high, in baseband bins of fc/64, relative to the
+wanted on I: the whole circuit (blocks as schematics, the core side extracted) in the run of
+`make mixer` (build/signoff/mixer_tt, plotted by measure.plot_spectrum), not the sign-off run above.
 
 ## Transfer
 
-- IIR low-pass: first order, corner about 0.053 fc (21 MHz at 400 MHz, 5.3 MHz at 100 MHz),
-  from Cb/Cu = 200 (per carrier period each history node shares charge with 68 Cu).
+@@TRANSFER@@
 - Image: the wanted at fc + d comes out at +d of I - jQ (the architecture, Clock and weight plan).
 
 ## Clock
@@ -85,9 +105,12 @@ correction. Requirement at the pins (the master clock at 4 fc, rail to rail, 25 
 | CKN's lag behind CKP | within +/-1.5 ps |
 
 The requirement comes from mixer runs at typical, 400 MHz, each limit in both directions
-(`make -j4 clock_limits`; the recorded runs, "The master clock's requirement"). The two add as skew
-with a sign: both at their limits together are not covered by a run. A duty and skew trim is the
-first mode beyond the specification.
+(`make -j4 clock_limits`; the recorded runs, "The master clock's requirement"). Those runs were
+made on the previous core, with unequal shares and no mode pin (commit ae62e47), and have not been
+re-run on the equal-share core: the limits above are that core's, not measured on this one. The
+two add as skew with a sign: both at their limits together are not covered by a run. A duty and
+skew correction loop is the next step beyond the specification (the architecture, Beyond the
+specification, Clock duty and skew correction).
 
 ## Start-up sequencer (apus_ctl)
 
@@ -105,7 +128,7 @@ cell models, which carry no delays (a check of function; timing is the slack row
   and the real phases, at ss_cold, 400 MHz, HR3 was lower at 0.3 V than at 0.25 V (the recorded
   runs, "The drawn core in the whole circuit"); with the three bench tones a switch's source
   reaches VCM + 0.2 V, and at 1.08 V it loses overdrive.
-- The eight cells of the drawn core side do not share one centroid: each cell's C_B and C_S do,
+- The eight cells of the drawn core side do not share one centroid: each cell's C_B, C_S and C_D do,
   and each pair of cells k, k+4 is point-symmetric about the array's centre (Layout, below).
 - The tracking time constant is above its 30 ps budget, and the drawn S tree adds resistance to
   every cell; the RF amplifier's power is above its budget of about 9 mW at typical.
@@ -117,14 +140,20 @@ Each is on the pending list (Not yet, below).
 ![the drawn core side](core_side_layout.png)
 
 One side of the switched-capacitor core (apus_core_side), drawn by layout/apus_core_side.py with
-the kit's PCells (the PNG is the script's). Each cell is one block of 3 x 6 unit slots, C_B in the
-outer two columns, C_S in the middle one shifted by half a slot, so that C_B and C_S share one
-centroid; the eight blocks sit in two rows of four on a 20 um pitch with a VSS shield between
-them, cell k + 4 being cell k's block turned by 180 degrees about the array's centre; a ring of
-dummy units surrounds the array; the switches sit at the array's edge, the C_B trim unit beside
-them. S reaches every cell through a balanced H tree; the phase lines are equal in length. Its own
-sign-off (signoff/apus_core.toml: DRC, LVS, capacitance-only extraction and each cell's effective
-C_B/C_S ratio) is a run of its own, not part of the run above.
+the kit's PCells (the PNG is the script's). Each cell is one block of 5 columns x 6 unit slots:
+C_B in the outer two columns (6 + 6 units), C_S in the middle column (5 units, shifted by half a
+slot), and the share capacitor C_D in the two columns between them (3 + 3 units) with its seventh
+unit in the middle column above C_S, so that C_B, C_S and C_D each have their centroid on the
+block's centre. C_D may sit beside C_S: the two share onto the same history node together, so
+their coupling carries no charge into a weight. The eight blocks sit in two rows of four on a
+30 um pitch with a VSS shield between neighbours, cell k + 4 being cell k's block turned by 180
+degrees about the array's centre; a ring of dummy units surrounds the array. The switches sit at
+the array's edge: the transfer row (C_B's, C_S's and C_D's), the sampling row (C_B's, C_S's and
+C_D's reset), and the mode switch (gate EQ) between C_D's transfer switch and C_S's history node;
+the reset node DR and EQ run as tracks beside the blocks, and the trim units sit in slots of
+their own. S reaches every cell through a balanced H tree; the phase lines are equal in length.
+Its own sign-off (signoff/apus_core.toml: DRC, LVS, capacitance-only extraction and each cell's
+effective C_B/C_S ratio) is a run of its own, not part of the run above.
 
 ## Not yet
 

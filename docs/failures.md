@@ -183,3 +183,63 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
   not yet a steady-state HR, and the gap is not the model's alone.
 - Fix: none yet; the row model_agreement is met on its bench's tones, and the gap and the
   settling are listed in signoff/pending (model_tones, hr_settling).
+
+## C_S + C_D 4.4 % under C_B with seven share units (core_ratio, schematic, tt)
+- Seen: the first equal-share schematic (C_D = 7 units, no trim) read cb 217.1 fF, cs 89.6 fF and
+  cd 117.9 fF in every cell (`signoff sim signoff/apus_core.toml core_ratio --corner tt
+  --schematic`): share totals (cs + cd)/cb - 1 = -4.41 %, against the 1 % of the row core_share.
+- Cause: C_B's plate carries the diffusion of its 12 sampling fingers and C_S's of its 5; C_D has
+  no sampling switch, only its reset and share switches, so 7 units fall short of C_B - C_S by
+  about 9.6 fF.
+- Fix: a trim on C_D (2.5u x 2.5u on the schematic, +0.13 %), re-sized from the extraction for
+  the drawn side.
+
+## The window's drift could not be read below about 30 uV by a fit inside the window (mixer, tt)
+- Seen: measure.mixer's first drift figure fitted the window's per-period means with a line beside
+  cosines and sines on the tone and product bins. On a settled run (core_ideal, ss_cold, 400 MHz,
+  200 settling periods) it read 21 and 28 uV with standard errors of 32 to 40 uV, against a bar of
+  3 to 11 uV (a tenth of residues at 53 to 62 dB): every window with equal shares was refused.
+- Cause: a ramp has a component on every bin of the window; the fit pins its slope only through
+  the bins it does not fit, and those carry products of 7 to 17 uV through the phases' other
+  harmonics.
+- Fix: the drift compares the per-period means one window apart (the last periods before the window
+  against the window's last periods): every tone and product sits on a whole bin of fc/nw, so each
+  cancels exactly in a steady state. The same run reads -0.2 +/- 0.8 uV on I and 0.3 +/- 0.9 uV on
+  Q; the first equal-share mixer runs with 20 settling periods read 0.29 to 0.74 mV and are refused.
+
+## Plates started at 0 V left a common-mode tail of 150 ns (core_ideal, ss_cold, 400 MHz)
+- Seen: with 200 settling periods the history nodes fell from 0.22 V to 0.158 V in the first five
+  periods and came back with a time constant of about 150 ns (59 periods); VCM fell from 0.248 to
+  0.240 V. The differential outputs carried the tail at about 1e-3 of the wanted, the wanted's own
+  amplitude still moving by 0.04 mV after 60 periods.
+- Cause: the fixtures' 10 Gohm shunt leaves every plate (C_B, C_S, C_D) and DR near 0 V at the
+  operating point; their first tracking phase draws about 1.5 pC a side from S, whose common mode
+  recovers only through the RF amplifier's Rcm and VCM's resistor.
+- Fix: every plate and DR start at the history nodes' level, 0.22 V (benches/plates_ic.inc, from
+  benches/plates_ic.py). The history nodes then dip to 0.198 V only, VCM stays within 1 mV, and the
+  drift over a 64-period window falls under 10 uV after about 56 periods at ss_cold, 400 MHz.
+
+## An initial condition on a net the netlist lacks voids the run (core_ideal, ss_cold)
+- Seen: benches/plates_ic.inc first named both the schematic's plates (x0.b, hierarchical) and the
+  extraction's (x0_b, the layout's labels). ngspice stopped with ".ic syntax error" on the names it
+  lacked when the value was a {parameter}, and warned on them with a number; signoff counts that
+  warning as a failed run.
+- Cause: the schematic's plates were inner nets of apus_core_cell, the extraction's flat labels.
+- Fix: the cell's plates are ports, and apus_core_side names them x{k}_b, x{k}_c, x{k}_d, the
+  drawn side's labels: one name on both netlists (tests/test_benches_ic.py checks the names against
+  the schematic).
+
+## The model doubled one pin's buffer noise (model bench, tt, 400 MHz)
+- Seen: the model's noise parts put both output buffers at 12.35 of 16.2 nV/sqrt(Hz) at one
+  differential output, the largest part, and an estimate of about 11.7 dB with equal shares was
+  expected from it.
+- Cause: benches/model_obuf.sp took one pin's output noise and the model doubled its power as if
+  the two pins of an output were independent; about 80 % of it is the bias network's (apus_bias
+  MN0, MN1, MP1 reaching each buffer's current source through VBP), the same on both pins, which
+  cancels at the differential output.
+- Fix: the buffer bench simulates both buffers of one output on one apus_bias and reads the noise
+  of their difference (4.95 nV/sqrt(Hz) with the old buffer, 3.66 with the new one). The follower
+  is also three times wider (360 um, same current: 0.1 pF more on each history node). Model at
+  typical, 400 MHz, schematic (run /tmp/helperB/model_tt): NF 7.07 dB in mode EQ high.
+  The planted buffer fault was re-made (the follower as one 5 um finger: NF 15.19 dB), since the
+  old slip (12 um) no longer reached the 12 dB row with the corrected accounting.
