@@ -7,17 +7,25 @@
 * time constant, about 2.3 carrier periods at ss_cold (core_ideal, 400 MHz, 200 settling periods:
 * 13 mV at period 0, 0.45 mV at 8, 0.07 mV at 12). The slow part is the common mode's time
 * constant, about 150 ns at ss_cold (the RF amplifier's Rcm, VCM's resistor and some 30 pF of S,
-* history and coupling capacitance): a history level that starts a few mV off its switching steady
-* state (VCM less the switches' charge injection, which the operating point, with the phases
-* stopped, cannot know) decays that slowly, and it moves the wanted's gain (0.35 mV of the wanted
-* between two windows after 40 periods at ss_cold, 400 MHz, with a start 20 mV off). So the run
-* finds the start first (the .control block below): a pre-run of npre periods, in which the history
-* nodes settle on S's common mode within a few IIR time constants, gives the steady offset between
-* them, and the run proper starts the history nodes, plates and DR at S's operating level less that
-* offset. Then nset = the larger of nsetmin periods and tsettle covers reset release, RUN and the
-* IIR; measure.mixer's drift figure judges every window and refuses one that still drifts.
-.param npre=24
-.param tsettle=0 nsetmin=32
+* history and coupling capacitance), and it moves the wanted's gain (0.35 mV of the wanted between
+* two windows after 40 periods at ss_cold, 400 MHz, with the history nodes started 20 mV off).
+* While RSTB is low the odd cells connect S to the history nodes, so S and the history nodes start
+* at one level; once the phases run, the switches' injection holds the history nodes some 10 to
+* 40 mV under S, and the charge that this moves out of the history nodes and plates leaves S off
+* VCM until Rcm returns it. One start level leaves S at VCM from the first periods on: the run
+* finds it first (the .control block below) from two pre-runs of npre periods, started at VCM and
+* 30 mV under it: S's common mode over each pre-run's last period, against VCM, is linear in the
+* start level, and the level where it meets VCM is the start. nset = the larger of nsetmin = 48
+* periods and tsettle = 200 ns then covers reset release, RUN, the IIR and what the onset of the
+* tones leaves in the AC couplings of the RF amplifier. With that start, the differential outputs'
+* change over one window was still 13 to 110 uV with 24 periods at tt and ss_cold, 100 and
+* 400 MHz (the pairs decaying with about 2.1 periods at 100 MHz and 2.8 at 400 MHz, and a slower
+* part at the wanted's bin at 400 MHz), and with 40 periods at 100 MHz and 160 ns at 400 MHz
+* drift_frac read 0.064 (tt, 100 MHz) to 0.081 (ss_cold, 400 MHz) against the bar of 0.1: 48
+* periods and 200 ns keep a margin. measure.mixer's drift figure judges every window
+* and refuses one that still drifts.
+.param npre=12
+.param tsettle=200n nsetmin=48
 .param nset={max(nsetmin, ceil(tsettle*fc-1e-6))}
 .param vplate=0.22
 .csparam tprev={npre/fc}
@@ -74,12 +82,10 @@ CLQN qn 0 1p
 * time steps no longer than 1/64 of a carrier period over the whole run
 .tran {1/(64*fc)} {tstop} 0 {1/(64*fc)}
 * The start level (see Settling above). An operating point (`op` takes no initial conditions)
-* gives VCM with nothing drawing on it; in the switching steady state S sits at that VCM (the core
-* passes no DC), and the history nodes below it by the switches' injection. A pre-run of npre
-* periods with every plate and history node started at VCM gives that offset (the common modes of
-* S and of the four history nodes over its last period), and the run proper (the deck's own
-* .control block, after this one) starts the history nodes, the plates and DR at VCM less the
-* offset.
+* gives VCM with nothing drawing on it, where S sits in the switching steady state (the core passes
+* no DC). Pre-run A starts every plate and history node at VCM, pre-run B 30 mV under it; each
+* reads S's common mode over its last period less VCM (ea, eb), and the run proper (the deck's own
+* .control block, after this one) starts them where the line through the two meets zero.
 .control
 op
 let vcm_op = v(xt.vcm)
@@ -88,11 +94,22 @@ alterparam vplate=$vcm_dc
 reset
 tran $&tstepv $&tprev 0 $&tstepv
 let scm = (v(xt.sp) + v(xt.sn))/2
-let hcm = (v(xt.hip) + v(xt.hin) + v(xt.hqp) + v(xt.hqn))/4
-meas tran s_end avg scm from=$&tlastv to=$&tprev
-meas tran h_end avg hcm from=$&tlastv to=$&tprev
-let vstart = $vcm_dc - (s_end - h_end)
-echo "start level: VCM $vcm_dc V, S less the history nodes $&s_end - $&h_end V, start $&vstart V"
+meas tran s_a avg scm from=$&tlastv to=$&tprev
+set ea = "$&s_a"
+let xb = $vcm_dc - 0.03
+set vb = "$&xb"
+alterparam vplate=$vb
+reset
+tran $&tstepv $&tprev 0 $&tstepv
+let scm = (v(xt.sp) + v(xt.sn))/2
+meas tran s_b avg scm from=$&tlastv to=$&tprev
+let ea = $ea - $vcm_dc
+let eb = s_b - $vcm_dc
+let vstart = $vcm_dc
+if abs(ea - eb) > 1e-4
+  let vstart = $vcm_dc - ea*0.03/(ea - eb)
+end
+echo "start level: VCM $vcm_dc V; S less VCM $&ea V from VCM, $&eb V from 30 mV under; start $&vstart V"
 alterparam vplate=$&vstart
 reset
 .endc

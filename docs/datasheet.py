@@ -307,7 +307,8 @@ def _mode_block(block, where):
     high's, "eq_low" mode EQ low's, with the same keys)."""
     band, pop, noise = block["band"], block["population"], block["noise"]
     fc = _series(band, "fc_hz")
-    mode = {"band": {k: _series(band, k, len(fc)) for k in ("hr3_db", "hr5_db", "gain_db", "ir_db")},
+    mode = {"band": {k: _series(band, k, len(fc))
+                     for k in ("hr3_db", "hr5_db", "gain_db", "ir_db")},
             "n": int(pop["n"]), "seed": int(pop["seed"]),
             "noise_fc": _number(noise["fc_hz"], f"{where} noise fc_hz"),
             "noise_offset": _number(noise["offset_hz"], f"{where} noise offset_hz"),
@@ -610,6 +611,10 @@ def corners_table(points):
     return "\n".join(lines)
 
 
+def _bins(k):
+    return f"{'+-'[k < 0]} {abs(k)} bin" + ("s" if abs(k) != 1 else "")
+
+
 def signal_text(points, run_name, circuit):
     """The tone plan, window and settling as the runs used them (mixer.par), and the worst drift."""
     plans = {(p["par"]["nw"], p["par"]["kw"], p["par"]["k3"], p["par"]["k5"]) for p in points}
@@ -627,9 +632,9 @@ def signal_text(points, run_name, circuit):
     d = drift["printed"]
     return (f"Every mixer run of the {run_name} ({circuit}) used a window of nw = {nw} carrier "
             f"periods, a bin being fc/{nw}: the wanted at fc + {kw} bins ({kw / nw:g} fc), the "
-            f"3rd-harmonic tone at 3 fc {'+-'[k3 < 0]} {abs(k3)} bins, the 5th at 5 fc "
-            f"{'+-'[k5 < 0]} {abs(k5)} bins (mixer.par of each run). Settling before the window, set in time by the fixture "
-            f"(benches/fixture_run.inc: the larger of 24 periods and 150 ns): {settle}. The drift "
+            f"3rd-harmonic tone at 3 fc {_bins(k3)}, the 5th at 5 fc {_bins(k5)} (mixer.par of "
+            f"each run). Settling before the window, as the fixture set it "
+            f"(benches/fixture_run.inc) and each run's mixer.par records it: {settle}. The drift "
             f"figure compares each output's per-period means one window apart (measure.mixer); "
             f"a run whose drift exceeds {DRIFT_FRAC_MAX:g} of the smaller residue (about 0.3 dB "
             f"on it) is refused. Largest drift in the run: {fmt(d['drift_frac'], 3)} of the "
@@ -770,15 +775,17 @@ def transfer_text(model, points):
             f"model; pole {fmt(r, 4)} a period); the mixer's wanted at {wanted:g} fc sits at "
             f"{fmt(wanted / x)} of it")
     return (f"- IIR low-pass, the channel's bandwidth (-3 dB, at baseband): first order, from the "
-            f"model's capacitances ({model['path']}, {model['netlist']} core side), computed by "
-            f"docs/datasheet.py as one pole a carrier period, the period's shares split in the "
-            f"ratio of their units:\n  - " + ";\n  - ".join(items) + ".")
+            f"model's capacitances ({model['path']}, {model['netlist']} core side; the model "
+            f"output holds no corner), computed by docs/datasheet.py as one pole a carrier period, "
+            f"the period's shares split in the ratio of their units:\n  - "
+            + ";\n  - ".join(items) + ".")
 
 
 NOISE_PARTS = {
     "source": "the source's own noise at fc +/- the offset (the noise figure's reference)",
     "rfa": "the RF amplifier, at fc +/- the offset",
-    "folded_8m1": "the source and RF amplifier folded from (8m +/- 1) fc, through the tracking pole",
+    "folded_8m1": "the source and RF amplifier folded from (8m +/- 1) fc, through the tracking "
+                  "pole",
     "folded_other": "folded from the other harmonics",
     "ktc": "kT/C of both history nodes (4kT/(sum C fc) each)",
     "buffers": "both output buffers: the pair's differential noise (their bias noise is common "

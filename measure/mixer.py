@@ -24,7 +24,7 @@ Q = v(qp) - v(qn), E = v(emfp) - v(emfn):
 The drift D_X (V over the window; the design review, M2) compares the per-carrier-period means m[n]
 of X (from a uniform grid; a period's mean removes the carrier and its harmonics) one window apart:
 
-    D_X = mean over n = -p .. -1 of (m[n + nw] - m[n]),   p = min(nw, floor(nset/2))
+    D_X = mean over n = -p .. -1 of (m[n + nw] - m[n]),   p = min(nw, floor(nset/3))
 
 with n counted from the window's first period, so the p periods just before the window are set
 against the window's last p periods. Every tone and every product of the plan sits on a whole bin
@@ -32,8 +32,8 @@ of fc/nw, so in a steady state each period repeats nw periods later and every co
 cancels exactly (a fit of a line beside the tones inside the window cannot do that: a ramp has a
 component on every bin, and the unfitted products of tens of uV pinned its slope no better than
 about 30 uV). A decay left from the start reads as the change over one window length, taken a
-little before the window (pessimistic). p is at most half the settling, so the first periods after
-reset and RUN never enter; fewer than 8 pairs are refused. Its standard error is the pairs'
+little before the window (pessimistic). p is at most a third of the settling, so the first periods
+after reset and RUN never enter; fewer than 8 pairs are refused. Its standard error is the pairs'
 spread over sqrt(p). A drift D over the window is a sawtooth to the coherent DFT, with D/(pi k)
 on bin k: a drift of a tenth of the smaller residue moves that residue by up to 1/(10 pi), about
 3 %, 0.3 dB, on bin 1. A window drifting more is not a steady state, and its HR figures are
@@ -124,11 +124,11 @@ def load_window(run_dir, raw_name, par, fc_expected=None):
 
 def drift_pairs(nw, nset):
     """p, the number of period pairs one window apart that the drift compares: at most a window,
-    at most half the settling periods before the window, at least DRIFT_PAIRS_MIN."""
-    p = min(int(nw), int(nset) // 2)
+    at most a third of the settling periods before the window, at least DRIFT_PAIRS_MIN."""
+    p = min(int(nw), int(nset) // 3)
     if p < DRIFT_PAIRS_MIN:
         raise MeasureError(f"{int(nset)} settling periods before the window: the drift needs at "
-                           f"least {2 * DRIFT_PAIRS_MIN}")
+                           f"least {3 * DRIFT_PAIRS_MIN}")
     return p
 
 

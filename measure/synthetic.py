@@ -33,7 +33,7 @@ def phase_line(t, k, fc, vdd, shift=0.0, skip=()):
 
 
 def make_run(path, i_of_t, q_of_t, *, fc=4e8, nw=96, kw=3, k3=1, k5=2, vdd=1.2,
-             settle_periods=20, emf_amp=0.0283, power_w=0.012, cm=0.6,
+             settle_periods=24, emf_amp=0.0283, power_w=0.012, cm=0.6,
              phase_shift=None, skip_edges=None, points_per_period=80,
              ascii_format=False, omit=(), par_text=None, extra_periods=1, seed=1):
     """Write path/mixer.raw and path/mixer.par; returns the par values written."""

@@ -11,7 +11,7 @@ hr_population_mean, and the model's figures over the band for the datasheet):
     hr_pop_mean_db  lowest over 100 to 400 MHz of the population mean of min(HR3, HR5)
     hr_pop_min_db   lowest single draw over the population and the band
     hr3_model_db, hr5_model_db, gain_model_db, ir_model_db   lowest over 100 to 400 MHz at the
-                    mixer's tone plan (nw = 96, wanted fc + 4, 3rd 3 fc + 2, 5th 5 fc - 1 bins)
+                    mixer's tone plan (nw = 64, wanted fc + 4, 3rd 3 fc + 2, 5th 5 fc - 1 bins)
     noise_<part>_nv    each noise contribution at one differential output, nV/sqrt(Hz)
 
 and the same in mode EQ low (C_D out: the core of the first landings) under names with _eqlow:
@@ -121,6 +121,7 @@ def run(env):
     record.update({"corner": p.corner, "netlist": p.netlist, "figures": fig,
                    "eq_low": modes[EQ_LOW], "sources": dict(p.sources),
                    "buffers": {k: float(v) for k, v in p.buf_figures.items()},
+                   "c_hist_f": {k: float(v) for k, v in p.c_hist.items()},
                    "share": {"tau_share_d_s": float(p.tau_share_s["D"]),
                              "tau_reset_s": float(p.tau_reset_s)}})
     return fig, record

@@ -52,8 +52,8 @@ from model import spice
 from model.params import Params
 
 FC_EDGE_HZ = 400e6
-NW, KW = 96, 4                        # the mixer's window and wanted bin: offset kw fc / nw
-F_OFFSET_HZ = KW * FC_EDGE_HZ / NW    # 16.7 MHz at 400 MHz
+NW, KW = 64, 4                        # the mixer's window and wanted bin: offset kw fc / nw
+F_OFFSET_HZ = KW * FC_EDGE_HZ / NW    # 25 MHz at 400 MHz
 TAU_FIT_HZ = (100e6, 3.2e9)
 K_BOLTZMANN = 1.380649e-23
 

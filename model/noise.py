@@ -47,7 +47,7 @@ def _pole2(tau, f):
     return 1.0 / (1.0 + (2 * np.pi * f * tau) ** 2)
 
 
-def noise(p, fc=400e6, nw=96, kw=4, out=print, mode=EQ_HIGH):
+def noise(p, fc=400e6, nw=64, kw=4, out=print, mode=EQ_HIGH):
     d = kw * fc / nw
     if not 0 < d < fc / 2:
         raise ValueError("the offset kw fc / nw must lie in (0, fc/2)")

@@ -110,7 +110,7 @@ def draws(p, n, seed, units=None, cap_sigma_um=CMIM_SIGMA_UM, inj_gain_rel=INJ_G
     return out
 
 
-def population(p, fcs, n, seed, nw=96, kw=4, k3=2, k5=-1, units=None, mode="high", **sigmas):
+def population(p, fcs, n, seed, nw=64, kw=4, k3=2, k5=-1, units=None, mode="high", **sigmas):
     """HR3, HR5 of n draws at each fc in mode EQ `mode`; sigmas (draws' keywords) override the
     stated sigmas."""
     from model.predict import figures_at          # predict imports this module

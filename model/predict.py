@@ -126,7 +126,7 @@ def figures(p, fc, dw, d3, d5, mode=EQ_HIGH):
     return figures_at(p, sharing.plates(p, fc, mode=mode), fc, dw, d3, d5)
 
 
-def band(p, fcs, nw=96, kw=4, k3=2, k5=-1, mode=EQ_HIGH):
+def band(p, fcs, nw=64, kw=4, k3=2, k5=-1, mode=EQ_HIGH):
     """figures over fcs with the mixer's tone plan: bins of fc/nw, wanted kw, 3rd k3, 5th k5."""
     check(p, mode)
     rows = [figures_at(p, sharing.plates(p, fc, mode=mode), fc, kw * fc / nw, k3 * fc / nw,
@@ -138,7 +138,7 @@ def band(p, fcs, nw=96, kw=4, k3=2, k5=-1, mode=EQ_HIGH):
     return out
 
 
-def noise(p, fc=400e6, nw=96, kw=4, out=None, mode=EQ_HIGH):
+def noise(p, fc=400e6, nw=64, kw=4, out=None, mode=EQ_HIGH):
     """Noise contributions (V^2/Hz at one differential output) and nf_dsb_db at kw fc / nw; the
     report's lines go to out (a callable) if given, never to stdout, where a command bench's
     figures are read."""
@@ -146,7 +146,7 @@ def noise(p, fc=400e6, nw=96, kw=4, out=None, mode=EQ_HIGH):
     return noise_mod.noise(p, fc, nw, kw, out=out, mode=mode)
 
 
-def population(p, fcs, n, seed, nw=96, kw=4, k3=2, k5=-1, mode=EQ_HIGH):
+def population(p, fcs, n, seed, nw=64, kw=4, k3=2, k5=-1, mode=EQ_HIGH):
     """Mismatch draws (population.py): HR3, HR5 per draw and fc, means, the lowest, and
     hr_pop_mean_db, the lowest over fcs of the mean over draws of min(HR3, HR5)."""
     check(p, mode)

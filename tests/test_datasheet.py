@@ -31,7 +31,8 @@ POST = ("hr3_db = {hr3}\nhr5_db = {hr5}\nhr_min_db = {hmin}\nir_db = {ir}\ngain_
 
 
 def mixer_par(fc):
-    """mixer.par as the fixture writes it: the settling of max(24 periods, 150 ns), nw = 64."""
+    """mixer.par as the fixture writes it, nw = 64, with a made-up settling of 24 periods at
+    100 MHz and 60 at 400 MHz (unequal, so that a swapped band edge shows)."""
     nset = max(24, round(150e-9 * fc))
     return (f"fc={fc:.0E} nw=64 tstart={nset / fc:.6G} tstop={(nset + 64) / fc:.6G} vdd=1.2 "
             "kw=4 k3=2 k5=-1\n")

@@ -434,9 +434,9 @@ def test_drift_known_answer_and_refusals():
         mixer.drift(x[:-3], nw, p)                         # not whole periods
     with pytest.raises(mixer.MeasureError):
         mixer.drift(x[: (nw + 7) * k], nw, 7)              # fewer than 8 pairs
-    assert mixer.drift_pairs(64, 40) == 20 and mixer.drift_pairs(64, 200) == 64
+    assert mixer.drift_pairs(64, 40) == 13 and mixer.drift_pairs(64, 200) == 64
     with pytest.raises(mixer.MeasureError):
-        mixer.drift_pairs(64, 15)                          # 7 pairs: too few
+        mixer.drift_pairs(64, 23)                          # 7 pairs: too few
 
 
 def test_too_short_a_settling_is_refused(tmp_path):

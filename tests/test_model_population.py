@@ -91,10 +91,10 @@ def test_equal_share_population_falls_from_the_weighting_limit():
     (37.3 dB at 400 MHz here), where the charge sharing sets HR."""
     kw = dict(inj_gain_rel=0.0, inj_offset_rel=0.0)
     p = ideal(r=175, d=7)
-    hi = pop.population(p, [FC], 30, seed=4, **kw)
-    nom = predict.band(p, [FC])["hr_min_db"][0]
+    hi = pop.population(p, [FC], 30, seed=4, nw=96, **kw)         # the first landings' window
+    nom = predict.band(p, [FC], nw=96)["hr_min_db"][0]
     assert nom == pytest.approx(52.71, abs=0.01)
     assert hi["hr_pop_mean_db"] == pytest.approx(52.04, abs=0.01)
     assert hi["hr_lowest_db"] == pytest.approx(51.08, abs=0.01)
-    lo = pop.population(p, [FC], 30, seed=4, mode="low", **kw)
-    assert abs(lo["hr_pop_mean_db"] - predict.band(p, [FC], mode="low")["hr_min_db"][0]) < 0.5
+    lo = pop.population(p, [FC], 30, seed=4, mode="low", nw=96, **kw)
+    assert abs(lo["hr_pop_mean_db"] - predict.band(p, [FC], mode="low", nw=96)["hr_min_db"][0]) < 0.5

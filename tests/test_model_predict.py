@@ -20,7 +20,7 @@ def test_noise_and_population_keys():
     p = ideal(tau_track_s={"B": 40e-12, "S": 40e-12})
     n = predict.noise(p)
     assert {"nf_dsb_db", "ktc_v2hz", "buffers_v2hz", "total_v2hz"} <= set(n)
-    assert n["offset_hz"] == pytest.approx(4 * FC / 96)
+    assert n["offset_hz"] == pytest.approx(4 * FC / 64)          # the mixer's wanted: fc + 4 bins of fc/64
     r = predict.population(p, [100e6, 400e6], 3, seed=1)
     assert np.shape(r["hr3_db"]) == (3, 2) and "hr_pop_mean_db" in r
 

@@ -23,9 +23,10 @@ def test_ideal_limit_reproduces_lptv(r, fc):
 
 
 def test_ideal_200_figures():
-    """Cb = 200 Cu at the mixer's bins: HR3 38.4, HR5 37.9, gain -4.45 dB (IIR droop at the wanted
-    bin on top of the -2.33 dB weighted mixing); 8m +/- 1 pass with the fundamental's weight."""
-    f = predict.band(ideal(r=200), [100e6, 400e6])
+    """Cb = 200 Cu at the first landings' bins (4, 2, -1 of fc/96), no share capacitor: HR3 38.4,
+    HR5 37.9, gain -4.45 dB (IIR droop at the wanted bin on top of the -2.33 dB weighted mixing); 8m +/- 1
+    pass with the fundamental's weight."""
+    f = predict.band(ideal(r=200), [100e6, 400e6], nw=96)
     assert f["hr3_db"] == pytest.approx([38.40, 38.40], abs=0.01)
     assert f["hr5_db"] == pytest.approx([37.91, 37.91], abs=0.01)
     assert f["gain_db"] == pytest.approx([-4.45, -4.45], abs=0.01)
@@ -133,7 +134,7 @@ def test_built_caps_explain_the_flat_hr_at_100_mhz():
     cu = cmim(3.2, 3.2)
     p = ideal(r=cmim(45.9, 45.9) / cu, cu=cu)
     p.c_plate = {k: (12 * cu + cmim(1.31, 1.31) if k[2] == "B" else 5 * cu) for k in p.c_plate}
-    f = predict.band(p, [100e6, 400e6], mode="low")
+    f = predict.band(p, [100e6, 400e6], mode="low", nw=96)     # the first landings' window
     assert f["hr3_db"] == pytest.approx([41.87, 41.87], abs=0.05)
     assert f["hr5_db"] == pytest.approx([41.36, 41.36], abs=0.05)
 

@@ -494,3 +494,64 @@ generator.
 whole circuit at typical, 400 MHz, one run folder and the spectrum PNG; exit 0 in 975 s of wall
 time. Figures (schematic blocks, extracted core side): HR3 41.81 dB, HR5 40.94 dB, as in both CI
 runs above. `make test` ran in both CI runs.
+
+## The equal-share core: first runs (schematic, then the drawn side extracted)
+
+Each run: `signoff sim signoff/apus.toml mixer --corner C --samples 0 --at fc=... [--at eq=...]
+[--schematic] --out /tmp/runs/NAME` (one run folder a set, under /tmp, not kept), reltol 1e-3;
+HR3 / HR5 are the lower of I and Q. CPU: 15 to 25 CPU minutes a whole-circuit run with eight to
+ten runs sharing the 8 cores.
+
+Schematic core (share capacitor C_D of 7 units and a 2.5u trim, C_B trim 1.31u), the fixture as it
+was (20 settling periods, plates from 0 V), window 96 periods (run mix_sch_tt):
+
+| corner, fc | HR3 / HR5 (dB) | image rejection (dB) | gain (dB) | drift |
+|---|---|---|---|---|
+| tt, 100 MHz | 54.81 / 55.40 | 83.5 | 7.23 | accepted by the first (in-window) drift fit |
+| tt, 400 MHz | 63.89 / 55.14 | 79.1 | 6.87 | refused (0.16 mV over the window) |
+
+Against the CI run of commit 84514a0 at tt: 38.97 / 39.98 dB at 100 MHz, 41.81 / 40.94 dB at
+400 MHz. The drift refusals led to the settling work below (docs/failures.md).
+
+Ideal phases, schematic core, ss_cold, 400 MHz, 200 settling periods (core_ideal): plates from
+0 V, HR3 / HR5 63.45 / 58.89 dB, the history nodes' common mode dipping from 0.22 to 0.158 V and
+back with about 150 ns; plates started at 0.22 V, 64.42 / 58.82 dB, drift over the window
+-0.2 +/- 0.8 uV (I) and 0.3 +/- 0.9 uV (Q) by the comparison one window apart. With that start,
+the drift over a 64-period window fell under 10 uV after about 56 settling periods.
+
+The drawn side extracted (layout with C_D, C_S load plate, no C_B trim, C_D trim 1.8u; signoff
+run signoff/apus_core.toml: core_ratio 0.079 to 0.198 %, core_share 0.213 to 0.453 %), window 64
+periods, 32 or 24 settling periods after one or two pre-runs for the start level (runs mix3_ext_*
+and mix4_ext_*; the drift refused every 400 MHz window and, with 24 periods, the 100 MHz ones too;
+the figures below are read from the refused windows and are not sign-off figures):
+
+| corner, fc | mode | HR3 / HR5 (dB) | image rejection (dB) | gain (dB) |
+|---|---|---|---|---|
+| tt, 100 MHz | EQ high | 56.88 / 47.26 | 58.9 | 5.98 |
+| tt, 400 MHz | EQ high | 48.06 / 43.52 | 57.6 | 5.49 |
+| ss_hot, 100 MHz | EQ high | 53.49 / 44.24 | 59.2 | 5.77 |
+| ss_hot, 400 MHz | EQ high | 42.38 / 40.44 | 46.8 | 4.78 |
+| ss_cold, 100 MHz | EQ high | 52.57 / 44.85 | 57.2 | 6.26 |
+| ss_cold, 400 MHz | EQ high | 41.49 / 40.95 | 45.7 | 5.24 |
+| ff_cold, 100 MHz | EQ high | 56.37 / 48.31 | 58.2 | 5.87 |
+| ff_cold, 400 MHz | EQ high | 52.48 / 43.32 | 58.8 | 5.55 |
+| tt, 100 MHz | EQ low | 27.71 / 27.50 | 57.7 | 7.74 |
+| tt, 400 MHz | EQ low | 29.38 / 31.93 | 57.0 | 7.23 |
+
+The model on the same extraction (model bench at tt, run /tmp/runs/model_tt_ext): lowest over the
+band HR3 / HR5 46.56 / 48.32 dB, image rejection 70.1 dB in mode EQ high; 36.84 / 37.90 dB in mode
+EQ low; NF 7.13 dB (EQ high), 6.35 dB (EQ low); population mean 46.09 dB.
+Mode EQ low on the extraction with the four S-to-history couplings removed from a copy of the
+netlist (run exp_noSH_tt_eq0): 27.70 / 27.49 dB at tt, 100 MHz, unchanged: those couplings are not
+the cause.
+With C_D's couplings to C_B and C_S (3.0 and 3.1 fF a cell) removed from a copy of the extraction
+(run exp_noCD, tt, 100 MHz): mode EQ low 29.62 / 29.38 dB, mode EQ high 33.93 / 33.99 dB (against
+56.86 / 47.27 dB with them: the trims were sized on the extraction with those couplings in),
+image rejection 57.6 and 58.8 dB: not the cause of mode EQ low's gap or of the image rejection.
+
+Settling of the final fixture (two 12-period pre-runs for the start level, then 40 periods at
+100 MHz and 160 ns at 400 MHz; runs mix5_*, extracted side, mode EQ high): drift_frac 0.081 at
+ss_cold, 400 MHz (HR3 / HR5 41.33 / 40.99 dB, image rejection 45.8 dB, gain 5.24 dB), 0.066 at
+ss_hot, 400 MHz (41.78 / 39.86 dB, 45.4 dB, 4.74 dB), 0.064 at tt, 100 MHz (56.86 / 47.27 dB,
+58.9 dB, 5.98 dB): accepted, close to the bar of 0.1, so the fixture settles 48 periods and
+200 ns (benches/fixture_run.inc).
