@@ -50,7 +50,7 @@ signoff: extract
 
 # the model at every corner (block benches and the model only: a few CPU minutes a corner), one
 # run folder; and its agreement with a short whole-circuit run at both band edges of a corner
-# (AGREE_CORNER; about 10 CPU minutes a run)
+# (AGREE_CORNER; about 20 CPU minutes a run)
 MODEL_OUT := build/signoff/model
 AGREE_CORNER ?= tt
 model: deps extract

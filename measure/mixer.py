@@ -19,7 +19,8 @@ Q = v(qp) - v(qn), E = v(emfp) - v(emfn):
                   no tone on b) of 20 log10(|X[b]| / |X[kw]|); imd_bin is that bin (printed, not a row)
     phase_order, phase_skew_ps, phase_jitter_max_ps: falling edges of L0..L7 (measure.edges)
     drift_i_mv, drift_q_mv = D_X in mV, signed (X = I, Q), the drift over the window (below)
-    drift_frac  = max over X of |D_X| / min(|X[|k3|]|, |X[|k5|]|); above 0.1 the window is refused
+    drift_frac  = max over X of |D_X| / min(|X[|k3|]|, |X[|k5|]|); above 0.1 the window is not a
+                  steady state (a row judges it; a note says so)
 
 The drift D_X (V over the window; the design review, M2) compares the per-carrier-period means m[n]
 of X (from a uniform grid; a period's mean removes the carrier and its harmonics) one window apart:
@@ -36,8 +37,10 @@ little before the window (pessimistic). p is at most a third of the settling, so
 after reset and RUN never enter; fewer than 8 pairs are refused. Its standard error is the pairs'
 spread over sqrt(p). A drift D over the window is a sawtooth to the coherent DFT, with D/(pi k)
 on bin k: a drift of a tenth of the smaller residue moves that residue by up to 1/(10 pi), about
-3 %, 0.3 dB, on bin 1. A window drifting more is not a steady state, and its HR figures are
-refused (MeasureError, no figure printed) rather than flattered or spoiled.
+3 %, 0.3 dB, on bin 1. A window drifting more is not a steady state: drift_frac is printed with
+the other figures and a note says so, and the project's row mixer_drift (signoff/apus.toml, at
+most 0.1) judges it, so that the binding rows on the same run are still measured and the window's
+state is a row of its own, never silent.
 
 Spectra are read on a uniform grid of 64 points per carrier period (measure.spectrum). Any missing,
 garbled or short input, or a figure that is not a finite number, exits non-zero before any figure is
@@ -206,9 +209,8 @@ def measure(run_dir, fc_expected=None, name="mixer"):
     drift_note = (f"drift over the window ({p} period pairs one window apart) and its standard "
                   "error: " + ", ".join(errors))
     if not fig["drift_frac"] <= DRIFT_FRAC_MAX:
-        raise MeasureError(f"the window drifts: drift_frac = {fig['drift_frac']:.3g} of the "
-                           f"smaller residue, more than {DRIFT_FRAC_MAX} (not a steady state); "
-                           + drift_note)
+        drift_note = (f"the window drifts: drift_frac = {fig['drift_frac']:.3g} of the smaller "
+                      f"residue, more than {DRIFT_FRAC_MAX} (not a steady state); " + drift_note)
     if imd_bins:
         worst = max((db(max(amp[x][b], floor) / amp[x][kw]), b)
                     for x in ("I", "Q") for b in imd_bins)

@@ -364,7 +364,8 @@ def test_known_drift_in_both_orders(tmp_path, di, dq):
 @pytest.mark.parametrize("frac", [0.095, 0.105])
 def test_drift_against_a_tenth_of_the_smaller_residue(tmp_path, output, frac):
     """I's smaller residue is its 5th (bin 1), Q's its 3rd (bin 2): a drift just under a tenth of
-    it passes, just over is refused with no figure printed."""
+    it reads as such with no note; just over, the figures are printed with drift_frac above 0.1
+    (the row mixer_drift judges it) and a note says that the window drifts."""
     i, q = iq_plan()
     ri, rq = residues()
     if output == "I":
@@ -373,15 +374,12 @@ def test_drift_against_a_tenth_of_the_smaller_residue(tmp_path, output, frac):
         q = ramp(q, frac * rq)
     make_run(tmp_path, i, q, kw=4, k3=2, k5=-1)
     res = run_cli(tmp_path)
-    if frac < 0.1:
-        assert res.returncode == 0, res.stderr
-        # against the measured residue, which the drift itself lowers by up to 1/(10 pi) on bin 1
-        assert figures(res.stdout)["drift_frac"] == pytest.approx(frac, rel=0.04)
-    else:
-        assert res.returncode != 0 and res.stdout == ""
-        assert "drifts" in res.stderr
-        with pytest.raises(mixer.MeasureError):
-            mixer.measure(str(tmp_path))
+    assert res.returncode == 0, res.stderr
+    fig = figures(res.stdout)
+    # against the measured residue, which the drift itself lowers by up to 1/(10 pi) on bin 1
+    assert fig["drift_frac"] == pytest.approx(frac, rel=0.04)
+    assert (fig["drift_frac"] > 0.1) == (frac > 0.1)
+    assert ("the window drifts" in res.stderr) == (frac > 0.1)
 
 
 def test_no_drift_reads_near_zero(tmp_path):
@@ -447,13 +445,16 @@ def test_too_short_a_settling_is_refused(tmp_path):
 
 
 def test_no_residue_leaves_the_drift_unjudged(tmp_path):
-    """No 5th residue: no window can be judged steady against it, and none is passed."""
+    """No 5th residue: no window can be judged steady against it, and none is passed: either the
+    measure stops (a residue under its floor) or drift_frac reads far above 0.1 for the row."""
     i = tones(T0, FC, NW, (A, 4, 0.1), (A * db_down(41), 2, 0.5))
     q = tones(T0, FC, NW, (A, 4, 0.1 + np.pi / 2), (A * db_down(43), 2, 0.9))
     make_run(tmp_path, i, q, kw=4, k3=2, k5=-1)
     res = run_cli(tmp_path)
-    assert res.returncode != 0 and res.stdout == ""
-    assert "error" in res.stderr
+    if res.returncode != 0:
+        assert res.stdout == "" and "error" in res.stderr
+    else:
+        assert figures(res.stdout)["drift_frac"] > 0.1 and "the window drifts" in res.stderr
 
 
 def test_the_agreement_bench_files_read_the_same(tmp_path):

@@ -4,13 +4,17 @@ A zero-IF discrete-time harmonic-rejection downconverter IP for a 100 to 400 MHz
 radio receiver, on IHP SG13G2 at 1.2 V. An inverter RF amplifier drives eight interleaved sampling
 cells (8x RF voltage oversampling, 12.5% phases); each cell holds two unit-capacitor weights in a
 5:12 ratio (for 1:(1+sqrt2)) whose charge is shared with I and Q history capacitors, which makes the
-I/Q mixer and a first-order IIR low-pass filter in one. The 3rd and 5th harmonics of the sampling
+I/Q mixer and a first-order IIR low-pass filter in one. A share capacitor in each cell (7 units,
+reset while the cell tracks) goes with the smaller weight, so that every share moves the same
+capacitance onto its history node: the filter is then time-invariant and the harmonic rejection is
+set by the 5:12 ratio and the phases' skew, not by the slot (mode pin EQ high; EQ low leaves the
+share capacitors out, the higher-gain core of the first landings). The 3rd and 5th harmonics of the sampling
 phases cancel over the whole channel, not in a notch (the discrete-time harmonic-rejection mixing
 receiver paper, section II). A Johnson divide-by-4 phase generator runs from a 4 fc differential
 master clock; PMOS source followers buffer the four outputs.
 
 ```
-        VDD  IBIAS                          CKP CKN (4 fc)            RSTB
+        VDD  IBIAS                          CKP CKN (4 fc)            RSTB   EQ
          |     |                               |   |                    |
        +-----------+ VCM 0.25 V, VBP         +---------------------+    |
        | apus_bias |------------------------>| apus_pgen           |<---+
@@ -23,6 +27,7 @@ RFN -+ | inv, rppd |             |           +---------------------+ FC  +------
                         +----------------+ x2 (P, N)
                         | apus_core_side |--HIP HIN HQP HQN--+--> apus_hist (4 x Cb)
                         | 8 x (12Cu+5Cu) |                   +--> apus_obuf x4 --> IP IN QP QN
+                        | + 7Cu share, EQ|
                         +----------------+
 ```
 
@@ -79,9 +84,10 @@ or not built yet is listed, with its reason, in signoff/pending, which CI prints
 
 ## Use
 
-The main job, the whole circuit at typical at 400 MHz (the core side drawn and extracted first):
-its figures, and a PNG of the output spectrum in build/mixer_spectrum_tt.png (about 16 CPU
-minutes; `make mixer CARRIER=100e6` for the low band edge):
+The main job, the whole circuit at typical at 400 MHz in mode EQ high (the core side drawn and
+extracted first): its figures, and a PNG of the output spectrum in build/mixer_spectrum_tt.png
+(about 20 CPU minutes; `make mixer CARRIER=100e6` for the low band edge, `make mixer EQ=0` for mode
+EQ low):
 
     make mixer
 
@@ -101,7 +107,7 @@ the pending list).
 The model (model/, the specification's band prediction) at every corner, from block benches
 only (a few CPU minutes a corner: the DSB noise figure, the mean HR over mismatch populations and
 the model's figures over the band), and its agreement with a short whole-circuit run at both band
-edges of one corner (about 9 CPU minutes a run); the datasheet and the results table above from a
+edges of one corner (about 20 CPU minutes a run); the datasheet and the results table above from a
 whole sign-off run:
 
     make model
@@ -110,7 +116,8 @@ whole sign-off run:
 
 Other targets: `make rfa_block`, `make rfa_loop`, `make startup`, `make pgen_timing`,
 `make pgen_reset` (benches of the design review at every corner), `make -j4 clock_limits` (the
-master clock's requirement), `make vcm_sweep` and `make s_ramp` (ideal-phase core runs), `make
+master clock's requirement), `make settling` (the mixer at every corner and band edge with twice
+the settling, the design review's M2), `make vcm_sweep` and `make s_ramp` (ideal-phase core runs), `make
 layout` (the core side's GDS and PNG), `make extract` (the netlist the whole circuit simulates),
 `make seq_rtl`, `make seq_flow`.
 

@@ -243,3 +243,31 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
   typical, 400 MHz, schematic (run /tmp/helperB/model_tt): NF 7.07 dB in mode EQ high.
   The planted buffer fault was re-made (the follower as one 5 um finger: NF 15.19 dB), since the
   old slip (12 um) no longer reached the 12 dB row with the corrected accounting.
+
+## Every 400 MHz window refused after a start at one level (mixer, extracted side, all corners)
+- Seen: with the plates and history nodes started at 0.22 V, then at VCM less an offset from one
+  pre-run, the drift figure refused every 400 MHz window with 24 to 32 settling periods (0.11 to
+  0.31 of the smaller residue); the history nodes' common mode dipped 30 mV as the phases started
+  and came back over some 100 periods, and the pairs one window apart carried the wanted's own
+  beat (its gain moving with the common mode).
+- Cause: while RSTB is low the odd phase lines are high, so at the operating point S reaches the
+  history nodes through the odd cells: S and the history nodes start at one level, whatever the
+  initial conditions say; once the phases run, the switches' injection holds the history nodes
+  10 to 40 mV under S, and the charge this moves leaves S off VCM until Rcm returns it (about
+  150 ns at ss_cold). A single pre-run read the offset but not the level at which S stays at VCM.
+- Fix: two pre-runs of 12 periods, started at VCM and 30 mV under it; S's common mode over each
+  one's last period against VCM is linear in the start level, and the run starts where it meets
+  VCM (0.2447 to 0.2488 V at tt and ss_cold). The history nodes then hold their level from period 8;
+  what remains is the IIR's and the AC couplings' response to the tones' onset, which 48 periods
+  and 200 ns of settling take under the bar (drift_frac 0.064 to 0.081 with 40 periods and
+  160 ns).
+
+## Mode EQ low at 27.7 dB of HR on the drawn side (mixer, tt, extracted; open)
+- Seen: mode EQ low read HR3 / HR5 27.7 / 27.5 dB at typical, 100 MHz, and 29.4 / 31.9 dB at
+  400 MHz, against 40.6 / 43.1 dB on the schematic with its earlier trims (tt, 400 MHz) and 36.8 /
+  37.9 dB from the model on the same extraction.
+- Cause, in part: the ratio is trimmed for equal shares (1 + sqrt 2, no C_B trim), where unequal
+  shares want C_B about 2 % larger. Not the cause: the extraction's S-to-history couplings (removed
+  from a copy: 27.7 / 27.5 dB) and C_D's couplings to C_B and C_S (removed: 29.6 / 29.4 dB). The
+  rest is not found.
+- Fix: none yet; the row eqlow_hr stands in signoff/pending, with the switched trim (eq_trim).

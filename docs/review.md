@@ -49,3 +49,21 @@ with the drawn core side extracted (capacitance only) in every whole-circuit run
 | L6 | figures and texts that no longer match the design | read | README's diagram, apus_obuf's comment and the datasheet now say VCM 0.25 V, as built; the datasheet's transfer section takes its gain from the table's run; every figure names its run |
 | L7 | the core's common mode moved to 0.155 V on runs of the faulty tone plan | `make vcm_sweep` (ideal-phase runs of the RF amplifier and core, every corner and band edge, VCM 0.157, 0.20, 0.25, 0.30 V) and whole-circuit mixer runs at ss_cold | ideal phases: HR at least 39.2 dB everywhere even at 0.30 V. Whole circuit at ss_cold, schematic: HR3 37.4/36.2 dB at 100/400 MHz at 0.30 V, 39.4/39.2 dB at 0.25 V, 40.0/41.9 dB at 0.157 V. With the drawn core and Rf 580 ohm at ss_cold, 400 MHz: HR3 34.4 dB at 0.30 V (the row missed) and 38.1 dB at 0.25 V. Chosen: VCM 0.25 V (RV 3.5 um), the highest that keeps 3 dB at ss_cold; stated in the datasheet as a departure from the specification's 0.3 V |
 | L8 | the README's main command failed on a fresh machine | tests/test_readme_commands.py dry-runs the README's commands (`make -n`), with FC=f77 in the environment too, and checks the arguments: --corner tt, --samples 0, --at fc=400e6, one --out folder that the plot reads, the core side extracted first; `make mixer` once from a clean clone | the test passes (it fails on the old Makefile: FC took make's f77); `make mixer` from a clean clone of commit 1f002fe (with HOME set; with HOME unset Magic stopped at the extraction, docs/failures.md): HR3/HR5 41.81/40.94 dB, image rejection 53.0 dB, gain 8.78 dB, 16.7 mW, and the spectrum PNG in build/ |
+
+## Review of the model landing (M1 to M7)
+
+The findings are those of the design review's fourth table (the review of the model landing). Each
+row names the test or run of this project that answers it and what it showed; "CI run" is the
+sign-off run of commit 9739f68 on a clean clone (docs/runs.md), with the drawn core side extracted
+(capacitance only) in every whole-circuit run. M5 and M6 (the model's mismatch population, the
+clock's duty and skew correction) are not built yet.
+
+| id | finding | test or run | result |
+|---|---|---|---|
+| M1 | the core's time-varying charge sharing holds HR near 40 dB at 100 MHz whatever the trim | equal shares: a share capacitor C_D per cell (7 units and a trim), reset while the cell tracks through DR (side P's and side N's C_D of a cell shorted: no load on VCM), shared with C_S onto C_S's history node (spice/apus_core_side.spice); mode pin EQ; the core's own rows core_ratio (C_B/C_S against 1 + sqrt 2) and core_share ((C_S + C_D)/C_B - 1, at most 1 %), extracted side alone, every corner (signoff/apus_core.toml); the planted fault layout_cd_share_on_hb (C_D's share switch on C_B's history node), caught by core_share; HR on the extracted core at every corner and band edge (the CI run) | @@M1@@ |
+| M2 | the 400 MHz HR figures were not a steady state | the settling found at each run (benches/fixture_run.inc): the start level of the history nodes, plates and DR from two short pre-runs, then at least 48 periods and 200 ns; measure.mixer's drift figure (the per-period means one window apart, every coherent tone cancelling) refuses a window whose drift exceeds a tenth of the smaller residue (tests/test_measure_mixer.py: a known drift in both orders, just under and just over the bar, a decay, noise); `make settling` (twice the settling) against the sign-off's runs | @@M2@@ |
+| M3 | the agreement bench sat where model and transistors agree, and checked HR3 only | benches/agreement.sp on the mixer's plan (wanted fc + 4, 3rd 3 fc + 2, 5th 5 fc - 1 bins of fc/56, three tones), read with measure.mixer (drift refusal included); model.agreement prints hr5_err_db beside hr3_err_db (the row stays on HR3); every corner and band edge in the CI run | @@M3@@ |
+| M4 | the history tracks coupled HIN to HQP, image rejection 48 dB extracted | layout/apus_core_side.py: I+, I-, a VSS shield, the Q pair swapped between the array's halves; layout/iq_coupling.py prints C(I+,Q+) + C(I-,Q-) - C(I+,Q-) - C(I-,Q+) from the extraction on every `make extract` (tests/test_layout_iq_coupling.py); image rejection on the extracted core at every corner (the CI run) | @@M4@@ |
+| M5 | the model's mismatch population misses the transistors' spread | not built yet (the next step: skew and injection sigmas from mismatch runs of the blocks) | not built yet |
+| M6 | the clock requirement is beyond what a clock tree delivers | not built yet (the next step: the duty and skew correction loop) | not built yet |
+| M7 | CPU is device evaluation; CI close to 60 minutes | the window cut to 64 periods (the wanted at 0.0625 fc, under the equal-share IIR's corner), the start-up run cut to 1.2 us; docs/runs.md records the CI's wall time and CPU per group | @@M7@@ |
