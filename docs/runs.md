@@ -555,3 +555,42 @@ ss_cold, 400 MHz (HR3 / HR5 41.33 / 40.99 dB, image rejection 45.8 dB, gain 5.24
 ss_hot, 400 MHz (41.78 / 39.86 dB, 45.4 dB, 4.74 dB), 0.064 at tt, 100 MHz (56.86 / 47.27 dB,
 58.9 dB, 5.98 dB): accepted, close to the bar of 0.1, so the fixture settles 48 periods and
 200 ns (benches/fixture_run.inc).
+
+## Sign-off run of commit 9739f68 (the equal-share core, extracted), on a clean clone
+
+`env -u HOME CI=true bash .ci/run` in a clean clone of commit 9739f68 with the shared folder beside
+it (/tmp/cirun/main). Its first 35 minutes shared the machine with a second copy of the same
+sign-off started by mistake in another folder (stopped at 15:16) and with three whole-circuit runs
+of the agreement and mixer benches, so its wall time is not the landing's. The session ended
+before the whole-circuit group finished: the figures below are those of its runs that had finished.
+
+- make test: 387 passed. apus_core: SIGNOFF PASS (DRC 0, LVS match, core_ratio and core_share at
+  every corner, both planted layout faults caught).
+- apus, mixer at every corner and band edge, mode EQ high (schematic blocks, the core side
+  extracted). In 9739f68 the measure refused the windows at ss_cold and ss_hot, 400 MHz, for their
+  drift; the figures are read again from the same runs with the measure of commit 2c517e3:
+
+| corner, fc | HR3 / HR5 (dB) | image rejection (dB) | gain (dB) | power (mW) | drift_frac |
+|---|---|---|---|---|---|
+| tt, 100 MHz | 56.86 / 47.28 | 58.9 | 5.98 | 13.46 | 0.051 |
+| tt, 400 MHz | 48.12 / 43.56 | 57.7 | 5.49 | 17.04 | 0.033 |
+| ss_hot, 100 MHz | 53.47 / 44.23 | 59.0 | 5.76 | 10.96 | 0.071 |
+| ss_hot, 400 MHz | 41.62 / 40.15 | 45.4 | 4.74 | 13.76 | 0.200 |
+| ss_cold, 100 MHz | 52.60 / 44.89 | 57.1 | 6.26 | 10.43 | 0.018 |
+| ss_cold, 400 MHz | 41.27 / 40.93 | 45.8 | 5.24 | 13.23 | 0.165 |
+| ff_cold, 100 MHz | 56.33 / 48.30 | 58.2 | 5.87 | 16.36 | 0.006 |
+| ff_cold, 400 MHz | 52.66 / 43.31 | 58.6 | 5.55 | 20.87 | 0.006 |
+
+Against the CI run of commit 84514a0 (the first core; README's results of that landing): HR3
+39.27 dB and HR5 38.96 dB at worst (both at 100 MHz), image rejection 48.18 dB and gain 8.06 dB at
+worst. Offsets under 0.03 mV on every
+nominal run. CPU: about 20 CPU minutes a 400 MHz mixer run (168 periods) with eight at a time.
+- The mismatch run (8 fixed-seed samples, tt, 400 MHz, the same sign-off run): lowest HR 35.44 dB
+  (sample 6; row at least 28 dB), image rejection 49.8 to 62.5 dB, offsets on I -0.49 to 3.23 mV
+  and on Q -0.86 to 1.84 mV, drift_frac 0.005 to 0.030.
+- Beside it, one run each with the final fixture: start-up at ss_hot (run startup_ssh): settle_ns
+  760 (row at most 1000), the history nodes the slowest; agreement at ss_cold, 400 MHz (run
+  agree3_ssc400): transistors HR3 / HR5 41.00 / 40.64 dB, model 43.54 / 44.24 dB, hr3_err_db 2.54
+  (row at most 3), hr5_err_db 3.60, drift_frac 0.080.
+- When the session ended the sign-off was running the start-up, iip3 and agreement runs; the mode
+  EQ low runs, the model bench and the faults had not run.
