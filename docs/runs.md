@@ -592,5 +592,7 @@ nominal run. CPU: about 20 CPU minutes a 400 MHz mixer run (168 periods) with ei
   760 (row at most 1000), the history nodes the slowest; agreement at ss_cold, 400 MHz (run
   agree3_ssc400): transistors HR3 / HR5 41.00 / 40.64 dB, model 43.54 / 44.24 dB, hr3_err_db 2.54
   (row at most 3), hr5_err_db 3.60, drift_frac 0.080.
-- When the session ended the sign-off was running the start-up, iip3 and agreement runs; the mode
-  EQ low runs, the model bench and the faults had not run.
+- The start-up runs of the same sign-off: settle_ns 680 tt, 760 ss_hot, 750 ss_cold, 600 ff_cold
+  (row at most 1000).
+- When the session ended the sign-off was running the iip3 and agreement runs; the mode EQ low
+  runs, the model bench and the faults had not run.
