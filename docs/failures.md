@@ -271,3 +271,12 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
   from a copy: 27.7 / 27.5 dB) and C_D's couplings to C_B and C_S (removed: 29.6 / 29.4 dB). The
   rest is not found.
 - Fix: none yet; the row eqlow_hr stands in signoff/pending, with the switched trim (eq_trim).
+
+## The model's HR3 5 dB under the transistors at typical, 100 MHz (agreement, extracted; open)
+- Seen: the sign-off run of commit 9739f68, agreement at tt, 100 MHz: transistors HR3 / HR5 56.91 /
+  46.81 dB, model 51.93 / 62.62 dB: hr3_err_db 4.98 against the locked row's 3 dB; at ss_hot,
+  100 MHz 2.39 dB, at tt and ss_cold, 400 MHz 1.54 and 2.54 dB.
+- Cause: not found. With equal shares the residues at 100 MHz are 47 to 57 dB under the wanted,
+  where effects of the drawn side that the model does not carry (the plates' couplings to each
+  other and to S, which also hold image rejection near 58 dB) decide them.
+- Fix: none yet; the locked row is missed and is not on the pending list.

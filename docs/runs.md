@@ -594,5 +594,11 @@ nominal run. CPU: about 20 CPU minutes a 400 MHz mixer run (168 periods) with ei
   (row at most 3), hr5_err_db 3.60, drift_frac 0.080.
 - The start-up runs of the same sign-off: settle_ns 680 tt, 760 ss_hot, 750 ss_cold, 600 ff_cold
   (row at most 1000).
-- When the session ended the sign-off was running the iip3 and agreement runs; the mode EQ low
+- The agreement runs of the same sign-off that had finished: tt, 100 MHz: transistors HR3 / HR5
+  56.91 / 46.81 dB, model 51.93 / 62.62 dB, hr3_err_db 4.98 (the locked row, at most 3 dB:
+  missed), hr5_err_db 15.81, drift_frac 0.051; ss_hot, 100 MHz: 53.04 / 43.83 against 50.65 /
+  53.10 dB, hr3_err_db 2.39, hr5_err_db 9.28, drift_frac 0.078; tt, 400 MHz: hr3_err_db 1.54,
+  drift_frac 0.011. With equal shares the residues at 100 MHz sit 47 to 57 dB down, where the
+  model and the extracted transistors part; the cause is not found (docs/failures.md).
+- When the session ended the sign-off was running the remaining agreement runs; the mode EQ low
   runs, the model bench and the faults had not run.
