@@ -1,4 +1,4 @@
-* Whole-circuit fixture shared by the mixer and iip3 decks (included; signoff inlines it).
+* Whole-circuit fixture shared by the mixer, iip3 and agreement decks (included; signoff inlines it).
 * The deck sets .param fc and nw (window periods), and connects its EMF sources from the floating
 * centre ctr to emfp and emfn; the fixture holds the rest: supply, bias current, the source's 50 ohm
 * halves, the master clock, reset, the circuit, the output loads, the initial conditions, the
@@ -21,9 +21,10 @@
 * change over one window was still 13 to 110 uV with 24 periods at tt and ss_cold, 100 and
 * 400 MHz (the pairs decaying with about 2.1 periods at 100 MHz and 2.8 at 400 MHz, and a slower
 * part at the wanted's bin at 400 MHz), and with 40 periods at 100 MHz and 160 ns at 400 MHz
-* drift_frac read 0.064 (tt, 100 MHz) to 0.081 (ss_cold, 400 MHz) against the bar of 0.1: 48
-* periods and 200 ns keep a margin. measure.mixer's drift figure judges every window
-* and refuses one that still drifts.
+* drift_frac read 0.064 (tt, 100 MHz) to 0.081 (ss_cold, 400 MHz) against the bar of 0.1; 48
+* periods and 200 ns were chosen for a margin, but the sign-off run of commit 9739f68 then read
+* 0.165 and 0.20 at ss_cold and ss_hot, 400 MHz (signoff/pending, mixer_drift). measure.mixer
+* prints the drift figure of every window and the row mixer_drift judges it.
 .param npre=12
 .param tsettle=200n nsetmin=48
 .param nset={max(nsetmin, ceil(tsettle*fc-1e-6))}
