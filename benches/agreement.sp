@@ -9,7 +9,7 @@ agreement: short whole-circuit transient for the model's agreement, on the mixer
 * more). The window starts after the fixture's settling, set in time (benches/fixture_run.inc).
 * model.agreement writes the run folder's deck from this file, the
 * corner's header and netlist; measure.mixer reads agreement.raw and agreement.par as it reads the
-* mixer's files (drift figure and refusal included).
+* mixer's files (drift figure included; no row judges the agreement's drift yet).
 .param fc=400e6
 .param nw=56
 .param kw=4 k3=2 k5=-1

@@ -7,7 +7,7 @@ mixer: whole-circuit harmonic-rejecting downconversion, three tones, one coheren
 * sits on the highest bin, so IIR droop lowers HR, never raises it. The window of nw = 64 carrier
 * periods (the wanted at 0.0625 fc, under the equal-share IIR's corner of about 0.09 fc) starts
 * after the fixture's settling, set in time (benches/fixture_run.inc). measure.mixer reads
-* mixer.raw and mixer.par, and refuses a window that still drifts.
+* mixer.raw and mixer.par, and prints the window's drift figure (the row mixer_drift judges it).
 .param fc=400e6
 .param nw=64
 .param kw=4 k3=2 k5=-1

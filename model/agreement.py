@@ -6,7 +6,7 @@ At the corner and carrier that signoff gives (SIGNOFF_FC), it
      signoff's netlist: extracted in a sign-off) on the mixer's tone plan: the wanted at fc + kw
      bins, the 3rd-harmonic tone at 3 fc + k3 bins and the 5th at 5 fc + k5 bins (the plan checked
      by measure.tones), and reads it with measure.mixer's code (agreement.raw, agreement.par),
-     which also refuses a window that drifts;
+     which also prints the window's drift figure (no row judges it here yet);
   2. runs the model's block benches at the same corner (model.blocks) and evaluates the model at the
      same three tones and bins (model.predict.figures);
 and prints
