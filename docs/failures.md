@@ -270,13 +270,60 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
   shares want C_B about 2 % larger. Not the cause: the extraction's S-to-history couplings (removed
   from a copy: 27.7 / 27.5 dB) and C_D's couplings to C_B and C_S (removed: 29.6 / 29.4 dB). The
   rest is not found.
+- Also seen (ideal-phase runs, tt, 100 MHz, the recorded runs, "The agreement's missing
+  mechanism"): the extracted side reads 27.7 / 27.6 dB with ideal phases too, the schematic side
+  36.0 / 35.5 dB (the model: about 37 dB); the residues are a ratio error of about 3 % (C_S's share
+  too large against C_B's). With C_D's coupling to C_S removed from a copy 31.4 / 31.1 dB; every
+  coupling of C_D and X removed 29.6 / 29.4 dB. In mode EQ low C_D, X and DR float (X between 0.11
+  and 0.25 V, C_D within 0.215 to 0.248 V at typical), so the couplings act on a floating node
+  rather than one held by the share.
 - Fix: none yet; the row eqlow_hr stands in signoff/pending, with the switched trim (eq_trim).
 
 ## The model's HR3 5 dB under the transistors at typical, 100 MHz (agreement, extracted; open)
 - Seen: the sign-off run of commit 9739f68, agreement at tt, 100 MHz: transistors HR3 / HR5 56.91 /
-  46.81 dB, model 51.93 / 62.62 dB: hr3_err_db 4.98 against the locked row's 3 dB; at ss_hot,
-  100 MHz 2.39 dB, at tt and ss_cold, 400 MHz 1.54 and 2.54 dB.
-- Cause: not found. With equal shares the residues at 100 MHz are 47 to 57 dB under the wanted,
-  where effects of the drawn side that the model does not carry (the plates' couplings to each
-  other and to S, which also hold image rejection near 58 dB) decide them.
-- Fix: none yet; the locked row is missed and is not on the pending list.
+  46.81 dB, model 51.93 / 62.62 dB: hr3_err_db 4.98 against the locked row's 3 dB, and 3 of the
+  row's 8 values outside it. At the other corners (same run, and runs agr_* of the recorded runs,
+  "The agreement's missing mechanism"): ss_hot, 100 MHz 2.39 dB, tt and ss_cold, 400 MHz 1.54 and
+  2.54 dB. The transistors' HR5 is 4 to 16 dB under the model's at every corner read.
+- Where it is (ideal-phase runs, tt, 100 MHz, the recorded runs): the gap is in the drawn core
+  side, not the phase generator or the RF amplifier. With ideal phases the extracted side still
+  reads 57.1 / 47.7 dB (with an ideal 20 ohm source instead of the RF amplifier 56.8 / 47.0 dB);
+  the schematic side reads 47.8 / 47.3 dB, which the model on the schematic reproduces within
+  1.2 dB on every residue (its 1 % ratio error). The model's sensitivity to one plate is right:
+  2 fF added to cell 2's C_B (or C_S) on the extracted side moved the transistors' residues by
+  -52.6 dB (-53.0 dB), the model's by -53.1 dB (-53.2 dB), within 10 degrees. The transistors'
+  residue pattern (HR5 10 dB under HR3, I5 and Q5 in phase) cannot be made from per-plate weight
+  errors of any sensible size (a least-squares fit wants hundreds of fF): it is a share error that
+  grows with frequency.
+- Cause found: C_D's reset switch with the layout's coupling of C_B and C_S to C_D (about 3 fF
+  each per cell). While a cell tracks, its C_D sits on DR through XRD (side P's C_D to side N's
+  through two XRD in series); the current that the tracking plates drive through the coupling
+  flows through those switches and leaves a differential level on C_D, about j w R C, which C_D
+  holds at the sampling edge and shares onto C_S's node: a quadrature error of the S weights that
+  grows with n. Shown on the extracted side with ideal phases: XRD four times wider (28 fingers)
+  read HR3 / HR5 57.6 / 57.0 dB against 57.1 / 47.7 dB. The schematic has no such coupling.
+- Attempts on the model (the three recorded): (1) the agreement on the mixer's plan with C_D and
+  mode in the model (the design review, M3): tt, 100 MHz 4.98 dB. (2) The per-cell sampling
+  offsets read from the plates of an ideal-phase run (up to 2.5 ps) added to the model's skew:
+  the model's HR5 moved only to 56 to 62 dB (the same offsets appear on the schematic side, so they
+  are not the drawn side's), and a tracking memory term up to 3 % moved nothing. (3) C_D's level
+  while its cell tracks, measured in model_rfa's .ac (0.33 % of v(SP) - v(SN) at 500 MHz, 84
+  degrees), held by C_D at the sampling edge in model.sharing: hr3_err_db 0.70 at tt, 100 MHz,
+  1.37 at tt, 400 MHz, 1.91 at ss_hot, 100 MHz, but 9.99 at ss_cold, 400 MHz (2.54 without it),
+  and HR5 still 7 to 16 dB over the transistors: the on-state .ac value is about a third of what
+  the plates hold in the transient (0.86 % at 500 MHz, plate runs of the recorded runs), whose
+  turn-off the .ac does not see. Not kept.
+- Fix: none landed; the locked row stands on the pending list with these figures. The circuit fix
+  is a lower reset resistance (XRD wider; it loads the sampling lines) or C_D drawn away from C_B
+  and C_S (shielded), with the share totals re-trimmed (core_share) and the whole circuit re-run.
+
+## The ideal-phase bench cannot run the extracted side (core_ideal, tt, 100 MHz)
+- Seen: `signoff sim signoff/apus.toml core_ideal` with the extracted side stopped with "unknown
+  subckt ... apus_core_cell": the deck's `.if (rstep == 0)` inside its subcircuit does not choose
+  the product's side, and the ramp sides of benches/core_ideal_ramp.inc (built of apus_core_cell,
+  which only the schematic has) were taken.
+- Cause: ngspice's .if does not select instances inside a .subckt as the deck expected; with the
+  schematic the wrong branch ran unnoticed (rstep = 0 gives the same cells).
+- Fix: none in the deck yet; the runs recorded under "The agreement's missing mechanism" removed the
+  ramp subcircuit from their copies
+  of the deck. No row uses the bench.

@@ -602,3 +602,49 @@ nominal run. CPU: about 20 CPU minutes a 400 MHz mixer run (168 periods) with ei
   model and the extracted transistors part; the cause is not found (docs/failures.md).
 - When the session ended the sign-off was running the remaining agreement runs; the mode EQ low
   runs, the model bench and the faults had not run.
+
+## The agreement's missing mechanism (typical, 100 MHz, ideal phases, the drawn side extracted)
+
+The ideal-phase bench (benches/core_ideal.sp: apus_bias, apus_rfa, two core sides, apus_hist and
+four apus_obuf with eight ideal pulse phases, the mixer's tones) at tt, 100 MHz, nw = 64 after
+64 settling periods, from `signoff sim signoff/apus.toml core_ideal --corner tt --samples 0 --at
+fc=100e6 --at eq=1 --at nw=64 --at nset=64`, its deck copied with the ramp subcircuit removed (the
+bench cannot run the extracted side as it stands: Design failures met, "The ideal-phase bench cannot
+run the extracted side") and variants of the extracted netlist edited in the copy. Figures from
+measure.mixer; residues as the complex ratio of each residue to the wanted. About 2 CPU minutes a
+run (110 s of transient), up to eight at a time.
+
+| run | core side and change | hr3 / hr5 (dB) | ir (dB) |
+|---|---|---|---|
+| ci_eq1 | extracted, EQ high | 57.09 / 47.69 | 59.1 |
+| ci_eq0 | extracted, EQ low | 27.74 / 27.57 | 57.7 |
+| sch_eq1 | schematic, EQ high | 47.76 / 47.29 | 81.6 |
+| sch_eq0 | schematic, EQ low | 36.05 / 35.53 | 79.4 |
+| vH | extracted, ideal 20 ohm source for the RF amplifier | 56.84 / 47.01 | 59.0 |
+| vJ | schematic, ideal source | 47.58 / 47.21 | 90.5 |
+| vD | extracted, S-to-plate couplings removed | 58.38 / 47.87 | 58.9 |
+| vE | extracted, history-to-plate couplings removed | 58.07 / 47.80 | 59.1 |
+| vF | extracted, phase-line-to-plate couplings removed | 66.03 / 47.94 | 59.4 |
+| vG | extracted, C_D-to-C_B and C_D-to-C_S couplings removed | 33.98 / 34.12 | 59.0 |
+| vI | extracted, every coupling of the plates, C_D and X removed | 34.28 / 34.42 | 60.1 |
+| vA | extracted, EQ low, C_D-to-C_S couplings removed | 31.36 / 31.14 | 57.7 |
+| vB | extracted, EQ low, C_D-to-C_B and C_D-to-C_S removed | 29.65 / 29.45 | 57.6 |
+| vC | extracted, EQ low, every coupling of C_D and X removed | 29.63 / 29.43 | 57.7 |
+| vN | extracted, 2 fF added to cell 2's C_B (both sides) | 51.35 / 45.98 | |
+| vO | extracted, 2 fF added to cell 2's C_S (both sides) | 48.85 / 44.63 | |
+| vP | extracted, XRD 28 fingers (four times wider) | 57.61 / 57.04 | 60.2 |
+
+vG and vI change the share totals that the trim was set on, so their figures are ratio errors. vN
+and vO moved the residues by -52.6 / -53.0 dB, the model by -53.1 / -53.2 dB for the same change.
+Plate runs (vK: ideal source, vL: the RF amplifier; each plate of side P saved, read 0.2 of a period
+after its edge): C_B and C_S hold the model's B/S timing (C_S 0.9 ps later) and ratio; side P's
+C_D holds 0.86 % of the tracked level at 5 fc against 0.33 % in model_rfa's .ac.
+
+The model at the same corner from the sign-off run's block benches (the run folders' netlists),
+against the transistors (agreement runs, nw = 56): tt, 100 MHz 56.91 / 46.81 dB against 51.93 /
+62.62 dB as built, 56.21 / 57.73 dB with C_D's .ac level (not kept); tt, 400 MHz 47.81 / 42.85
+against 46.26 / 47.92 (49.18 / 49.46); ss_hot, 100 MHz 53.04 / 43.83 against 50.65 / 53.10 (54.95 /
+59.98); ss_cold, 400 MHz 41.00 / 40.64 against 43.54 / 44.24 (50.99 / 52.00). Agreement runs at
+ff_cold, 100 MHz and ss_hot, 400 MHz (runs agr_ff_cold_100, agr_ss_hot_400, `signoff sim
+signoff/apus.toml agreement --corner C --samples 0 --at fc=F`): transistors 55.97 / 47.91 dB and
+41.02 / 40.43 dB, drift_frac 0.012 and 0.60.
