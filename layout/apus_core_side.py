@@ -86,7 +86,7 @@ CU = 3.2           # unit cmim side
 # +1.2 % over); C_D's trim makes the share totals equal.
 TRIM_B = None      # C_B trim, beside the switches
 TRIM_S = None      # C_S trim, in the block's free slot at its inner edge
-TRIM_D = 1.80      # C_D trim, under C_D's strap
+TRIM_D = 1.15      # C_D trim, under C_D's strap (near the kit's smallest MIM: MIM.a 1.14 um, MIM.f 1.30 um2)
 TM1W = 1.64        # TopMetal1 strap (TM1.a)
 TM2W = 2.0         # TopMetal2 exit (TM2.a)
 NROW = 12                    # slot rows of the array (2 x 6)
@@ -110,7 +110,7 @@ XB_DROP = 5.0
 Y_RING = 35.0                 # the dummy ring's row, block-local (above C_D's lone unit)
 Y_T, Y_S, Y_E = 46.0, 48.5, 51.8   # transfer, sampling and mode-switch rows (active bottom)
 X_L, X_M, X_R, X_E = 0.6, 11.0, 16.0, 8.0   # TB/SB, TS/SS, TD/RD, ED origins
-H_T, H_S = 0.67, 1.5          # finger widths: transfer (and RD, ED), sampling
+H_T, H_S, H_R = 0.67, 1.5, 1.3   # finger widths: transfer (and ED), sampling, C_D's reset
 # Metal2 risers of a block (x): gates, history, S, DR, EQ, and the node X between TD and ED
 XG_TB, XG_SB, X_HB, X_S = 1.77, 2.79, 3.8, 9.0
 XG_SS, X_HS, XG_TS, XG_ED = 11.15, 11.7, 13.19, 14.27
@@ -224,7 +224,8 @@ def main():
     wire(blk, 'TopMetal1', XC[3], 7.5, XC[3], Y_DBAR, TM1W, plate_D)
     wire(blk, 'TopMetal1', XC[1] - TM1W / 2, Y_DBAR, XC[3] + TM1W / 2, Y_DBAR, TM1W)
     sq(blk, 'TopMetal1', XD_DROP, Y_DBAR, 1.9)
-    cap(blk, TRIM_D_XY[0], TRIM_D_XY[1], TRIM_D)
+    if TRIM_D is not None:
+        cap(blk, TRIM_D_XY[0], TRIM_D_XY[1], TRIM_D)
     if TRIM_S is not None:
         # the C_S trim in the free slot at the inner edge, joined to C_S's first unit
         cap(blk, TRIM_S_XY[0], TRIM_S_XY[1], TRIM_S)
@@ -296,10 +297,11 @@ def main():
     g = [nmos(X_L, Y_T, 8.04, 12, H_T, 2), nmos(X_M, Y_T, 3.35, 5, H_T, 4),
          nmos(X_R, Y_T, 4.69, 7, H_T, 0)]
     # sampling row: SB (18 um, 12 x 1.5) and SS (7.5 um, 5 x 1.5) with one S bar over both, and
-    # C_D's reset RD (4.69 um, 7 x 0.67), on the same phase
+    # C_D's reset RD (9.1 um, 7 x 1.3: its resistance sets the level that C_B's and C_S's
+    # coupling to C_D leaves on C_D at the sampling edge), on the same phase
     g += [nmos(X_L, Y_S, 18, 12, H_S, 4),
           nmos(X_M, Y_S, 7.5, 5, H_S, 0, ext_odd=(X_L + 0.58, odd_end(X_M, 5))),
-          nmos(X_R, Y_S, 4.69, 7, H_T, 4)]
+          nmos(X_R, Y_S, 9.1, 7, H_R, 4)]
     # mode row: ED (18.76 um, 28 x 0.67) from X (even strips) to HS (odd strips)
     g.append(nmos(X_E, Y_E, 18.76, 28, H_T, 12))
     want = [XG_TB, XG_TS, XG_TD, XG_SB, XG_SS, XG_RD, XG_ED]
@@ -320,7 +322,7 @@ def main():
     via12(blk, X_HB, Y_T + H_T + 0.85)
     via12(blk, X_HS, Y_T + H_T + 0.85)
     via12(blk, X_HS, Y_E + H_T + 0.85)
-    via12(blk, X_DR, Y_S + H_T + 0.85)
+    via12(blk, X_DR, Y_S + H_R + 0.85)
     via12(blk, X_X, Y_T + H_T + 0.85)
     via12(blk, X_X, Y_E - 0.35)
     wire(blk, 'Metal2', X_X, Y_T + H_T + 0.85, X_X, Y_E - 0.35, 0.3)
@@ -330,9 +332,9 @@ def main():
     s_blk.append(('Via1', 3))
     for x, y in ((X_HB, Y_T + H_T + 0.85), (X_HS, Y_T + H_T + 0.85),
                  (XG_TB, Y_T + H_T + 0.33), (XG_TS, Y_T + H_T + 0.33), (XG_TD, Y_T + H_T + 0.33),
-                 (XG_SB, Y_S + H_S + 0.33), (XG_SS, Y_S + H_S + 0.33), (XG_RD, Y_S + H_T + 0.33)):
+                 (XG_SB, Y_S + H_S + 0.33), (XG_SS, Y_S + H_S + 0.33), (XG_RD, Y_S + H_R + 0.33)):
         wire(blk, 'Metal2', x, y, x, Y_CH, 0.3)
-    wire(blk, 'Metal2', X_DR, Y_S + H_T + 0.85, X_DR, Y_DR, 0.3)
+    wire(blk, 'Metal2', X_DR, Y_S + H_R + 0.85, X_DR, Y_DR, 0.3)
     wire(blk, 'Metal2', XG_ED, Y_E + H_T + 0.33, XG_ED, Y_EQ, 0.3)
     # substrate tap stripe and its VSS stack down to a Metal5 strap into the sheet; the C_B trim's
     # bottom plate joins that strap

@@ -34,7 +34,11 @@ e_R = exp(-t_track / tau_reset) of their distance from it:
     r = Lr + e_R (d'_prev - Lr),   Lr = (C_D d'_prev + C_D~ d~'_prev) / (C_D + C_D~)
 
 with ~ the other side's C_D of the same cell and d'_prev the levels after their shares one period
-before. The held sample (tracking.py, injection.py, skew.py) is
+before. The drawn side couples C_B and C_S to C_D (about 3 fF each), and while the cell tracks the
+current through that coupling flows through the reset switches, so C_D also holds a part of the
+tracked signal when XRD opens with the sampling switch: r gains kap = d_track(f)/P_S(f) u (d_level;
+d_track from model_rfa), about j w R_XRD C_c, which grows with frequency: a share error of the S
+weights that lowers HR5 more than HR3. The held sample (tracking.py, injection.py, skew.py) is
 
     S = q [u + eps x'_prev],   u = (+-1/2) h_emf_s(f) P(f) (1 - eps exp(-j 2 pi f t_track))
                                    exp(j 2 pi f t_sample)
@@ -142,6 +146,30 @@ def plates(p, fc, draw=None, mode=EQ_HIGH):
     return pl
 
 
+def d_level(p, pl, f, u):
+    """kap (F, 32): the level that C_D holds at its cell's sampling edge beyond its reset level, for
+    the plates u (drive) at frequencies f; zero where a slot has no C_D. The drawn side couples C_B
+    and C_S to C_D; while the cell tracks, the coupled current flows through the two reset switches
+    (side P's C_D to side N's), so C_D holds p.d_track(f) of v(SP) - v(SN) (model_rfa) when XRD and
+    the sampling switch open on the same edge. Per plate that is d_track / P_S(f) of C_S's own
+    tracked level u (P_S: C_S's tracking pole, which u carries):
+
+        kap = d_track(f) / P_S(f) * u,   d_track interpolated on log f (real and imaginary parts)
+
+    With no coupling (the schematic) d_track is zero and so is kap."""
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    if not np.any(pl["c_d"] > 0):
+        return np.zeros((f.size, 32), complex)
+    lf = np.log(np.asarray(p.freq_hz, dtype=float))
+    dt = np.asarray(p.d_track, dtype=complex)
+    x = np.log(np.maximum(np.abs(f), 1e-300))
+    d = np.interp(x, lf, dt.real) + 1j * np.interp(x, lf, dt.imag)
+    d = np.where(f < 0, np.conj(d), d)[:, None]
+    pole = tracking.pole(pl["tau"][None, :], np.abs(f)[:, None])
+    pole = np.where(f[:, None] < 0, np.conj(pole), pole)
+    return np.where(pl["c_d"][None, :] > 0, d / pole * u, 0.0)
+
+
 def drive(p, pl, f, path=True):
     """u for every plate at frequencies f: shape (F, 32); path=False drives the plates' input
     v(SP) - v(SN) directly (for noise given there) instead of the EMF."""
@@ -155,11 +183,11 @@ def drive(p, pl, f, path=True):
 NU = 96          # unknowns: H[8i+m], x'[32+8i+m], d'[64+8i+m]
 
 
-def _system(pl, f, u, offset=False):
+def _system(pl, f, u, offset=False, kap=None):
     """Matrices (F, 96, 96) and right-hand sides (F, 96): unknowns H[8i+m], x'[32+8i+m] and
-    d'[64+8i+m], the module's equations with S = s_in + q eps x'/z and r = (alpha d' + beta d~')/z
-    put in (alpha, beta from the reset: alpha = (1 - e_R) w + e_R, beta = (1 - e_R)(1 - w),
-    w = C_D / (C_D + C_D~))."""
+    d'[64+8i+m], the module's equations with S = s_in + q eps x'/z and
+    r = (alpha d' + beta d~')/z + kap put in (alpha, beta from the reset: alpha = (1 - e_R) w + e_R,
+    beta = (1 - e_R)(1 - w), w = C_D / (C_D + C_D~); kap from d_level, zero if None)."""
     fc = pl["fc"]
     nf = f.size
     g, eps, q = pl["g"], pl["eps"], pl["q"]
@@ -169,6 +197,8 @@ def _system(pl, f, u, offset=False):
     A = np.zeros((nf, NU, NU), complex)
     b = np.zeros((nf, NU), complex)
     s_in = q[None, :] * u if not offset else np.broadcast_to(pl["off"], (nf, 32)).astype(complex)
+    if kap is None:
+        kap = np.zeros((nf, 32), complex)
     for j in range(32):
         i, m = divmod(j, NSLOTS)
         prev = 8 * i + (m - 1) % NSLOTS
@@ -191,7 +221,7 @@ def _system(pl, f, u, offset=False):
             if c_d[j] > 0:
                 A[:, row, 64 + j] -= cR * alpha * zi
                 A[:, row, 64 + partner[j]] -= cR * beta * zi
-            b[:, row] = cS * s_in[:, j]
+            b[:, row] = cS * s_in[:, j] + cR * kap[:, j]
     return A, b
 
 
@@ -201,7 +231,8 @@ def levels(p, pl, f, path=True):
     out = []
     for lo in range(0, f.size, CHUNK):              # bounded memory: CHUNK systems at a time
         fs = f[lo:lo + CHUNK]
-        A, b = _system(pl, fs, drive(p, pl, fs, path))
+        u = drive(p, pl, fs, path)
+        A, b = _system(pl, fs, u, kap=d_level(p, pl, fs, u))
         out.append(np.linalg.solve(A, b[..., None])[..., 0][:, :32])
     return np.concatenate(out).reshape(f.size, 4, NSLOTS)
 

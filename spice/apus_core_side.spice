@@ -80,17 +80,25 @@ XD3 D VSS cap_cmim w=3.2u l=3.2u
 XD4 D VSS cap_cmim w=3.2u l=3.2u
 XD5 D VSS cap_cmim w=3.2u l=3.2u
 XD6 D VSS cap_cmim w=3.2u l=3.2u
-* C_D trim: C_B's plate carries the 12 sampling fingers' diffusion and C_S's the 5, C_D none, so
-* 7 units leave C_S + C_D about 4.4 % under C_B (core_ratio, schematic, tt: 207.5 against 217.1 fF).
-* Sized on the extracted side (its wiring included): 1.8u x 1.8u (5.1 fF) puts every cell's share
-* totals within 0.46 % of equal at tt, ss_hot, ss_cold and ff_cold (core_ratio, extracted side)
-XDT D VSS cap_cmim w=1.8u l=1.8u
-* reset of C_D while the cell tracks: 7 transfer fingers (4.69 um, about 450 ohm at ss_cold);
-* the P/N pair resets through two in series, time constant about 60 ps against the 280 ps slot at
-* 400 MHz. What is left (about 1 %) is one share's echo of the same node a period before, some
-* 4e-4 of the node: negligible against the 1/300 that 50 dB of HR needs. On LS, the sampling
-* line: every phase line carries one cell's reset, so each is loaded alike.
-XRD D LS DR VSS sg13_lv_nmos w=4.69u l=0.13u ng=7
+* C_D trim: 1.15u x 1.15u (about 2.2 fF, near the kit's smallest MIM). core_ratio reads C_D as the
+* charge it brings per volt of its reset level, which includes the reset switch's channel charge
+* (half of it lands on C_D as XRD opens, and it moves with DR's level): with XRD at 9.1 um that
+* part is about 2 % of C_B and moves with the corner (1.3 % between ff_cold and ss_cold), where
+* 7 x 0.67 um needed a 1.8u x 1.8u trim. With this trim every cell's share totals are within 1 %
+* of equal at tt, ss_hot, ss_cold and ff_cold (core_ratio, extracted side)
+XDT D VSS cap_cmim w=1.15u l=1.15u
+* reset of C_D while the cell tracks: 7 fingers of 1.3 um (9.1 um, about 230 ohm at ss_cold). The
+* drawn side couples C_B and C_S to C_D (about 3 fF each); while the cell tracks, the current that
+* this coupling carries flows through the P/N pair's two resets in series and leaves a
+* differential level on C_D, about j w R C, which C_D holds at the sampling edge and shares onto
+* C_S's node: a share error of the S weights that grows with frequency. With 7 x 0.67 um the
+* transistors' HR5 was 47.7 dB at typical, 100 MHz, ideal phases, and 57.0 dB with four times that
+* width (Design failures met, "The model's HR3 5 dB under the transistors"); 9.1 um, in the old
+* footprint, is 1.9 times the width, as much as the share totals allow with no C_D trim (below).
+* The pair's reset time constant falls to about 30 ps; what is left of the last share is one
+* share's echo of the same node, negligible. On LS, the sampling line: every phase line carries
+* one cell's reset, so each is loaded alike (about 51 um of gate a side a line).
+XRD D LS DR VSS sg13_lv_nmos w=9.1u l=0.13u ng=7
 * share of C_D onto HS: the transfer unit scaled to 7 units (7 x 0.67 um, the same R x C as C_B's
 * and C_S's transfer switches), in series with the mode switch XED. XED is static (gate EQ), so
 * its width loads no phase line: 28 fingers, a quarter of XTD's resistance, so C_D's path is

@@ -70,15 +70,15 @@ def test_corner_cmim_value_scales_the_sigma():
 
 
 def test_share_capacitor_draws_its_units():
-    """C_D (7 units and the 1.8 um trim of the core cell's net D) draws each instance's mismatch:
+    """C_D (7 units and the 1.15 um trim of the core cell's net D) draws each instance's mismatch:
     its spread is the root sum of 7 unit sigmas and the trim's, to 8 % over 1500 draws; a core
     without C_D (zero) draws nothing there."""
     u = pop.cmim_instances()
-    assert sorted(u["D"]) == sorted([(3.2, 3.2)] * 7 + [(1.8, 1.8)])
+    assert sorted(u["D"]) == sorted([(3.2, 3.2)] * 7 + [(1.15, 1.15)])
     p = ideal(d=7)
     d = pop.draws(p, 1500, seed=12)
     dev = np.array([x["c_plate"][("N", 6, "D")] - p.c_plate[("N", 6, "D")] for x in d])
-    want = np.sqrt(7 * pop.cmim_sigma_f(3.2, 3.2) ** 2 + pop.cmim_sigma_f(1.8, 1.8) ** 2)
+    want = np.sqrt(7 * pop.cmim_sigma_f(3.2, 3.2) ** 2 + pop.cmim_sigma_f(1.15, 1.15) ** 2)
     assert np.std(dev) == pytest.approx(want, rel=0.08)
     d0 = pop.draws(ideal(d=0), 3, seed=12)
     assert all(x["c_plate"][("P", 1, "D")] == 0.0 for x in d0)

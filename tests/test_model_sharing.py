@@ -253,7 +253,8 @@ def test_mode_high_refuses_params_without_share_capacitors():
         predict.figures(ideal(), FC, 1e7, 1e7, 1e7, mode="EQ")
 
 
-def test_equal_share_steady_state_matches_a_time_step_run():
+@pytest.mark.parametrize("coupled", [False, True])
+def test_equal_share_steady_state_matches_a_time_step_run(coupled):
     """Mode EQ high with memory, incomplete shares (C_S, C_D, C_B each its own tau), an
     incomplete reset, unequal C_D on the two sides, skew and injection gain: the solved levels
     equal the module's equations run slot by slot from rest, read after settling. Within a slot
@@ -265,11 +266,15 @@ def test_equal_share_steady_state_matches_a_time_step_run():
               inj_gain={"B": 0.02, "S": -0.01})
     p.c_plate = {k: v * (1 + 0.03 * rng.standard_normal()) for k, v in p.c_plate.items()}
     p.c_hist = {k: v * (1 + 0.02 * rng.standard_normal()) for k, v in p.c_hist.items()}
+    if coupled:                     # C_D also holds a part of the tracked signal (d_track)
+        p.d_track = (0.004 + 0.02j) * p.freq_hz / 1e9
     f = 1.03 * FC
     pl = sharing.plates(p, FC)
     assert 0.05 < pl["e_r"] < 0.2 and np.all(pl["g_d"][pl["cap"] == "S"] < 0.95)
     want = sharing.levels(p, pl, [f])[0].reshape(32)
     u = sharing.drive(p, pl, [f])[0]
+    kap = sharing.d_level(p, pl, [f], sharing.drive(p, pl, [f]))[0]
+    assert np.any(kap != 0) == coupled
     e_r, part = pl["e_r"], pl["partner"]
     h = np.zeros(4, complex)
     xp = np.zeros(32, complex)
@@ -288,7 +293,7 @@ def test_equal_share_steady_state_matches_a_time_step_run():
             for i, j in enumerate(js):
                 s = pl["q"][j] * (u[j] * z + pl["eps"][j] * xp[j])
                 cp, cd, cx = pl["c_p"][j], pl["c_d"][j], pl["c_x"][j]
-                rr = r.get(j, 0.0)
+                rr = r.get(j, 0.0) + kap[j] * z                 # the held part of C_D
                 lv = (cp * s + cd * rr + cx * h[i]) / (cp + cd + cx)
                 ep, ed = 1 - pl["g"][j], 1 - pl["g_d"][j]
                 h[i] = h[i] + (cp * (1 - ep) * (s - lv) + cd * (1 - ed) * (rr - lv)) / cx
@@ -297,3 +302,44 @@ def test_equal_share_steady_state_matches_a_time_step_run():
                     dp[j] = lv + ed * (rr - lv)
                 if n == periods - 1:
                     assert h[i] / z == pytest.approx(want[j], rel=1e-6, abs=1e-9)
+
+
+def test_d_level_is_d_track_of_the_s_plates_tracked_level():
+    """C_D holds d_track of v(SP) - v(SN): with tracking pole P_S, d_track / P_S of C_S's own
+    tracked level u (its sign and sample time with it); zero on C_B's slots and with no
+    C_D; the conjugate for a negative frequency."""
+    d = 0.01 - 0.03j
+    p = ideal(d=7, tau_track_s={"B": 30e-12, "S": 20e-12})
+    p.d_track = np.full(p.freq_hz.size, d)
+    pl = sharing.plates(p, FC)
+    f = np.array([1.1e9, -1.1e9])
+    u = sharing.drive(p, pl, f)
+    kap = sharing.d_level(p, pl, f, u)
+    s = pl["cap"] == "S"
+    pole = tracking.pole(20e-12, 1.1e9)
+    assert kap[0, s] == pytest.approx(d / pole * u[0, s], rel=1e-9)
+    assert kap[1, s] == pytest.approx(np.conj(d / pole) * u[1, s], rel=1e-9)
+    assert np.all(kap[:, ~s] == 0)
+    q = ideal(d=0)
+    q.d_track = np.full(q.freq_hz.size, d)
+    plq = sharing.plates(q, FC)
+    assert np.all(sharing.d_level(q, plq, f, sharing.drive(q, plq, f)) == 0)
+
+
+def test_coupling_onto_c_d_lowers_hr5_more_than_hr3():
+    """A quadrature d_track growing with frequency (j w tau_c, as the reset switches and the
+    coupling give) is a share error of the S weights that grows with n: HR5 falls below HR3; with
+    tau_c doubled the 5th residue rises by about 6 dB; with d_track = 0 both stay at the exact
+    weights' limit (ideal caps in the ratio 1 + sqrt 2)."""
+    cu = CU
+    def run(tau_c):
+        p = ideal(d=7)
+        p.c_plate = {k: {"B": (1 + 2 ** 0.5) * 5, "S": 5, "D": 2 ** 0.5 * 5}[k[2]] * cu
+                     for k in p.c_plate}
+        p.d_track = 2j * np.pi * p.freq_hz * tau_c
+        return predict.figures(p, 100e6, 100e6 * 4 / 64, 100e6 * 2 / 64, -100e6 / 64)
+    base = run(0.0)
+    assert base["hr3_db"] > 120 and base["hr5_db"] > 120
+    one, two = run(1e-12), run(2e-12)
+    assert one["hr5_db"] < one["hr3_db"] - 3
+    assert one["hr5_db"] - two["hr5_db"] == pytest.approx(6.02, abs=0.3)

@@ -279,7 +279,7 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
   rather than one held by the share.
 - Fix: none yet; the row eqlow_hr stands in signoff/pending, with the switched trim (eq_trim).
 
-## The model's HR3 5 dB under the transistors at typical, 100 MHz (agreement, extracted; open)
+## The model's HR3 5 dB under the transistors at typical, 100 MHz (agreement, extracted)
 - Seen: the sign-off run of commit 9739f68, agreement at tt, 100 MHz: transistors HR3 / HR5 56.91 /
   46.81 dB, model 51.93 / 62.62 dB: hr3_err_db 4.98 against the locked row's 3 dB, and 3 of the
   row's 8 values outside it. At the other corners (same run, and runs agr_* of the recorded runs,
@@ -312,10 +312,29 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
   1.37 at tt, 400 MHz, 1.91 at ss_hot, 100 MHz, but 9.99 at ss_cold, 400 MHz (2.54 without it),
   and HR5 still 7 to 16 dB over the transistors: the on-state .ac value is about a third of what
   the plates hold in the transient (0.86 % at 500 MHz, plate runs of the recorded runs), whose
-  turn-off the .ac does not see. Not kept.
-- Fix: none landed; the locked row stands on the pending list with these figures. The circuit fix
-  is a lower reset resistance (XRD wider; it loads the sampling lines) or C_D drawn away from C_B
-  and C_S (shielded), with the share totals re-trimmed (core_share) and the whole circuit re-run.
+  turn-off the .ac does not see. Not kept on the 7 x 0.67 um switch.
+- Fix: in the circuit, and the model given the mechanism. XRD 9.1 um (7 x 1.3 um, 1.9 times the
+  width, in its old footprint), the C_D trim re-sized (1.15u x 1.15u): C_D's .ac level halves
+  (0.17 % at 500 MHz), the transistors' HR at 400 MHz rises by 2.4 to 5.2 dB, and at tt, 400 MHz
+  the model without the mechanism now reads 6.1 dB under the transistors (its C_S tracking lag,
+  0.9 ps, is no longer offset by C_D's lead). With attempt (3) kept on the new switch (model_rfa's
+  rd, model.sharing.d_level): hr3_err_db 0.49 / 1.89 at tt, 0.36 / 2.94 at ss_hot, 2.95 / 2.62
+  at ss_cold and 0.14 / 0.04 at ff_cold, 100 / 400 MHz: the row met at every corner and band edge,
+  with little margin at the slow corners (without the level: 2.81 / 6.12, 3.03 / 0.62, 0.75 / 0.27,
+  2.47 / 5.49). HR5 is still 0 to 11 dB over the transistors' (the .ac level is the on-state one;
+  the transient holds more). Figures in the recorded runs, "The reset switch widened".
+
+## Wider reset switches moved the share totals by 3 to 5 % (core_ratio, extracted side, 4 corners)
+- Seen: XRD at 18 um (12 x 1.5 um) read core_share 3.0 to 5.5 % with the 1.8u trim; with no trim,
+  10.5 um read 0.31 to 1.06 %, 9.8 um -1.21 to +0.27 %, 9.1 um -1.34 to -0.00 % (ff_cold lowest,
+  ss_cold highest).
+- Cause: core_ratio reads C_D as the charge it brings per volt of its reset level (DR); half of the
+  reset switch's channel charge lands on C_D as it opens, and that charge moves with DR's level, so
+  it reads as capacitance, in proportion to XRD's width and with the corner's overdrive (1.3 %
+  between ff_cold and ss_cold at 9.1 um against 0.24 % at 4.69 um).
+- Fix: 9.1 um with a 1.15u x 1.15u C_D trim (the kit's smallest MIM area is 1.30 um2, MIM.f;
+  1.14u failed it): core_share -0.46 to +0.92 %, core_ratio 0.10 to 0.14 % at the four corners.
+  The row's margin is small at ss_cold (0.92 % against 1 %).
 
 ## The ideal-phase bench cannot run the extracted side (core_ideal, tt, 100 MHz)
 - Seen: `signoff sim signoff/apus.toml core_ideal` with the extracted side stopped with "unknown

@@ -64,7 +64,7 @@ clock's duty and skew correction) are not built yet.
 |---|---|---|---|
 | M1 | the core's time-varying charge sharing holds HR near 40 dB at 100 MHz whatever the trim | equal shares: a share capacitor C_D per cell (7 units and a trim), reset while the cell tracks through DR (side P's and side N's C_D of a cell shorted: no load on VCM), shared with C_S onto C_S's history node (spice/apus_core_side.spice); mode pin EQ; the core's own rows core_ratio (C_B/C_S against 1 + sqrt 2) and core_share ((C_S + C_D)/C_B - 1, at most 1 %), extracted side alone, every corner (signoff/apus_core.toml); the planted fault layout_cd_share_on_hb (C_D's share switch on C_B's history node), caught by core_share; HR on the extracted core at every corner and band edge (the CI run) | built; the core's rows met at every corner (core_ratio 0.079 to 0.198 %, core_share 0.213 to 0.453 %; the fault reads 55.9 to 56.4 %). Mode EQ high, extracted, the CI run: HR3 / HR5 56.86 / 47.28 dB at tt, 100 MHz, 48.12 / 43.56 at tt, 400 MHz; worst 41.27 / 40.15 dB at ss_cold and ss_hot, 400 MHz, and HR5 44.2 to 48.3 dB at 100 MHz at every corner, against 38.96 to 41.81 dB for the first core (CI run of commit 84514a0). The aim of 45 dB at every corner and band edge is not reached at 400 MHz (HR5 40.2 to 43.6 dB) nor for HR5 at ss_hot and ss_cold, 100 MHz (44.2, 44.9 dB). Schematic core at tt: 54.8 / 55.4 dB at 100 MHz. Mode EQ low, extracted: 27.7 / 27.5 dB at tt, 100 MHz (row missed, pending), gain 7.7 dB |
 | M2 | the 400 MHz HR figures were not a steady state | the settling found at each run (benches/fixture_run.inc): the start level of the history nodes, plates and DR from two short pre-runs, then at least 48 periods and 200 ns; measure.mixer's drift figure (the per-period means one window apart, every coherent tone cancelling) refuses a window whose drift exceeds a tenth of the smaller residue (tests/test_measure_mixer.py: a known drift in both orders, just under and just over the bar, a decay, noise); `make settling` (twice the settling) against the sign-off's runs | the start level and settling built; the drift is printed and judged by the row mixer_drift (at most 0.1): met at tt and ff_cold, both band edges, and at 100 MHz at every corner (0.006 to 0.071), missed at ss_cold and ss_hot, 400 MHz (0.165, 0.200; pending). The measure's tests pass. `make settling` (twice the settling) is not run for the final fixture (pending, settling_2n) |
-| M3 | the agreement bench sat where model and transistors agree, and checked HR3 only | benches/agreement.sp on the mixer's plan (wanted fc + 4, 3rd 3 fc + 2, 5th 5 fc - 1 bins of fc/56, three tones), read with measure.mixer (drift refusal included); model.agreement prints hr5_err_db beside hr3_err_db (the row stays on HR3); every corner and band edge in the CI run | built; at ss_cold, 400 MHz with the final settling (run agree3_ssc400): transistors HR3 / HR5 41.00 / 40.64 dB, model 43.54 / 44.24 dB, hr3_err_db 2.54, hr5_err_db 3.60, drift_frac 0.080; at ss_hot, 400 MHz with 160 ns (run agree_ssh400): 41.25 / 40.76 against 43.27 / 43.70 dB, hr3_err_db 2.02, hr5_err_db 2.94 (the row: at most 3 dB on HR3). The other corners and band edges are in the sign-off run, which had not finished when these docs were written. The model reads 2 to 3.6 dB above the transistors at the slow corners at 400 MHz |
+| M3 | the agreement bench sat where model and transistors agree, and checked HR3 only | benches/agreement.sp on the mixer's plan (wanted fc + 4, 3rd 3 fc + 2, 5th 5 fc - 1 bins of fc/56, three tones), read with measure.mixer (its drift printed; no row judges the agreement's drift yet); model.agreement prints hr5_err_db beside hr3_err_db (the row stays on HR3); every corner and band edge in the CI run | built. On the equal-share core the row was missed at tt, 100 MHz (4.98 dB, the CI run of commit 9739f68): the drawn side's coupling of C_B and C_S to C_D, through C_D's reset switches, leaves a quadrature level on C_D that the model lacked (Design failures met, "The model's HR3 5 dB under the transistors"); with XRD widened and that level in the model (model_rfa's rd), hr3_err_db 0.04 to 2.95 dB at every corner and band edge (tt 0.49 / 1.89, ss_hot 0.36 / 2.94, ss_cold 2.95 / 2.62, ff_cold 0.14 / 0.04 at 100 / 400 MHz: the recorded runs, "The reset switch widened"), HR5 still 0 to 11 dB over the transistors'. Before that: at ss_cold, 400 MHz with the final settling (run agree3_ssc400): transistors HR3 / HR5 41.00 / 40.64 dB, model 43.54 / 44.24 dB, hr3_err_db 2.54, hr5_err_db 3.60, drift_frac 0.080; at ss_hot, 400 MHz with 160 ns (run agree_ssh400): 41.25 / 40.76 against 43.27 / 43.70 dB, hr3_err_db 2.02, hr5_err_db 2.94 (the row: at most 3 dB on HR3). The other corners and band edges are in the sign-off run, which had not finished when these docs were written. The model reads 2 to 3.6 dB above the transistors at the slow corners at 400 MHz |
 | M4 | the history tracks coupled HIN to HQP, image rejection 48 dB extracted | layout/apus_core_side.py: I+, I-, a VSS shield, the Q pair swapped between the array's halves; layout/iq_coupling.py prints C(I+,Q+) + C(I-,Q-) - C(I+,Q-) - C(I-,Q+) from the extraction on every `make extract` (tests/test_layout_iq_coupling.py); image rejection on the extracted core at every corner (the CI run) | the history tracks' differential term is 0.0002 fF (it was about -12.9 fF); image rejection 57.1 to 59.0 dB at 100 MHz and at tt and ff_cold, 400 MHz, 45.4 and 45.8 dB at ss_hot and ss_cold, 400 MHz, against 48.2 dB before and the aim of 65 dB: the coupling that sets it now is not found (removing C_D's couplings to C_B and C_S from a copy left 58.8 dB at tt, 100 MHz; pending, iq_coupling_extracted) |
 | M5 | the model's mismatch population misses the transistors' spread | not built yet (the next step: skew and injection sigmas from mismatch runs of the blocks) | not built yet |
 | M6 | the clock requirement is beyond what a clock tree delivers | not built yet (the next step: the duty and skew correction loop) | not built yet |

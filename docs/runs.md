@@ -648,3 +648,43 @@ against 46.26 / 47.92 (49.18 / 49.46); ss_hot, 100 MHz 53.04 / 43.83 against 50.
 ff_cold, 100 MHz and ss_hot, 400 MHz (runs agr_ff_cold_100, agr_ss_hot_400, `signoff sim
 signoff/apus.toml agreement --corner C --samples 0 --at fc=F`): transistors 55.97 / 47.91 dB and
 41.02 / 40.43 dB, drift_frac 0.012 and 0.60.
+
+## The reset switch widened (XRD 9.1 um, C_D trim 1.15u; the drawn side extracted)
+
+`make extract`, then `signoff run signoff/apus_core.toml` (DRC, LVS, the core's rows at tt, ss_hot,
+ss_cold and ff_cold, both planted layout faults caught): SIGNOFF PASS. core_ratio's largest cell
+error 0.105 / 0.124 / 0.097 / 0.135 % and core_share's 0.49 / 0.85 / 0.92 / 0.46 % at tt / ss_hot /
+ss_cold / ff_cold (limits 0.38 and 1 %); 7 minutes wall, 29 CPU minutes. The widths tried on the
+way (share totals, same four corners): 18 um with the 1.8u trim 3.0 to 5.5 %; 10.5 um with no trim
+up to 1.06 % (ff_cold); 9.8 um -1.21 to +0.27 %; 9.1 um -1.34 to 0.00 %; 9.1 um with a 1.14u trim
+passed the rows and failed DRC (MIM.f, 1.2996 um2 against 1.30).
+
+Whole circuit (`signoff sim signoff/apus.toml mixer --corner C --samples 0 --at fc=F --at eq=1` and
+`... agreement ...`; the model's figures printed by the agreement bench are the model without C_D's
+held level; the last column is the model with it, from the same run folders' block benches):
+
+| run | corner, fc | hr3 / hr5 (dB) | before (CI run of commit 9739f68) | ir (dB) | drift_frac |
+|---|---|---|---|---|---|
+| mix_tt | tt, 100 MHz | 55.27 / 51.05 | 56.86 / 47.28 | 58.7 | 0.044 |
+| mix_tt | tt, 400 MHz | 52.82 / 48.75 | 48.12 / 43.56 | 57.6 | 0.043 |
+| mix_ssh | ss_hot, 400 MHz | 44.33 / 42.59 | 41.62 / 40.15 | 45.2 | 0.166 |
+
+| run | corner, fc | transistors hr3 / hr5 | model as built | hr3_err | model with C_D's level | hr3_err |
+|---|---|---|---|---|---|---|
+| agr_tt | tt, 100 MHz | 54.88 / 50.55 | 52.07 / 62.16 | 2.81 | 54.38 / 66.09 | 0.49 |
+| agr_tt | tt, 400 MHz | 52.53 / 48.62 | 46.42 / 47.87 | 6.12 | 50.64 / 55.30 | 1.89 |
+| agr_ssc | ss_cold, 100 MHz | 49.91 / 51.02 | 50.66 / 53.62 | 0.75 | 52.86 / 59.96 | 2.95 |
+| agr_ssc | ss_cold, 400 MHz | 43.83 / 43.31 | 43.57 / 44.22 | 0.27 | 46.45 / 48.04 | 2.62 |
+| agr_ss_hot | ss_hot, 100 MHz | 53.56 / 49.37 | 50.53 / 53.32 | 3.03 | 53.21 / 60.92 | 0.36 |
+| agr_ss_hot | ss_hot, 400 MHz | 43.99 / 42.35 | 43.37 / 43.74 | 0.62 | 46.94 / 48.41 | 2.94 |
+| agr_ff_cold | ff_cold, 100 MHz | 54.41 / 50.85 | 51.94 / 66.34 | 2.47 | 54.27 / 57.46 | 0.14 |
+| agr_ff_cold | ff_cold, 400 MHz | 53.09 / 47.00 | 47.60 / 51.52 | 5.49 | 53.13 / 53.03 | 0.04 |
+
+At ss_hot and ff_cold the agreement bench's own model step stopped (its deck and model code changed
+while the runs went); the transistors' figures are measure.mixer's on the runs' agreement.raw, the
+model's from the same run folders' netlists with the block benches run again. drift_frac of the
+agreement runs: 0.039 / 0.118 (tt), 0.144 / 0.050 (ss_cold), 0.065 / 0.412 (ss_hot), 0.024 /
+0.049 (ff_cold), 100 / 400 MHz.
+
+Power at tt, 400 MHz 17.07 mW (17.04 before). CPU: about 20 CPU minutes a whole-circuit run, six
+at a time.
