@@ -688,3 +688,30 @@ agreement runs: 0.039 / 0.118 (tt), 0.144 / 0.050 (ss_cold), 0.065 / 0.412 (ss_h
 
 Power at tt, 400 MHz 17.07 mW (17.04 before). CPU: about 20 CPU minutes a whole-circuit run, six
 at a time.
+
+## CI run of commit f589fee on a clean clone (the reset switch widened)
+
+`bash .ci/run` on a clean clone with an empty HOME: `make test` (390 passed), `make extract`,
+`signoff run signoff/apus_core.toml` (SIGNOFF PASS: DRC, LVS, core_ratio 0.097 to 0.135 %,
+core_share 0.46 to 0.92 %, both planted layout faults caught; about 8 minutes), then `signoff run
+signoff/apus.toml`: SIGNOFF OPEN, 21 of 23 rows met, the two missed on the pending list (eqlow_hr,
+mixer_drift); the three planted faults caught (140 s). No lock was compared in the clone (it has no
+../shared). Wall time 107 min 37 s; the whole circuit's spec group 5793 s.
+
+Mixer, mode EQ high, hr3 / hr5 (dB), ir (dB), gain (dB), drift_frac:
+
+| corner | 100 MHz | 400 MHz |
+|---|---|---|
+| tt | 55.27 / 51.05, 58.7, 5.98, 0.04 | 52.82 / 48.75, 57.6, 5.49, 0.04 |
+| ss_hot | 54.32 / 49.76, 59.1, 5.77, 0.18 | 44.33 / 42.59, 45.2, 4.67, 0.17 |
+| ss_cold | 50.02 / 51.51, 56.9, 6.26, 0.09 | 44.02 / 43.79, 45.7, 5.17, 0.13 |
+| ff_cold | 54.71 / 51.32, 58.5, 5.86, 0.06 | 53.19 / 47.44, 58.5, 5.54, 0.01 |
+
+Before (CI run of commit 9739f68, XRD 4.69 um): tt 56.86 / 47.28 and 48.12 / 43.56, ss_hot 53.47 /
+44.23 and 41.62 / 40.15, ss_cold 52.60 / 44.89 and 41.27 / 40.93, ff_cold 56.33 / 48.30 and 52.66 /
+43.31 dB at 100 and 400 MHz. Mode EQ low at tt: 27.71 / 27.55 dB (100 MHz) and 29.40 / 32.08 dB
+(400 MHz), gain 7.73 / 7.23 dB. Mismatch run (tt, 400 MHz, 8 samples): lowest HR 36.42 dB (sample 4),
+offset sigma 1.07 / 0.87 mV. Power at tt, 400 MHz 17.07 mW. Start-up 600 to 760 ns. Model: NF 7.13 dB
+at tt (6.50 to 7.31 dB over the corners), hr_pop_mean 46.56 to 50.58 dB (the stretch row, 45 dB,
+met). Agreement hr3_err_db (dB): tt 0.49 / 1.89, ss_hot 0.36 / 2.94, ss_cold 2.95 / 2.62, ff_cold
+0.14 / 0.04 at 100 / 400 MHz; the agreement's drift_frac 0.02 to 0.41.
