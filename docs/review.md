@@ -68,4 +68,4 @@ clock's duty and skew correction) are not built yet.
 | M4 | the history tracks coupled HIN to HQP, image rejection 48 dB extracted | layout/apus_core_side.py: I+, I-, a VSS shield, the Q pair swapped between the array's halves; layout/iq_coupling.py prints C(I+,Q+) + C(I-,Q-) - C(I+,Q-) - C(I-,Q+) from the extraction on every `make extract` (tests/test_layout_iq_coupling.py); image rejection on the extracted core at every corner (the CI run) | the history tracks' differential term is 0.0002 fF (it was about -12.9 fF); image rejection 57.1 to 59.0 dB at 100 MHz and at tt and ff_cold, 400 MHz, 45.4 and 45.8 dB at ss_hot and ss_cold, 400 MHz, against 48.2 dB before and the aim of 65 dB: the coupling that sets it now is not found (removing C_D's couplings to C_B and C_S from a copy left 58.8 dB at tt, 100 MHz; pending, iq_coupling_extracted) |
 | M5 | the model's mismatch population misses the transistors' spread | not built yet (the next step: skew and injection sigmas from mismatch runs of the blocks) | not built yet |
 | M6 | the clock requirement is beyond what a clock tree delivers | not built yet (the next step: the duty and skew correction loop) | not built yet |
-| M7 | CPU is device evaluation; CI close to 60 minutes | the window cut to 64 periods (the wanted at 0.0625 fc, under the equal-share IIR's corner), the start-up run cut to 1.2 us; docs/runs.md records the CI's wall time and CPU per group | not met: the pre-runs and the longer settling cost more than the shorter window saves; the CI run took about 90 minutes (pending, ci_time) |
+| M7 | CPU is device evaluation; CI close to 60 minutes | the window cut to 64 periods (the wanted at 0.0625 fc, under the equal-share IIR's corner), the start-up run cut to 1.2 us; docs/runs.md records the CI's wall time and CPU per group | not met: the pre-runs and the longer settling cost more than the shorter window saves; the CI run of commit 9739f68 took about 90 minutes, that of commit f589fee 108 minutes (pending, ci_time) |
