@@ -257,13 +257,13 @@ What is not met or not built yet (the pending list at the time of generation):
 
 | open item | reason |
 |---|---|
-| ci_time | CI takes over 60 minutes of wall time on 8 cores: the sign-off of commit 9739f68 on a clean clone ran about 90 minutes (its first half hour shared with a stray second run): each whole-circuit run now finds its start level with two 12-period pre-runs and settles 48 periods or 200 ns (168 periods a 400 MHz mixer run against 116 before), and the mode EQ low rows add two runs; the 64-period window and the 1.2 us start-up run did not make up for it (the design review, M7) |
+| ci_time | CI takes over 60 minutes of wall time on 8 cores: the CI run of commit f589fee on a clean clone took 108 minutes (the whole circuit's sign-off 97 minutes, of which the spec group 5793 s; the core side's 8 minutes), the run of commit 9739f68 about 90: each whole-circuit run finds its start level with two 12-period pre-runs and settles 48 periods or 200 ns (168 periods a 400 MHz mixer run against 116 before), and the mode EQ low rows add two runs; the 64-period window and the 1.2 us start-up run did not make up for it (the design review, M7) |
 | rfa_power_budget | the RF amplifier takes 10.0 mW at typical (8.32 mA) against the architecture's budget of about 9 mW; the whole circuit's 16.7 mW (CI run of commit ae62e47) is over the 16.5 mW budget; the 20 mW row is met |
 | tracking_budget | the tracking time constant is about 40 to 60 ps against the 30 ps budget: the RFA's closed-loop output resistance is about 90 ohm (budget: tens of ohms) and the drawn S tree adds 15.9 ohm to every cell (layout/apus_core_side.py's print); HR is met at every corner |
 | core_centroid | the drawn core side puts each cell's C_B and C_S on one centroid and each pair of cells k, k+4 point-symmetric about the array's centre, but the eight cells do not share one centroid as the architecture's layout plan asks: every cell is the same drawn block so that its plate wiring is the same (the 0.3 fF budget); the cost of a gradient across the array is not quantified yet |
-| apus:spec:eqlow_hr | mode EQ low reads HR3 / HR5 27.7 / 27.5 dB at typical, 100 MHz, and 29.4 / 31.9 dB at 400 MHz on the drawn side extracted (runs mix3_ext_tt, mix4_ext_tt_eq0; the recorded runs, "The equal-share core: first runs"), against 35 dB, where the model on the same extraction gives 36.8 / 37.9 dB; the ratio is trimmed for equal shares (1 + sqrt 2), and unequal shares want about 2 % more C_B (eq_trim); the rest of the gap is not explained: with the extraction's S-to-history couplings removed from a copy it read 27.7 / 27.5 dB, with C_D's couplings to C_B and C_S removed 29.6 / 29.4 dB; one attempt so far |
+| apus:spec:eqlow_hr | mode EQ low reads HR3 / HR5 27.71 / 27.55 dB at typical, 100 MHz, and 29.40 / 32.08 dB at 400 MHz on the drawn side extracted (the CI run of commit f589fee; the same within 0.1 dB before C_D's reset switch was widened), against 35 dB; with ideal phases the extracted side reads 27.7 / 27.6 dB and the schematic side 36.0 / 35.5 dB, near the model's 37 dB: a ratio-like error of about 3 % that the drawn side adds in this mode, where C_D, X and DR float; removing C_D's coupling to C_S from a copy gave 31.4 / 31.1 dB, every coupling of C_D and X 29.6 / 29.4 dB, the extraction's S-to-history couplings 27.7 / 27.5 dB; the ratio is trimmed for equal shares (1 + sqrt 2), and unequal shares want about 2 % more C_B (eq_trim); no design change tried for it yet; the runs that looked for it are recorded (Design failures met, "Mode EQ low at 27.7 dB of HR on the drawn side") |
 | eq_trim | the C_B/C_S trim serves mode EQ high (1 + sqrt 2, the core_ratio row) and does not switch with EQ; mode EQ low, whose unequal shares want C_B about 2 % larger, is not trimmed (a switched trim unit on C_B is not built) |
-| iq_coupling_extracted | image rejection reads 45.4 to 59 dB on the drawn side extracted (the recorded runs, "The equal-share core: first runs"), against about 80 dB on the schematic and the aim of 65 dB (the row, 30 dB, is met): the history tracks' differential I-to-Q coupling is now 0.0002 fF (layout.iq_coupling), and removing C_D's 3 fF couplings to C_B and C_S from a copy of the extraction left it at 58.8 dB at typical, 100 MHz; the coupling that sets it is not found yet |
+| iq_coupling_extracted | image rejection reads 45.2 to 59.1 dB on the drawn side extracted (the CI run of commit f589fee; 45.4 to 59 dB before C_D's reset switch was widened), against about 80 dB on the schematic and the aim of 65 dB (the row, 30 dB, is met): the history tracks' differential I-to-Q coupling is now 0.0002 fF (layout.iq_coupling), and removing C_D's 3 fF couplings to C_B and C_S from a copy of the extraction left it at 58.8 dB at typical, 100 MHz; the coupling that sets it is not found yet |
 | settling_2n | the mixer at twice the settling at every corner and band edge (make settling, against the sign-off's own runs: the design review, M2, they must agree within 0.5 dB) is not recorded yet for the final fixture |
-| apus:spec:mixer_drift | the mixer's window drifts more than a tenth of the smaller residue at ss_cold and ss_hot, 400 MHz: drift_frac 0.165 and 0.20 with 200 ns of settling (the CI run of commit 9739f68), 0.166 at ss_hot with C_D's reset switch widened (run mix_ssh), 0.081 and 0.066 with 160 ns (runs mix5_ssc, mix5_ssh), 0.11 to 0.31 with 24 to 32 periods; the pairs one window apart carry a swing at the wanted's bin of 0.04 to 0.08 mV that does not decay over 80 periods and a constant part of 14 to 34 uV with it fitted out, against residues of about 0.1 mV; whether that is the circuit or reltol 1e-3 (a whole-circuit run's numerical error is of that size) is not tested yet; three settings recorded (docs/runs.md), the HR rows are met on those windows |
-| agreement_drift | the agreement bench prints its window's drift_frac (measure.mixer) but no row judges it yet: at ss_cold, 400 MHz it read 0.174 with 160 ns of settling (run agree_ssc400) and 0.080 with the final 200 ns (run agree3_ssc400); the other corners are not read yet |
+| apus:spec:mixer_drift | the mixer's window drifts more than a tenth of the smaller residue at three places of the CI run of commit f589fee: ss_hot, 100 MHz 0.177, ss_hot, 400 MHz 0.166, ss_cold, 400 MHz 0.13 (tt 0.04, ff_cold 0.01 to 0.06, ss_cold, 100 MHz 0.09); before C_D's reset switch was widened 0.165 and 0.20 at ss_cold and ss_hot, 400 MHz with 200 ns of settling (the CI run of commit 9739f68), 0.081 and 0.066 with 160 ns (runs mix5_ssc, mix5_ssh), 0.11 to 0.31 with 24 to 32 periods; the pairs one window apart carry a swing at the wanted's bin of 0.04 to 0.08 mV that does not decay over 80 periods and a constant part of 14 to 34 uV with it fitted out, against residues of about 0.1 mV; whether that is the circuit or reltol 1e-3 (a whole-circuit run's numerical error is of that size) is not tested yet; three settings recorded (the recorded runs), the HR rows are met on those windows |
+| agreement_drift | the agreement bench prints its window's drift_frac (measure.mixer) but no row judges it yet: in the CI run of commit f589fee it read 0.039 / 0.118 at tt, 0.065 / 0.412 at ss_hot, 0.144 / 0.050 at ss_cold and 0.024 / 0.049 at ff_cold, 100 / 400 MHz: four places over the mixer's bar of 0.1 |
