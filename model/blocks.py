@@ -409,7 +409,8 @@ def measure(env):
     p = Params(
         corner=env.get("SIGNOFF_CORNER", "?"), temp_k=temp_c + 273.15, vdd=vdd, netlist=caps["kind"],
         c_plate=c_plate, c_hist=c_hist, freq_hz=freq, h_emf_s=h, noise_s_v2hz=noise,
-        tau_track_s=tau_track, d_track=d_track, t_track_s=pg["high"], tau_share_s=co["tau"], t_share_s=pg["high"],
+        tau_track_s=tau_track, d_track=d_track, t_track_s=pg["high"], tau_share_s=co["tau"],
+        t_share_s=pg["high"],
         fc_edge_hz=pg["fc"], edge_s=pg["edge"], skew_sigma_s=sigma["B"], inj_gain=co["gain"],
         inj_offset_v=co["offset"], buf_gain=ob["gain"], buf_noise_v2hz=ob["noise"], sources=sources,
         tau_reset_s=co["tau_reset"], buf_noise_pin_v2hz=ob["noise_pin"], buf_figures=ob,

@@ -80,13 +80,9 @@ def check(p, mode=EQ_HIGH):
             raise ValueError("Params.tau_reset_s is negative")
         if getattr(p, "d_track", None) is None:
             raise ValueError("Params.d_track is missing (mode EQ high)")
-        dt = np.asarray(p.d_track)
-        _finite("d_track", dt)
-        if dt.shape != np.asarray(p.freq_hz).shape:
-            raise ValueError("Params.d_track and freq_hz differ in length")
     f = np.asarray(p.freq_hz, dtype=float)
     _finite("freq_hz", f)
-    for name in ("h_emf_s", "noise_s_v2hz"):
+    for name in ("h_emf_s", "noise_s_v2hz") + (("d_track",) if mode == EQ_HIGH else ()):
         arr = np.asarray(getattr(p, name))
         _finite(name, arr)
         if arr.shape != f.shape:

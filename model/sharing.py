@@ -160,13 +160,12 @@ def d_level(p, pl, f, u):
     f = np.atleast_1d(np.asarray(f, dtype=float))
     if not np.any(pl["c_d"] > 0):
         return np.zeros((f.size, 32), complex)
-    lf = np.log(np.asarray(p.freq_hz, dtype=float))
+    lf = rfpath._grid(p)
     dt = np.asarray(p.d_track, dtype=complex)
     x = np.log(np.maximum(np.abs(f), 1e-300))
     d = np.interp(x, lf, dt.real) + 1j * np.interp(x, lf, dt.imag)
     d = np.where(f < 0, np.conj(d), d)[:, None]
-    pole = tracking.pole(pl["tau"][None, :], np.abs(f)[:, None])
-    pole = np.where(f[:, None] < 0, np.conj(pole), pole)
+    pole = tracking.pole(pl["tau"][None, :], f[:, None])     # a negative f gives the conjugate
     return np.where(pl["c_d"][None, :] > 0, d / pole * u, 0.0)
 
 

@@ -1,7 +1,8 @@
 """An ideal Params for the model's tests: flat RF path (h_emf_s = 1), no time constants, equal caps
 (C_B = 12 Cu, C_S = 5 Cu, C_D = d Cu on every plate, Cb = r Cu on every history node), no skew, no
-coupling onto C_D (d_track = 0), no injection, buffer gain 1 and no buffer noise, source noise 4 k T 100 ohm flat. C_D is 0 unless d
-is given (a core with no share capacitor: the first landings' answers in either mode)."""
+coupling onto C_D (d_track = 0), no injection, buffer gain 1 and no buffer noise, source noise
+4 k T 100 ohm flat. C_D is 0 unless d is given (a core with no share capacitor: the first
+landings' answers in either mode)."""
 
 import numpy as np
 

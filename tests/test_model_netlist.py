@@ -10,8 +10,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 
 # one cap_cmim of each size: made-up corner values, distinct so that a swap shows
-CMIM = {(3.2, 3.2): 16e-15, (1.31, 1.31): 3e-15, (2.5, 2.5): 9e-15, (1.8, 1.8): 6e-15, (1.15, 1.15): 2.2e-15,
-        (45.9, 45.9): 3.2e-12}
+CMIM = {(3.2, 3.2): 16e-15, (1.31, 1.31): 3e-15, (2.5, 2.5): 9e-15, (1.8, 1.8): 6e-15,
+        (1.15, 1.15): 2.2e-15, (45.9, 45.9): 3.2e-12}
 
 
 def schematic_text():

@@ -272,8 +272,9 @@ def test_equal_share_steady_state_matches_a_time_step_run(coupled):
     pl = sharing.plates(p, FC)
     assert 0.05 < pl["e_r"] < 0.2 and np.all(pl["g_d"][pl["cap"] == "S"] < 0.95)
     want = sharing.levels(p, pl, [f])[0].reshape(32)
-    u = sharing.drive(p, pl, [f])[0]
-    kap = sharing.d_level(p, pl, [f], sharing.drive(p, pl, [f]))[0]
+    drive = sharing.drive(p, pl, [f])
+    u = drive[0]
+    kap = sharing.d_level(p, pl, [f], drive)[0]
     assert np.any(kap != 0) == coupled
     e_r, part = pl["e_r"], pl["partner"]
     h = np.zeros(4, complex)
