@@ -7,7 +7,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 CARRIER ?= 400e6
 MIXER_OUT := build/signoff/mixer_tt
 
-.PHONY: deps test clock_limits model agreement datasheet mixer spectrum rfa_block rfa_loop startup pgen_timing pgen_reset review signoff iip3 seq_rtl seq_flow
+.PHONY: deps test clock_limits model datasheet mixer spectrum rfa_block rfa_loop startup pgen_timing pgen_reset review signoff iip3 seq_rtl seq_flow
 
 # Python packages that measure/, model/ and the tests import (pinned in requirements.txt)
 deps:
@@ -49,16 +49,10 @@ signoff: extract
 	$(SIGNOFF) run $(CONFIG)
 
 # the model at every corner (block benches and the model only: a few CPU minutes a corner), one
-# run folder; and its agreement with a short whole-circuit run at both band edges of a corner
-# (AGREE_CORNER; about 20 CPU minutes a run)
+# run folder; its agreement with the transistors is printed by every mixer run (make mixer)
 MODEL_OUT := build/signoff/model
-AGREE_CORNER ?= tt
 model: deps extract
 	$(SIGNOFF) sim $(CONFIG) model --samples 0 -j 4 --out $(MODEL_OUT)
-
-agreement: deps extract
-	$(SIGNOFF) sim $(CONFIG) agreement --corner $(AGREE_CORNER) --samples 0 -j 2 \
-		--at fc=100e6,400e6 --out build/signoff/agreement_$(AGREE_CORNER)
 
 # the datasheet, its PNGs and the README's results from a whole sign-off run (its model outputs
 # included): `make datasheet RUN=build/signoff/apus`
@@ -80,29 +74,41 @@ clock_%: deps extract
 		--at $(subst _,=,$*) --out build/signoff/clock_$*
 
 # the settling before the window (the design review, M2): the mixer at every corner and both band
-# edges, mode EQ high, with twice the fixture's settling (tsettle 400 ns, at least 96 periods); the
+# edges, mode EQ high, with twice the fixture's settling (tsettle 250 ns, at least 48 periods); the
 # sign-off's own runs are the other half of the comparison (they must agree within 0.5 dB). One run
 # folder, the eight runs at once (about 20 to 45 CPU minutes a run)
 .PHONY: settling
 settling: deps extract
 	$(SIGNOFF) sim $(CONFIG) mixer --samples 0 -j 8 --at fc=100e6,400e6 --at eq=1 \
-		--at tsettle=400n --at nsetmin=96 --out build/signoff/settling_2n
+		--at tsettle=250n --at nsetmin=48 --out build/signoff/settling_2n
 
 # the core's common mode (the design review, L7): the RF amplifier and core with ideal phases at
 # every corner and both band edges, for each length of apus_bias's VCM resistor RV (VCM about 0.157,
 # 0.20, 0.25 and 0.30 V), one run folder a corner; about 1.5 CPU minutes a run, three at a time
 VCM_RV := 2.05u,2.7u,3.5u,4.3u
-.PHONY: vcm_sweep s_ramp
+.PHONY: vcm_sweep
 vcm_sweep: deps
 	for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) core_ideal --corner $$c --samples 0 -j 3 --schematic \
 		--at fc=100e6,400e6 --at rv_l=$(VCM_RV) --out build/signoff/vcm_sweep_$$c || exit 1; done
 
-# S-path resistance (the design review, L3): the same bench at typical, 400 MHz, with cell k's S
-# connection through k x rstep ohms (rstep 1 and 3) against the product's core side (rstep 0); on
-# the schematic, whose apus_core_cell the ramp's stand-in side instantiates
-s_ramp: deps
-	$(SIGNOFF) sim $(CONFIG) core_ideal --corner tt --samples 0 -j 3 --schematic --at fc=400e6 \
-		--at rstep=0,1,3 --out build/signoff/s_ramp
+# the simulator setting (the design review, N5): the RF amplifier and the extracted core side with
+# ideal phases, at the worst corner and at typical, 400 MHz (and ss_hot, 100 MHz), a 64-period window
+# after 64 settling periods; methods gear and trap at a largest step of 1/64, 1/128 and 1/256 of a
+# carrier period at the configuration's reltol, gear at reltol 1e-4 and 1/128, 1/256, against a
+# reference at reltol 1e-6 and 1/512 (three run folders a corner and carrier); about 45 CPU
+# minutes in all, two or three runs at a time. Prints each run's transient CPU seconds.
+CONV_RUNS := ss_hot:400e6 tt:400e6 ss_hot:100e6
+CONV_AT := --at nw=64 --at nset=64
+.PHONY: convergence
+convergence: deps extract
+	for r in $(CONV_RUNS); do c=$${r%%:*}; f=$${r##*:}; o=build/signoff/convergence_$${c}_$$f; \
+		$(SIGNOFF) sim $(CONFIG) core_ideal --corner $$c --samples 0 -j 3 --at fc=$$f $(CONV_AT) \
+			--at trap=0,1 --at nstep=64,128,256 --out $$o || exit 1; \
+		$(SIGNOFF) sim $(CONFIG) core_ideal --corner $$c --samples 0 -j 2 --at fc=$$f $(CONV_AT) \
+			--at rtol=1e-4 --at nstep=128,256 --out $${o}_r1e-4 || exit 1; \
+		$(SIGNOFF) sim $(CONFIG) core_ideal --corner $$c --samples 0 -j 1 --at fc=$$f $(CONV_AT) \
+			--at rtol=1e-6 --at nstep=512 --out $${o}_ref || exit 1; done
+	grep -H "Transient analysis time" build/signoff/convergence_*/spec/core_ideal/*/run.log
 
 # the core side's layout (layout/apus_core_side.py, with the kit's Python that has the klayout
 # module): build/layout/apus_core_side.gds and docs/core_side_layout.png (extract draws the GDS

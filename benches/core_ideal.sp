@@ -7,9 +7,13 @@ core_ideal: RF amplifier and core with ideal phases, the mixer's tones, one cohe
 * available power each, 1 pF a pin, a window of nw carrier periods after nset periods, the same
 * saved vectors and mixer.par, so that measure.mixer reads it (post script).
 * Parameters: fc; rv_l, the length of apus_bias's VCM resistor (the core's common mode; 3.5 um,
-* the design's, unless a run sets it); rstep, ohms added per cell in series with each cell's S
-* connection (0: the product's apus_core_side; above 0: the ramp sides of
-* benches/core_ideal_ramp.inc, a bench, not a block; the design review, L3).
+* the design's, unless a run sets it). The core sides are always the product's apus_core_side:
+* the extraction's, or the schematic's under --schematic.
+* The simulator's accuracy for one run (the design review, N5; 0 leaves the configuration's own
+* [spice] options, or ngspice's default, in force): rtol (reltol), ttol (trtol), vtol (vntol, V),
+* atol (abstol, A), qtol (chgtol, C), trap (1: method trap in place of the configuration's), and
+* nstep (the transient's largest step is 1/(nstep fc)). Applied with `option` before `run`; the
+* run prints tran_points (the accepted time points) beside the CPU of rusage.
 * Tone plan as the mixer's (the architecture, Benches, mixer): the wanted at fc + 4 bins, the 3rd
 * harmonic tone at 3 fc + 2 bins, the 5th at 5 fc - 1 bin, a bin being fc/nw.
 * Also prints vcm_v (VCM), vgs_p_v (the output followers' |Vgs|, outputs less history nodes) and
@@ -18,7 +22,8 @@ core_ideal: RF amplifier and core with ideal phases, the mixer's tones, one cohe
 .param fc=400e6
 .param nw=96 nset=20
 .param kw=4 k3=2 k5=-1
-.param rv_l=3.5u rstep=0 eq=1
+.param rv_l=3.5u eq=1
+.param rtol=0 ttol=0 vtol=0 atol=0 qtol=0 trap=0 nstep=64
 * -30 dBm available from 100 ohm: EMF 28.28 mV peak differential, 14.14 mV a half
 .param ahalf=14.142m
 .param fw={fc*(1+kw/nw)} f3={fc*(3+k3/nw)} f5={fc*(5+k5/nw)}
@@ -36,19 +41,19 @@ core_ideal: RF amplifier and core with ideal phases, the mixer's tones, one cohe
 .csparam kwv={kw}
 .csparam k3v={k3}
 .csparam k5v={k5}
-.include $ROOT/benches/core_ideal_ramp.inc
+.csparam rtolv={rtol}
+.csparam ttolv={ttol}
+.csparam vtolv={vtol}
+.csparam atolv={atol}
+.csparam qtolv={qtol}
+.csparam trapv={trap}
 
 * one subcircuit, so that the nets carry the whole circuit's names (xt.l0, xt.hip, ...)
 .subckt core_ideal VDD VSS RFP RFN IBIAS IP IN QP QN
-XBIAS VDD VSS IBIAS VCM VBN VBP apus_bias l_rv={rv_l}
+XBIAS VDD VSS IBIAS VCM VBP apus_bias l_rv={rv_l}
 XRFA VDD VSS RFP RFN SP SN VCM VBP apus_rfa
-.if (rstep == 0)
 XCP VSS SP L0 L1 L2 L3 L4 L5 L6 L7 HIP HIN HQP HQN DR EQ apus_core_side
 XCN VSS SN L0 L1 L2 L3 L4 L5 L6 L7 HIN HIP HQN HQP DR EQ apus_core_side
-.else
-XCP VSS SP L0 L1 L2 L3 L4 L5 L6 L7 HIP HIN HQP HQN DR EQ core_side_ramp
-XCN VSS SN L0 L1 L2 L3 L4 L5 L6 L7 HIN HIP HQN HQP DR EQ core_side_ramp
-.endif
 XHIST VSS HIP HIN HQP HQN apus_hist
 * mode pin EQ (eq = 1: equal shares, the product's default; 0: the share capacitors out)
 VEQ EQ VSS {eq*vdd}
@@ -108,10 +113,30 @@ CLQN qn 0 1p
 .save v(ip) v(in) v(qp) v(qn) v(emfp) v(emfn) i(vdd)
 .save v(xt.l0) v(xt.l1) v(xt.l2) v(xt.l3) v(xt.l4) v(xt.l5) v(xt.l6) v(xt.l7)
 .save v(xt.vcm) v(xt.hip) v(xt.hin) v(xt.hqp) v(xt.hqn)
-* time steps no longer than 1/64 of a carrier period over the whole run
-.tran {1/(64*fc)} {tstop} 0 {1/(64*fc)}
+* time steps no longer than 1/nstep of a carrier period over the whole run
+.tran {1/(nstep*fc)} {tstop} 0 {1/(nstep*fc)}
 .control
+if $&rtolv > 0
+  option reltol=$&rtolv
+end
+if $&ttolv > 0
+  option trtol=$&ttolv
+end
+if $&vtolv > 0
+  option vntol=$&vtolv
+end
+if $&atolv > 0
+  option abstol=$&atolv
+end
+if $&qtolv > 0
+  option chgtol=$&qtolv
+end
+if $&trapv > 0
+  option method=trap
+end
 run
+let npts = length(time)
+echo "tran_points = $&npts"
 write mixer.raw
 echo "fc=$&fcv nw=$&nwv tstart=$&t0v tstop=$&t1v vdd=$&vddv kw=$&kwv k3=$&k3v k5=$&k5v" > mixer.par
 let vgs = (v(ip) + v(in) + v(qp) + v(qn) - v(xt.hip) - v(xt.hin) - v(xt.hqp) - v(xt.hqn))/4
@@ -120,6 +145,6 @@ meas tran vgs_p_v avg vgs from=$&t0v to=$&t1v
 let room = $&vddv - vcm_v - vgs_p_v
 echo "buf_room_v = $&room"
 * CPU seconds of the transient, for the record of runs
-rusage trantime
+rusage trantime tranpoints
 .endc
 .end

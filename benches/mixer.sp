@@ -7,7 +7,9 @@ mixer: whole-circuit harmonic-rejecting downconversion, three tones, one coheren
 * sits on the highest bin, so IIR droop lowers HR, never raises it. The window of nw = 64 carrier
 * periods (the wanted at 0.0625 fc, under the equal-share IIR's corner of about 0.09 fc) starts
 * after the fixture's settling, set in time (benches/fixture_run.inc). measure.mixer reads
-* mixer.raw and mixer.par, and prints the window's drift figure (the row mixer_drift judges it).
+* mixer.raw and mixer.par, and prints the window's drift figure (the row mixer_drift judges it);
+* the post, model.agreement, then evaluates the model at the run's corner, tones, bins and mode
+* (eq in mixer.par: the fixture's mode pin, 1 high unless the run sets eq = 0).
 .param fc=400e6
 .param nw=64
 .param kw=4 k3=2 k5=-1
@@ -18,6 +20,7 @@ mixer: whole-circuit harmonic-rejecting downconversion, three tones, one coheren
 .csparam k3v={k3}
 .csparam k5v={k5}
 .include $ROOT/benches/fixture_run.inc
+.csparam eqv={eq}
 * each half of the EMF is three tones in series
 VWP ctr e1p sin(0 {-ahalf} {fw})
 V3P e1p e2p sin(0 {-ahalf} {f3})
@@ -28,6 +31,6 @@ V5N e2n emfn sin(0 {ahalf} {f5})
 .control
 run
 write mixer.raw
-echo "fc=$&fcv nw=$&nwv tstart=$&t0v tstop=$&t1v vdd=$&vddv kw=$&kwv k3=$&k3v k5=$&k5v" > mixer.par
+echo "fc=$&fcv nw=$&nwv tstart=$&t0v tstop=$&t1v vdd=$&vddv kw=$&kwv k3=$&k3v k5=$&k5v eq=$&eqv" > mixer.par
 .endc
 .end

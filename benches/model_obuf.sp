@@ -22,7 +22,7 @@
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 IIB vdd ibias 20u
-XB vdd 0 ibias vcmb vbn vbp apus_bias
+XB vdd 0 ibias vcmb vbp apus_bias
 VIN ein 0 dc {vcm} ac 1
 RH ein inp {rh} noisy=0
 CH inp 0 {chist}

@@ -9,7 +9,7 @@ VDDR vddr 0 {vdd}
 VDDB vddb 0 {vdd}
 VDDL vddl 0 {vdd}
 IIB vddb ibias 20u
-XB vddb 0 ibias vcm vbn vbp apus_bias
+XB vddb 0 ibias vcm vbp apus_bias
 XR vddr 0 inp inn sp sn vcm vbp apus_rfa
 * core load, phase L0 high, the other seven low
 XCP 0 sp vddl 0 0 0 0 0 0 0 hip hin hqp hqn dr vddl apus_core_side

@@ -20,7 +20,7 @@ VDDR vddr 0 {vdd}
 VDDB vddb 0 {vdd}
 VDDL vddl 0 {vdd}
 IIB vddb ibias 20u
-XB vddb 0 ibias vcm vbn vbp apus_bias
+XB vddb 0 ibias vcm vbp apus_bias
 * the two halves of apus_rfa, each with its feedback loop opened at O/FB
 XRP vddr 0 inp op fbp sp vcm vbp apus_rfa_half
 XRN vddr 0 inn on fbn sn vcm vbp apus_rfa_half

@@ -9,9 +9,11 @@ startup: supply ramp of the whole circuit, core common mode settling
 * history nodes has its highest resistance at the lowest fc.
 .include $ROOT/spice/apus_top.spice
 .param fc=100e6
-* the run ends at 1.2 us: 200 ns past the row's 1000 ns, and measure.settle also wants every node
-* within 5 mV over the last quarter (300 ns), so a node still settling at the end is never a pass
-.param tramp=100n trst=200n tstop=1.2u
+* the run ends at 700 ns, 300 ns after the slowest node's 400 ns at ss_hot (run lead_su_ssh, the
+* RF amplifier's common-mode loop; 760 ns before it, with a 1.2 us run): measure.settle wants every
+* node within 5 mV over the last quarter (175 ns) and gives no figure otherwise, so a node still
+* settling at the end voids the run and never passes by the run's end
+.param tramp=100n trst=200n tstop=700n
 .param tck={1/(4*fc)} tedge=25p
 .csparam fcv={fc}
 .csparam trampv={tramp}

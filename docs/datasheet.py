@@ -8,8 +8,8 @@ row, each at a place such as 'tt fc=400000000.0' or, in mode EQ low, 'tt eq=0 fc
 report.json (the verdict, each row's limit and status, the pending reasons), netlists/ (which
 cells were simulated as extracted layout), spec/mixer/<folder>/post.log and mixer.par (each
 whole-circuit mixer run's printed figures and its window and settling; <folder> is the place's
-corner and parameters, tt_eq_0_fc_400000000.0), spec/agreement/<folder>/command.log (the model's
-agreement) and spec/seq_flow/tt/command.log (the gate-level bench's figure). The rows' limits,
+corner and parameters, tt_eq_0_fc_400000000.0; in a nominal run the post also prints the model's
+agreement, model.agreement) and spec/seq_flow/tt/command.log (the gate-level bench's figure). The rows' limits,
 units and figures come from the sign-off configuration (signoff/apus.toml and the limits file it
 includes), each checked against the limit that the run's report judged. Every row is judged in
 mode EQ high (equal shares) except the project's mode EQ low rows (EQ_LOW_ROWS), which stay lines
@@ -642,15 +642,18 @@ def signal_text(points, run_name, circuit):
             f"over the window) at {where_of(drift)}.")
 
 
-AGREEMENT_PRINTED = ("hr3_tran_db", "hr5_tran_db", "gain_tran_db", "drift_frac", "hr3_model_db",
-                     "hr5_model_db", "gain_model_db", "hr3_err_db", "hr5_err_db")
+# the model's agreement that the mixer bench's post (model.agreement) prints after measure.mixer's
+# figures in a nominal run, at the run's own corner, tones, bins and mode
+AGREEMENT_PRINTED = ("hr3_db", "hr5_db", "gain_db", "drift_frac", "hr3_model_db", "hr5_model_db",
+                     "gain_model_db", "model_hr3_err_db", "model_hr5_err_db")
 
 
 def agreement_table(values, run):
-    """The model's HR3 and HR5 against the whole-circuit transient at each corner and band edge
-    (the agreement bench's printed figures, spec/agreement/<folder>/command.log), or None when the
-    run has no model_agreement rows. The row is HR3's error; HR5's is printed beside it. Each
-    error must be the difference of the two sides the log printed, and HR3's the row's value."""
+    """The model's HR3 and HR5 against the transistors of each mixer run that a model_agreement
+    row reads (every corner and band edge, mode EQ high): the figures the run's post printed,
+    spec/mixer/<folder>/post.log, or None when the run has no model_agreement rows. The row is
+    HR3's error; HR5's is printed beside it. Each error must be the difference of the two sides
+    the log printed, and HR3's the row's value."""
     points = [r for r in values if r["row"] == "model_agreement" and r["sample"] is None]
     if not points:
         return None
@@ -659,20 +662,21 @@ def agreement_table(values, run):
              "(dB) | gain, model (dB) | drift / smaller residue |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in points:
-        log = os.path.join(run, "spec", "agreement", r["folder"], "command.log")
+        log = os.path.join(run, "spec", "mixer", r["folder"], "post.log")
         got = read_printed(log, AGREEMENT_PRINTED)
-        if abs(got["hr3_err_db"] - r["value"]) > 1e-3 * max(1.0, abs(r["value"])):
-            raise InputError(f"agreement at {r['corner']} {r['fc_text']}: the log's hr3_err_db "
-                             f"{got['hr3_err_db']} is not values.csv's {r['value']}")
+        if abs(got["model_hr3_err_db"] - r["value"]) > 1e-3 * max(1.0, abs(r["value"])):
+            raise InputError(f"agreement at {r['corner']} {r['fc_text']}: the log's "
+                             f"model_hr3_err_db {got['model_hr3_err_db']} is not values.csv's "
+                             f"{r['value']}")
         for n in ("hr3", "hr5"):
-            diff = abs(got[f"{n}_model_db"] - got[f"{n}_tran_db"])
-            if abs(diff - got[f"{n}_err_db"]) > 2e-3:
-                raise InputError(f"{log}: {n}_err_db {got[f'{n}_err_db']} is not |{n}_model_db - "
-                                 f"{n}_tran_db| = {diff:.4g}")
-        lines.append(f"| {r['corner']} | {mhz(r['fc'])} | {fmt(got['hr3_tran_db'])} | "
-                     f"{fmt(got['hr3_model_db'])} | {fmt(got['hr3_err_db'])} | "
-                     f"{fmt(got['hr5_tran_db'])} | {fmt(got['hr5_model_db'])} | "
-                     f"{fmt(got['hr5_err_db'])} | {fmt(got['gain_tran_db'])} | "
+            diff = abs(got[f"{n}_model_db"] - got[f"{n}_db"])
+            if abs(diff - got[f"model_{n}_err_db"]) > 2e-3:
+                raise InputError(f"{log}: model_{n}_err_db {got[f'model_{n}_err_db']} is not "
+                                 f"|{n}_model_db - {n}_db| = {diff:.4g}")
+        lines.append(f"| {r['corner']} | {mhz(r['fc'])} | {fmt(got['hr3_db'])} | "
+                     f"{fmt(got['hr3_model_db'])} | {fmt(got['model_hr3_err_db'])} | "
+                     f"{fmt(got['hr5_db'])} | {fmt(got['hr5_model_db'])} | "
+                     f"{fmt(got['model_hr5_err_db'])} | {fmt(got['gain_db'])} | "
                      f"{fmt(got['gain_model_db'])} | {fmt(got['drift_frac'], 3)} |")
     return "\n".join(lines)
 
@@ -980,13 +984,11 @@ def build(args):
             f"(circles HR3, squares HR5; {circuit}; {run_name}). The model's HR3, lowest over the "
             f"band: {fmt(typical['figures']['hr3_model_db'])} dB at typical.")
     agree = agreement_table(values, run)
-    band += ("\n\nThe model against the transistors on the mixer's three tones (agreement bench: "
-             "the wanted at fc + 4 bins, the 3rd-harmonic tone at 3 fc + 2 bins and the 5th at "
-             "5 fc - 1 bin, a bin being fc/56, a short whole-circuit run of the "
-             f"{circuit}, mode EQ high, against the model at the same corner, tones and bins; "
-             f"{run_name}). The row holds HR3's error; HR5's is printed beside it, and gates "
-             "nothing:\n\n" + agree if agree else
-             "\n\nThe agreement bench is not in this run.")
+    band += ("\n\nThe model against the transistors of the mixer runs themselves (each run's post "
+             "evaluates the model from its own corner's block benches at the run's tones and bins, "
+             f"the plan of Test signal below; the {circuit}, mode EQ high; {run_name}). The row holds HR3's "
+             "error; HR5's is printed beside it, and gates nothing:\n\n" + agree if agree else
+             "\n\nThe run has no model_agreement row.")
     noise = (f"![noise parts]({pngs['noise']})\n\n"
              f"Output noise parts at one differential output at {mhz(high['noise_fc'])} MHz, "
              f"{mhz(high['noise_offset'])} MHz offset, typical, in both modes, from the model "

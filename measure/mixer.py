@@ -1,8 +1,9 @@
 """Figures of the mixer bench (the architecture, Benches, mixer).
 
 Inputs, in the run folder $SIGNOFF_DIR: mixer.raw (one transient plot) and mixer.par (one line of
-key=value: fc, nw, tstart, tstop, vdd, kw, k3, k5); the agreement bench writes the same two files
-as agreement.raw and agreement.par and reads them with this code (measure(..., name="agreement")).
+key=value: fc, nw, tstart, tstop, vdd, kw, k3, k5; the mixer deck adds eq, its mode). This is the
+core_ideal bench's post; the mixer bench's post, model.agreement, prints these same figures (with
+this code) and then the model's agreement.
 The window is Nw carrier periods from tstart; a bin is fc/Nw; the tones sit at fc + kw, 3 fc + k3
 and 5 fc + k5 bins (k3, k5 signed; the plan is checked by measure.tones). With I = v(ip) - v(in),
 Q = v(qp) - v(qn), E = v(emfp) - v(emfn):
@@ -149,12 +150,11 @@ def drift(x, nw, p):
     return float(pairs.mean()), float(pairs.std(ddof=1) / math.sqrt(p))
 
 
-def measure(run_dir, fc_expected=None, name="mixer"):
-    """Returns (figures, notes): figures as an ordered dict name -> number. name is the stem of
-    the run's files (name.raw, name.par)."""
-    par = read_par(os.path.join(run_dir, f"{name}.par"))
+def measure(run_dir, fc_expected=None):
+    """Returns (figures, notes): figures as an ordered dict name -> number."""
+    par = read_par(os.path.join(run_dir, "mixer.par"))
     fc, nw, vdd = par["fc"], par["nw"], par["vdd"]
-    data, time, t0, t1, grid = load_window(run_dir, f"{name}.raw", par, fc_expected)
+    data, time, t0, t1, grid = load_window(run_dir, "mixer.raw", par, fc_expected)
     out = outputs(data)
     i_diff, q_diff = out["I"], out["Q"]
     emf = vector(data, "v(emfp)") - vector(data, "v(emfn)")
@@ -232,6 +232,12 @@ def measure(run_dir, fc_expected=None, name="mixer"):
     return fig, notes
 
 
+def figure_lines(figures):
+    """The printed lines, name = value, in order (phase_order and imd_bin as integers)."""
+    return [f"{name} = {value:d}" if name in ("phase_order", "imd_bin") else
+            f"{name} = {value:.6g}" for name, value in figures.items()]
+
+
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR")
     if not run_dir:
@@ -246,11 +252,8 @@ def main():
         return 1
     for note in notes:
         print(f"mixer: {note}", file=sys.stderr)
-    for name, value in figures.items():
-        if name in ("phase_order", "imd_bin"):
-            print(f"{name} = {value:d}")
-        else:
-            print(f"{name} = {value:.6g}")
+    for line in figure_lines(figures):
+        print(line)
     return 0
 
 

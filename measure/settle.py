@@ -10,8 +10,8 @@ Its final value is the mean of the last whole period. It has settled from the en
 whose mean lies more than TOL (5 mV) from the final value; settle_ns is the latest of those times
 over all nodes, counted from the start of the ramp. A node must also have stayed within TOL over
 the last quarter of the run (at least 8 periods): a node still drifting at the end has not settled,
-and then settle_ns is the run's length with the reason printed (a figure that fails a 1000 ns limit
-only because the run ended is never printed as a pass).
+and then the run gives no figure (exit 1, the nodes named), so that a run that ends before the
+row's 1000 ns can never pass by ending: its length is no settling time.
 """
 
 import os
@@ -43,8 +43,11 @@ def period_means(time, v, fc, tstop):
     """
     first = int(np.ceil(time[0] * fc - 1e-9))
     last = int(np.floor(tstop * fc + 1e-9))
+    # each period's ends as j/fc and (j + 1)/fc, so the last one ends on tstop itself, not a
+    # rounding past it
     starts = np.arange(first, last) / fc
-    return starts, np.array([window_mean(time, v, t, t + 1 / fc) for t in starts])
+    return starts, np.array([window_mean(time, v, j / fc, (j + 1) / fc)
+                             for j in range(first, last)])
 
 
 def settle_time(starts, means, fc, tol=TOL):
@@ -82,11 +85,13 @@ def measure(run_dir):
         t, ok = settle_time(starts, means, par["fc"])
         label = name[2:-1].replace(".", "_")
         if not ok:
-            reasons.append(f"{name} still moves by more than {TOL * 1e3:g} mV at the end")
-            t = par["tstop"]
+            reasons.append(f"{name} still moves by more than {TOL * 1e3:g} mV over the last "
+                           "quarter of the run")
         figures[f"settle_{label}_ns"] = t * 1e9
         figures[f"final_{label}_v"] = means[-1]
         worst = max(worst, t)
+    if reasons:
+        raise MeasureError("not settled at the end of the run: " + "; ".join(reasons))
     figures["settle_ns"] = worst * 1e9
     return figures, reasons
 

@@ -17,14 +17,12 @@
 * reaches VCM + 0.2 V with the three bench tones, and at 1.08 V the switches lose overdrive; the
 * ideal phases show only part of that cost. Buffer headroom at
 * ss_cold: VCM + |Vgs,p| of the output followers is 0.82 V against the 0.93 V budget.
-* VCM charges S (P and N) through the RF amplifier's Rcm and, through the core's switches,
-* the four history nodes and the two coupling capacitors (about 30 pF in all): VCM's time
-* constant is about 30 ns with RV at 0.97 kohm (MP2 charges them with about 260 uA at first);
-* start-up 780 ns at ss_hot with RV 4.3 um (whole circuit, startup bench), 580 ns at 0.155 V.
+* VCM is a reference: the RF amplifier's common-mode loop (apus_rfa_cm) takes it on a gate and
+* holds S's common mode at it, and drives the S resistors itself. Before that loop VCM charged S
+* and, through the core's switches, the history nodes and the coupling capacitors (about 37 pF)
+* through Rcm/2 + RV: 128 ns at typical, 154 ns at ss_cold (cm_settle bench, 400 MHz).
 * Power about 0.43 mW at typical (0.36 mA from 1.2 V, IBIAS included).
-* VBN (the NMOS diode's gate, through 20 kohm so that a long net does not load it) is there
-* for an NMOS current source; no block uses it yet.
-.subckt apus_bias VDD VSS IBIAS VCM VBN VBP l_rv=3.5u
+.subckt apus_bias VDD VSS IBIAS VCM VBP l_rv=3.5u
 * NMOS mirror, L = 2u: little channel-length modulation as VBP moves 0.33 to 0.66 V
 XMN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 XMN1 VBP IBIAS VSS VSS sg13_lv_nmos w=16u l=2u ng=4
@@ -37,8 +35,7 @@ XMP2 VCM VBP VDD VDD sg13_lv_pmos w=15u l=0.18u ng=3
 * runs). l_rv is RV's length, a parameter for the common-mode sweep (make vcm_sweep); its
 * default, 3.5 um, is the design's (apus_top passes none)
 XRV VCM VSS VSS rppd w=1u l={l_rv}
-* VCM decoupling, about 2 pF: keeps the switching kick-back from the core's Rcm paths off VCM
-* (time constant 1.9 ns with RV)
+* VCM decoupling, about 2 pF: keeps what reaches VCM through the loop pair's gate capacitance
+* off it (time constant 1.9 ns with RV)
 XCV VCM VSS cap_cmim w=36u l=36u
-XRN VBN IBIAS VSS rppd w=0.5u l=40u
 .ends apus_bias

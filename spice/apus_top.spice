@@ -3,7 +3,7 @@
 * EQ, the mode pin: high, equal shares (every row of the specification is judged so); low, the
 * share capacitors stay out (the high-gain core of the first landings).
 .subckt apus_top VDD VSS RFP RFN CKP CKN IBIAS RSTB EQ IP IN QP QN
-XBIAS VDD VSS IBIAS VCM VBN VBP apus_bias
+XBIAS VDD VSS IBIAS VCM VBP apus_bias
 XRFA VDD VSS RFP RFN SP SN VCM VBP apus_rfa
 XCTL VDD VSS FC RSTB RUN apus_ctl
 XPGEN VDD VSS CKP CKN RSTB RUN FC L0 L1 L2 L3 L4 L5 L6 L7 apus_pgen

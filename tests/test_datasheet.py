@@ -24,10 +24,29 @@ POINTS = {
     "tt_eq_0_fc_100000000.0": dict(hr3=37.5, hr5=38.2, ir=51.0, gain=10.1, power=13.2, drift=0.008),
     "tt_eq_0_fc_400000000.0": dict(hr3=41.1, hr5=40.8, ir=50.5, gain=9.6, power=16.6, drift=0.062),
 }
+# What the post printed after measure.mixer's figures in each run: the model at the run's corner,
+# tones and bins, in the run's mode (HR3, HR5, gain); the errors are |model - transistors|, and
+# the mode EQ high runs' HR3 errors are values.csv's model_agreement rows.
+MODEL = {
+    "tt_fc_100000000.0": (41.7, 40.0, 9.5),
+    "tt_fc_400000000.0": (43.9, 40.1, 9.0),
+    "ss_cold_fc_100000000.0": (38.6, 41.0, 9.6),
+    "ss_cold_fc_400000000.0": (41.2, 39.0, 8.9),
+    "tt_eq_0_fc_100000000.0": (38.0, 39.0, 10.4),
+    "tt_eq_0_fc_400000000.0": (42.0, 41.5, 9.9),
+}
 POST = ("hr3_db = {hr3}\nhr5_db = {hr5}\nhr_min_db = {hmin}\nir_db = {ir}\ngain_db = {gain}\n"
         "offset_i_mv = -0.0110\noffset_q_mv = 0.0230\npower_mw = {power}\nimd_max_dbc = -50.3\n"
         "imd_bin = 9\nphase_order = 1\ndrift_i_mv = -0.0031\ndrift_q_mv = 0.0024\n"
         "drift_frac = {drift}\n")
+MODEL_POST = ("hr3_model_db = {m3}\nhr5_model_db = {m5}\ngain_model_db = {mg}\n"
+              "model_hr3_err_db = {e3:.6g}\nmodel_hr5_err_db = {e5:.6g}\n")
+
+
+def post_log(name):
+    f, (m3, m5, mg) = POINTS[name], MODEL[name]
+    return (POST.format(hmin=min(f["hr3"], f["hr5"]), **f) +
+            MODEL_POST.format(m3=m3, m5=m5, mg=mg, e3=abs(m3 - f["hr3"]), e5=abs(m5 - f["hr5"])))
 
 
 def mixer_par(fc):
@@ -52,7 +71,7 @@ def make_run(tmp_path, values_lines=None):
     for name, f in POINTS.items():
         folder = run / "spec" / "mixer" / name
         folder.mkdir(parents=True)
-        (folder / "post.log").write_text(POST.format(hmin=min(f["hr3"], f["hr5"]), **f))
+        (folder / "post.log").write_text(post_log(name))
         (folder / "mixer.par").write_text(mixer_par(float(name.rsplit("_", 1)[1])))
     (run / "spec" / "seq_flow" / "tt" / "command.log").write_text(
         "setup_slack_ns = 0.1111\ngl_failures = 0\n")
@@ -190,58 +209,56 @@ def test_readme_without_markers_fails(tmp_path):
     assert code != 0 and not out.exists() and readme.read_text() == "intro\n| a table |\n"
 
 
-AGREE_LOG = ("hr3_tran_db = 47.987\nhr5_tran_db = 45.1\ngain_tran_db = 8.7529\n"
-             "drift_i_mv = 0.0012\ndrift_q_mv = -0.0008\ndrift_frac = 0.021\n"
-             "hr3_model_db = 46.94\nhr5_model_db = 46.3\ngain_model_db = 9.4471\n"
-             "hr3_err_db = {e}\nhr5_err_db = {e5}\n")
+def test_agreement_table_reads_each_mixer_run(tmp_path):
+    """Every corner and band edge in mode EQ high, from the post.log of the mixer run itself."""
+    run = make_run(tmp_path)
+    values = datasheet.read_values(str(run / "spec" / "values.csv"))
+    table = datasheet.agreement_table(values, str(run)).splitlines()
+    assert "HR5 error" in table[0] and len(table) == 2 + 4
+    assert table[3] == ("| tt | 400 | 41.80 | 43.90 | 2.10 | 40.90 | 40.10 | 0.80 | 8.78 | 9.00 | "
+                        "0.034 |")
+    assert table[4] == ("| ss_cold | 100 | 39.10 | 38.60 | 0.50 | 39.30 | 41.00 | 1.70 | 9.34 | "
+                        "9.60 | 0.050 |")
 
 
-def agreement_run(tmp_path, err_csv, err_log, err5_log=1.2, log=None):
-    run = tmp_path / "arun"
-    folder = run / "spec" / "agreement" / "ss_cold_fc_400000000.0"
-    folder.mkdir(parents=True)
-    (folder / "command.log").write_text(log if log is not None else
-                                        AGREE_LOG.format(e=err_log, e5=err5_log))
-    csv_text = ("row,where,value,unit,netlist\n"
-                f"model_agreement,ss_cold fc=400000000.0,{err_csv},dB,schematic\n")
-    (run / "values.csv").write_text(csv_text)
-    return run, datasheet.read_values(str(run / "values.csv"))
-
-
-def test_agreement_table_reads_each_point(tmp_path):
-    run, values = agreement_run(tmp_path, 1.047, 1.047)
-    table = datasheet.agreement_table(values, str(run))
-    assert "HR5 error" in table.splitlines()[0]
-    assert table.splitlines()[2] == ("| ss_cold | 400 | 47.99 | 46.94 | 1.05 | 45.10 | 46.30 | 1.20 | "
-                                     "8.75 | 9.45 | 0.021 |")
+def test_agreement_table_in_the_datasheet(tmp_path):
+    code, out = generate(tmp_path, make_run(tmp_path))
+    assert code == 0
+    text = out.read_text()
+    assert "| tt | 400 | 41.80 | 43.90 | 2.10 | 40.90 | 40.10 | 0.80 | 8.78 | 9.00 | 0.034 |" in text
+    assert ("| model HR3 against the transistors | at most 3 dB | 2.10 dB | tt, 400 MHz | model |"
+            in text)
 
 
 def _agree_garbled(n):
-    good = AGREE_LOG.format(e=1.047, e5=1.2)
-    return [good.replace("hr5_err_db = 1.2\n", ""),                 # HR5's error missing
-            good.replace("hr5_tran_db = 45.1", "hr5_tran_db = 45,1"),  # not a number
-            good + "hr3_tran_db = 47.987\n",                         # printed twice
-            good.replace("hr5_err_db = 1.2", "hr5_err_db = 2.4"),     # not |model - tran|
-            good.replace("hr3_model_db = 46.94", "hr3_model_db = 49.03"),  # HR3's sides disagree
-            good[:60]][n]                                             # cut short
+    good = post_log("ss_cold_fc_400000000.0")
+    return [good.replace("model_hr5_err_db = 1\n", ""),                   # HR5's error missing
+            good.replace("hr5_model_db = 39.0", "hr5_model_db = 39,0"),    # not a number
+            good + "hr3_model_db = 41.2\n",                               # printed twice
+            good.replace("model_hr5_err_db = 1\n", "model_hr5_err_db = 2\n"),  # not |model - tran|
+            good.replace("hr3_model_db = 41.2", "hr3_model_db = 40.0"),    # HR3's sides disagree
+            good.replace("model_hr3_err_db = 1.6", "model_hr3_err_db = 1.9"),   # not values.csv's
+            good.split("hr3_model_db")[0]][n]                               # no model: a sample's
 
 
-@pytest.mark.parametrize("n", range(6))
+@pytest.mark.parametrize("n", range(7))
 def test_agreement_table_refuses_a_garbled_log(tmp_path, n):
-    run, values = agreement_run(tmp_path, 1.047, None, log=_agree_garbled(n))
+    run = make_run(tmp_path)
+    log = run / "spec" / "mixer" / "ss_cold_fc_400000000.0" / "post.log"
+    assert log.read_text() != _agree_garbled(n)
+    log.write_text(_agree_garbled(n))
+    values = datasheet.read_values(str(run / "spec" / "values.csv"))
     with pytest.raises(datasheet.InputError):
         datasheet.agreement_table(values, str(run))
+    code, out = generate(tmp_path, run)
+    assert code != 0 and not out.exists()
 
 
-def test_agreement_table_refuses_a_log_that_disagrees_with_the_row(tmp_path):
-    run, values = agreement_run(tmp_path, 1.047, 2.5)
-    with pytest.raises(datasheet.InputError):
-        datasheet.agreement_table(values, str(run))
-
-
-def test_agreement_table_is_none_without_the_bench(tmp_path):
+def test_agreement_table_is_none_without_the_row(tmp_path):
     values = datasheet.read_values(str(CASES / "datasheet_values.csv"))
-    assert datasheet.agreement_table(values, str(tmp_path)) is None
+    rest = [r for r in values if r["row"] != "model_agreement"]
+    assert len(rest) == len(values) - 4
+    assert datasheet.agreement_table(rest, str(tmp_path)) is None
 
 
 # ---- the modes (pin EQ) ---------------------------------------------------------------------

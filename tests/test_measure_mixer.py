@@ -457,13 +457,9 @@ def test_no_residue_leaves_the_drift_unjudged(tmp_path):
         assert figures(res.stdout)["drift_frac"] > 0.1 and "the window drifts" in res.stderr
 
 
-def test_the_agreement_bench_files_read_the_same(tmp_path):
-    """The agreement bench writes agreement.raw and agreement.par and reads them with this code."""
-    make_run(tmp_path, *iq_plan(), kw=4, k3=2, k5=-1)
-    ref, _ = mixer.measure(str(tmp_path))
-    os.rename(tmp_path / "mixer.raw", tmp_path / "agreement.raw")
-    os.rename(tmp_path / "mixer.par", tmp_path / "agreement.par")
-    fig, _ = mixer.measure(str(tmp_path), 4e8, name="agreement")
-    assert fig == ref
-    with pytest.raises(mixer.MeasureError):
-        mixer.measure(str(tmp_path))                       # no mixer.par in an agreement run
+def test_printed_lines_keep_the_integers_and_six_digits():
+    """The lines that the mixer's post and this command print, in the measure's order."""
+    lines = mixer.figure_lines({"hr3_db": 41.23456789, "phase_order": 1, "imd_bin": 9,
+                                "offset_i_mv": -0.0123456})
+    assert lines == ["hr3_db = 41.2346", "phase_order = 1", "imd_bin = 9",
+                     "offset_i_mv = -0.0123456"]

@@ -66,11 +66,17 @@ def test_sign_of_the_approach_does_not_matter(tmp_path):
 
 
 def test_a_node_still_drifting_never_passes(tmp_path):
-    # tau = 1 us: still moving by far more than 5 mV over the last quarter of the run
-    write_run(tmp_path, {"xt.vcm": exp_node(0.3, 0.3, 1e-6)})
-    fig, reasons = settle.measure(str(tmp_path))
-    assert fig["settle_ns"] == pytest.approx(TSTOP * 1e9)
-    assert reasons and "still moves" in reasons[0]
+    # tau = 1 us: still moving by far more than 5 mV over the last quarter of the run; a settled
+    # node beside it, in both orders of the names, must not hide it
+    for names in (("xt.a", "xt.b"), ("xt.b", "xt.a")):
+        write_run(tmp_path, {names[0]: exp_node(0.3, 0.3, 1e-6),
+                             names[1]: exp_node(0.3, 0.3, 50e-9)})
+        with pytest.raises(settle.MeasureError, match=rf"v\({names[0]}\) still moves"):
+            settle.measure(str(tmp_path))
+    res = subprocess.run([sys.executable, "-m", "measure.settle"], cwd=ROOT,
+                         env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                         capture_output=True, text=True)
+    assert res.returncode == 1 and "settle_ns" not in res.stdout
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
@@ -103,3 +109,15 @@ def test_a_run_whose_first_point_is_after_zero(tmp_path):
     write_run(tmp_path, {"xt.hip": exp_node(0.3, 0.3, 100e-9)}, t_first=6.25e-12)
     fig, _ = settle.measure(str(tmp_path))
     assert fig["settle_ns"] == pytest.approx(100 * np.log(60), abs=10)
+
+
+def test_period_means_reach_a_run_that_ends_on_a_whole_period_at_100_mhz():
+    """40 periods of 10 ns end on 400 ns exactly: the last period's end must not round past the
+    data (39/fc + 1/fc is 4.0000000000000003e-07 in floating point, 40/fc is 4e-07)."""
+    fc, tstop = 1e8, 4e-7
+    time = np.linspace(0.0, tstop, 40 * 64 + 1)
+    v = 0.25 + 0.01 * np.exp(-time / 20e-9)
+    starts, means = settle.period_means(time, v, fc, tstop)
+    assert len(starts) == 40
+    exact = 0.25 + 0.01 * 20e-9 * fc * (np.exp(-starts / 20e-9) - np.exp(-(starts + 1 / fc) / 20e-9))
+    assert np.allclose(means, exact, rtol=0, atol=1e-7)

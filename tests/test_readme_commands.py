@@ -34,7 +34,6 @@ def dry_run(target, env_extra=None):
 
 def test_readme_names_the_main_job_the_tests_and_the_model():
     assert readme_make_commands() == ["make mixer", "make test", "make model",
-                                      "make agreement AGREE_CORNER=ss_cold",
                                       "make datasheet RUN=build/signoff/apus"]
 
 
@@ -82,13 +81,6 @@ def test_model_runs_every_corner_without_samples():
     assert args[2:4] == ["signoff/apus.toml", "model"]
     opts = {a: b for a, b in zip(args, args[1:]) if a.startswith("--")}
     assert opts["--samples"] == "0" and "--corner" not in opts
-
-
-def test_agreement_runs_both_band_edges_of_the_corner_given():
-    args = signoff_sim_line(dry_run("agreement", {"AGREE_CORNER": "ss_cold"}))
-    opts = {a: b for a, b in zip(args, args[1:]) if a.startswith("--")}
-    assert args[3] == "agreement" and opts["--corner"] == "ss_cold"
-    assert opts["--at"] == "fc=100e6,400e6" and opts["--samples"] == "0"
 
 
 def test_datasheet_reads_the_run_given():

@@ -1,6 +1,6 @@
 # A made-up sign-off configuration for tests/test_datasheet.py: a few rows of the specification's
-# kinds (at least, at most, a count, a stretch row, a row the run did not measure) and the two
-# project rows in mode EQ low.
+# kinds (at least, at most, a count, a stretch row, a row the run did not measure, the model's
+# agreement read on the mixer runs) and the two project rows in mode EQ low.
 [[spec]]
 name = "hr3"
 figure = "mixer.hr3_db"
@@ -42,6 +42,14 @@ figure = "model.nf_dsb_db"
 max = 12
 unit = "dB"
 about = "DSB noise figure, model"
+
+[[spec]]
+name = "model_agreement"
+figure = "mixer.model_hr3_err_db"
+max = 3
+unit = "dB"
+about = "Model HR3 against the transistors of the mixer run itself"
+at = { fc = [100e6, 400e6] }
 
 [[spec]]
 name = "eqlow_hr"

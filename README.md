@@ -115,26 +115,30 @@ the pending list).
 
 The model (model/, the specification's band prediction) at every corner, from block benches
 only (a few CPU minutes a corner: the DSB noise figure, the mean HR over mismatch populations and
-the model's figures over the band), and its agreement with a short whole-circuit run at both band
-edges of one corner (about 20 CPU minutes a run); the datasheet and the results table above from a
-whole sign-off run:
+the model's figures over the band); the datasheet and the results table above from a whole
+sign-off run:
 
     make model
-    make agreement AGREE_CORNER=ss_cold
     make datasheet RUN=build/signoff/apus
+
+The model's agreement with the transistors needs no run of its own: `make mixer` prints it, since
+the mixer bench's post runs the model's block benches at the run's corner (about 1 CPU minute)
+and evaluates the model at the run's tones, bins and mode (model_hr3_err_db, the row
+model_agreement, and model_hr5_err_db beside it; mismatch samples leave the model out).
 
 Other targets: `make rfa_block`, `make rfa_loop`, `make startup`, `make pgen_timing`,
 `make pgen_reset` (benches of the design review at every corner), `make -j4 clock_limits` (the
 master clock's requirement), `make settling` (the mixer at every corner and band edge with twice
-the settling, the design review's M2), `make vcm_sweep` and `make s_ramp` (ideal-phase core runs), `make
+the settling, the design review's M2), `make vcm_sweep` and `make convergence` (ideal-phase core runs; the
+latter finds the simulator setting, the design review's N5), `make
 layout` (the core side's GDS and PNG), `make extract` (the netlist the whole circuit simulates),
 `make seq_rtl`, `make seq_flow`.
 
 ## Layout of the project
 
 spice/ blocks, benches/ ngspice decks, measure/ measurement code (Python), model/ the model (one file a
-mechanism; model.blocks runs its block benches, model.bench and model.agreement are its command
-benches), rtl/ and flow/ the sequencer logic, layout/ the core side's layout script and the merge of
+mechanism; model.blocks runs its block benches, model.bench is its command bench and
+model.agreement the mixer bench's post), rtl/ and flow/ the sequencer logic, layout/ the core side's layout script and the merge of
 its extracted switch fingers, signoff/ the sign-off configurations (apus.toml, the whole circuit,
 kind models; apus_core.toml, the drawn core side, kind analog) and the pending list,
 tests/ (cases/ inputs written here, faults/ planted-bug patches), docs/ the datasheet, the design

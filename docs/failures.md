@@ -343,6 +343,56 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
   which only the schematic has) were taken.
 - Cause: ngspice's .if does not select instances inside a .subckt as the deck expected; with the
   schematic the wrong branch ran unnoticed (rstep = 0 gives the same cells).
-- Fix: none in the deck yet; the runs recorded under "The agreement's missing mechanism" removed the
-  ramp subcircuit from their copies
-  of the deck. No row uses the bench.
+- Fix: the deck instantiates apus_core_side alone, with no branch: the ramp sides and their
+  target went (the S-path ramp runs of the design review, L3, were made by `make s_ramp` of commit
+  337291e). Without --schematic the bench now simulates the extracted side. No row uses the bench.
+
+## The core's common mode returned with 106 to 154 ns (cm_settle, extracted side, every corner)
+- Seen: cm_settle at 400 MHz, history nodes and plates started 30 mV over VCM: tau_cm 128.5 ns at
+  tt, 154.2 / 154.3 ns at ss_hot / ss_cold, 106.3 ns at ff_cold. Every whole-circuit run paid for
+  it with two 12-period pre-runs and 48 to 80 settling periods, and the start-up bench with 1.2 us.
+- Cause: the common mode of S and of the history nodes (about 37 pF with the AC coupling and the
+  plates) charges only through Rcm/2 (2.5 kohm) and VCM's resistor (0.97 kohm). Lowering Rcm to
+  reach about 20 ns would need about 0.8 kohm against the amplifier's 90 ohm output resistance:
+  about 0.9 dB of gain at 400 MHz.
+- Fix: a common-mode loop in the RF amplifier (apus_rfa_cm): a PMOS pair holds S's sensed common
+  mode at VCM by driving the centre of the two Rcm; the differential load stays 10 kohm. tau_cm
+  15.2 to 23.9 ns over the corners, loop margin 63.6 to 70.9 deg. Its first cut (equal pair
+  halves) held S 6 to 9 mV over VCM (the mirror's drains 0.1 to 0.16 V apart) and cost 0.2 to
+  0.4 dB of HR at the slow corners (core_ideal); M2 one twelfth narrower takes the offset to 0.2
+  to 4 mV.
+
+## The common-mode fit refused every run at 100 MHz (cm_settle, ss_hot and ss_cold)
+- Seen: `signoff sim signoff/apus.toml cm_settle --corner C --samples 0 --at fc=100e6 --at
+  tfit=40n` (runs build/signoff/lead_cm100_ss_hot and lead_cm100_ss_cold): "window [3.9e-07,
+  4e-07] s is not inside the data [0, 4e-07] s"; at 400 MHz the same code had passed.
+- Cause: measure.settle.period_means took each period's end as its start plus 1/fc; 39/fc + 1/fc
+  is 4.0000000000000003e-07 in floating point, one rounding past a run that ends on 40 whole
+  periods of 10 ns.
+- Fix: each period's ends are j/fc and (j + 1)/fc (tests/test_measure_settle.py: a 40-period run
+  at 100 MHz with a known exponential). The same runs read again: tau_cm 44.9 ns at ss_hot and
+  42.4 ns at ss_cold, the history nodes' common mode through the switches at a quarter of the
+  400 MHz rate.
+
+## The mixer's post found no corner header (the model's agreement on the mixer runs)
+- Seen: the mixer bench's post, which runs the model's block benches at the run's corner, was
+  given $SIGNOFF_HEADER, but no file was there in the mixer's run folders (signoff writes it for a
+  command bench only).
+- Cause: signoff's deck posts get the variable and not the file (signoff/pending, post_header).
+- Fix: the post (model.agreement) takes the corner's lines from the run's own run.sp (everything
+  before `.include cells.spice`, the `at` parameters left out) into model/header.spice, and fails
+  unless they name the run's process, temperature and supply, and take the kit's mismatch
+  sections exactly when SIGNOFF_SEED says a sample.
+
+## The configuration's simulator setting does not converge the residues (core_ideal, extracted side)
+- Seen: on the ideal-phase bench with the extracted side (64 settling periods, a 64-period window),
+  gear at reltol 1e-3 with the largest step 1/64 of a carrier period read HR3 / HR5 / IR 0.79 /
+  0.16 / 0.40 dB from a reference (reltol 1e-6, step 1/512) at ss_hot, 400 MHz, 0.43 / 0.05 / 0.59
+  dB at tt and 2.59 / 2.17 / 0.43 dB at ss_hot, 100 MHz; the wanted moved by 0.6 % at most.
+- Cause: the residues are 50 to 57 dB under the wanted, and the simulator's error on them is a few
+  per cent to 30 % of the residue vector (a complex error, not a floor: the empty bins stay 85 to
+  100 dB down). It does not fall steadily with the step: at tt gear read +0.54 dB of HR5 at both
+  1/128 and 1/256, trap +0.54 at 1/128 and +0.22 at 1/64; reltol 1e-4 at 1/128 left IR 0.66 dB off.
+- Fix: open. The setting that held every figure within 0.03 dB at ss_hot, 400 MHz (gear, reltol
+  1e-4, step 1/256, 2.3 times the CPU) is being confirmed at tt and 100 MHz (Convergence: the
+  simulator setting, in the record of runs).

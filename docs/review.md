@@ -43,7 +43,7 @@ with the drawn core side extracted (capacitance only) in every whole-circuit run
 |---|---|---|---|
 | L1 | the mixer's tone plan put intermodulation products on the residue bins | measure.tones enumerates a plan's products up to the 7th order that come down through the mixer's fundamental; tests/test_measure_tones.py reports the old plan (fc + 3, 3fc + 1, 5fc + 2 bins) and checks the new one and the mixer bench's own plan; measure.mixer prints imd_max_dbc and imd_bin, the largest in-band product; the mixer at every corner with the new plan (fc + 4, 3fc + 2, 5fc - 1 bins) | old plan: 8 collisions (f5 - f3 - fw on bin 2, 2f3 - f5 on DC, 3f3 - 2f5 on bin 1, and a 7th-order one on bin 3); new plan and the bench's: none. New plan at typical, 400 MHz (schematic, commit 44f2bbd): HR3/HR5 44.03/44.37 dB, image rejection 70.6 dB, gain 8.34 dB, largest product -52.9 dBc on bin 5, against 43.55/43.45 dB with the old plan (CI run of commit dcd0ead). Every corner with the new plan and the drawn core (CI run): HR3 39.27 to 41.81 dB, HR5 38.96 to 40.94 dB, image rejection 48.2 to 53.7 dB, largest in-band product -33.7 dBc (ss_cold, 100 MHz) to -56.6 dBc. Revisited with the new plan: VCM (L7) and the RF amplifier's feedback resistor, back to 580 ohm: Rin 41.1 to 59.2 ohm a side over the corners, within the 50 ohm +/- 20 % budget (rfa_block at each corner), for 0.1 to 0.3 dB of HR at the slow corners (ideal-phase runs); rfa_loop 82.8 to 83.5 deg. Noted: the eight phases pass their 7th harmonic, through which 2 f5 - f3 (7 fc - 4 bins) comes down on the wanted's bin; measure.tones lists such products apart (a third-order product at 7 fc, through the tracking pole) |
 | L2 | HR depends on the master clock's duty and CKP/CKN skew | `make clock_limits`: the mixer at typical, 400 MHz, with a duty error and a CKN lag in both directions (benches/fixture_run.inc, duty and tskew) | on the circuit of commit ae62e47 (drawn core, extracted): duty 50.3 % and 49.7 % give HR 38.71 and 37.44 dB (odd/even skew -1.95 / +1.72 ps), CKN 1.5 ps late and early 38.49 and 37.22 dB (-1.80 / +1.63 ps); stated in the datasheet (Clock) as the requirement, each alone: duty 50 % +/- 0.3 %, pin skew within +/-1.5 ps. On the schematic of commit 44f2bbd, 49.5 % (34.56 dB) and CKN 3 ps early (33.72 dB) missed the row; one direction of skew is weaker, since the skew adds to the core's own residue with a sign. Both limits at once are not run |
-| L3 | capacitance-only extraction cannot see the S-net and plate resistance | layout/apus_core_side.py draws S as a balanced H tree and prints each cell's S-path and plate-path resistance from its geometry (the kit's typical sheet and via resistances; tests/test_layout_resistance.py); `make s_ramp`: an ideal-phase core run at typical, 400 MHz, with a deliberate ramp of resistance along the cells | S path 15.9 ohm to every cell, spread 0.000 ohm (budget 1 ohm); plate paths 17.3 ohm (C_B) and 43.1 ohm (C_S), the same R x C. Ramp (schematic, ideal phases, VCM 0.30 V): no ramp 41.78/43.39 dB; 1 ohm of spread 41.79/43.53 dB (image rejection 77 dB); 7 ohm 40.93/43.23 dB; 21 ohm (3 ohm a cell, about 5.7 ps) 37.79/42.25 dB and image rejection 54 dB: the ramp feeds the 3rd residue, and 1 ohm is enough |
+| L3 | capacitance-only extraction cannot see the S-net and plate resistance | layout/apus_core_side.py draws S as a balanced H tree and prints each cell's S-path and plate-path resistance from its geometry (the kit's typical sheet and via resistances; tests/test_layout_resistance.py); `make s_ramp` of commit 337291e: an ideal-phase core run at typical, 400 MHz, with a deliberate ramp of resistance along the cells (the target was removed when the ideal-phase bench was made to run the extracted side) | S path 15.9 ohm to every cell, spread 0.000 ohm (budget 1 ohm); plate paths 17.3 ohm (C_B) and 43.1 ohm (C_S), the same R x C. Ramp (schematic, ideal phases, VCM 0.30 V): no ramp 41.78/43.39 dB; 1 ohm of spread 41.79/43.53 dB (image rejection 77 dB); 7 ohm 40.93/43.23 dB; 21 ohm (3 ohm a cell, about 5.7 ps) 37.79/42.25 dB and image rejection 54 dB: the ramp feeds the 3rd residue, and 1 ohm is enough |
 | L4 | plate wiring and switch diffusion unscaled between C_B and C_S | the core side's own row (signoff/apus_core.toml, core_ratio: each cell's effective C_B and C_S from the charge it delivers per volt, two S levels, extracted side alone, every corner); the trim unit re-sized from it | extracted, typical: C_B 233.3 to 234.1 fF, C_S 95.0 to 95.3 fF, ratio 2.4555 to 2.4598 against 12.29/5 = 2.458 (unscaled difference within +/-0.24 fF); ratio_err_max_pct 0.103 tt, 0.214 ss_hot, 0.194 ss_cold, 0.238 ff_cold (limit 0.38 %, the 0.3 fF budget over 5 Cu); trim 1.7 um -> 1.31 um. The plate wiring of C_S has 2.49 times C_B's resistance so that both plates see the same R x C. A planted fault (one C_S unit of every cell wired to C_B) fails LVS |
 | L5 | the model-agreement row at 400 MHz alone cannot fail | the locked row at both band edges of every corner; the agreement bench (model.agreement: benches/agreement.sp, the whole circuit with the wanted at fc + fc/24 and the 3rd at 3 fc - fc/12, 44 carrier periods, against the model at the same tones and bins) | met at every corner and band edge (figures in docs/runs.md, "The model and its agreement"). What the model names at the low band edge: at the mixer's tones the core's own charge sharing (effective C_B/C_S 2.453, history node 175 Cu) limits HR to about 40.7 dB at 100 MHz at every corner, a capacitor ratio that does not move with the corner; at 400 MHz the RF path's response at 3 fc and 5 fc against fc (the RF amplifier and the tracking pole) adds about 2.1 dB of HR3 (model at typical, the measured path against a flat one; 0.2 dB at 100 MHz). Two mechanisms were missing at first and were added: the switches' charge on the plates (effective plate capacitance) and the sampling instant at the switch's turn-off level (docs/failures.md). Open: on two other two-tone plans at ss_cold, 400 MHz the model reads HR3 4.2 and 4.8 dB above the transistors, and against the mixer's three-tone runs it reads HR5 1.7 to 3.1 dB high (signoff/pending, model_tones); at ss_cold, 400 MHz the transistors' own HR moves by up to 7 dB with the settling time before the window, and the mixer with 40 periods in place of 20 reads HR3 42.50 dB, 1.05 dB from the model (signoff/pending, hr_settling) |
 | L6 | figures and texts that no longer match the design | read | README's diagram, apus_obuf's comment and the datasheet now say VCM 0.25 V, as built; the datasheet's transfer section takes its gain from the table's run; every figure names its run |

@@ -715,3 +715,139 @@ offset sigma 1.07 / 0.87 mV. Power at tt, 400 MHz 17.07 mW. Start-up 600 to 760 
 at tt (6.50 to 7.31 dB over the corners), hr_pop_mean 46.56 to 50.58 dB (the stretch row, 45 dB,
 met). Agreement hr3_err_db (dB): tt 0.49 / 1.89, ss_hot 0.36 / 2.94, ss_cold 2.95 / 2.62, ff_cold
 0.14 / 0.04 at 100 / 400 MHz; the agreement's drift_frac 0.02 to 0.41.
+
+## The common mode's time constant (cm_settle bench; RF amplifier's common-mode loop)
+
+The cm_settle bench (benches/cm_settle.sp, measure.cm_settle): apus_bias, apus_rfa, both core
+sides extracted (capacitance only) and apus_hist, ideal phases at 400 MHz, no tones; the history
+nodes, plates and DR start 30 mV over VCM, and the carrier-period means of S's and the history
+nodes' common mode are fitted from 20 ns to 400 ns with v_inf + A exp(-t/tau). tau_cm_ns is the
+slower of the two. It also prints the loop gain of the RF amplifier's common-mode loop with every
+switch open (cml_lowf_db, ugf_cml_hz, pm_cml_deg). Each run:
+`signoff sim signoff/apus.toml cm_settle --corner C --samples 0 -j 1 --out build/signoff/<folder>`,
+about 55 to 63 CPU s of transient.
+
+| corner | before: tau_cm (ns) | after: tau_cm (ns) | after: loop gain, crossing, margin | after: S less VCM, history less VCM (mV) |
+|---|---|---|---|---|
+| tt | 128.5 | 18.9 | 23.6 dB, 17.7 MHz, 67.3 deg | +0.2, -18.9 |
+| ss_hot | 154.2 | 23.9 | 23.5 dB, 14.4 MHz, 70.9 deg | +0.4, -13.9 |
+| ss_cold | 154.3 | 19.8 | 24.2 dB, 16.1 MHz, 66.6 deg | +4.1, -10.3 |
+| ff_cold | 106.3 | 15.2 | 23.5 dB, 21.8 MHz, 63.6 deg | +0.2, -24.9 |
+
+Before: Rcm 5 kohm from each S to VCM (RV 0.97 kohm), folders build/signoff/cm_before_tt,
+cm_before_ss_hot, cm_before_ss_cold, cm_before_ff_cold. After: the loop apus_rfa_cm (8-finger
+tail, M1 24 / M2 22 fingers, mirror 80u/1u, Rs 20 kohm, Rcm 6.7 kohm), folders
+build/signoff/cm_final (tt, ff_cold), cm_t4_ss_hot, cm_t4_ss_cold. All extracted. On the way
+(same bench, extracted): equal pair halves, Rcm 5 kohm, 6-finger tail, 60u pair: 25.5 ns at tt
+(cm_t1_tt); 120u pair: 20.5 ns at ss_cold with 6 fingers, 18.6 with 8 (cm_t2_*); mirror 80u/1u:
+16.6 / 20.7 / 17.6 / 13.7 ns at tt / ss_hot / ss_cold / ff_cold (cm_after_*), but S held 6 to 9 mV
+over VCM; M2 22 fingers and Rcm 6.7 kohm then (cm_t4_*): offset 0.2 to 4 mV, Rin and gain as
+before, 2 to 3 ns slower. A 10-finger tail took ss_hot only to 23.2 ns (cm_t5_*).
+
+The RF amplifier and the model, before (folders build/signoff/cm_before_rfa, cm_before_model) and
+after (cm_final_rfa, cm_final_model), schematic blocks with the extracted core side's load:
+
+| corner | gain 100 / 400 MHz (dB) | Rin 100 / 400 MHz (ohm) | rfa_loop pm_deg = pm_cm_deg | supply current (mA) |
+|---|---|---|---|---|
+| tt | 20.009 / 19.567, after 20.007 / 19.563 | 48.70 / 50.03, after 48.70 / 50.04 | 81.44, after 81.37 | 8.324, after 8.931 |
+| ss_hot | 19.286 / 18.717, after 19.285 / 18.714 | 58.03 / 60.14, after 58.02 / 60.15 | 81.91, after 81.83 | 7.582, after 8.121 |
+| ss_cold | 20.367 / 19.797, after 20.365 / 19.793 | 51.18 / 53.01, after 51.17 / 53.03 | 82.05, after 81.99 | 7.197, after 7.700 |
+| ff_cold | 20.615 / 20.278, after 20.613 / 20.274 | 41.07 / 41.86, after 41.07 / 41.87 | 81.50, after 81.42 | 9.151, after 9.825 |
+
+rfa_loop opens the amplifier's own loops with the halves' S resistors tied to VCM, so the new
+loop is not in it (its margin is cm_settle's pm_cml_deg). Rin at ss_hot, 400 MHz was already 60.14
+ohm, at the edge of 50 ohm + 20 %, before this change. The model at tt, 400 MHz: nf_dsb_db 7.1347
+before, 7.1344 after; gain_model_db 6.2751 and 6.2724. Supply power: 0.61 mA more at typical,
+0.73 mW: the mixer's 17.07 mW at tt, 400 MHz becomes about 17.8 mW (estimated from rfa_block; no
+mixer run was made).
+
+Ideal-phase core (core_ideal, schematic core side, `--schematic`, 400 MHz, its default nset = 20;
+folders build/signoff/cm_before_ci and cm_final_ci, about 47 to 54 CPU s each). The measure of
+the working tree refuses nset = 20 (the drift wants 24 periods), so both runs were read with the
+committed measure.mixer with the drift's pair count relaxed to nset/3, alike before and after:
+
+| corner | HR3 / HR5 (dB) | gain (dB) | largest in-band product (dBc) | drift_frac |
+|---|---|---|---|---|
+| ss_cold | 47.98 / 51.40, after 47.80 / 51.47 | 7.129, after 7.114 | -37.77, after -37.47 | 0.98, after 0.34 |
+| ss_hot | 48.58 / 52.30, after 48.54 / 52.17 | 6.649, after 6.644 | -42.01, after -42.01 | 0.26, after 0.28 |
+
+With equal pair halves (S 6 to 9 mV over VCM; folder cm_after_ci) the same runs read 47.61 / 51.34
+and 48.41 / 52.06 dB. Not run: the bench at 100 MHz (there the IIR's own constant, about 2.1
+periods or 21 ns, is near the loop's, and the slowest mode is expected somewhat above 25 ns), any
+whole-circuit run (mixer, start-up, iip3) with the loop, and the extracted-side core_ideal.
+
+## Convergence: the simulator setting (extracted core side, ideal phases)
+
+The design review's N5: the cheapest setting at which HR3, HR5 and IR stay within 0.3 dB of a
+tighter reference. Bench core_ideal (the RF amplifier, both core sides extracted, capacitance only,
+eight ideal pulse phases, the mixer's tones), mode EQ high, 64 settling periods and a 64-period
+window (nw = 64, nset = 64); the configuration's [spice] options (gear, reltol 1e-3) unless the row
+says otherwise, set for the run by the deck's rtol, trap and nstep (the largest step, 1/nstep of a
+carrier period). `make convergence`, that is for each of ss_hot, 400 MHz; tt, 400 MHz; ss_hot,
+100 MHz (FOLDER = build/signoff/convergence_CORNER_FC):
+
+    signoff sim signoff/apus.toml core_ideal --corner C --samples 0 -j 3 --at fc=F --at nw=64 \
+        --at nset=64 --at trap=0,1 --at nstep=64,128,256 --out FOLDER
+    signoff sim ... --at rtol=1e-4 --at nstep=128,256 --out FOLDER_r1e-4
+    signoff sim ... --at rtol=1e-6 --at nstep=512 --out FOLDER_ref
+
+run on a clone of commit 9583e75 with this bench and that commit's extracted netlist; the
+folders named build/signoff/conv_ssh_* ran the same circuit (the same cells.spice) with single
+--at settings. Deltas are against the reference of the same corner and carrier; "within" is all three
+within 0.3 dB; CPU is the deck's rusage trantime, one run on a core with up to eight runs on the
+machine; points are the accepted time points of the 128 periods (tran_points).
+
+| setting | corner, fc | HR3 / HR5 / IR (dB) | delta to the reference (dB) | within | drift_frac | points | CPU s |
+|---|---|---|---|---|---|---|---|
+| reference: gear, reltol 1e-6, step 1/512 | ss_hot, 400 MHz | 51.74 / 48.91 / 57.87 | +0.00 / +0.00 / +0.00 | - | 0.080 | 161719 | 349 |
+| gear, reltol 1e-3, step 1/64 | ss_hot, 400 MHz | 50.95 / 49.07 / 58.26 | -0.79 / +0.16 / +0.40 | no | 0.064 | 23907 | 48 |
+| gear, reltol 1e-3, step 1/128 | ss_hot, 400 MHz | 51.71 / 49.02 / 58.06 | -0.03 / +0.11 / +0.19 | yes | 0.075 | 29698 | 57 |
+| gear, reltol 1e-3, step 1/256 | ss_hot, 400 MHz | 51.79 / 49.02 / 57.95 | +0.05 / +0.11 / +0.08 | yes | 0.075 | 43013 | 83 |
+| trap, reltol 1e-3, step 1/64 | ss_hot, 400 MHz | 51.47 / 49.13 / 57.82 | -0.27 / +0.22 / -0.04 | yes | 0.080 | 20486 | 41 |
+| trap, reltol 1e-3, step 1/128 | ss_hot, 400 MHz | 51.72 / 48.86 / 58.07 | -0.02 / -0.05 / +0.20 | yes | 0.076 | 26628 | 51 |
+| trap, reltol 1e-3, step 1/256 | ss_hot, 400 MHz | 51.80 / 48.79 / 58.06 | +0.06 / -0.12 / +0.20 | yes | 0.074 | 43013 | 84 |
+| gear, reltol 1e-4, step 1/256 (folder conv_ssh_r1e-4n256) | ss_hot, 400 MHz | 51.71 / 48.93 / 57.89 | -0.03 / +0.02 / +0.02 | yes | 0.082 | 53222 | 109 |
+| reference: gear, reltol 1e-6, step 1/512 | tt, 400 MHz | 57.07 / 50.71 / 59.60 | +0.00 / +0.00 / +0.00 | - | 0.003 | 168591 | 366 |
+| gear, reltol 1e-3, step 1/64 | tt, 400 MHz | 56.64 / 50.66 / 59.01 | -0.43 / -0.05 / -0.59 | no | 0.058 | 24259 | 49 |
+| gear, reltol 1e-3, step 1/128 | tt, 400 MHz | 57.41 / 51.25 / 59.30 | +0.34 / +0.55 / -0.30 | no | 0.003 | 29712 | 61 |
+| gear, reltol 1e-3, step 1/256 | tt, 400 MHz | 57.30 / 51.25 / 59.65 | +0.23 / +0.54 / +0.05 | no | 0.003 | 43013 | 89 |
+| trap, reltol 1e-3, step 1/64 | tt, 400 MHz | 57.22 / 50.93 / 59.52 | +0.15 / +0.22 / -0.09 | yes | 0.003 | 20486 | 40 |
+| trap, reltol 1e-3, step 1/128 | tt, 400 MHz | 57.19 / 51.25 / 59.46 | +0.12 / +0.54 / -0.15 | no | 0.014 | 26800 | 54 |
+| trap, reltol 1e-3, step 1/256 | tt, 400 MHz | 57.08 / 51.08 / 59.43 | +0.01 / +0.37 / -0.18 | no | 0.004 | 43013 | 85 |
+| gear, reltol 1e-4, step 1/128 | tt, 400 MHz | 57.33 / 50.69 / 58.94 | +0.26 / -0.02 / -0.66 | no | 0.021 | 43776 | 97 |
+| gear, reltol 1e-4, step 1/256 | tt, 400 MHz | 57.24 / 50.82 / 59.65 | +0.17 / +0.11 / +0.05 | yes | 0.001 | 54147 | 122 |
+| reference: gear, reltol 1e-6, step 1/512 | ss_hot, 100 MHz | 55.49 / 52.50 / 60.03 | +0.00 / +0.00 / +0.00 | - | 0.009 | 193151 | 424 |
+| gear, reltol 1e-3, step 1/64 | ss_hot, 100 MHz | 58.08 / 50.33 / 59.60 | +2.59 / -2.17 / -0.43 | no | 0.008 | 28641 | 58 |
+| gear, reltol 1e-3, step 1/128 | ss_hot, 100 MHz | 55.97 / 52.53 / 59.85 | +0.47 / +0.03 / -0.19 | no | 0.010 | 34820 | 67 |
+| gear, reltol 1e-3, step 1/256 | ss_hot, 100 MHz | 55.89 / 52.80 / 59.90 | +0.39 / +0.31 / -0.13 | no | 0.009 | 48444 | 93 |
+| trap, reltol 1e-3, step 1/64 | ss_hot, 100 MHz | 55.76 / 51.78 / 59.89 | +0.27 / -0.72 / -0.14 | no | 0.007 | 24579 | 54 |
+| trap, reltol 1e-3, step 1/128 | ss_hot, 100 MHz | 55.75 / 52.69 / 60.05 | +0.26 / +0.20 / +0.01 | yes | 0.009 | 30726 | 59 |
+| trap, reltol 1e-3, step 1/256 | ss_hot, 100 MHz | 55.76 / 52.71 / 60.06 | +0.26 / +0.22 / +0.03 | yes | 0.009 | 45062 | 87 |
+| gear, reltol 1e-4, step 1/128 | ss_hot, 100 MHz | 55.58 / 52.68 / 60.02 | +0.09 / +0.18 / -0.01 | yes | 0.009 | 49800 | 106 |
+| gear, reltol 1e-4, step 1/256 | ss_hot, 100 MHz | 55.85 / 53.45 / 59.76 | +0.36 / +0.95 / -0.27 | no | 0.014 | 62843 | 134 |
+
+A second reference at ss_hot, 400 MHz (reltol 1e-5, step 1/256; folder build/signoff/conv_ssh_ref
+of the same circuit) read 51.72 / 48.93 / 57.89 dB, within 0.02 dB of the first; the references at
+tt and at 100 MHz were not checked against a second one. Gear at reltol 3e-4 and 1e-4 with step
+1/64 read HR3 1.38 dB below and 0.45 dB above the reference at ss_hot, 400 MHz (the step, not
+reltol, limits there). The runs' deck settings take effect: the time points and the CPU move with
+them (23907 points and 48 s at the configuration's setting, 161719 and 349 s at the reference).
+
+What the table says: the configuration's setting is not converged (HR3 0.79 dB off at ss_hot, 400
+MHz; 2.59 / 2.17 dB at 100 MHz). No setting tried is within 0.3 dB at all three: gear, reltol 1e-4,
+step 1/256 is at ss_hot and tt, 400 MHz (0.03 and 0.17 dB) and misses HR5 at 100 MHz by 0.95 dB,
+where the same reltol at step 1/128 is within 0.18 dB. The error does not fall steadily with the
+step or reltol: on the residue vectors it is a few per cent to 30 % (complex, against the
+reference), while the wanted moves by 0.6 % at most and the empty bins stay 85 to 100 dB down.
+Not run: the whole circuit at any of these settings; a second reference at tt and 100 MHz; trap at
+reltol 1e-4.
+
+The drift at ss_hot, 400 MHz (drift_frac 0.06 to 0.08 at every setting, I about -10 uV and Q about
++9 uV over the window): the extracted side's history nodes' common mode rises from 235.0 to about
+238.8 mV over the 128 periods (16-period means; +2.4 mV from the first 64 periods to the last 64),
+and VCM recovers from a 1.3 mV dip over the same time, while the schematic side at the same corner
+(--schematic, trap, step 1/64; folder build/signoff/conv_ssh_sch) holds 231.6 +/- 0.8 mV with a
+pattern that repeats from one window to the next and VCM within 0.4 mV, drift_frac 0.003; the
+extracted side at tt holds 232.5 +/- 0.5 mV (drift_frac 0.003). The slow mode is the drawn side's
+at the hot corner, and it is a common-mode one that reaches the differential outputs; its cause is
+not found.
