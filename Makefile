@@ -74,13 +74,13 @@ clock_%: deps extract
 		--at $(subst _,=,$*) --out build/signoff/clock_$*
 
 # the settling before the window (the design review, M2): the mixer at every corner and both band
-# edges, mode EQ high, with twice the fixture's settling (tsettle 250 ns, at least 48 periods); the
+# edges, mode EQ high, with twice the fixture's settling (tsettle 250 ns, at least 80 periods); the
 # sign-off's own runs are the other half of the comparison (they must agree within 0.5 dB). One run
 # folder, the eight runs at once (about 20 to 45 CPU minutes a run)
 .PHONY: settling
 settling: deps extract
 	$(SIGNOFF) sim $(CONFIG) mixer --samples 0 -j 8 --at fc=100e6,400e6 --at eq=1 \
-		--at tsettle=250n --at nsetmin=48 --out build/signoff/settling_2n
+		--at tsettle=250n --at nsetmin=80 --out build/signoff/settling_2n
 
 # the core's common mode (the design review, L7): the RF amplifier and core with ideal phases at
 # every corner and both band edges, for each length of apus_bias's VCM resistor RV (VCM about 0.157,

@@ -13,13 +13,20 @@
 * periods). The history nodes, the plates and DR start at VCM (from an operating point: VCM with
 * nothing drawing on it) less vstart_off, 20 mV: the switches' injection holds the history nodes
 * 19 to 25 mV under VCM (cm_settle's final_h_v); what is left decays with that constant.
-* nset = the larger of nsetmin = 24 periods (measure.mixer's drift compares a third of them, at
-* least 8 pairs; 240 ns at 100 MHz, over five of its 45 ns) and tsettle = 125 ns (five of the
-* slowest constant at 400 MHz: 50 periods) covers reset release, RUN, the IIR and the onset of the
-* tones.
+* The differential outputs start about 50 mV off (the wanted's onset) and settle with the IIR's
+* 2.1 to 2.8 periods; measure.mixer's drift compares the last third of the settling periods with
+* the window's, so those pairs must start some 12 IIR constants in (50 mV to under 1 uV): with 24
+* settling periods at 100 MHz the pairs from period 16 still held 20 to 100 uV and drift_frac read
+* 0.32 to 0.41 (runs lead_set1_*). nset = the larger of nsetmin = 40 periods (the pairs from
+* period 27; 400 ns at 100 MHz, over five of its 45 ns common-mode constant) and tsettle = 125 ns
+* (five of the slowest common-mode constant at 400 MHz: 50 periods) covers reset release, RUN, the
+* IIR and the onset of the tones.
 * measure.mixer prints the drift figure of every window and the row mixer_drift judges it.
-.param tsettle=125n nsetmin=24
+.param tsettle=125n nsetmin=40
 .param nset={max(nsetmin, ceil(tsettle*fc-1e-6))}
+.csparam nsetv={nset}
+.csparam tsettlev={tsettle}
+.csparam nsetminv={nsetmin}
 .param vplate=0.23 vstart_off=0.02
 .csparam vstart_offv={vstart_off}
 .include $ROOT/spice/apus_top.spice
@@ -70,8 +77,17 @@ CLQN qn 0 1p
 .save v(ip) v(in) v(qp) v(qn) v(emfp) v(emfn) i(vdd)
 .save v(xt.vcm) v(xt.sp) v(xt.sn) v(xt.hip) v(xt.hin) v(xt.hqp) v(xt.hqn)
 .save v(xt.l0) v(xt.l1) v(xt.l2) v(xt.l3) v(xt.l4) v(xt.l5) v(xt.l6) v(xt.l7)
-* time steps no longer than 1/64 of a carrier period over the whole run
-.tran {1/(64*fc)} {tstop} 0 {1/(64*fc)}
+* Accuracy (the design review, N5): time steps no longer than 1/nstep of a carrier period over
+* the whole run, nstep = 128, with the configuration's [spice] options (trap, reltol 3e-4). On the
+* whole circuit at ss_hot, 400 MHz, against trap, reltol 1e-5, step 1/256: HR3 / HR5 / IR within
+* 0.10 / 0.14 / 0.08 dB at reltol 3e-4, 0.02 at 1e-4 (twice the time points), 0.57 / 0.86 / 0.13
+* at 1e-3; at tt, 400 MHz reltol 3e-4 reads HR3 0.68 dB over 1e-4 (signoff/pending, convergence;
+* docs/runs.md, "The simulator setting on the whole circuit"). rtol (reltol) and gear (1: method
+* gear) set a run apart for such comparisons; 0 leaves the configuration's options in force.
+.param nstep=128 rtol=0 gear=0
+.csparam rtolv={rtol}
+.csparam gearv={gear}
+.tran {1/(nstep*fc)} {tstop} 0 {1/(nstep*fc)}
 * The start level (see Settling above). An operating point (`op` takes no initial conditions)
 * gives VCM with nothing drawing on it, where S sits in the switching steady state (the core passes
 * no DC); every plate and history node starts vstart_off under it.
@@ -80,6 +96,13 @@ op
 let vcm_op = v(xt.vcm)
 let vstart = vcm_op - $&vstart_offv
 echo "start level: VCM $&vcm_op V less $&vstart_offv V: $&vstart V"
+echo "settling: $&nsetv periods (tsettle $&tsettlev s, at least $&nsetminv periods)"
 alterparam vplate=$&vstart
 reset
+if $&rtolv > 0
+  option reltol=$&rtolv
+end
+if $&gearv > 0
+  option method=gear
+end
 .endc

@@ -21,5 +21,7 @@ VT2N e1n emfn sin(0 {ahalf} {f2})
 run
 write iip3.raw
 echo "fc=$&fcv nw=$&nwv tstart=$&t0v tstop=$&t1v k1=$&k1v k2=$&k2v pin_dbm=$&pinv" > iip3.par
+* CPU seconds and accepted time points of the transient, for the record of runs
+rusage trantime tranpoints
 .endc
 .end

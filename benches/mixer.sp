@@ -32,5 +32,7 @@ V5N e2n emfn sin(0 {ahalf} {f5})
 run
 write mixer.raw
 echo "fc=$&fcv nw=$&nwv tstart=$&t0v tstop=$&t1v vdd=$&vddv kw=$&kwv k3=$&k3v k5=$&k5v eq=$&eqv" > mixer.par
+* CPU seconds and accepted time points of the transient, for the record of runs
+rusage trantime tranpoints
 .endc
 .end

@@ -45,5 +45,7 @@ CLQN qn 0 1p
 run
 write startup.raw
 echo "fc=$&fcv tramp=$&trampv tstop=$&tstopv" > startup.par
+* CPU seconds and accepted time points of the transient, for the record of runs
+rusage trantime tranpoints
 .endc
 .end

@@ -11,7 +11,10 @@ set by the 5:12 ratio and the phases' skew, not by the slot (mode pin EQ high; E
 share capacitors out, the higher-gain core of the first landings). The 3rd and 5th harmonics of the sampling
 phases cancel over the whole channel, not in a notch (the discrete-time harmonic-rejection mixing
 receiver paper, section II). A Johnson divide-by-4 phase generator runs from a 4 fc differential
-master clock; PMOS source followers buffer the four outputs.
+master clock; PMOS source followers buffer the four outputs. The RF amplifier's outputs are
+AC-coupled to the sampling nodes S, whose common mode a small loop inside the amplifier holds at
+VCM: the common mode of S and of the history nodes returns within 15 to 45 ns, so start-up, a
+recovery and every bench's settling are short.
 
 ```
         VDD  IBIAS                          CKP CKN (4 fc)            RSTB   EQ
@@ -22,8 +25,9 @@ master clock; PMOS source followers buffer the four outputs.
                             v                | div-4, window       | RUN +-----------+
 RFP -+ +-----------+  SP/SN (AC, at VCM)     | latches, gates,     |<----| apus_ctl  |
 100R |>| apus_rfa  |-------------+           | drivers             |---->| kit cells |
-RFN -+ | inv, rppd |             |           +---------------------+ FC  +-----------+
-       +-----------+             v              | L0..L7
+RFN -+ | inv, rppd,|             |           +---------------------+ FC  +-----------+
+       | CM loop   |             |              | L0..L7
+       +-----------+             v              |
                         +----------------+ x2 (P, N)
                         | apus_core_side |--HIP HIN HQP HQN--+--> apus_hist (4 x Cb)
                         | 8 x (12Cu+5Cu) |                   +--> apus_obuf x4 --> IP IN QP QN

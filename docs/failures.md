@@ -240,7 +240,8 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
 - Fix: the buffer bench simulates both buffers of one output on one apus_bias and reads the noise
   of their difference (4.95 nV/sqrt(Hz) with the old buffer, 3.66 with the new one). The follower
   is also three times wider (360 um, same current: 0.1 pF more on each history node). Model at
-  typical, 400 MHz, schematic (run /tmp/helperB/model_tt): NF 7.07 dB in mode EQ high.
+  typical, 400 MHz, schematic (`signoff sim signoff/apus.toml model --corner tt --samples 0
+  --schematic`, run folder build/signoff/model_tt): NF 7.07 dB in mode EQ high.
   The planted buffer fault was re-made (the follower as one 5 um finger: NF 15.19 dB), since the
   old slip (12 um) no longer reached the 12 dB row with the corrected accounting.
 

@@ -69,3 +69,22 @@ clock's duty and skew correction) are not built yet.
 | M5 | the model's mismatch population misses the transistors' spread | not built yet (the next step: skew and injection sigmas from mismatch runs of the blocks) | not built yet |
 | M6 | the clock requirement is beyond what a clock tree delivers | not built yet (the next step: the duty and skew correction loop) | not built yet |
 | M7 | CPU is device evaluation; CI close to 60 minutes | the window cut to 64 periods (the wanted at 0.0625 fc, under the equal-share IIR's corner), the start-up run cut to 1.2 us; docs/runs.md records the CI's wall time and CPU per group | not met: the pre-runs and the longer settling cost more than the shorter window saves; the CI run of commit 9739f68 took about 90 minutes, that of commit f589fee 108 minutes (pending, ci_time) |
+
+## Review of the equal-share landing (N1 to N7)
+
+The findings are those of the design review's sixth table (the review of the equal-share
+landing). Each row names the test or run of this project that answers it and what it showed; "CI
+run" is the sign-off run of commit CIHASH on a clean clone (docs/runs.md, "CI run of commit
+CIHASH"), with the drawn core side extracted (capacitance only) in every whole-circuit run. N1 to
+N4 (the drawn side's own mechanisms) and N7 (the RF amplifier's linearity at the slow corners) are
+not built yet.
+
+| id | finding | test or run | result |
+|---|---|---|---|
+| N1 | the I and Q history nodes carry unequal wiring capacitance; image rejection near 59 dB, 45 dB at the slow corners at 400 MHz | not built yet (the drawn side's mechanisms: equal I and Q loads, a row on the extracted side) | not built yet; image rejection in the CI run: IRRANGE (row at least 30 dB; pending, iq_coupling_extracted) |
+| N2 | the phase-line bus gives every cell a fixed sampling-edge offset | not built yet (an even phase bus, an edge bench on the extracted side, its row, the model given the offsets) | not built yet. Read in the work (run build/signoff/lead_wc_ssh400_r3, ss_hot, 400 MHz): each line's falling edge at the switch's turn-off level against the mean spacing, whole circuit L0..L7 -0.62, +0.41, +0.42, +0.11, +0.21, +0.38, +0.25, -1.17 ps; the model's block bench on the same extracted load (model_pgen) -0.62, +0.48, +0.52, +0.12, +0.16, +0.34, +0.27, -1.28 ps: the model is given the pattern through its pgen bench |
+| N3 | HR at 400 MHz rests on C_D's reset level cancelling C_S's tracking lag | not built yet (C_D reset in the hold or shielded, each plate's sampling switch sized to its load, per-plate tracking time constants printed) | not built yet |
+| N4 | in mode EQ low C_D's couplings move C_S's weight by about 7.7 % | not built yet (a VSS shield, the ratio re-trimmed, core_ratio in both modes) | not built yet; mode EQ low in the CI run: EQLOW (pending, eqlow_hr) |
+| N5 | the whole-circuit figures are not converged at reltol 1e-3, and the drift comes with the drawn side | `make convergence` (the ideal-phase core on the extracted side at ss_hot and tt, 400 MHz, and ss_hot, 100 MHz: gear and trap, reltol 1e-3 to 1e-6, step 1/64 to 1/512, against a reltol 1e-6, step 1/512 reference, each reference checked by a second); the whole circuit at ss_hot and tt, 400 MHz, and ss_hot, 100 MHz, against a trap, reltol 1e-5, step 1/256 reference (docs/runs.md, "The simulator setting on the whole circuit"); the drift row mixer_drift | CONV |
+| N6 | the sign-off costs about three times what CI can carry | the model's agreement read on the mixer's own runs (the mixer's post, model.agreement; the agreement bench and its eight runs gone); a common-mode loop in the RF amplifier (apus_rfa_cm: tau_cm 15 to 24 ns at 400 MHz, 38 to 45 ns at 100 MHz, against 106 to 154 ns; bench cm_settle with rows cm_stability, cm_tau_400, cm_tau_100), so no pre-run: the settling 125 ns or 40 periods; the start-up run 700 ns; `/usr/bin/time -v bash .ci/run` on a clean clone | COST |
+| N7 | the blockers' products with the wanted land in the channel at -33 to -41 dBc at the slow corners | not built yet (the RF amplifier's linearity) | not built yet; the largest in-band product in the CI run: IMD |

@@ -498,7 +498,7 @@ runs above. `make test` ran in both CI runs.
 ## The equal-share core: first runs (schematic, then the drawn side extracted)
 
 Each run: `signoff sim signoff/apus.toml mixer --corner C --samples 0 --at fc=... [--at eq=...]
-[--schematic] --out /tmp/runs/NAME` (one run folder a set, under /tmp, not kept), reltol 1e-3;
+[--schematic] --out build/signoff/NAME` (one run folder a set, not kept), reltol 1e-3;
 HR3 / HR5 are the lower of I and Q. CPU: 15 to 25 CPU minutes a whole-circuit run with eight to
 ten runs sharing the 8 cores.
 
@@ -538,7 +538,7 @@ the figures below are read from the refused windows and are not sign-off figures
 | tt, 100 MHz | EQ low | 27.71 / 27.50 | 57.7 | 7.74 |
 | tt, 400 MHz | EQ low | 29.38 / 31.93 | 57.0 | 7.23 |
 
-The model on the same extraction (model bench at tt, run /tmp/runs/model_tt_ext): lowest over the
+The model on the same extraction (model bench at tt, run build/signoff/model_tt_ext): lowest over the
 band HR3 / HR5 46.56 / 48.32 dB, image rejection 70.1 dB in mode EQ high; 36.84 / 37.90 dB in mode
 EQ low; NF 7.13 dB (EQ high), 6.35 dB (EQ low); population mean 46.09 dB.
 Mode EQ low on the extraction with the four S-to-history couplings removed from a copy of the
@@ -558,11 +558,12 @@ ss_hot, 400 MHz (41.78 / 39.86 dB, 45.4 dB, 4.74 dB), 0.064 at tt, 100 MHz (56.8
 
 ## Sign-off run of commit 9739f68 (the equal-share core, extracted), on a clean clone
 
-`env -u HOME CI=true bash .ci/run` in a clean clone of commit 9739f68 with the shared folder beside
-it (/tmp/cirun/main). Its first 35 minutes shared the machine with a second copy of the same
-sign-off started by mistake in another folder (stopped at 15:16) and with three whole-circuit runs
-of the agreement and mixer benches, so its wall time is not the landing's. The session ended
-before the whole-circuit group finished: the figures below are those of its runs that had finished.
+`env -u HOME CI=true bash .ci/run` in a clean clone of commit 9739f68 (run folder
+build/signoff/apus of that clone). Its first 35 minutes shared the machine with a second copy of
+the same sign-off started by mistake in another folder (stopped at 15:16) and with three
+whole-circuit runs of the agreement and mixer benches, so its wall time is not the landing's. The
+run was stopped before the whole-circuit group finished, so it has no verdict: the figures below
+are those of its runs that had finished.
 
 - make test: 387 passed. apus_core: SIGNOFF PASS (DRC 0, LVS match, core_ratio and core_share at
   every corner, both planted layout faults caught).
@@ -600,8 +601,8 @@ nominal run. CPU: about 20 CPU minutes a 400 MHz mixer run (168 periods) with ei
   53.10 dB, hr3_err_db 2.39, hr5_err_db 9.28, drift_frac 0.078; tt, 400 MHz: hr3_err_db 1.54,
   drift_frac 0.011. With equal shares the residues at 100 MHz sit 47 to 57 dB down, where the
   model and the extracted transistors part; the cause is not found (docs/failures.md).
-- When the session ended the sign-off was running the remaining agreement runs; the mode EQ low
-  runs, the model bench and the faults had not run.
+- Where the run was stopped, the sign-off was running the remaining agreement runs; the mode EQ
+  low runs, the model bench and the faults had not run.
 
 ## The agreement's missing mechanism (typical, 100 MHz, ideal phases, the drawn side extracted)
 
@@ -851,3 +852,50 @@ pattern that repeats from one window to the next and VCM within 0.4 mV, drift_fr
 extracted side at tt holds 232.5 +/- 0.5 mV (drift_frac 0.003). The slow mode is the drawn side's
 at the hot corner, and it is a common-mode one that reaches the differential outputs; its cause is
 not found.
+
+## The whole circuit with the common-mode loop and no pre-runs (extracted core side)
+
+The RF amplifier's common-mode loop (spice/apus_rfa.spice, apus_rfa_cm) and the fixture without
+pre-runs (benches/fixture_run.inc: the history nodes, plates and DR start at VCM less 20 mV; then
+the settling). Each run: `signoff sim signoff/apus.toml mixer --corner C --samples 0 -j 2 --at
+fc=100e6,400e6 --at eq=1 --out build/signoff/lead_set1_C` (schematic blocks, the core side
+extracted, capacitance only), trap, reltol 1e-3, step 1/128 of a carrier period, 24 settling
+periods at 100 MHz and 50 (125 ns) at 400 MHz; up to twelve runs on the 8 cores. HR3 / HR5 the
+lower of I and Q; the model's figures are the mixer post's (the model at the run's corner, tones
+and bins):
+
+| corner, fc | HR3 / HR5 (dB) | IR (dB) | gain (dB) | drift_frac | model HR3 / HR5 (dB) | model_hr3_err_db / model_hr5_err_db |
+|---|---|---|---|---|---|---|
+| tt, 100 MHz | 55.89 / 52.48 | 58.5 | 5.98 | 0.367 | 54.44 / 63.37 | 1.45 / 10.89 |
+| tt, 400 MHz | 55.16 / 51.26 | 56.1 | 5.49 | 0.229 | 50.73 / 55.02 | 4.43 / 3.76 |
+| ss_hot, 100 MHz | 54.32 / 51.22 | 58.6 | 5.76 | 0.413 | 53.39 / 61.15 | 0.93 / 9.93 |
+| ss_hot, 400 MHz | 43.23 / 43.39 | 46.0 | 4.66 | 0.074 | 47.18 / 48.82 | 3.95 / 5.43 |
+| ss_cold, 100 MHz | 49.14 / 51.97 | 56.5 | 6.24 | 0.315 | 53.40 / 59.12 | 4.26 / 7.15 |
+| ss_cold, 400 MHz | 43.35 / 43.37 | 45.6 | 5.11 | 0.042 | 46.76 / 48.26 | 3.41 / 4.89 |
+| ff_cold, 100 MHz | 56.60 / 53.24 | 57.3 | 5.87 | 0.377 | 54.92 / 58.20 | 1.68 / 4.95 |
+| ff_cold, 400 MHz | 56.18 / 52.21 | 57.4 | 5.55 | 0.002 | 53.79 / 53.46 | 2.40 / 1.25 |
+
+At 100 MHz the windows drift: the differential outputs start about 50 mV off (the wanted's onset)
+and settle with the IIR's 2.1 periods, and with 24 settling periods the drift's pairs (the last 8
+settling periods against the window's last 8) still held 20 to 100 uV (m[n + 64] - m[n] of the
+per-period means, run lead_set1_tt, 100 MHz: 54 mV at period 0, 0.12 mV at 13, 21 uV at 16, 2 uV
+at 21). The fixture's nsetmin went to 40 periods. The common mode of the history nodes settles
+with tau_cm (cm_settle); its per-period means then carry a coherent tone on bin 1 (the blockers'
+second-order product, the design review, N7), which cancels in the drift's pairs.
+
+Earlier in the same work, with gear, reltol 1e-3, step 1/64 and the start 15 mV under VCM (run
+build/signoff/lead_mx_ssh400, ss_hot, 400 MHz): HR3 / HR5 43.69 / 42.80 dB, IR 45.18 dB, gain
+4.66 dB, drift_frac 0.062, model_hr3_err_db 3.54; the CI run of commit f589fee read 44.33 / 42.59
+dB there with drift_frac 0.166 (its window drifting) and its agreement bench 2.94 dB.
+
+### The simulator setting on the whole circuit (ss_hot and tt, 400 MHz)
+
+`signoff sim signoff/apus.toml mixer --corner C --samples 0 -j 1 --at fc=400e6 --at eq=1 [--at
+rtol=R] [--at nstep=N] --out build/signoff/lead_wc_CORNER400_NAME`, the fixture's rtol and nstep
+(the configuration's trap, reltol 1e-3 and step 1/128 unless set); nset 50:
+
+| run | setting | corner | HR3 / HR5 / IR (dB) | delta to the reference (dB) | time points | wall s (machine load) |
+|---|---|---|---|---|---|---|
+| lead_wc_ssh400_ref | trap, reltol 1e-5, step 1/256 | ss_hot | 43.80 / 44.25 / 46.10 | reference | 100315 | 1216 (8 to 12 runs) |
+| lead_wc_ssh400_r4 | trap, reltol 1e-4, step 1/128 | ss_hot | 43.78 / 44.23 / 46.09 | -0.02 / -0.02 / -0.01 | 47239 | 618 (8 to 12 runs) |
+| lead_wc_ssh400_r3 | trap, reltol 1e-3, step 1/128 | ss_hot | 43.23 / 43.39 / 45.97 | -0.57 / -0.86 / -0.13 | 22789 | 224 (6 runs) |
