@@ -43,7 +43,8 @@ seq_rtl:
 seq_flow:
 	$(PY) -m flow.seq_flow
 
-# the whole sign-off (about 50 minutes on 8 cores); only SIGNOFF PASS is signed off
+# the whole sign-off (about 37 minutes and 216 CPU minutes on 8 cores); only SIGNOFF PASS is
+# signed off
 signoff: extract
 	$(SIGNOFF) run signoff/apus_core.toml
 	$(SIGNOFF) run $(CONFIG)
@@ -60,13 +61,13 @@ RUN ?= build/signoff/apus
 datasheet: deps
 	$(PY) docs/datasheet.py $(RUN) --out docs/datasheet.md --readme README.md
 
-# stretch row: in-band IIP3 of the whole circuit at typical, 400 MHz (about 15 CPU minutes)
+# stretch row: in-band IIP3 of the whole circuit at typical, 400 MHz (about 10 CPU minutes)
 iip3: deps extract
 	$(SIGNOFF) sim $(CONFIG) iip3 --corner tt --samples 0 --at fc=$(CARRIER)
 
 # the master clock's requirement (the design review, L2): the mixer at typical, 400 MHz, with a duty
 # error and a CKP/CKN pin skew in both directions, one run folder each (make -j4 clock_limits:
-# about 20 CPU minutes a run)
+# about 10 CPU minutes a run)
 CLOCK_CASES := duty_0.503 duty_0.497 tskew_1.5p tskew_-1.5p
 clock_limits: $(addprefix clock_,$(CLOCK_CASES))
 clock_%: deps extract
@@ -76,7 +77,7 @@ clock_%: deps extract
 # the settling before the window (the design review, M2): the mixer at every corner and both band
 # edges, mode EQ high, with twice the fixture's settling (tsettle 250 ns, at least 80 periods); the
 # sign-off's own runs are the other half of the comparison (they must agree within 0.5 dB). One run
-# folder, the eight runs at once (about 20 to 45 CPU minutes a run)
+# folder, the eight runs at once (about 12 to 16 CPU minutes a run)
 .PHONY: settling
 settling: deps extract
 	$(SIGNOFF) sim $(CONFIG) mixer --samples 0 -j 8 --at fc=100e6,400e6 --at eq=1 \

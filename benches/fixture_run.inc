@@ -79,9 +79,9 @@ CLQN qn 0 1p
 .save v(xt.l0) v(xt.l1) v(xt.l2) v(xt.l3) v(xt.l4) v(xt.l5) v(xt.l6) v(xt.l7)
 * Accuracy (the design review, N5): time steps no longer than 1/nstep of a carrier period over
 * the whole run, nstep = 128, with the configuration's [spice] options (trap, reltol 3e-4). On the
-* whole circuit at ss_hot, 400 MHz, against trap, reltol 1e-5, step 1/256: HR3 / HR5 / IR within
+* whole circuit at ss_hot, 400 MHz, against trap, reltol 1e-5, step 1/256, HR3 / HR5 / IR within
 * 0.10 / 0.14 / 0.08 dB at reltol 3e-4, 0.02 at 1e-4 (twice the time points), 0.57 / 0.86 / 0.13
-* at 1e-3; at tt, 400 MHz reltol 3e-4 reads HR3 0.68 dB over 1e-4 (signoff/pending, convergence;
+* at 1e-3; at tt, 400 MHz reltol 3e-4 reads HR3 0.48 dB over it (signoff/pending, convergence;
 * docs/runs.md, "The simulator setting on the whole circuit"). rtol (reltol) and gear (1: method
 * gear) set a run apart for such comparisons; 0 leaves the configuration's options in force.
 .param nstep=128 rtol=0 gear=0

@@ -128,17 +128,7 @@ def measure(run_dir):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures, notes = measure(run_dir)
-    except (MeasureError, RawFileError, WindowError) as exc:
-        print(f"measure.cm_settle: {exc}", file=sys.stderr)
-        return 1
-    for note in notes:
-        print(f"note: {note}")
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+    return runpar.post_main("measure.cm_settle", measure, (MeasureError, RawFileError, WindowError))
 
 
 if __name__ == "__main__":

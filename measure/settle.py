@@ -97,17 +97,7 @@ def measure(run_dir):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures, reasons = measure(run_dir)
-    except (MeasureError, RawFileError, WindowError) as exc:
-        print(f"measure.settle: {exc}", file=sys.stderr)
-        return 1
-    for reason in reasons:
-        print(f"note: {reason}")
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+    return runpar.post_main("measure.settle", measure, (MeasureError, RawFileError, WindowError))
 
 
 if __name__ == "__main__":

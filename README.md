@@ -99,8 +99,8 @@ or not built yet is listed, with its reason, in signoff/pending, which CI prints
 
 The main job, the whole circuit at typical at 400 MHz in mode EQ high (the core side drawn and
 extracted first): its figures, and a PNG of the output spectrum in build/mixer_spectrum_tt.png
-(about 20 CPU minutes; `make mixer CARRIER=100e6` for the low band edge, `make mixer EQ=0` for mode
-EQ low):
+(about 10 CPU minutes with the model's agreement; `make mixer CARRIER=100e6` for the low band edge,
+`make mixer EQ=0` for mode EQ low):
 
     make mixer
 
@@ -112,8 +112,8 @@ Both install the Python packages they need (requirements.txt). The project needs
 the machine: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, a Python with the klayout module
 ($PYTHON_EXE), Magic (through signoff), Icarus Verilog, Verilator, OpenROAD-flow-scripts in
 $FLOW_HOME, and `signoff`, the project's sign-off. `make signoff` runs the whole sign-off (`signoff
-run signoff/apus_core.toml`, the drawn core side, then `signoff run signoff/apus.toml`, about an
-hour on 8 cores); its last line is the
+run signoff/apus_core.toml`, the drawn core side, then `signoff run signoff/apus.toml`; about 37
+minutes and 216 CPU minutes on 8 cores); its last line is the
 verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that everything that failed is on
 the pending list).
 

@@ -899,3 +899,101 @@ rtol=R] [--at nstep=N] --out build/signoff/lead_wc_CORNER400_NAME`, the fixture'
 | lead_wc_ssh400_ref | trap, reltol 1e-5, step 1/256 | ss_hot | 43.80 / 44.25 / 46.10 | reference | 100315 | 1216 (8 to 12 runs) |
 | lead_wc_ssh400_r4 | trap, reltol 1e-4, step 1/128 | ss_hot | 43.78 / 44.23 / 46.09 | -0.02 / -0.02 / -0.01 | 47239 | 618 (8 to 12 runs) |
 | lead_wc_ssh400_r3 | trap, reltol 1e-3, step 1/128 | ss_hot | 43.23 / 43.39 / 45.97 | -0.57 / -0.86 / -0.13 | 22789 | 224 (6 runs) |
+| lead_wc_ssh400_r34 | trap, reltol 3e-4, step 1/128 | ss_hot | 43.70 / 44.10 / 46.01 | -0.10 / -0.14 / -0.08 | 32606 | 440 (4 to 6 runs) |
+| lead_wc_ssh400_r4n64 | trap, reltol 1e-4, step 1/64 | ss_hot | 43.79 / 44.24 / 46.09 | -0.01 / -0.01 / -0.01 | 47184 | 680 (4 to 6 runs) |
+| lead_mx_ssh400 | gear, reltol 1e-3, step 1/64 (start 15 mV under VCM) | ss_hot | 43.69 / 42.80 / 45.18 | -0.11 / -1.45 / -0.92 | 29393 | about 330 (6 runs) |
+| lead_wc_tt400_ref | trap, reltol 1e-5, step 1/256 | tt | 53.25 / 49.65 / 57.45 | reference | 116106 | about 1500 (4 to 6 runs) |
+| lead_wc_tt400_r4 | trap, reltol 1e-4, step 1/128 | tt | 53.06 / 49.42 / 57.60 | -0.19 / -0.23 / +0.15 | 53567 | 686 (4 to 6 runs) |
+| lead_wc_tt400_r34 | trap, reltol 3e-4, step 1/128 | tt | 53.73 / 49.95 / 57.59 | +0.48 / +0.30 / +0.14 | 37737 | 492 (4 to 6 runs) |
+| lead_set1_tt | trap, reltol 1e-3, step 1/128 | tt | 55.16 / 51.26 / 56.1 | +1.91 / +1.61 / -1.35 | | |
+| lead_wc_ssh100_ref | trap, reltol 1e-5, step 1/256, 40 settling periods | ss_hot, 100 MHz | 53.23 / 51.40 / 58.83 | reference | 123717 | 1424 CPU s |
+| lead_wc_ssh100_r34 | trap, reltol 3e-4, step 1/128, 40 settling periods | ss_hot, 100 MHz | 53.33 / 51.53 / 58.76 | +0.10 / +0.13 / -0.07 | 43481 | 528 CPU s |
+
+The sign-off takes trap, reltol 3e-4, step 1/128 (signoff/apus.toml; the fixture's nstep): the
+cheapest setting tried that is within 0.15 dB at ss_hot, 400 and 100 MHz. At tt, 400 MHz it reads HR3 /
+HR5 0.48 / 0.30 dB over the reference, where reltol 1e-4 is within 0.23 dB at both corners but
+costs about 1.4 times the CPU (signoff/pending, convergence). Reltol 1e-3 with trap read HR3 1.9
+dB over the reference at tt, 400 MHz and 0.57 dB under it at ss_hot; gear, reltol 1e-3, step 1/64,
+the setting before, 0.1 to 1.45 dB off at ss_hot: the figures of the CI runs before this landing
+carry errors of that size. The measure was checked against the time points: HR read on 64
+or 512 points a period, or as the exact mean over each 1/64 of a period, agree within 0.01 dB on
+every run above, so the differences are the simulation's.
+
+MOS count per block (from spice/ and the kit's cell netlists; the whole circuit 473): apus_pgen
+268, apus_ctl 72 (two sg13g2_dfrbp_1 and a tie cell), each apus_core_side 56 (112), apus_rfa 9
+(4 in the inverters, 5 in the new common-mode loop), apus_bias 4, each apus_obuf 2 (8). The
+phase generator and the sequencer are 340 of 473 and switch at every edge of the 4 fc master
+clock; no leaner phase generator was tried. apus_bias's VBN resistor, which no block used, went.
+
+## CI run of commit 9e193ac on a clean clone (the common-mode loop, no pre-runs, trap, reltol 3e-4)
+
+`env -u HOME CI=true /usr/bin/time -v bash .ci/run` in a clean clone of commit 9e193ac (run
+folders build/signoff/apus_core and build/signoff/apus of the clone), alone on the 8-core machine
+but for two single-thread reference runs (lead_wc_tt400_ref until 02:45, lead_wc_ssh100_ref).
+No lock was compared (no ../shared beside the clone). Wall 36 min 44 s; CPU 12,905 s user and
+56 s system, 216.0 CPU minutes (the must: 240 CPU minutes and 40 minutes; the aim, 180 and 25,
+is not reached). Per group (the end times CI prints; the CPU from the CI shell's reaped children
+at 02:45:29, after the core side's sign-off, and the total):
+
+| group | wall | CPU |
+|---|---|---|
+| installs, make test (421 passed), make extract | 38 s (02:38:31 to 02:39:09) | with the next row |
+| signoff run signoff/apus_core.toml (SIGNOFF PASS) | 4 min 4 s | 16.8 CPU minutes with the row above |
+| signoff run signoff/apus.toml: spec group | 1860 s | about 195 CPU minutes |
+| signoff run signoff/apus.toml: faults (3 of 3 caught) | 56 s | about 4 CPU minutes |
+
+Against the CI run of commit f589fee (107 min 37 s wall; spec group 5793 s; the core side's
+sign-off about 8 minutes; its CPU was not recorded: about 31 whole-circuit runs of 15 to 25 CPU
+minutes). The whole-circuit runs now: 8 mixer runs at every corner and band edge (each with the
+model's agreement, 40 to 45 CPU s of block benches), 8 mismatch samples, 2 in mode EQ low, iip3
+and 4 start-up runs: 23 against 31. Their transients took 8.7 to 11.0 CPU minutes a nominal mixer
+run (523 to 658 s; 104 periods at 100 MHz, 114 at 400 MHz, eight runs on the 8 cores: about 5 CPU
+s a carrier period), 7.3 to 7.5 a mismatch sample, 4.5 to 5.1 a start-up run (700 ns).
+
+The run's verdict was SIGNOFF FAIL for one reason: the pending row mixer_drift, under which nothing
+failed any more (every window's drift_frac 0.004 to 0.099), which the list must then drop. Every
+other failure was on the pending list (model_agreement at ss_cold, 100 MHz 4.10 dB and ss_hot,
+400 MHz 3.43 dB; eqlow_hr). The figures (mode EQ high; HR3 / HR5 the lower of I and Q):
+
+| corner, fc | HR3 / HR5 (dB) | IR (dB) | gain (dB) | drift_frac | model HR3 / HR5 (dB) | model_hr3_err / model_hr5_err (dB) | largest in-band product (dBc) |
+|---|---|---|---|---|---|---|---|
+| tt, 100 MHz | 54.81 / 51.36 | 58.65 | 5.98 | 0.04 | 54.57 / 63.26 | 0.24 / 11.90 | -48.72 |
+| tt, 400 MHz | 53.73 / 49.95 | 57.59 | 5.49 | 0.02 | 51.01 / 55.65 | 2.72 / 5.71 | -50.95 |
+| ss_hot, 100 MHz | 53.33 / 51.53 | 58.76 | 5.77 | 0.02 | 53.35 / 60.98 | 0.01 / 9.45 | -37.89 |
+| ss_hot, 400 MHz | 43.70 / 44.10 | 46.01 | 4.67 | 0.07 | 47.13 / 48.73 | 3.43 / 4.63 | -41.74 |
+| ss_cold, 100 MHz | 49.24 / 51.20 | 56.98 | 6.25 | 0.09 | 53.34 / 59.23 | 4.10 / 8.03 | -33.20 |
+| ss_cold, 400 MHz | 44.03 / 44.01 | 45.70 | 5.14 | 0.10 | 46.68 / 48.17 | 2.65 / 4.17 | -37.76 |
+| ff_cold, 100 MHz | 54.30 / 51.26 | 57.84 | 5.86 | 0.03 | 54.92 / 58.20 | 0.62 / 6.94 | -54.74 |
+| ff_cold, 400 MHz | 55.15 / 50.39 | 57.88 | 5.54 | 0.07 | 53.78 / 53.44 | 1.37 / 3.05 | -56.68 |
+
+Against the CI run of commit f589fee (gear, reltol 1e-3, pre-runs, the old common mode), HR3 /
+HR5: tt 55.27 / 51.05 and 52.82 / 48.75, ss_hot 54.32 / 49.76 and 44.33 / 42.59, ss_cold 50.02 /
+51.51 and 44.02 / 43.79, ff_cold 54.71 / 51.32 and 53.19 / 47.44 dB at 100 and 400 MHz; image
+rejection 45.2 to 59.1 dB. The worst HR is now 43.70 dB (ss_hot, 400 MHz) against 42.59.
+
+Other rows: power 17.83 mW at tt, 400 MHz (17.07 before; the common-mode loop's 0.73 mW); the
+mismatch run's lowest HR 36.63 dB (sample 6), offset sigma 1.33 / 1.19 mV (I / Q); mode EQ low at
+tt 27.71 / 27.47 dB (100 MHz) and 29.47 / 32.01 dB (400 MHz), gain 7.73 / 7.24 dB; start-up 350
+to 400 ns (760 ns before); cm_settle: tau_cm 15.3 to 24.0 ns at 400 MHz, 38.3 to 44.9 ns at
+100 MHz, the loop's phase margin 63.6 to 70.9 deg; rfa_loop 81.4 to 82.0 deg; the model's NF
+7.12 dB at tt, hr_pop_mean 46.47 to 50.80 dB; iip3 -5.34 dBm. The core side's own sign-off:
+SIGNOFF PASS, DRC and LVS clean, core_ratio 0.097 to 0.135 % (at most 0.38), core_share 0.46 to
+0.92 % (at most 1), both layout faults caught (unchanged: the side was not touched).
+
+### Twice the settling (make settling), against the CI run of commit 9e193ac
+
+`make settling` (`signoff sim signoff/apus.toml mixer --samples 0 -j 8 --at fc=100e6,400e6 --at
+eq=1 --at tsettle=250n --at nsetmin=80 --out build/signoff/settling_2n`: 250 ns or 80 periods of
+settling, the sign-off's 125 ns or 40 doubled) on commit 9e193ac's circuit and setting, eight runs
+at once; HR3 / HR5 / IR (dB) and the change against the CI run's own window (the design review,
+M2: within 0.5 dB):
+
+| corner | 100 MHz | change | 400 MHz | change |
+|---|---|---|---|---|
+| tt | 54.78 / 51.38 / 58.69 | -0.03 / +0.02 / +0.04 | 53.72 / 49.97 / 57.69 | -0.01 / +0.02 / +0.10 |
+| ss_hot | 53.32 / 51.53 / 58.84 | -0.01 / 0.00 / +0.08 | 43.74 / 44.10 / 46.07 | +0.04 / 0.00 / +0.06 |
+| ss_cold | 49.27 / 51.15 / 56.88 | +0.03 / -0.05 / -0.10 | 43.99 / 43.98 / 45.91 | -0.04 / -0.03 / +0.21 |
+| ff_cold | 54.37 / 51.21 / 57.73 | +0.07 / -0.05 / -0.11 | 55.18 / 50.43 / 57.85 | +0.03 / +0.04 / -0.03 |
+
+Gain unchanged to 0.01 dB; drift_frac 0.003 to 0.12. The sign-off's settling is a steady state to
+well within the 0.5 dB bar.
