@@ -44,8 +44,11 @@ halves, so that what couples across the shield to I- is Q+ on one half and Q- on
 tracks join their two halves on the right of the array, the Q tracks on the left, so no I riser
 runs beside a Q riser; every Q riser in the channel crosses both I tracks, once each.
 """
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 # Sheet resistance (ohm/square) and resistance a cut (ohm), typical, from the kit's Magic
 # extraction file (libs.tech/magic/ihp-sg13g2-extract.tech: resist in milliohm/square,
@@ -131,6 +134,11 @@ def main():
     sys.path += [K + '/python', K + '/python/pycell4klayout-api/source/python']
     import pya  # noqa: F401  (the kit's PCell library needs it)
     import klayout.db as db
+    # The kit's PCell library writes preprocessed modules to tempfile's folder under fixed names
+    # and removes them: two of these scripts at once (the planted layout faults, built side by
+    # side) removed each other's files. Each run takes a folder of its own.
+    tempfile.tempdir = tempfile.mkdtemp(prefix='apus_pcell_')
+    atexit.register(shutil.rmtree, tempfile.tempdir, True)
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
     ly = db.Layout()

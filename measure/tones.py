@@ -1,4 +1,4 @@
-"""The tone plan of the mixer and agreement benches, and the intermodulation products of its tones.
+"""The tone plan of the mixer and ideal-phase core benches, and the products of its tones.
 
 The bench applies the wanted at fc + kw bins, the 3rd-harmonic tone at 3 fc + k3 bins and the 5th at
 5 fc + k5 bins (a bin is fc/Nw; k3 and k5 signed). A product n1 fw + n3 f3 + n5 f5 lies at

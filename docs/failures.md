@@ -394,6 +394,22 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
   per cent to 30 % of the residue vector (a complex error, not a floor: the empty bins stay 85 to
   100 dB down). It does not fall steadily with the step: at tt gear read +0.54 dB of HR5 at both
   1/128 and 1/256, trap +0.54 at 1/128 and +0.22 at 1/64; reltol 1e-4 at 1/128 left IR 0.66 dB off.
-- Fix: open. The setting that held every figure within 0.03 dB at ss_hot, 400 MHz (gear, reltol
-  1e-4, step 1/256, 2.3 times the CPU) is being confirmed at tt and 100 MHz (Convergence: the
-  simulator setting, in the record of runs).
+- Fix: in part. The second references (trap, reltol 1e-6, step 1/512) agree with the first within
+  0.04 dB at tt, 400 MHz and ss_hot, 100 MHz, so the spread is the settings'. On the whole circuit
+  trap, reltol 3e-4, step 1/128 holds HR3 / HR5 / IR within 0.15 dB of trap, reltol 1e-5, step
+  1/256 at ss_hot, 400 and 100 MHz, and reads 0.48 / 0.30 dB over it at tt, 400 MHz, where
+  reltol 1e-4 (within 0.23 dB at both corners) costs about 1.4 times the CPU: the sign-off runs
+  reltol 3e-4 (signoff/pending, convergence; the record of runs, "The simulator setting on the
+  whole circuit").
+
+## A planted layout fault's build failed in the kit's PCell library (CI, signoff/apus_core.toml)
+- Seen: the CI run of commit 8b66058 on a clean clone: "the fault's build failed, which is no
+  catch" for layout_cs_unit_on_cb, its build log ending in FileNotFoundError on
+  /tmp/bondpad_code_pre.py inside sg13g2_pycell_lib; the same faults had been caught in the CI run
+  of commit 9e193ac.
+- Cause: the kit's PCell library, on import, writes each preprocessed module to tempfile's folder
+  under a fixed name and removes it; signoff builds the two planted layout faults side by side, and
+  one script removed the other's file (the known trap: IHP's PCells one at a time).
+- Fix: layout/apus_core_side.py gives each run a temporary folder of its own before it imports the
+  library (and removes it at exit); two runs at once then both draw, and the GDS is the same as
+  before (klayout's LayoutDiff: identical).
