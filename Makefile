@@ -43,7 +43,7 @@ seq_rtl:
 seq_flow:
 	$(PY) -m flow.seq_flow
 
-# the whole sign-off (about 37 minutes and 216 CPU minutes on 8 cores); only SIGNOFF PASS is
+# the whole sign-off (about 35 minutes and 210 CPU minutes on 8 cores); only SIGNOFF PASS is
 # signed off
 signoff: extract
 	$(SIGNOFF) run signoff/apus_core.toml

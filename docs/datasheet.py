@@ -637,7 +637,8 @@ def signal_text(points, run_name, circuit):
             f"(benches/fixture_run.inc) and each run's mixer.par records it: {settle}. The drift "
             f"figure compares each output's per-period means one window apart (measure.mixer); "
             f"a run whose drift exceeds {DRIFT_FRAC_MAX:g} of the smaller residue (about 0.3 dB "
-            f"on it) is refused. Largest drift in the run: {fmt(d['drift_frac'], 3)} of the "
+            f"on it) is not a steady state, and the row mixer_drift judges it. Largest drift in "
+            f"the run: {fmt(d['drift_frac'], 3)} of the "
             f"smaller residue (I {fmt(d['drift_i_mv'], 4)} mV, Q {fmt(d['drift_q_mv'], 4)} mV "
             f"over the window) at {where_of(drift)}.")
 

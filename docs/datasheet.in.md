@@ -85,7 +85,7 @@ output on a bin that carries an intermodulation product of the three tones (prin
 
 Output spectrum at typical, 400 MHz, mode EQ high, in baseband bins of fc/64, relative to the
 wanted on I: the whole circuit (blocks as schematics, the core side extracted), the sign-off run's
-mixer run at tt, 400 MHz (spec/mixer/tt_fc_400000000.0 of the run above, commit f589fee), plotted by
+mixer run at tt, 400 MHz (spec/mixer/tt_fc_400000000.0 of the run above, commit 0e9518c), plotted by
 measure.plot_spectrum.
 
 ## Transfer

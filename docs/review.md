@@ -68,7 +68,7 @@ clock's duty and skew correction) are not built yet.
 | M4 | the history tracks coupled HIN to HQP, image rejection 48 dB extracted | layout/apus_core_side.py: I+, I-, a VSS shield, the Q pair swapped between the array's halves; layout/iq_coupling.py prints C(I+,Q+) + C(I-,Q-) - C(I+,Q-) - C(I-,Q+) from the extraction on every `make extract` (tests/test_layout_iq_coupling.py); image rejection on the extracted core at every corner (the CI run) | the history tracks' differential term is 0.0002 fF (it was about -12.9 fF); image rejection 57.1 to 59.0 dB at 100 MHz and at tt and ff_cold, 400 MHz, 45.4 and 45.8 dB at ss_hot and ss_cold, 400 MHz, against 48.2 dB before and the aim of 65 dB: the coupling that sets it now is not found (removing C_D's couplings to C_B and C_S from a copy left 58.8 dB at tt, 100 MHz; pending, iq_coupling_extracted) |
 | M5 | the model's mismatch population misses the transistors' spread | not built yet (the next step: skew and injection sigmas from mismatch runs of the blocks) | not built yet |
 | M6 | the clock requirement is beyond what a clock tree delivers | not built yet (the next step: the duty and skew correction loop) | not built yet |
-| M7 | CPU is device evaluation; CI close to 60 minutes | the window cut to 64 periods (the wanted at 0.0625 fc, under the equal-share IIR's corner), the start-up run cut to 1.2 us; docs/runs.md records the CI's wall time and CPU per group | not met: the pre-runs and the longer settling cost more than the shorter window saves; the CI run of commit 9739f68 took about 90 minutes, that of commit f589fee 108 minutes (pending, ci_time) Since commit 9e193ac: 36 min 44 s and 216 CPU minutes on 8 cores (N6). |
+| M7 | CPU is device evaluation; CI close to 60 minutes | the window cut to 64 periods (the wanted at 0.0625 fc, under the equal-share IIR's corner), the start-up run cut to 1.2 us; docs/runs.md records the CI's wall time and CPU per group | not met: the pre-runs and the longer settling cost more than the shorter window saves; the CI run of commit 9739f68 took about 90 minutes, that of commit f589fee 108 minutes (pending, ci_time) Since commit 9e193ac: 34 to 37 minutes and 203 to 216 CPU minutes on 8 cores (the CI runs of commits 0e9518c and 9e193ac; N6). |
 
 ## Review of the equal-share landing (N1 to N7)
 
@@ -86,5 +86,5 @@ not built yet.
 | N3 | HR at 400 MHz rests on C_D's reset level cancelling C_S's tracking lag | not built yet (C_D reset in the hold or shielded, each plate's sampling switch sized to its load, per-plate tracking time constants printed) | not built yet |
 | N4 | in mode EQ low C_D's couplings move C_S's weight by about 7.7 % | not built yet (a VSS shield, the ratio re-trimmed, core_ratio in both modes) | not built yet; mode EQ low in the CI run: HR3 / HR5 27.71 / 27.47 dB at tt, 100 MHz and 29.47 / 32.01 dB at 400 MHz (pending, eqlow_hr) |
 | N5 | the whole-circuit figures are not converged at reltol 1e-3, and the drift comes with the drawn side | `make convergence` (the ideal-phase core on the extracted side at ss_hot and tt, 400 MHz, and ss_hot, 100 MHz: gear and trap, reltol 1e-3 to 1e-6, step 1/64 to 1/512, against a reltol 1e-6, step 1/512 reference, each reference checked by a second); the whole circuit at ss_hot and tt, 400 MHz, and ss_hot, 100 MHz, against a trap, reltol 1e-5, step 1/256 reference (docs/runs.md, "The simulator setting on the whole circuit"); the drift row mixer_drift | built in part. The configuration's setting before (gear, reltol 1e-3, step 1/64) is not converged: on the whole circuit HR5 1.45 dB and IR 0.92 dB under the reference at ss_hot, 400 MHz; trap, reltol 1e-3 HR3 1.91 dB over it at tt, 400 MHz. The sign-off now runs trap, reltol 3e-4, step 1/128 (signoff/apus.toml; the fixture's nstep): within 0.10 / 0.14 / 0.08 dB (HR3 / HR5 / IR) at ss_hot, 400 MHz and 0.10 / 0.13 / 0.07 dB at ss_hot, 100 MHz, 0.48 / 0.30 / 0.14 dB over at tt, 400 MHz; reltol 1e-4 is within 0.02 and 0.23 dB at both but costs about 1.4 times the CPU, which the 240 CPU minutes do not hold (pending, convergence). On the ideal-phase core no setting tried was within 0.3 dB at all three points (docs/runs.md, Convergence). The drift: with the common-mode loop and 40 or 50 settling periods every window of the CI run reads drift_frac 0.004 to 0.099 (the row mixer_drift met at every corner and band edge; it read 0.17 at ss_hot, 400 MHz before); the drawn side's slow common-mode rise at ss_hot on the ideal-phase bench (235 to 239 mV over 128 periods, before the loop) is settled by the loop, its cause not found |
-| N6 | the sign-off costs about three times what CI can carry | the model's agreement read on the mixer's own runs (the mixer's post, model.agreement; the agreement bench and its eight runs gone); a common-mode loop in the RF amplifier (apus_rfa_cm: tau_cm 15 to 24 ns at 400 MHz, 38 to 45 ns at 100 MHz, against 106 to 154 ns; bench cm_settle with rows cm_stability, cm_tau_400, cm_tau_100), so no pre-run: the settling 125 ns or 40 periods; the start-up run 700 ns; `/usr/bin/time -v bash .ci/run` on a clean clone | built. The CI run of commit 9e193ac: 36 min 44 s of wall time and 216.0 CPU minutes on 8 cores (the must, 240 and 40, met; the aim, 180 and 25, not reached), against 107 min 37 s for commit f589fee; 23 whole-circuit runs against 31, each nominal mixer run 8.7 to 11.0 CPU minutes with its model step (15 to 25 before); the spec group 1860 s against 5793 s (docs/runs.md, CI run of commit 9e193ac). The model's agreement on the mixer runs: model_hr3_err_db 0.01 to 2.72 dB at six corners and band edges, 4.10 dB at ss_cold, 100 MHz and 3.43 dB at ss_hot, 400 MHz (pending, model_agreement); model_hr5_err_db 3.05 to 11.90 dB |
+| N6 | the sign-off costs about three times what CI can carry | the model's agreement read on the mixer's own runs (the mixer's post, model.agreement; the agreement bench and its eight runs gone); a common-mode loop in the RF amplifier (apus_rfa_cm: tau_cm 15 to 24 ns at 400 MHz, 38 to 45 ns at 100 MHz, against 106 to 154 ns; bench cm_settle with rows cm_stability, cm_tau_400, cm_tau_100), so no pre-run: the settling 125 ns or 40 periods; the start-up run 700 ns; `/usr/bin/time -v bash .ci/run` on a clean clone | built. The CI run of commit 0e9518c: 34 min 4 s of wall time and 203.4 CPU minutes on 8 cores (that of commit 9e193ac, the same figures: 36 min 44 s and 216.0; the must, 240 and 40, met; the aim, 180 and 25, not reached), against 107 min 37 s for commit f589fee; 23 whole-circuit runs against 31, each nominal mixer run 8.7 to 11.0 CPU minutes with its model step (15 to 25 before); the spec group 1860 s against 5793 s (docs/runs.md, CI run of commit 9e193ac). The model's agreement on the mixer runs: model_hr3_err_db 0.01 to 2.72 dB at six corners and band edges, 4.10 dB at ss_cold, 100 MHz and 3.43 dB at ss_hot, 400 MHz (pending, model_agreement); model_hr5_err_db 3.05 to 11.90 dB |
 | N7 | the blockers' products with the wanted land in the channel at -33 to -41 dBc at the slow corners | not built yet (the RF amplifier's linearity) | not built yet; the largest in-band product in the CI run: -33.20 dBc at ss_cold, 100 MHz, -37.76 at ss_cold, 400 MHz, -37.89 and -41.74 at ss_hot (100, 400 MHz), -48.72 to -56.68 at tt and ff_cold |

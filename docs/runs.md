@@ -997,3 +997,36 @@ M2: within 0.5 dB):
 
 Gain unchanged to 0.01 dB; drift_frac 0.003 to 0.12. The sign-off's settling is a steady state to
 well within the 0.5 dB bar.
+
+## CI run of commit 8b66058 on a clean clone (stopped at the core side's sign-off)
+
+The same command on a clean clone of commit 8b66058 (the pending list after the run above):
+`make test` 421 passed, then `signoff run signoff/apus_core.toml` ended in SIGNOFF FAIL after 4
+min 57 s: the planted fault layout_cs_unit_on_cb's build stopped inside the kit's PCell library
+(two layout builds side by side removed each other's temporary file; docs/failures.md), and .ci/run
+stopped there. Commit 0e9518c gives each layout run its own temporary folder.
+
+## CI run of commit 0e9518c on a clean clone (the landing's)
+
+`env -u HOME CI=true /usr/bin/time -v bash .ci/run` in a clean clone of commit 0e9518c (run
+folders build/signoff/apus_core and build/signoff/apus of the clone), alone on the 8-core machine.
+Exit 0. `signoff run signoff/apus_core.toml`: SIGNOFF PASS. `signoff run signoff/apus.toml`:
+SIGNOFF OPEN, spec 24 of 26 items met, the two missed (model_agreement at ss_cold, 100 MHz and
+ss_hot, 400 MHz; eqlow_hr) on the pending list; the three planted faults caught. No lock was
+compared (no ../shared beside the clone). spec/values.csv is equal, row for row, to that of the CI
+run of commit 9e193ac above, so every figure there stands for this run too.
+
+Wall 34 min 4 s; CPU 12,155 s user and 49 s system: 203.4 CPU minutes (the must, 240 and 40, met;
+the aim, 180 and 25, not reached). Per group, from the end times and `times` that CI prints:
+
+| group | wall | CPU (user + system) |
+|---|---|---|
+| installs and make test (421 passed) | 35 s | 1.1 CPU minutes |
+| make extract | 3 s | 0.1 |
+| signoff run signoff/apus_core.toml (SIGNOFF PASS) | 4 min 1 s | 15.6 |
+| signoff run signoff/apus.toml (spec group 1714 s, faults 48 s) | 29 min 25 s | 186.6 |
+
+Against the CI run of commit f589fee: 107 min 37 s of wall time, the spec group 5793 s, the core
+side about 8 minutes (its CPU was not recorded). The budget left under the 240 CPU minutes is
+about 37: the clock correction's two duty rows (two whole-circuit mixer runs, about 10 CPU
+minutes each) fit in it.
