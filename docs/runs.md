@@ -1030,3 +1030,11 @@ Against the CI run of commit f589fee: 107 min 37 s of wall time, the spec group 
 side about 8 minutes (its CPU was not recorded). The budget left under the 240 CPU minutes is
 about 37: the clock correction's two duty rows (two whole-circuit mixer runs, about 10 CPU
 minutes each) fit in it.
+
+## The README's main command from a clean clone (commit 967c400)
+
+`make mixer` in a clean clone of commit 967c400 with an empty HOME given a scratch one: exit 0 in
+about 11 minutes of wall time (the layout, the extraction, then one whole-circuit run at tt,
+400 MHz, mode EQ high, alone on the machine): HR3 / HR5 53.73 / 49.95 dB, IR 57.59 dB, gain
+5.49 dB, power 17.83 mW, drift_frac 0.021, model_hr3_err_db 2.72 (the CI run's figures); the
+transient 430 CPU s, the post's model step 52 CPU s; build/mixer_spectrum_tt.png written.
