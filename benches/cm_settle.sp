@@ -38,6 +38,7 @@ cm_settle: the core's common-mode time constant, RF amplifier and core with idea
 * the RF amplifier file holds apus_rfa_half and apus_rfa_cm, which apus_rfa is made of
 .include $ROOT/spice/apus_rfa.spice
 
+.include $ROOT/benches/ideal_phases.inc
 * one subcircuit, so that the nets carry the whole circuit's names (xt.sp, xt.hip, ...)
 .subckt cm_settle VDD VSS RFP RFN IBIAS
 XBIAS VDD VSS IBIAS VCM VBP apus_bias
@@ -52,23 +53,8 @@ XCN VSS SN L0 L1 L2 L3 L4 L5 L6 L7 HIN HIP HQN HQP DR EQ apus_core_side
 XHIST VSS HIP HIN HQP HQN apus_hist
 * mode pin EQ high (equal shares, the product's default)
 VEQ EQ VSS {vdd}
-* ideal phases: Lk rises from k/8 of the period plus one edge, falls from (k+1)/8
-VL0 L0S VSS pulse(0 {vdd} {0*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
-VL1 L1S VSS pulse(0 {vdd} {1*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
-VL2 L2S VSS pulse(0 {vdd} {2*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
-VL3 L3S VSS pulse(0 {vdd} {3*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
-VL4 L4S VSS pulse(0 {vdd} {4*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
-VL5 L5S VSS pulse(0 {vdd} {5*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
-VL6 L6S VSS pulse(0 {vdd} {6*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
-VL7 L7S VSS pulse(0 {vdd} {7*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
-RL0 L0S L0 50
-RL1 L1S L1 50
-RL2 L2S L2 50
-RL3 L3S L3 50
-RL4 L4S L4 50
-RL5 L5S L5 50
-RL6 L6S L6 50
-RL7 L7S L7 50
+* ideal phases (benches/ideal_phases.inc)
+XPH VSS L0 L1 L2 L3 L4 L5 L6 L7 ideal_phases
 .ends cm_settle
 
 VDD vdd 0 {vdd}

@@ -20,7 +20,9 @@ core_ideal: RF amplifier and core with ideal phases, the mixer's tones, one cohe
 * buf_room_v = vdd - vcm_v - vgs_p_v (the architecture, Budgets, buffer headroom: at least 0.15 V
 * at ss_cold), each a window mean.
 .param fc=400e6
-.param nw=96 nset=20
+* nset 40 at least: measure.mixer's drift compares the last third of the settling periods (at
+* least 8 pairs, 24 periods) and the fixture's reasons hold here too (benches/fixture_run.inc)
+.param nw=96 nset=40
 .param kw=4 k3=2 k5=-1
 .param rv_l=3.5u eq=1
 .param rtol=0 ttol=0 vtol=0 atol=0 qtol=0 trap=0 nstep=64
@@ -48,6 +50,7 @@ core_ideal: RF amplifier and core with ideal phases, the mixer's tones, one cohe
 .csparam qtolv={qtol}
 .csparam trapv={trap}
 
+.include $ROOT/benches/ideal_phases.inc
 * one subcircuit, so that the nets carry the whole circuit's names (xt.l0, xt.hip, ...)
 .subckt core_ideal VDD VSS RFP RFN IBIAS IP IN QP QN
 XBIAS VDD VSS IBIAS VCM VBP apus_bias l_rv={rv_l}
@@ -61,23 +64,8 @@ XBIP VDD VSS HIP IP VBP apus_obuf
 XBIN VDD VSS HIN IN VBP apus_obuf
 XBQP VDD VSS HQP QP VBP apus_obuf
 XBQN VDD VSS HQN QN VBP apus_obuf
-* ideal phases: Lk rises from k/8 of the period plus one edge, falls from (k+1)/8
-VL0 L0S VSS pulse(0 {vdd} {0*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
-VL1 L1S VSS pulse(0 {vdd} {1*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
-VL2 L2S VSS pulse(0 {vdd} {2*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
-VL3 L3S VSS pulse(0 {vdd} {3*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
-VL4 L4S VSS pulse(0 {vdd} {4*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
-VL5 L5S VSS pulse(0 {vdd} {5*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
-VL6 L6S VSS pulse(0 {vdd} {6*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
-VL7 L7S VSS pulse(0 {vdd} {7*tper/8+tedge} {tedge} {tedge} {tper/8-2*tedge} {tper})
-RL0 L0S L0 50
-RL1 L1S L1 50
-RL2 L2S L2 50
-RL3 L3S L3 50
-RL4 L4S L4 50
-RL5 L5S L5 50
-RL6 L6S L6 50
-RL7 L7S L7 50
+* ideal phases (benches/ideal_phases.inc)
+XPH VSS L0 L1 L2 L3 L4 L5 L6 L7 ideal_phases
 .ends core_ideal
 
 VDD vdd 0 {vdd}

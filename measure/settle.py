@@ -93,7 +93,7 @@ def measure(run_dir):
     if reasons:
         raise MeasureError("not settled at the end of the run: " + "; ".join(reasons))
     figures["settle_ns"] = worst * 1e9
-    return figures, reasons
+    return figures, []
 
 
 def main():
