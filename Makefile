@@ -123,10 +123,13 @@ layout:
 # (signoff extract), each switch's fingers merged into one device as the schematic draws it
 # (layout/merge_fingers.py); signoff takes it as the project's own extraction, which must match the
 # schematic and hold at least half of Magic's capacitance (signoff help drawn); then the extracted
-# coupling between the I and Q history nodes (layout.iq_coupling; the design review, M4)
+# coupling between the I and Q history nodes (layout.iq_coupling; the design review, M4) and each
+# history node's differential-mode wiring capacitance with their imbalance at the top level
+# (layout.node_balance; the design review, N1)
 extract:
 	NO_PNG=1 $(KLAYOUT_PY) layout/apus_core_side.py
 	$(SIGNOFF) extract signoff/apus_core.toml apus_core_side
 	$(PY) -m layout.merge_fingers build/extracted/apus_core_side.spice \
 		build/extracted/apus_core_side.merged.spice
 	$(PY) -m layout.iq_coupling build/extracted/apus_core_side.merged.spice
+	$(PY) -m layout.node_balance build/extracted/apus_core_side.merged.spice

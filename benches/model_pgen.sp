@@ -13,12 +13,17 @@
 * skew (at ss_cold, 400 MHz, read at vdd/2 the model's HR3 on Q was 1.7 dB below the transistors';
 * at the turn-off level 1.0 dB; docs/failures.md). A DC sweep of one C_B sampling switch (source at
 * VCM, 10 mV across it) gives pg_vthr, the gate voltage at which it passes 1 % of its current with
-* the gate at vdd; the falling edges are read there.
+* the gate at vdd; the falling edges are read there. Each time is one meas's trig-to-targ difference:
+* ngspice keeps a meas result to 7 digits, 10 fs on an absolute time near 10 ns, 1 fs on a difference.
 * Prints, for k = 0..7 (times in s, from the rise of L0 that opens the measured period):
 *   pg_tf_k     the falling edge of Lk at pg_vthr (the sampling instant)
 *   pg_high_k   Lk high time (rise at vdd/2 to the fall at pg_vthr)
 *   pg_fall_k   10-90 % fall time of Lk
-* and pg_fc (the carrier), pg_vdd, pg_vthr.
+*   edge_off_k_ps  Lk's sampling-edge offset from the ideal spacing, in ps: r_k = pg_tf_k - k/(8 fc),
+*                  less the mean of the eight r (a delay common to all lines moves no figure); the
+*                  model's edge_s (model.blocks) in s
+* and pg_fc (the carrier), pg_vdd, pg_vthr, and edge_off_max_ps, the largest |edge_off_k_ps| (the
+* edge_offset row: the design review, N2); then ngspice's analysis CPU time (rusage).
 .param fc=400e6 vcm=0.25
 .param tm={1/(4*fc)} trel={1/fc} nper0=10.5 tstop={trel+(nper0+6)*tm}
 
@@ -75,20 +80,39 @@ let v90 = 0.9*vs
 let tdx = v(ptr)[0] + v(pn0)[0]*tm
 meas tran t0 when v(l0)=$&vh rise=1 td=$&tdx
 let tprev = t0 - tm/4
+let rsum = 0
 foreach k 0 1 2 3 4 5 6 7
   meas tran tr_$k when v(l$k)=$&vh rise=1 td=$&tprev
   let tx = tr_$k
-  meas tran tf_$k when v(l$k)=$vthr_v fall=1 td=$&tx
+  meas tran tf_$k trig v(l0) val=$&vh rise=1 td=$&tdx targ v(l$k) val=$vthr_v fall=1 td=$&tx
+  meas tran th_$k trig v(l$k) val=$&vh rise=1 td=$&tprev targ v(l$k) val=$vthr_v fall=1 td=$&tx
   meas tran ft_$k trig v(l$k) val=$&v90 fall=1 td=$&tx targ v(l$k) val=$&v10 fall=1 td=$&tx
-  let a = tf_$k - t0
-  let b = tf_$k - tr_$k
+  let a = tf_$k
+  let b = th_$k
   let c = ft_$k
   echo "pg_tf_$k = $&a"
   echo "pg_high_$k = $&b"
   echo "pg_fall_$k = $&c"
+  let r_$k = a - $k/(8*fcv)
+  let rsum = rsum + r_$k
   let tprev = tr_$k + tm/4
 end
 echo "pg_fc = $&fcv"
 echo "pg_vdd = $&vs"
+* each line's offset from the ideal spacing, the mean over the eight removed, and the largest
+* (ngspice reads $k_ps as one variable's name, so the suffix is a variable of its own)
+set ups = "_ps"
+let rmean = rsum/8
+let omax = 0
+foreach k 0 1 2 3 4 5 6 7
+  let off = (r_$k - rmean)*1e12
+  echo "edge_off_$k$ups = $&off"
+  let aoff = abs(off)
+  if aoff gt omax
+    let omax = aoff
+  end
+end
+echo "edge_off_max_ps = $&omax"
+rusage time trantime
 .endc
 .end

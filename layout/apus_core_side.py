@@ -7,42 +7,51 @@ Writes build/layout/apus_core_side.gds and docs/core_side_layout.png (the PNG is
 script), and prints each cell's S-path and plate-path resistance and each phase line's length.
 
 Plan (the architecture, Layout; Beyond the specification, Equal shares): unit Cu = cmim 3.2 x 3.2 um
-on a 5 um slot. One cell is a block of 5 columns x 6 slots: C_B in the outer two columns (6 + 6
-units), C_S in the middle column (5 units, shifted by half a slot, so its middle unit sits on the
-block's centre), C_D in the two columns between (3 + 3 units, rows 1 to 3) and its seventh unit on
-the middle column above C_S. Each of C_B, C_S and C_D has its centroid on the block's centre exactly:
-C_B and C_S by symmetry; C_D because its lone unit (local y 30) and its three pairs (y 7.5, 12.5,
-17.5) average to 15. Two odd counts cannot both be point-symmetric about one centre, and C_D may
-share a column with C_S: the two share onto the same history node together, so their coupling
-carries no charge into a weight. The eight blocks sit in two rows of four on a 30 um pitch with a
-VSS shield (TopMetal1 and TopMetal2) between neighbours; cell k+4 is cell k's block rotated by 180
-degrees about the array's centre (cells k and k+4 point-symmetric, so each pair shares the array's
-centroid). Every cell is the same drawn block, so every cell's plate wiring is the same (the 0.3 fF
-budget of the architecture, Budgets). The trim units (a fraction of a unit: their places move no
-centroid measurably): C_D's in the block's free slot under C_D's strap; slots for C_S's, at the
-block's inner edge, and C_B's, beside the switches, which the extraction leaves empty. A ring of dummy
-units, both plates on VSS, surrounds the array; the bottom plates (Metal5) of all units form one VSS
-sheet.
+on a 5 um slot. One cell is a block of 5 columns x 6 slots: C_B, C_S, C_B in the first three
+columns (6 + 6 units of C_B; C_S's 5 units in the middle column, shifted by half a slot, so its
+middle unit sits on the centre of C_B's twelve: C_B and C_S share one centroid by symmetry), then a
+VSS shield, then C_D's two columns (4 + 3 units). C_D carries only charge of its reset level, never
+a sample, so its place moves no weight; what it must not do is couple to C_B and C_S (the design
+review, N3 and N4): unshielded beside them it coupled about 3 fF to each, which left a level of the
+tracked signal on C_D while the cell tracked and, in mode EQ low with C_D floating, moved C_S's
+weight by about 8 %. A unit's TopMetal1 is 3.31 um wide, so the shield line (TopMetal1, tied to the
+sheet by TopVia1) takes 8.3 um of column pitch. The eight blocks sit in two rows of four on a 32.5 um
+pitch with a VSS shield (TopMetal1 and TopMetal2) between neighbours; cell k+4 is cell k's block
+rotated by 180 degrees about the array's centre (cells k and k+4 point-symmetric, so each pair
+shares the array's centroid). Every cell is the same drawn block, so every cell's plate wiring is
+the same (the 0.3 fF budget of the architecture, Budgets). A ring of dummy units, both plates on
+VSS, surrounds the array; the bottom plates (Metal5) of all units form one VSS sheet.
 
-Plate wiring: each column's top plates are joined by a TopMetal1 strap; C_D's two straps and its lone
-unit are joined by a TopMetal1 bar above C_S. C_B leaves the array on TopMetal2 from both outer
-columns (joined by a bar above), C_S and C_D from one column each, down a via stack to the
-switches. C_B's outer columns face the VSS shields and C_D's straps, whose capacitance counts in
-C_B's effective value; C_S's column faces only C_D's straps, which share onto the same node and
-count in neither, so a Metal4 plate under the VSS sheet below C_S's via stack gives C_S the same
-fixed (non-MIM) capacitance a unit as C_B: the ratio then holds when the MIM's corner moves the
-units by +/-10 % (the plate's length is sized from the extraction at tt, ss_cold and ff_cold).
-Switches sit at the array's edge, the plate side on the even diffusion strips: the
+Plate wiring: each column's top plates are joined by a TopMetal1 strap; C_B's two columns by a
+TopMetal1 bar above C_S's column, C_D's two by a bar between them. Each plate leaves the array on
+TopMetal2 (C_B from its outer column, C_S from its column, C_D from its bar) and goes down a via
+stack to the switches. C_B's columns face the VSS shields, which counts in its effective value;
+C_S's column faces only C_B's, which carries no charge into either weight (both track S together
+and share onto nodes held apart by the same amount in every share), so a Metal4 plate under C_S's
+drop gives C_S the fixed (non-MIM) capacitance that puts the ratio on 1 + sqrt 2 (sized from the
+extraction at every corner; with the ratio there, the MIM's corner, +/-10 % on the units, moves it
+by under 0.05 %). Switches sit at the array's edge, the plate side on the even diffusion strips: the
 transfer row (TB, TS, TD on LT), the sampling row (SB, SS on LS, and C_D's reset RD, also on LS),
 and the mode switch ED (gate EQ) between TD and the C_S history node. S is a balanced H tree
-(Metal3, Metal2 risers) to every cell's sampling switches; the phase lines L0..L7 run around the
-left side, each with the same length. DR (the C_D resets) and EQ run as tracks next to the blocks.
+(Metal3, Metal2 risers) to every cell's sampling switches. DR (the C_D resets) and EQ run as tracks
+next to the blocks.
 
-History tracks (the design review, M4): I and Q never run side by side. Inner to outer, the tracks
-are I+, I-, a VSS shield, then the two Q tracks, whose order is swapped between the top and bottom
-halves, so that what couples across the shield to I- is Q+ on one half and Q- on the other. The I
-tracks join their two halves on the right of the array, the Q tracks on the left, so no I riser
-runs beside a Q riser; every Q riser in the channel crosses both I tracks, once each.
+Phase lines (the design review, N2): L0..L7 run around the left side, each with the same length of
+bus, every track between two VSS shield tracks and every riser between two VSS risers, with a
+shield at both ends of the bus. Unshielded, adjacent lines coupled by 22.5 fF and each fell while
+its spatial neighbour rose, which moved every line's sampling edge by its own amount (up to 1.6 ps
+at ss_hot, 400 MHz). Line k's gate risers climb to track 7 - k, so the inner tracks' lines carry
+less wire; each line's left riser goes on past its tracks by a load trim (L_TRIM) sized from the
+extraction, so that every line carries the same load (104 fF a side, within 0.3 fF).
+
+History tracks (the design review, M4 and N1): I and Q never run side by side. Inner to outer on the
+top half: a VSS shield, I+, I-, a VSS shield, the two Q tracks, then the phase bus's first shield;
+the bottom half has the pairs the other way round (Q inner, I outer), so each node's risers from the
+blocks are half short and half long, and the Q pair's order there is such that what couples across
+the middle shield is I- and Q+ on one half and I+ and Q+ on the other. The I tracks join their two
+halves on the right of the array, the Q tracks on the left, each riser between two VSS risers, so no
+node faces EQ, DR, S or a phase line along its joins, and the four nodes carry the same
+differential-mode wiring load within 1 fF (layout.node_balance, the hist_balance row).
 """
 import atexit
 import os
@@ -82,35 +91,38 @@ def path_resistance(path):
 # ---- geometry (um) ----
 P = 5.0            # unit slot
 CU = 3.2           # unit cmim side
-# trim units (cmim sides), sized from the extraction (core_ratio at tt, ss_cold and ff_cold); the
-# schematic carries the same (LVS). None leaves a trim out. With equal shares the weights' ratio
-# is 1 + sqrt 2 itself (no charge-sharing trim), and the drawn side's 12:5 units with their wiring
-# land within a tenth of a percent of it, so C_B needs none (the review's 1.31u would put it
-# +1.2 % over); C_D's trim makes the share totals equal.
-TRIM_B = None      # C_B trim, beside the switches
-TRIM_S = None      # C_S trim, in the block's free slot at its inner edge
-TRIM_D = 1.15      # C_D trim, under C_D's strap (near the kit's smallest MIM: MIM.a 1.14 um, MIM.f 1.30 um2)
+# C_D's trim unit (a cmim side), sized from the extraction (core_ratio at every corner); the
+# schematic carries the same (LVS). None leaves it out: with C_D shielded, its seven units with
+# their wiring and the reset switch's channel charge put the share totals within 1 % of equal at
+# every corner, and the kit's smallest MIM (about 2.2 fF) would move them by about 1 %. With equal
+# shares the weights' ratio is 1 + sqrt 2 itself (no charge-sharing trim); C_S's Metal4 plate
+# (S_LOAD) puts the extracted ratio there.
+TRIM_D = None      # C_D trim, in C_D's free slot (near the kit's smallest MIM: MIM.a 1.14 um, MIM.f 1.30 um2)
 TM1W = 1.64        # TopMetal1 strap (TM1.a)
 TM2W = 2.0         # TopMetal2 exit (TM2.a)
 NROW = 12                    # slot rows of the array (2 x 6)
-BLK_W = 25.0                 # one cell's block (its units and switches)
-BP = 30.0                    # block pitch: the block and its shield
-XC = (2.5, 7.5, 12.5, 17.5, 22.5)   # block columns: C_B, C_D, C_S, C_D, C_B
+BLK_W = 27.0                 # one cell's block (its units and switches)
+BP = 32.5                    # block pitch: the block and its shield (a whole number of unit slots
+                             # with the ring: 4 BP + 5 um)
+# block columns: C_B, C_S, C_B, then C_D, C_D. A unit's TopMetal1 is 3.31 um wide, so the shield
+# (1.64 um) between C_B's inner column and C_D's takes 8.23 um of column pitch (TM1.b 1.64 um)
+XC = (1.9, 6.9, 11.9, 20.2, 25.2)
+X_SH = 16.05                  # C_D's VSS shield (TopMetal1) between C_B's inner column and C_D
+Y_SH0, Y_SH = 0.9, 32.0       # its ends: clear of the other half's units and of the ring's
 # block-local places (slot centres)
-B_UNITS = [(XC[0], 2.5 + P * r) for r in range(6)] + [(XC[4], 2.5 + P * r) for r in range(6)]
-S_UNITS = [(XC[2], 5.0 + P * r) for r in range(5)]
-D_UNITS = [(XC[1], 7.5 + P * r) for r in range(3)] + [(XC[3], 7.5 + P * r) for r in range(3)] + \
-          [(XC[2], 30.0)]
-Y_DBAR = 30.0                 # C_D's TopMetal1 bar (through its lone unit)
-TRIM_D_XY = (XC[1], 22.5)
-TRIM_S_XY = (XC[3], 2.5)
-TRIM_B_XY = (20.5, 43.6)
+B_UNITS = [(XC[0], 2.5 + P * r) for r in range(6)] + [(XC[2], 2.5 + P * r) for r in range(6)]
+S_UNITS = [(XC[1], 5.0 + P * r) for r in range(5)]
+D_UNITS = [(XC[3], 2.5 + P * r) for r in range(4)] + [(XC[4], 2.5 + P * r) for r in range(3)]
+Y_CBAR = 31.25                # C_B's TopMetal1 join bar (above C_S's column; TM1.b both ways)
+Y_DBAR = 22.5                 # C_D's TopMetal1 bar (joins its two columns)
+XD_EXIT = 22.7                # C_D's TopMetal2 exit, from the bar between its columns
+TRIM_D_XY = (XC[4], 17.5)
 Y_DROP = 39.5                 # C_S and C_D via stacks (TopMetal2 down to Metal2)
-S_LOAD = (3.0, 24.8)          # C_S's Metal4 load plate: width, lower end (sized from the extraction)
-XS_DROP, XD_DROP = XC[2], XC[3]
+S_LOAD = (3.0, 36.2)         # C_S's Metal4 load plate: width, lower end (sized from the extraction)
+XS_DROP, XD_DROP = 12.5, 17.5
 Y_BBAR = 43.6                 # C_B's TopMetal2 join bar and its via stack
 XB_DROP = 5.0
-Y_RING = 35.0                 # the dummy ring's row, block-local (above C_D's lone unit)
+Y_RING = 35.0                 # the dummy ring's row, block-local (above C_B's join bar)
 Y_T, Y_S, Y_E = 46.0, 48.5, 51.8   # transfer, sampling and mode-switch rows (active bottom)
 X_L, X_M, X_R, X_E = 0.6, 11.0, 16.0, 8.0   # TB/SB, TS/SS, TD/RD, ED origins
 H_T, H_S, H_R = 0.67, 1.5, 1.3   # finger widths: transfer (and ED), sampling, C_D's reset
@@ -124,8 +136,15 @@ Y_CH = 55.5                   # the block's risers end here; the side extends ea
 # channel above the blocks (block-local y): EQ and DR, S tree levels, history tracks, phase tracks
 Y_EQ, Y_DR = 56.5, 58.0
 Y_S2, Y_S1, Y_S0 = 60.5, 63.0, 65.5
-Y_H = [68.0 + 2.0 * i for i in range(5)]  # I+, I-, VSS shield, Q, Q (2 um pitch)
-Y_L = [78.0 + i for i in range(8)]        # phase tracks, inner to outer
+Y_H = [70.0 + 2.0 * i for i in range(5)]  # I+, I-, VSS shield, Q, Q (2 um pitch)
+Y_HSH = (68.0, Y_H[2])                    # the history tracks' VSS shields: under I+, between I and Q
+Y_PSH = [80.0 + 2.0 * i for i in range(9)]  # the phase bus's VSS shields (the first also above Q)
+Y_L = [81.0 + 2.0 * i for i in range(8)]    # phase tracks, inner to outer, each between two shields
+# Each phase line's load trim (um of riser past each of its two tracks), sized from the extraction.
+# Line k's gate risers climb to track 7 - k, so the lines on the inner tracks carry less wire: at
+# tt and ss_hot, 400 MHz, 9.9 fF less on L7 than on L0 made L7's sampling edge 0.9 ps earlier
+# than L0's (the phase generator on the extracted side, about 0.09 ps a femtofarad).
+L_TRIM = [0.0, 4.2, 6.2, 12.4, 15.8, 15.3, 19.3, 29.0]
 
 
 def main():
@@ -224,53 +243,57 @@ def main():
     # column straps: top plates joined on TopMetal1 (each path from the farthest unit to the
     # switch's plate bar)
     plate_B, plate_C, plate_D = [], [], []
-    wire(blk, 'TopMetal1', XC[0], 2.5, XC[0], 27.5, TM1W, plate_B)
-    wire(blk, 'TopMetal1', XC[4], 2.5, XC[4], 27.5, TM1W)
-    wire(blk, 'TopMetal1', XC[2], 5.0, XC[2], 25.0, TM1W, plate_C)
-    # C_D: both straps up to the bar through the lone unit; the bar's via to TopMetal2 at XD_DROP
-    wire(blk, 'TopMetal1', XC[1], 7.5, XC[1], Y_DBAR, TM1W)
-    wire(blk, 'TopMetal1', XC[3], 7.5, XC[3], Y_DBAR, TM1W, plate_D)
-    wire(blk, 'TopMetal1', XC[1] - TM1W / 2, Y_DBAR, XC[3] + TM1W / 2, Y_DBAR, TM1W)
-    sq(blk, 'TopMetal1', XD_DROP, Y_DBAR, 1.9)
+    # C_B: both columns up to its join bar above C_S's column; C_S between them
+    wire(blk, 'TopMetal1', XC[0], 2.5, XC[0], Y_CBAR, TM1W, plate_B)
+    wire(blk, 'TopMetal1', XC[2], 2.5, XC[2], Y_CBAR, TM1W)
+    wire(blk, 'TopMetal1', XC[0] - TM1W / 2, Y_CBAR, XC[2] + TM1W / 2, Y_CBAR, TM1W)
+    wire(blk, 'TopMetal1', XC[1], 5.0, XC[1], 25.0, TM1W, plate_C)
+    # C_D: its two columns beyond the shield, joined by a bar; the bar's via to TopMetal2 between
+    # the columns
+    wire(blk, 'TopMetal1', XC[3], 2.5, XC[3], Y_DBAR, TM1W, plate_D)
+    wire(blk, 'TopMetal1', XC[4], 2.5, XC[4], Y_DBAR, TM1W)
+    wire(blk, 'TopMetal1', XC[3] - TM1W / 2, Y_DBAR, XC[4] + TM1W / 2, Y_DBAR, TM1W)
     if TRIM_D is not None:
         cap(blk, TRIM_D_XY[0], TRIM_D_XY[1], TRIM_D)
-    if TRIM_S is not None:
-        # the C_S trim in the free slot at the inner edge, joined to C_S's first unit
-        cap(blk, TRIM_S_XY[0], TRIM_S_XY[1], TRIM_S)
-        wire(blk, 'TopMetal1', XC[2] - TM1W / 2, TRIM_S_XY[1], TRIM_S_XY[0], TRIM_S_XY[1], TM1W)
-        wire(blk, 'TopMetal1', XC[2], TRIM_S_XY[1] - TM1W / 2, XC[2], 5.0, TM1W)
-    # exits on TopMetal2 over the dummy row
-    for x, y in ((XC[0], 27.5), (XC[4], 27.5), (XC[2], 25.0), (XD_DROP, Y_DBAR)):
+    # C_D's shield (the design review, N3 and N4): a VSS TopMetal1 line between C_B's inner column
+    # and C_D, tied to the VSS sheet (Metal5) by TopVia1 in the gaps between the unit rows. Without
+    # it C_D coupled about 3 fF to each of C_B and C_S: while the cell tracked, that coupling left
+    # a level of the tracked signal on C_D (shared onto C_S's node), and in mode EQ low, with C_D
+    # floating, it moved C_S's weight by about 8 %. C_S's column lies between C_B's, away from C_D.
+    wire(blk, 'TopMetal1', X_SH, Y_SH0, X_SH, Y_SH, TM1W)
+    for y in (5.0, 15.0, 25.0):
+        sq(blk, 'TopVia1', X_SH, y, 0.42)
+    # exits on TopMetal2 (C_B's and C_S's vias on their last units; C_D's on a pad of its bar)
+    for x, y in ((XC[0], 27.5), (XC[1], 25.0), (XD_EXIT, Y_DBAR)):
         sq(blk, 'TopVia2', x, y, 0.9)
+    box(blk, 'TopMetal1', XC[3] - TM1W / 2, Y_DBAR - 0.95, XC[4] + TM1W / 2, Y_DBAR + 0.95)
     for path in (plate_B, plate_C, plate_D):
         path.append(('TopVia2', 1))
+    # C_B: up its outer column to the join bar and its stack
     wire(blk, 'TopMetal2', XC[0], 26.5, XC[0], Y_BBAR + 1.0, TM2W)
-    wire(blk, 'TopMetal2', XC[4], 26.5, XC[4], Y_BBAR + 1.0, TM2W)
     plate_B.append(('TopMetal2', Y_BBAR - 27.5, TM2W))
-    wire(blk, 'TopMetal2', XC[2], 24.0, XC[2], Y_DROP + 1.0, TM2W)
-    plate_C.append(('TopMetal2', Y_DROP - 25.0, TM2W))
-    wire(blk, 'TopMetal2', XD_DROP, Y_DBAR - 1.0, XD_DROP, Y_DROP + 1.0, TM2W)
-    plate_D.append(('TopMetal2', Y_DROP - Y_DBAR, TM2W))
-    # C_B join bar, and the trim unit's landing
-    wire(blk, 'TopMetal2', XC[0] - 1.0, Y_BBAR, XC[4] + 1.0, Y_BBAR, TM2W)
+    wire(blk, 'TopMetal2', XC[0] - 1.0, Y_BBAR, XB_DROP + 1.0, Y_BBAR, TM2W)
     plate_B.append(('TopMetal2', XB_DROP - XC[0], TM2W))
-    if TRIM_B is not None:
-        cap(blk, TRIM_B_XY[0], TRIM_B_XY[1], TRIM_B)
-        xv = TRIM_B_XY[0] - TRIM_B / 2 - 1.3      # the landing's via, off the MIM
-        sq(blk, 'TopVia2', xv, Y_BBAR, 0.9)
-        box(blk, 'TopMetal1', xv - 0.95, Y_BBAR - 0.95, TRIM_B_XY[0] + TRIM_B / 2, Y_BBAR + 0.95)
+    # C_S: up its column, then across to its drop
+    wire(blk, 'TopMetal2', XC[1], 24.0, XC[1], Y_DROP + 1.0, TM2W)
+    wire(blk, 'TopMetal2', XC[1] - 1.0, Y_DROP, XS_DROP + 1.0, Y_DROP, TM2W)
+    plate_C.append(('TopMetal2', Y_DROP - 25.0 + XS_DROP - XC[1], TM2W))
+    # C_D: up from its bar, then across to its drop
+    wire(blk, 'TopMetal2', XD_EXIT, Y_DBAR - 1.0, XD_EXIT, Y_DROP + 1.0, TM2W)
+    wire(blk, 'TopMetal2', XD_DROP - 1.0, Y_DROP, XD_EXIT + 1.0, Y_DROP, TM2W)
+    plate_D.append(('TopMetal2', Y_DROP - Y_DBAR + XD_EXIT - XD_DROP, TM2W))
     # via stacks TopMetal2 -> Metal2: C_B 2 x 2 cuts, C_S and C_D single cuts: with the single Via1
     # cuts below, the plate path's resistance falls with the plate's units, as its switches' do
     place(blk, pcell('via_stack', b_layer='Metal2', t_layer='TopMetal2', vn_columns=2,
                      vn_rows=2), XB_DROP, Y_BBAR)
     single_stack(blk, XS_DROP, Y_DROP)
     single_stack(blk, XD_DROP, Y_DROP)
-    # C_S's wiring load: a Metal4 plate from its stack down under the VSS sheet. C_B's plates
-    # face the VSS shields and C_D's straps, which count in its effective capacitance; C_S's face
-    # only C_D's straps, and share onto the same node as C_D, which count in none. Without the
-    # plate, C_S carries half the fixed (non-MIM) capacitance a unit that C_B does, and the
-    # ratio moves with the MIM's corner (cap wcs/bcs: +/-10 % on the units alone)
-    box(blk, 'Metal4', XS_DROP - S_LOAD[0] / 2, S_LOAD[1], XS_DROP + S_LOAD[0] / 2, Y_DROP + 0.2)
+    # C_S's wiring load: a Metal4 plate from its stack down under the VSS sheet's edge. C_B's
+    # columns face VSS shields, which count in its effective capacitance; C_S's column faces only
+    # C_B's, which counts in neither. Without the plate the extracted ratio is 0.9 % over 1 + sqrt 2
+    if S_LOAD is not None:
+        box(blk, 'Metal4', XS_DROP - S_LOAD[0] / 2, S_LOAD[1], XS_DROP + S_LOAD[0] / 2,
+            Y_DROP + 0.2)
     plate_B += [('TopVia2', 1), ('TopVia1', 1), ('Via4', 4), ('Via3', 4), ('Via2', 4)]
     plate_C += [('TopVia2', 1), ('TopVia1', 1), ('Via4', 1), ('Via3', 1), ('Via2', 1)]
     plate_D += [('TopVia2', 1), ('TopVia1', 1), ('Via4', 1), ('Via3', 1), ('Via2', 1)]
@@ -344,15 +367,11 @@ def main():
         wire(blk, 'Metal2', x, y, x, Y_CH, 0.3)
     wire(blk, 'Metal2', X_DR, Y_S + H_R + 0.85, X_DR, Y_DR, 0.3)
     wire(blk, 'Metal2', XG_ED, Y_E + H_T + 0.33, XG_ED, Y_EQ, 0.3)
-    # substrate tap stripe and its VSS stack down to a Metal5 strap into the sheet; the C_B trim's
-    # bottom plate joins that strap
+    # substrate tap stripe and its VSS stack down to a Metal5 strap into the sheet
     place(blk, pcell('ptap1', w='24.4u', l='0.78u'), 0.2, Y_TAP)
     place(blk, pcell('via_stack', b_layer='Metal1', t_layer='Metal5', vn_columns=2, vn_rows=2),
           X_VSS, Y_TAP + 0.39)
     box(blk, 'Metal5', X_VSS - 0.4, Y_RING, X_VSS + 0.4, Y_TAP + 0.8)
-    if TRIM_B is not None:
-        box(blk, 'Metal5', TRIM_B_XY[0] - TRIM_B / 2 - 0.6, TRIM_B_XY[1] - TRIM_B / 2 - 0.6,
-            X_VSS + 0.4, TRIM_B_XY[1] + TRIM_B / 2 + 0.6)
 
     # ---------------- the side: 8 blocks, dummy ring, sheet, channels ----------------
     top = ly.create_cell('apus_core_side')
@@ -389,14 +408,19 @@ def main():
     for x in (xl_r, xr_r):
         wire(top, 'TopMetal1', x, lo, x, hi, TM1W)
     for j in range(5):
-        sq(top, 'TopVia1', BP * j, lo, 0.42)
-        sq(top, 'TopVia1', BP * j, hi, 0.42)
+        xg = xl_r + P * (6 * j + 1.5)             # gaps between the ring's units
+        sq(top, 'TopVia1', xg, lo, 0.42)
+        sq(top, 'TopVia1', xg, hi, 0.42)
     for t in range(0, NROW + 1, 3):
         sq(top, 'TopVia1', xl_r, P * t, 0.42)
         sq(top, 'TopVia1', xr_r, P * t, 0.42)
     for j in range(5):
         xsh = BP * j - 2.5
-        wire(top, 'TopMetal1', xsh, lo, xsh, hi, 2.0)
+        # clear of the ring's units (their TopMetal1 is 1.64 um away), tied to the sheet below
+        wire(top, 'TopMetal1', xsh, 30.0 - Y_SH, xsh, 30.0 + Y_SH, 2.0)
+        for y in (5.0, 15.0, 25.0):
+            sq(top, 'TopVia1', xsh, 30.0 + y, 0.42)
+            sq(top, 'TopVia1', xsh, 30.0 - y, 0.42)
         for y0, y1, yv in ((30.0 + 26.0, 30.0 + Y_BBAR + 1.0, 30.0 + 29.0),
                            (30.0 - Y_BBAR - 1.0, 30.0 - 26.0, 1.0)):
             wire(top, 'TopMetal2', xsh, y0, xsh, y1, TM2W)
@@ -434,7 +458,7 @@ def main():
     XDR, XEQ = xl_r - 3.5, xl_r - 4.5
     XQ_IN, XQ_OUT = xl_r - 6.5, xl_r - 8.5
     XS_LEFT = xl_r - 11.5
-    XL0 = xl_r - 14.5
+    XL0 = xl_r - 15.5             # phase line k's riser at XL0 - 2k, between two VSS risers
     # join: top root at (root, 30 + Y_S0), bottom root at (2CX - root, 30 - Y_S0); Metal3 to the
     # left riser at x = XS_LEFT (Metal2), port at the path's middle
     rootB = 2 * CX - root
@@ -472,14 +496,20 @@ def main():
     # pair's order swapped between the halves; I joined on the right, Q on the left
     HB = ['HIP', 'HQP', 'HQP', 'HIN', 'HIN', 'HQN', 'HQN', 'HIP']
     HS = ['HQP', 'HIP', 'HIN', 'HQP', 'HQN', 'HIN', 'HIP', 'HQN']
-    order = {0: ['HIP', 'HIN', 'VSS', 'HQP', 'HQN'], 1: ['HIP', 'HIN', 'VSS', 'HQN', 'HQP']}
+    order = {0: ['HIP', 'HIN', 'VSS', 'HQP', 'HQN'], 1: ['HQN', 'HQP', 'VSS', 'HIP', 'HIN']}
 
     def y_h(net, half):
         y = Y_H[order[half].index(net)]
         return 30.0 + y if half == 0 else 30.0 - y
-    XI = {'HIP': xr_r + 3.5, 'HIN': xr_r + 5.5}
+    XI = {'HIP': xr_r + 6.5, 'HIN': xr_r + 8.5}
     XQ = {'HQP': XQ_IN, 'HQN': XQ_OUT}
-    X_SHV = xr_r + 8.5            # the shield's tie: Metal3 -> Metal5 stacks on a Metal5 strap
+    X_SHV = xr_r + 11.5           # the shields' tie: Metal3 -> Metal5 stacks on a Metal5 strap
+    # the history nodes' wiring alike (the design review, N1): each history riser runs between two
+    # VSS risers (Metal2), the I pair's on the right as the Q pair's on the left, and each history
+    # track between a VSS shield track and its pair's other track, so that no node faces EQ, DR,
+    # S or a phase line along its length, and the four carry the same differential-mode load
+    XSH_I = (xr_r + 5.5, xr_r + 7.5, xr_r + 9.5)
+    XSH_Q = (xl_r - 5.5, xl_r - 7.5, xl_r - 9.5)
     hports = {}
     for n in ('HIP', 'HIN'):
         ya, yb = y_h(n, 0), y_h(n, 1)
@@ -495,24 +525,43 @@ def main():
             via23(top, XQ[n], y)
         wire(top, 'Metal2', XQ[n], yb, XQ[n], ya, 0.4)
         hports[n] = (XQ[n], 30.0)
-    for y in (30.0 + Y_H[2], 30.0 - Y_H[2]):
-        wire(top, 'Metal3', XQ_OUT - 1.5, y, X_SHV, y, 0.6)
-        place(top, pcell('via_stack', b_layer='Metal3', t_layer='Metal5', vn_columns=2,
-                         vn_rows=2), X_SHV, y)
-    box(top, 'Metal5', X_SHV - 0.5, 30.0 - Y_H[2] - 0.5, X_SHV + 0.5, 30.0 + Y_H[2] + 0.5)
+    # VSS: the history shields (under I+, between I and Q) and the phase bus's shields, Metal3
+    # tracks tied at the right to a Metal5 strap into the sheet; the riser shields on both sides
+    x_sh0 = XL0 + 1.0 - 2.0 * 8   # the outermost phase-riser shield
+    for yl in Y_HSH + tuple(Y_PSH):
+        for y in (30.0 + yl, 30.0 - yl):
+            wire(top, 'Metal3', (XSH_Q[-1] if yl in Y_HSH else x_sh0) - 0.3, y, X_SHV, y, 0.4)
+            place(top, pcell('via_stack', b_layer='Metal3', t_layer='Metal5', vn_columns=2,
+                             vn_rows=2), X_SHV, y)
+    box(top, 'Metal5', X_SHV - 0.5, 30.0 - Y_PSH[-1] - 0.5, X_SHV + 0.5, 30.0 + Y_PSH[-1] + 0.5)
     box(top, 'Metal5', xr_r, 28.0, X_SHV, 32.0)
+    for xs, y_end in [(x, Y_HSH[1]) for x in XSH_I] + [(x, Y_PSH[0]) for x in XSH_Q]:
+        wire(top, 'Metal2', xs, 30.0 - y_end, xs, 30.0 + y_end, 0.4)
+        for yl in Y_HSH + ((Y_PSH[0],) if y_end == Y_PSH[0] else ()):
+            via23(top, xs, 30.0 + yl)
+            via23(top, xs, 30.0 - yl)
+    y_psh = max(Y_PSH[-1], max(Y_L[7 - k] + L_TRIM[k] for k in range(8)) + 1.0)
+    for j in range(9):            # phase-riser shields, between and beside the eight risers
+        xs = XL0 + 1.0 - 2.0 * j
+        wire(top, 'Metal2', xs, 30.0 - y_psh, xs, 30.0 + y_psh, 0.4)
+        for yl in Y_PSH:
+            via23(top, xs, 30.0 + yl)
+            via23(top, xs, 30.0 - yl)
     for j in range(8):
         half = 0 if j < 4 else 1
         riser(j, X_HB, abs(y_h(HB[j], half) - 30.0))
         riser(j, X_HS, abs(y_h(HS[j], half) - 30.0))
 
     # phase lines: L_k drives cell k's sampling gates and cell (k+4) mod 8's transfer gates.
-    # Line k: left riser at x = XL0 - k (Metal2), top and bottom tracks at distance 7 - k from
+    # Line k: left riser at x = XL0 - 2k (Metal2), top and bottom tracks at distance 7 - k from
     # the array (Metal3): 2 x riser offset + both track offsets is the same for every line, and
-    # each track runs across its whole block, so every line has the same length.
+    # each track runs across its whole block, so every line has the same length. Every track runs
+    # between two VSS shield tracks and every riser between two VSS risers, with a shield at both
+    # ends of the bus (the design review, N2: unshielded, adjacent lines coupled by 22.5 fF, and
+    # each fell while its spatial neighbour rose, which moved each line's edge by its own amount).
     lines = {}
     for k in range(8):
-        xl = XL0 - 1.0 * k
+        xl = XL0 - 2.0 * k
         t = 7 - k
         path = []
         cs, ct = k, (k + 4) % 8   # sampling cell, transfer cell
@@ -522,7 +571,7 @@ def main():
                 xa, ya = to_top(j, 0.0, y)
                 xb, _ = to_top(j, BLK_W - 1.0, y)
             else:
-                xa, ya = to_top(j, BLK_W, y)     # far side of a rotated block: local x = 25
+                xa, ya = to_top(j, BLK_W, y)     # far side of a rotated block: local x = BLK_W
                 xb, _ = to_top(j, 1.0, y)
                 xa, xb = min(xa, xb), max(xa, xb)
             wire(top, 'Metal3', xl, ya, max(xa, xb), ya, 0.4, path)
@@ -532,6 +581,10 @@ def main():
         wire(top, 'Metal2', xl, yb, xl, yt, 0.4, path)
         via23(top, xl, yt)
         via23(top, xl, yb)
+        # the load trim: the riser goes on past both tracks, between its shields
+        if L_TRIM[k] > 0:
+            wire(top, 'Metal2', xl, yt, xl, yt + L_TRIM[k], 0.4)
+            wire(top, 'Metal2', xl, yb - L_TRIM[k], xl, yb, 0.4)
         lines[k] = (xl, path)
 
     # ports, labelled on metal in the top cell

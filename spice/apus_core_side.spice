@@ -61,11 +61,11 @@ XB9 B VSS cap_cmim w=3.2u l=3.2u
 XB10 B VSS cap_cmim w=3.2u l=3.2u
 XB11 B VSS cap_cmim w=3.2u l=3.2u
 * no C_B trim: with equal shares the sharing factor is the same for every share, so the target is
-* the weights' ratio itself, C_B/C_S = 1 + sqrt 2 (no charge-sharing trim, unlike the first core's
-* +2.4 %). 12:5 units is 0.6 % under it; the drawn side's plate wiring and switch diffusion (more
-* of it on C_B) bring the extracted ratio's mean within 0.08 % of it at tt, ss_hot, ss_cold and
-* ff_cold, every cell within 0.2 % (core_ratio on the extracted side); the first core's 1.31u trim
-* would put it about 1.2 % over. The schematic alone has no wiring and reads about 1 % under
+* the weights' ratio itself, C_B/C_S = 1 + sqrt 2. 12:5 units is 0.6 % under it; the drawn side's
+* plate wiring (C_B's columns face VSS shields, C_S's column faces only C_B's) and a Metal4 plate
+* under C_S's drop, sized from the extraction, bring the extracted ratio's mean within 0.13 % of it
+* at tt, ss_hot, ss_cold and ff_cold, every cell within 0.32 % (core_ratio on the extracted side).
+* The schematic alone has no wiring and reads about 1 % under
 * C_S: 5 units
 XS0 C VSS cap_cmim w=3.2u l=3.2u
 XS1 C VSS cap_cmim w=3.2u l=3.2u
@@ -80,24 +80,21 @@ XD3 D VSS cap_cmim w=3.2u l=3.2u
 XD4 D VSS cap_cmim w=3.2u l=3.2u
 XD5 D VSS cap_cmim w=3.2u l=3.2u
 XD6 D VSS cap_cmim w=3.2u l=3.2u
-* C_D trim: 1.15u x 1.15u (about 2.2 fF, near the kit's smallest MIM). core_ratio reads C_D as the
-* charge it brings per volt of its reset level, which includes the reset switch's channel charge
-* (half of it lands on C_D as XRD opens, and it moves with DR's level): with XRD at 9.1 um that
-* part is about 2 % of C_B and moves with the corner (1.3 % between ff_cold and ss_cold), where
-* 7 x 0.67 um needed a 1.8u x 1.8u trim. With this trim every cell's share totals are within 1 %
-* of equal at tt, ss_hot, ss_cold and ff_cold (core_ratio, extracted side)
-XDT D VSS cap_cmim w=1.15u l=1.15u
-* reset of C_D while the cell tracks: 7 fingers of 1.3 um (9.1 um, about 230 ohm at ss_cold). The
-* drawn side couples C_B and C_S to C_D (about 3 fF each); while the cell tracks, the current that
-* this coupling carries flows through the P/N pair's two resets in series and leaves a
-* differential level on C_D, about j w R C, which C_D holds at the sampling edge and shares onto
-* C_S's node: a share error of the S weights that grows with frequency. With 7 x 0.67 um the
-* transistors' HR5 was 47.7 dB at typical, 100 MHz, ideal phases, and 57.0 dB with four times that
-* width (Design failures met, "The model's HR3 5 dB under the transistors"); 9.1 um, in the old
-* footprint, is 1.9 times the width, as much as the share totals allow with no C_D trim (below).
-* The pair's reset time constant falls to about 30 ps; what is left of the last share is one
-* share's echo of the same node, negligible. On LS, the sampling line: every phase line carries
-* one cell's reset, so each is loaded alike (about 51 um of gate a side a line).
+* no C_D trim: core_ratio reads C_D as the charge it brings per volt of its reset level, which
+* includes the reset switch's channel charge (half of it lands on C_D as XRD opens, and it moves
+* with DR's level): with XRD at 9.1 um that part is about 2 % of C_B and moves with the corner. The
+* seven units with their wiring put every cell's share totals within 1 % of equal at tt, ss_hot,
+* ss_cold and ff_cold (core_ratio, extracted side: -0.36 % at tt, +0.94 % at ff_cold)
+* reset of C_D while the cell tracks: 7 fingers of 1.3 um (9.1 um, about 230 ohm at ss_cold; the
+* P/N pair's reset time constant about 30 ps). On LS, the sampling line: every phase line carries
+* one cell's reset, so each is loaded alike (about 51 um of gate a side a line). The drawn side puts
+* a VSS shield between C_D's columns and C_B's and C_S's (the design review, N3 and N4): with C_D
+* beside C_B and C_S (about 3 fF each), the current that the coupling carried while the cell
+* tracked flowed through this switch and left a level of the tracked signal on C_D, shared onto
+* C_S's node, and in mode EQ low, with C_D floating, the couplings moved C_S's weight by about 8 %.
+* Shielded, C_D couples 0.3 fF to C_S and 0.06 fF to C_B (extraction), so its reset level holds no
+* part of the tracked signal and no reset in the hold is needed; the width was set for the
+* unshielded cell and is kept, as the share totals are trimmed with its channel charge
 XRD D LS DR VSS sg13_lv_nmos w=9.1u l=0.13u ng=7
 * share of C_D onto HS: the transfer unit scaled to 7 units (7 x 0.67 um, the same R x C as C_B's
 * and C_S's transfer switches), in series with the mode switch XED. XED is static (gate EQ), so

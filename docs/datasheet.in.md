@@ -41,8 +41,8 @@ ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C); carrier 100 to 400 MHz.
 
 ## Modes (pin EQ)
 
-Each sampling cell holds, besides C_B (12 units) and C_S (5 units), a share capacitor C_D (7 units
-plus a trim): reset while the cell tracks, then shared together with C_S onto C_S's history node
+Each sampling cell holds, besides C_B (12 units) and C_S (5 units), a share capacitor C_D (7 units,
+behind a VSS shield from C_B and C_S): reset while the cell tracks, then shared together with C_S onto C_S's history node
 while the cell transfers. With EQ high (equal shares) every share then moves 12 units onto its
 node, so each history node decays by the same factor after every share: the core is the 12:5
 weighting followed by a time-invariant first-order IIR, and HR is set by the 12:5 ratio and the
@@ -129,7 +129,7 @@ cell models, which carry no delays (a check of function; timing is the slack row
   and the real phases, at ss_cold, 400 MHz, HR3 was lower at 0.3 V than at 0.25 V (the recorded
   runs, "The drawn core in the whole circuit"); with the three bench tones a switch's source
   reaches VCM + 0.2 V, and at 1.08 V it loses overdrive.
-- The eight cells of the drawn core side do not share one centroid: each cell's C_B, C_S and C_D do,
+- The eight cells of the drawn core side do not share one centroid: each cell's C_B and C_S do,
   and each pair of cells k, k+4 is point-symmetric about the array's centre (Layout, below).
 - The tracking time constant is above its 30 ps budget, and the drawn S tree adds resistance to
   every cell; the RF amplifier's power is above its budget of about 9 mW at typical.
@@ -142,17 +142,19 @@ Each is on the pending list (Not yet, below).
 
 One side of the switched-capacitor core (apus_core_side), drawn by layout/apus_core_side.py with
 the kit's PCells (the PNG is the script's). Each cell is one block of 5 columns x 6 unit slots:
-C_B in the outer two columns (6 + 6 units), C_S in the middle column (5 units, shifted by half a
-slot), and the share capacitor C_D in the two columns between them (3 + 3 units) with its seventh
-unit in the middle column above C_S, so that C_B, C_S and C_D each have their centroid on the
-block's centre. C_D may sit beside C_S: the two share onto the same history node together, so
-their coupling carries no charge into a weight. The eight blocks sit in two rows of four on a
-30 um pitch with a VSS shield between neighbours, cell k + 4 being cell k's block turned by 180
+C_B in two columns (6 + 6 units) about C_S's column (5 units, shifted by half a slot), so that C_B
+and C_S share one centroid, then a VSS shield, then the share capacitor C_D (4 + 3 units). C_D
+carries only its reset level, so its place moves no weight; the shield keeps the tracked signal off
+it and keeps C_S's weight the same in both modes. The eight blocks sit in two rows of four on a
+32.5 um pitch with a VSS shield between neighbours, cell k + 4 being cell k's block turned by 180
 degrees about the array's centre; a ring of dummy units surrounds the array. The switches sit at
 the array's edge: the transfer row (C_B's, C_S's and C_D's), the sampling row (C_B's, C_S's and
 C_D's reset), and the mode switch (gate EQ) between C_D's transfer switch and C_S's history node;
-the reset node DR and EQ run as tracks beside the blocks, and the trim units sit in slots of
-their own. S reaches every cell through a balanced H tree; the phase lines are equal in length.
+the reset node DR and EQ run as tracks beside the blocks. S reaches every cell through a balanced
+H tree. Every phase line runs between VSS shields, with the same length of bus and the same load
+(a load trim on each line's riser), so every line's sampling edge falls on the ideal spacing; the
+four history nodes' joins carry the same wiring load (the I and Q pairs' order swapped between the
+halves, every riser between VSS risers).
 Its own sign-off (signoff/apus_core.toml: DRC, LVS, capacitance-only extraction and each cell's
 effective C_B/C_S ratio) is a run of its own, not part of the run above.
 

@@ -413,3 +413,57 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
 - Fix: layout/apus_core_side.py gives each run a temporary folder of its own before it imports the
   library (and removes it at exit); two runs at once then both draw, and the GDS is the same as
   before (klayout's LayoutDiff: identical).
+
+## C_D's shield did not fit between the plate columns (DRC of the redrawn core side)
+- Seen: the first redraw (C_B, C_S, C_B, a VSS TopMetal1 shield, then C_D's two columns, on the
+  5 um column pitch with 3.3 um either side of the shield) failed TM1.b 144 times, then 64 times
+  (`signoff run signoff/apus_core.toml --only drc,lvs`).
+- Cause: a unit's TopMetal1 (the cmim PCell's) is 2.52 um wide, not the 1.64 um strap, so the shield
+  with its two spaces needs 8.23 um between the C_B and C_D columns; the shield also came within
+  1.64 um of the other half's units at the rows' seam and of the dummy ring's units; C_B's join bar
+  left a 1.4 um notch above its columns' last units; the new TopVia2 landings had 0.37 um of
+  enclosure (TV2.c, 0.5 um).
+- Fix: columns at 1.9, 6.9, 11.9 um (C_B, C_S, C_B), the shield at 16.05 um, C_D at 20.2 and
+  25.2 um, the block pitch 32.5 um (4 BP + 5 um stays a whole number of ring slots); the shield
+  from 0.9 to 32.0 um, C_B's bar at 31.25 um; C_B's and C_S's TopVia2 on their last units, C_D's on
+  a 1.9 um pad of its bar; the boundary shields stop short of the ring and tie to the sheet by
+  TopVia1. DRC and LVS pass.
+
+## The shielded phase lines fell in the order of their loads (phase generator on the extracted side)
+- Seen: with every phase track and riser between VSS shields, the edge bench (model_pgen, 400 MHz)
+  read L0 +0.40, L1 +0.26, L2 +0.21, L3 +0.01, L4 -0.09, L5 -0.08, L6 -0.22, L7 -0.49 ps at ss_hot
+  (0.30 to -0.37 ps at tt): the coupled pattern of the design review's N2 was gone, a monotonic
+  one in its place.
+- Cause: line k's gate risers climb to track 7 - k, so the lines on the inner tracks carry less
+  wire: L0 103.8 fF, L7 93.9 fF a side (the extraction's C elements), about 0.09 ps a femtofarad.
+- Fix: each line's left riser goes on past its tracks between its shields by a load trim sized from
+  the extraction (0.17 fF a micrometre; a first try at 0.10 fF a micrometre overshot L7 to
+  110.5 fF): every line 103.8 to 104.1 fF, the largest offset 0.012 to 0.020 ps at the four corners.
+
+## The history nodes' loads 11.7 fF apart after the joins were shielded (layout.node_balance)
+- Seen: with each history riser between VSS risers and each track between a shield and its pair,
+  node_balance read I 171.14 fF, Q 182.84 fF at the top level (hist_imbalance_ff 11.71).
+- Cause: the Q tracks lay outside the I tracks on both halves, so every Q riser from a block was
+  6 um longer and ran 6 um further beside the cell's gate riser (HQP to L0 and L3 5.30 fF, HIP to L1
+  and L6 4.17 fF).
+- Fix: the bottom half has the pairs the other way round (Q inner, I outer), so each node takes half
+  its risers short and half long; the Q pair's order there keeps the I-to-Q cross term cancelled
+  (iq_diff 0.0002 fF). Imbalance 0.66 fF.
+
+## The ratio 4.2 % under 1 + sqrt 2 after the redraw (core_ratio, extracted side, tt)
+- Seen: the redrawn block with the old trims read ratio_mean_err -4.23 %, share_err_max 2.65 %.
+- Cause: C_S's column now faces C_B's, not C_D's, and that coupling counts in neither weight, while
+  C_S's Metal4 load plate (sized when C_B's columns faced C_D's straps) still added about 5 fF; the
+  C_D trim (1.15u) had been sized against C_D's 3 fF couplings, now to VSS.
+- Fix: the C_D trim out (schematic and layout), C_S's plate shortened to 3.5 um: core_ratio 0.23 to
+  0.32 % and core_share 0.25 to 0.94 % at tt, ss_hot, ss_cold and ff_cold. Cells 2, 3, 6 and 7
+  read about 0.4 % under cells 0, 1, 4 and 5 at every corner, with the same C elements on every
+  plate; the cause of that split is not found (the row holds it).
+
+## The planted phase-shield fault escaped at typical (fault layout_phase_shield_gap, first version)
+- Seen: the first version of the planted fault left out only the Metal3 shield track between L4's
+  and L3's tracks: the edge row read 0.42 ps at tt and 0.49 ps at ss_cold (met), 0.59 ps at ss_hot.
+- Cause: with one shield track out, both lines lost more capacitance to VSS than they gained in
+  coupling to each other; half the effect of a real gap.
+- Fix: the planted slip leaves out the shield between the two lines on the tracks and between the
+  risers, as one missing shield would be drawn: 0.84 ps at tt, 1.18 ps at ss_hot.
