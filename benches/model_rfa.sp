@@ -8,13 +8,7 @@
 * plate_nc (side N).
 * Writes (wrdata, one frequency column):
 *   model_rfa_ac.dat     h_re h_im: (v(sp) - v(sn))/EMF; rb_re rb_im, rs_re rs_im: the differential
-*                        C_B and C_S plate voltage of cell 0 (P minus N) over v(sp) - v(sn);
-*                        rd_re rd_im: cell 0's C_D (P minus N) over v(sp) - v(sn). Cell 0 tracks, so
-*                        its XRD is on and both C_D sit on DR: with no coupling their difference is
-*                        zero; the drawn side couples C_B and C_S to C_D (about 3 fF each), and the
-*                        current that this coupling drives through the two reset switches leaves a
-*                        differential level on C_D, about j w R C at low frequency, which C_D holds
-*                        at the sampling edge and shares onto C_S's node (model.sharing, d_track)
+*                        C_B and C_S plate voltage of cell 0 (P minus N) over v(sp) - v(sn)
 *   model_rfa_noise.dat  onoise: the output noise of v(sp, sn), V/sqrt(Hz), every source in
 * Grid: 1 MHz to 100 GHz, 20 points a decade, both analyses alike. model.blocks fits tau_track_s:
 * one pole r = 1/(1 + j w tau), tau the least-squares slope of Im(1/r) on w over 100 MHz .. 3.2 GHz
@@ -55,22 +49,19 @@ noise v(sp, sn) vsp dec 20 1e6 100e9
 setplot noise1
 let onoise = onoise_spectrum
 wrdata model_rfa_noise.dat onoise
-save sp sn $plate_pb $plate_pc $plate_nb $plate_nc $plate_pd $plate_nd
+save sp sn $plate_pb $plate_pc $plate_nb $plate_nc
 ac dec 20 1e6 100e9
 let h = (v(sp) - v(sn))/1
 let vs = v(sp) - v(sn)
 let rb = (v($plate_pb) - v($plate_nb))/vs
 let rs = (v($plate_pc) - v($plate_nc))/vs
-let rd = (v($plate_pd) - v($plate_nd))/vs
 let h_re = real(h)
 let h_im = imag(h)
 let rb_re = real(rb)
 let rb_im = imag(rb)
 let rs_re = real(rs)
 let rs_im = imag(rs)
-let rd_re = real(rd)
-let rd_im = imag(rd)
-wrdata model_rfa_ac.dat h_re h_im rb_re rb_im rs_re rs_im rd_re rd_im
+wrdata model_rfa_ac.dat h_re h_im rb_re rb_im rs_re rs_im
 echo "model_rfa_done = 1"
 .endc
 .end

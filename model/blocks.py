@@ -6,8 +6,7 @@ $SIGNOFF_NETLIST, run by ngspice in batch mode in $SIGNOFF_DIR/model/<deck>, one
     model_cmim   one cap_cmim of each size the core and apus_hist use, .ac at 1 MHz: its value at
                  the corner (the cap corner scales the area term); written here from the sizes
     model_rfa    .ac and .noise of the RF amplifier loaded by the core (L0 on): h_emf_s,
-                 noise_s_v2hz, the tracking plates' one pole tau_track_s, and d_track, cell 0's
-                 C_D (P minus N) over v(SP) - v(SN) while its reset switches are on
+                 noise_s_v2hz, the tracking plates' one pole tau_track_s
     model_pgen   transient of apus_pgen and apus_ctl with both core sides: edge_s, t_track_s,
                  t_share_s, the fall slew (for skew_sigma_s)
     model_core   one core side with pulse phases: tau_share_s (C_B, C_S and C_D), tau_reset_s,
@@ -205,12 +204,8 @@ def cmim_values(runner, sizes):
 
 def plate_nodes(nets):
     """Cell 0's plate nets in the model_rfa deck (sides XCP, XCN); nets: model.netlist's names."""
-    out = {"plate_pb": f"xcp.{nets[(0, 'B')]}", "plate_pc": f"xcp.{nets[(0, 'S')]}",
-           "plate_nb": f"xcn.{nets[(0, 'B')]}", "plate_nc": f"xcn.{nets[(0, 'S')]}"}
-    if (0, "D") not in nets:
-        raise BlockError("model_rfa: the netlist has no C_D net for cell 0")
-    out.update({"plate_pd": f"xcp.{nets[(0, 'D')]}", "plate_nd": f"xcn.{nets[(0, 'D')]}"})
-    return out
+    return {"plate_pb": f"xcp.{nets[(0, 'B')]}", "plate_pc": f"xcp.{nets[(0, 'S')]}",
+            "plate_nb": f"xcn.{nets[(0, 'B')]}", "plate_nc": f"xcn.{nets[(0, 'S')]}"}
 
 
 def fit_tau(freq, ratio, band=TAU_FIT_HZ):
@@ -231,8 +226,7 @@ def rfa(runner, nets):
     runner.bench("model_rfa", outputs=("model_rfa_ac.dat", "model_rfa_noise.dat"), sets=sets)
     folder = runner.folder("model_rfa")
     ac = read_table(os.path.join(folder, "model_rfa_ac.dat"),
-                    ("frequency", "h_re", "h_im", "rb_re", "rb_im", "rs_re", "rs_im", "rd_re",
-                     "rd_im"))
+                    ("frequency", "h_re", "h_im", "rb_re", "rb_im", "rs_re", "rs_im"))
     nz = read_table(os.path.join(folder, "model_rfa_noise.dat"), ("frequency", "onoise"))
     freq = ac["frequency"]
     if len(nz["frequency"]) != len(freq) or not np.allclose(nz["frequency"], freq, rtol=1e-9):
@@ -242,8 +236,7 @@ def rfa(runner, nets):
     h = ac["h_re"] + 1j * ac["h_im"]
     tau = {"B": fit_tau(freq, ac["rb_re"] + 1j * ac["rb_im"]),
            "S": fit_tau(freq, ac["rs_re"] + 1j * ac["rs_im"])}
-    d_track = ac["rd_re"] + 1j * ac["rd_im"]
-    return freq, h, nz["onoise"] ** 2, tau, d_track
+    return freq, h, nz["onoise"] ** 2, tau
 
 
 PGEN_NAMES = ([f"pg_{q}_{k}" for k in range(8) for q in ("tf", "high", "fall")]
@@ -373,7 +366,7 @@ def measure(env):
     cmim = cmim_values(runner, nl.cmim_sizes(caps))
     c_plate_netlist, c_hist = nl.capacitances(caps, cmim)
     c_plate = plates_effective(runner, c_plate_netlist)
-    freq, h, noise, tau_track, d_track = rfa(runner, caps["nets"])
+    freq, h, noise, tau_track = rfa(runner, caps["nets"])
     pg = pgen(runner)
     co = core(runner, caps["nets"])
     c_node = float(np.mean(list(c_hist.values())))
@@ -391,7 +384,6 @@ def measure(env):
         "c_plate_netlist": cap_src, "c_hist": cap_src,
         "freq_hz": src["model_rfa"], "h_emf_s": src["model_rfa"], "noise_s_v2hz": src["model_rfa"],
         "tau_track_s": src["model_rfa"] + " (one-pole fit, model.blocks)",
-        "d_track": src["model_rfa"] + " (cell 0's C_D, P minus N, over v(SP) - v(SN))",
         "t_track_s": src["model_pgen"], "t_share_s": src["model_pgen"] + " (Lk high time)",
         "fc_edge_hz": src["model_pgen"],
         "edge_s": src["model_pgen"] + f" (falling edges at the switch's turn-off level, {pg['vthr']:.3f} V)",
@@ -409,7 +401,7 @@ def measure(env):
     p = Params(
         corner=env.get("SIGNOFF_CORNER", "?"), temp_k=temp_c + 273.15, vdd=vdd, netlist=caps["kind"],
         c_plate=c_plate, c_hist=c_hist, freq_hz=freq, h_emf_s=h, noise_s_v2hz=noise,
-        tau_track_s=tau_track, d_track=d_track, t_track_s=pg["high"], tau_share_s=co["tau"],
+        tau_track_s=tau_track, t_track_s=pg["high"], tau_share_s=co["tau"],
         t_share_s=pg["high"],
         fc_edge_hz=pg["fc"], edge_s=pg["edge"], skew_sigma_s=sigma["B"], inj_gain=co["gain"],
         inj_offset_v=co["offset"], buf_gain=ob["gain"], buf_noise_v2hz=ob["noise"], sources=sources,
@@ -440,11 +432,6 @@ def summary(p):
                 f"inj_gain_{c} = {p.inj_gain[cap]:.6g}",
                 f"inj_offset_{c}_mv = {p.inj_offset_v[cap] * 1e3:.6g}",
                 f"skew_sigma_{c}_ps = {p.skew_sigma_by_cap_s[cap] * 1e12:.6g}"]
-    for f0 in (100e6, 400e6, 500e6, 2e9):
-        i = int(np.argmin(np.abs(p.freq_hz - f0)))
-        d = complex(p.d_track[i])
-        out += [f"d_track_mag_{p.freq_hz[i] / 1e6:.0f}mhz = {abs(d):.6g}",
-                f"d_track_deg_{p.freq_hz[i] / 1e6:.0f}mhz = {math.degrees(math.atan2(d.imag, d.real)):.6g}"]
     out += [f"tau_share_d_ps = {p.tau_share_s['D'] * 1e12:.6g}",
             f"tau_reset_d_ps = {p.tau_reset_s * 1e12:.6g}"]
     out += [f"t_track_ps = {p.t_track_s * 1e12:.6g}", f"t_share_ps = {p.t_share_s * 1e12:.6g}",

@@ -35,11 +35,6 @@ class Params:
     h_emf_s: np.ndarray         # complex: differential EMF (100 ohm source) -> v(SP) - v(SN)
     noise_s_v2hz: np.ndarray    # .noise PSD of v(SP) - v(SN), every source in (the 100 ohm source too)
     tau_track_s: dict           # cap -> s: one pole between SP/SN and a tracking plate
-    d_track: object             # complex on freq_hz: a tracking cell's C_D, P minus N, over
-                                # v(SP) - v(SN) (model_rfa): what the drawn side's coupling of C_B
-                                # and C_S to C_D leaves on C_D through its reset switches, which
-                                # C_D holds at the sampling edge (mode EQ high; None: not measured,
-                                # and mode EQ high then refuses to run)
     t_track_s: float            # Lk high time at fc_edge_hz (phase transient)
     tau_share_s: dict           # cap -> s: time constant of a share (transfer switch, plate, node);
                                 # "D": C_D's share through XTD and XED (mode EQ high)

@@ -78,11 +78,9 @@ def check(p, mode=EQ_HIGH):
         _finite("tau_reset_s", getattr(p, "tau_reset_s", float("nan")))
         if p.tau_reset_s < 0:
             raise ValueError("Params.tau_reset_s is negative")
-        if getattr(p, "d_track", None) is None:
-            raise ValueError("Params.d_track is missing (mode EQ high)")
     f = np.asarray(p.freq_hz, dtype=float)
     _finite("freq_hz", f)
-    for name in ("h_emf_s", "noise_s_v2hz") + (("d_track",) if mode == EQ_HIGH else ()):
+    for name in ("h_emf_s", "noise_s_v2hz"):
         arr = np.asarray(getattr(p, name))
         _finite(name, arr)
         if arr.shape != f.shape:

@@ -11,34 +11,41 @@ exact.
 Mode EQ high (equal shares, the architecture, Beyond the specification): a share of C_S also
 carries the cell's share capacitor C_D = c_plate[(side, k, "D")], which holds its reset level r
 (below); C_B shares alone. Mode EQ low: C_D stays out (C_D = 0 below: the core of the first
-landings). A share of time t_share moves each capacitor from its level toward the
-charge-conserving level L of the plate (held sample S), C_D (level r) and the node (H before the
-share),
+landings). A share of time t_share connects the plate (held sample S) through its transfer switch,
+and C_D (level r) through XTD and the mode switch XED, to the node (H before the share). All three
+go toward the charge-conserving level
 
     L = (C_p S + C_D r + C_X H) / (C_p + C_D + C_X),
 
-each with its own time constant (incomplete shares): the plate keeps e_p = exp(-t_share/tau_p)
-of its distance from L, C_D keeps e_D = exp(-t_share/tau_D) of its own, and the node takes the
-charge that both gave up:
+and their distances from it, e = (x - L, d - L) for the plate x and C_D d, obey two coupled
+first-order equations: each switch carries the difference between its capacitor and the node,
+whose distance from L is -(C_p e_x + C_D e_d) / C_X (charge is conserved), so
 
-    x'  = L + e_p (S - L)                         (plate after the share: its memory)
-    d'  = L + e_D (r - L)                         (C_D after the share)
-    H'  = H + [C_p (1 - e_p)(S - L) + C_D (1 - e_D)(r - L)] / C_X
+    de/dt = M e,   M = - | 1/tau_p                    C_D / (tau_p (C_X + C_p)) |
+                         | C_p / (tau_D (C_X + C_D))  1/tau_D                    |
 
-With C_D = 0 this is H' = H + g a (S - H), x' = S - g (1 - a)(S - H), a = C_p/(C_p + C_X),
-g = 1 - e_p: the two-capacitor share of the first landings, exactly. C_D's reset (while its cell
-tracks, half a period after its share, through XRD to DR) shorts side P's C_D of cell k to side
-N's: both go toward their charge-conserving level, which has no differential part, and keep
+with tau_p = R_p C_p C_X / (C_p + C_X) and tau_D = R_D C_D C_X / (C_D + C_X) each capacitor's time
+constant against the node alone (tau_share_s, as model_core measures them; R_D is XTD and XED in
+series). The node's movement couples the two: while C_D is still charging the node, the plate sees
+a moving target. After the share, with E = exp(M t_share) and e0 = (S - L, r - L),
+
+    (x' - L, d' - L) = E e0                       (the plate's memory and C_D's level)
+    H' = L - (C_p (x' - L) + C_D (d' - L)) / C_X  (the node takes the charge both gave up)
+
+With C_D = 0 (C_B's shares, mode EQ low) this is x' = L + e_p (S - L), e_p = exp(-t_share/tau_p),
+and H' = H + g a (S - H), x' = S - g (1 - a)(S - H), a = C_p/(C_p + C_X), g = 1 - e_p: the
+two-capacitor share of the first landings, exactly. A zero time constant is a complete share
+(taken as 1e-9 of t_share in M).
+
+C_D's reset (while its cell tracks, half a period after its share, through XRD to DR) shorts side
+P's C_D of cell k to side N's: both go toward their charge-conserving level, which has no differential part, and keep
 e_R = exp(-t_track / tau_reset) of their distance from it:
 
     r = Lr + e_R (d'_prev - Lr),   Lr = (C_D d'_prev + C_D~ d~'_prev) / (C_D + C_D~)
 
 with ~ the other side's C_D of the same cell and d'_prev the levels after their shares one period
-before. The drawn side couples C_B and C_S to C_D (about 3 fF each), and while the cell tracks the
-current through that coupling flows through the reset switches, so C_D also holds a part of the
-tracked signal when XRD opens with the sampling switch: r gains kap = d_track(f)/P_S(f) u (d_level;
-d_track from model_rfa), about j w R_XRD C_c, which grows with frequency: a share error of the S
-weights that lowers HR5 more than HR3. The held sample (tracking.py, injection.py, skew.py) is
+before. The drawn side has a VSS shield between C_D and the C_B and C_S columns, so r holds no
+part of the tracked signal. The held sample (tracking.py, injection.py, skew.py) is
 
     S = q [u + eps x'_prev],   u = (+-1/2) h_emf_s(f) P(f) (1 - eps exp(-j 2 pi f t_track))
                                    exp(j 2 pi f t_sample)
@@ -46,11 +53,23 @@ weights that lowers HR5 more than HR3. The held sample (tracking.py, injection.p
 per unit EMF, q = 1 + inj_gain, with x'_prev the plate's level after its share one period before.
 For an input exp(j 2 pi f t) the steady state is H[X, m] z^n, x'[X, m] z^n, d'[X, m] z^n with
 z = exp(j 2 pi f/fc); the 32 node levels, 32 plate levels and 32 C_D levels (identity rows where
-a slot has no C_D) solve one linear system (numpy.linalg.solve), batched over frequencies. The
-node holds H[X, m] from m/(8 fc) to (m + 1)/(8 fc); the output's component at f - n fc is
+a slot has no C_D) solve one linear system (numpy.linalg.solve), batched over frequencies.
 
-    c_n = fc sum_m (H[XP, m] - H[XN, m]) integral_{m/(8fc)}^{(m+1)/(8fc)} exp(-j 2 pi (f - n fc) t) dt
+The output is the node read continuously (the buffers follow it). A share starts at its slot's
+start m/(8 fc), moves the node during t_share and leaves it at H[X, m] until the next slot: over
+the share H(t) = H[X, m] + w (e(t) - e(t_share)), w = -(C_p, C_D)/C_X, e(t) = exp(M t) e0. The
+output's component at f - n fc (omega = 2 pi (f - n fc)) is
 
+    c_n = sum_m (H[XP, m] - H[XN, m]) fc integral_{m/(8fc)}^{(m+1)/(8fc)} exp(-j omega t) dt
+          + sum_m fc exp(-j omega m/(8fc)) w [K - E (1 - exp(-j omega t_share)) / (j omega)] e0
+
+    K = integral_0^t_share exp(M t) exp(-j omega t) dt = V diag((exp((l_i - j omega) t_share) - 1)
+                                                          / (l_i - j omega)) V^-1
+
+(l_i, V the eigenvalues and eigenvectors of M; the second sum over both nodes of the output, with
+XN's sign). When the slots' shares settle with different time constants (C_B alone against C_S
+with C_D), the node's steps take their area at different delays within the slot: a slot-dependent
+weight error of about 8 a fc (tau_B - tau_S+D) that a staircase read at the slots' ends misses.
 With complete shares, no memory, equal caps and a flat path this is model.lptv's recursion (with
 C_D, its equal-share form). C_D's reset and share inject no modelled charge: the reset switch's
 injection is the same on both sides (a pedestal on every node, no differential level).
@@ -140,33 +159,32 @@ def plates(p, fc, draw=None, mode=EQ_HIGH):
     pl["w_d"] = np.where(pair > 0, pl["c_d"] / np.where(pair > 0, pair, 1.0), 0.5)
     pl["partner"] = partner
     pl["e_r"] = tracking.memory(tau_r, t_tr) if eq else 0.0
+    if t_sh > 1.0 / (NSLOTS * fc):
+        raise ValueError(f"the share ({t_sh:.4g} s) is longer than a slot at fc = {fc:.4g} Hz")
+    taus = {cap: float(p.tau_share_s[cap]) for cap in ("B", "S")}
+    pl["M"] = np.array([share_matrix(pl["c_p"][j], pl["c_d"][j], pl["c_x"][j],
+                                     taus[pl["cap"][j]], tau_d, t_sh) for j in range(32)])
+    lam, vec = np.linalg.eig(pl["M"])
+    pl["lam"], pl["V"] = lam.astype(complex), vec.astype(complex)
+    pl["Vi"] = np.linalg.inv(pl["V"])
+    pl["E"] = np.einsum("jab,jb,jbc->jac", pl["V"], np.exp(pl["lam"] * t_sh), pl["Vi"]).real
+    pl["t_share"] = t_sh
     pl["t_track"] = t_tr
     pl["fc"] = fc
     pl["mode"] = mode
     return pl
 
 
-def d_level(p, pl, f, u):
-    """kap (F, 32): the level that C_D holds at its cell's sampling edge beyond its reset level, for
-    the plates u (drive) at frequencies f; zero where a slot has no C_D. The drawn side couples C_B
-    and C_S to C_D; while the cell tracks, the coupled current flows through the two reset switches
-    (side P's C_D to side N's), so C_D holds p.d_track(f) of v(SP) - v(SN) (model_rfa) when XRD and
-    the sampling switch open on the same edge. Per plate that is d_track / P_S(f) of C_S's own
-    tracked level u (P_S: C_S's tracking pole, which u carries):
-
-        kap = d_track(f) / P_S(f) * u,   d_track interpolated on log f (real and imaginary parts)
-
-    With no coupling (the schematic) d_track is zero and so is kap."""
-    f = np.atleast_1d(np.asarray(f, dtype=float))
-    if not np.any(pl["c_d"] > 0):
-        return np.zeros((f.size, 32), complex)
-    lf = rfpath._grid(p)
-    dt = np.asarray(p.d_track, dtype=complex)
-    x = np.log(np.maximum(np.abs(f), 1e-300))
-    d = np.interp(x, lf, dt.real) + 1j * np.interp(x, lf, dt.imag)
-    d = np.where(f < 0, np.conj(d), d)[:, None]
-    pole = tracking.pole(pl["tau"][None, :], f[:, None])     # a negative f gives the conjugate
-    return np.where(pl["c_d"][None, :] > 0, d / pole * u, 0.0)
+def share_matrix(c_p, c_d, c_x, tau_p, tau_d, t_share):
+    """M of a share (the module's text): de/dt = M e for e = (plate - L, C_D - L). A zero time
+    constant (a complete share) is taken as 1e-9 of t_share; with no C_D the plate settles alone
+    (C_D's row is decoupled and never read)."""
+    tp = max(tau_p, 1e-9 * t_share)
+    if c_d <= 0:
+        return np.array([[-1.0 / tp, 0.0], [0.0, -1.0 / tp]])
+    td = max(tau_d, 1e-9 * t_share)
+    return -np.array([[1.0 / tp, c_d / (tp * (c_x + c_p))],
+                      [c_p / (td * (c_x + c_d)), 1.0 / td]])
 
 
 def drive(p, pl, f, path=True):
@@ -182,58 +200,76 @@ def drive(p, pl, f, path=True):
 NU = 96          # unknowns: H[8i+m], x'[32+8i+m], d'[64+8i+m]
 
 
-def _system(pl, f, u, offset=False, kap=None):
+def _reset_weights(pl):
+    """alpha, beta of r = (alpha d' + beta d~')/z per plate (the reset: alpha = (1 - e_R) w + e_R,
+    beta = (1 - e_R)(1 - w), w = C_D / (C_D + C_D~))."""
+    e_r, w_d = pl["e_r"], pl["w_d"]
+    return (1 - e_r) * w_d + e_r, (1 - e_r) * (1 - w_d)
+
+
+def _system(pl, f, u, offset=False):
     """Matrices (F, 96, 96) and right-hand sides (F, 96): unknowns H[8i+m], x'[32+8i+m] and
-    d'[64+8i+m], the module's equations with S = s_in + q eps x'/z and
-    r = (alpha d' + beta d~')/z + kap put in (alpha, beta from the reset: alpha = (1 - e_R) w + e_R,
-    beta = (1 - e_R)(1 - w), w = C_D / (C_D + C_D~); kap from d_level, zero if None)."""
+    d'[64+8i+m], the module's equations with S = s_in + q eps x'/z and r = (alpha d' + beta d~')/z
+    put in. Each unknown Y is L + alpha_Y (S - L) + beta_Y (r - L): from E for the plate and C_D,
+    from -(C_p E + C_D E)/C_X for the node."""
     fc = pl["fc"]
     nf = f.size
-    g, eps, q = pl["g"], pl["eps"], pl["q"]
-    c_p, c_x, c_d, g_d = pl["c_p"], pl["c_x"], pl["c_d"], pl["g_d"]
-    e_r, w_d, partner = pl["e_r"], pl["w_d"], pl["partner"]
+    eps, q, E = pl["eps"], pl["q"], pl["E"]
+    c_p, c_x, c_d = pl["c_p"], pl["c_x"], pl["c_d"]
+    partner = pl["partner"]
+    alpha, beta = _reset_weights(pl)
     zi = np.exp(-2j * np.pi * f / fc)                         # 1/z
     A = np.zeros((nf, NU, NU), complex)
     b = np.zeros((nf, NU), complex)
     s_in = q[None, :] * u if not offset else np.broadcast_to(pl["off"], (nf, 32)).astype(complex)
-    if kap is None:
-        kap = np.zeros((nf, 32), complex)
     for j in range(32):
         i, m = divmod(j, NSLOTS)
         prev = 8 * i + (m - 1) % NSLOTS
         prev_c = zi if m == 0 else np.ones(nf)
         ct = c_p[j] + c_d[j] + c_x[j]
         ap, ad, ax = c_p[j] / ct, c_d[j] / ct, c_x[j] / ct
-        kp, kd = c_p[j] * g[j] / c_x[j], c_d[j] * g_d[j] / c_x[j]
-        # each row: unknown = cP x (node before) + cS x S + cR x r
-        rows = ((j, 1 - (kp + kd) * ax, kp * (1 - ap) - kd * ap, kd * (1 - ad) - kp * ad),
-                (32 + j, g[j] * ax, g[j] * ap + 1 - g[j], g[j] * ad),
-                (64 + j, g_d[j] * ax, g_d[j] * ap, g_d[j] * ad + 1 - g_d[j]))
-        alpha = (1 - e_r) * w_d[j] + e_r
-        beta = (1 - e_r) * (1 - w_d[j])
-        for row, cP, cS, cR in rows:
+        node = (-(c_p[j] * E[j, 0, 0] + c_d[j] * E[j, 1, 0]) / c_x[j],
+                -(c_p[j] * E[j, 0, 1] + c_d[j] * E[j, 1, 1]) / c_x[j])
+        for row, (a_s, a_r) in ((j, node), (32 + j, E[j, 0]), (64 + j, E[j, 1])):
+            rest = 1 - a_s - a_r                              # unknown = cP H + cS S + cR r
+            cP, cS, cR = rest * ax, rest * ap + a_s, rest * ad + a_r
             A[:, row, row] += 1.0
             if row >= 64 and c_d[j] == 0:
                 continue                                      # no C_D in this slot: d' = 0
             A[:, row, prev] -= cP * prev_c
             A[:, row, 32 + j] -= cS * q[j] * eps[j] * zi
             if c_d[j] > 0:
-                A[:, row, 64 + j] -= cR * alpha * zi
-                A[:, row, 64 + partner[j]] -= cR * beta * zi
-            b[:, row] = cS * s_in[:, j] + cR * kap[:, j]
+                A[:, row, 64 + j] -= cR * alpha[j] * zi
+                A[:, row, 64 + partner[j]] -= cR * beta[j] * zi
+            b[:, row] = cS * s_in[:, j]
     return A, b
+
+
+def _solve(p, pl, f, path=True):
+    """Every unknown (F, 96) and each share's start: S, r and the node before it (F, 32 each)."""
+    out, start = [], []
+    alpha, beta = _reset_weights(pl)
+    for lo in range(0, f.size, CHUNK):              # bounded memory: CHUNK systems at a time
+        fs = f[lo:lo + CHUNK]
+        u = drive(p, pl, fs, path)
+        A, b = _system(pl, fs, u)
+        sol = np.linalg.solve(A, b[..., None])[..., 0]
+        zi = np.exp(-2j * np.pi * fs / pl["fc"])[:, None]
+        h, xp, dp = sol[:, :32], sol[:, 32:64], sol[:, 64:]
+        s_held = pl["q"] * (u + pl["eps"] * xp * zi)
+        r = np.where(pl["c_d"] > 0, (alpha * dp + beta * dp[:, pl["partner"]]) * zi, 0.0)
+        idx = np.arange(32)
+        prev = 8 * (idx // NSLOTS) + (idx % NSLOTS - 1) % NSLOTS
+        h_prev = h[:, prev] * np.where(idx % NSLOTS == 0, zi, 1.0)
+        out.append(sol)
+        start.append((s_held, r, h_prev))
+    return (np.concatenate(out),) + tuple(np.concatenate([s[k] for s in start]) for k in range(3))
 
 
 def levels(p, pl, f, path=True):
     """Node levels H (F, 4, 8) per unit EMF (per unit v(SP) - v(SN) if not path) at f (Hz)."""
     f = np.atleast_1d(np.asarray(f, dtype=float))
-    out = []
-    for lo in range(0, f.size, CHUNK):              # bounded memory: CHUNK systems at a time
-        fs = f[lo:lo + CHUNK]
-        u = drive(p, pl, fs, path)
-        A, b = _system(pl, fs, u, kap=d_level(p, pl, fs, u))
-        out.append(np.linalg.solve(A, b[..., None])[..., 0][:, :32])
-    return np.concatenate(out).reshape(f.size, 4, NSLOTS)
+    return _solve(p, pl, f, path)[0][:, :32].reshape(f.size, 4, NSLOTS)
 
 
 def dc_levels(pl):
@@ -254,17 +290,41 @@ def hold(f_out, fc):
     return np.where(small, 1.0 / NSLOTS, full)
 
 
+def share_wave(pl, f_out, s_held, r, h_prev):
+    """fc integral over each share of (H(t) - H[X, m]) exp(-j 2 pi f_out t), t from the period's
+    start: (F, 32), the module's second sum before the nodes are combined."""
+    f_out = np.atleast_1d(np.asarray(f_out, dtype=float))[:, None]
+    fc, t_sh = pl["fc"], pl["t_share"]
+    c_p, c_d, c_x = pl["c_p"], pl["c_d"], pl["c_x"]
+    ct = c_p + c_d + c_x
+    lv = (c_p * s_held + c_d * r + c_x * h_prev) / ct
+    e0 = np.stack([s_held - lv, r - lv], axis=-1)                     # (F, 32, 2)
+    om = 2 * np.pi * f_out                                            # (F, 1)
+    small = np.abs(om * t_sh) < 1e-9
+    om_safe = np.where(small, 1.0, om)
+    phi = np.where(small, t_sh, (1 - np.exp(-1j * om_safe * t_sh)) / (1j * om_safe))
+    lj = pl["lam"][None, :, :] - 1j * om[:, :, None]                  # (F, 32, 2)
+    kap = (np.exp(lj * t_sh) - 1) / lj
+    ke0 = np.einsum("jab,fjb->fja", pl["V"], kap * np.einsum("jab,fjb->fja", pl["Vi"], e0))
+    ee0 = np.einsum("jab,fjb->fja", pl["E"], e0)
+    w = np.stack([-c_p / c_x, -c_d / c_x], axis=-1)                   # (32, 2)
+    t_m = (np.arange(32) % NSLOTS) / (NSLOTS * fc)
+    return fc * np.exp(-1j * om * t_m) * np.sum(w * (ke0 - phi[:, :, None] * ee0), axis=-1)
+
+
 def baseband(p, pl, f, n, buf=True, path=True):
     """c_n of the differential outputs I and Q per unit EMF: dict 'I', 'Q' of arrays over f.
 
     The component at f - n fc of the output for an EMF cos(2 pi f t) has amplitude |c_n|."""
     f = np.atleast_1d(np.asarray(f, dtype=float))
     n = np.broadcast_to(np.asarray(n, dtype=float), f.shape)
-    hl = levels(p, pl, f, path)
-    w = hold(f - n * pl["fc"], pl["fc"])
+    sol, s_held, r, h_prev = _solve(p, pl, f, path)
+    f_out = f - n * pl["fc"]
+    w = np.tile(hold(f_out, pl["fc"]), (1, 4))                        # (F, 32)
+    node = sol[:, :32] * w + share_wave(pl, f_out, s_held, r, h_prev)
+    node = node.reshape(f.size, 4, NSLOTS).sum(axis=2)
     gain = p.buf_gain if buf else 1.0
-    return {"I": gain * np.sum((hl[:, 0] - hl[:, 1]) * w, axis=1),
-            "Q": gain * np.sum((hl[:, 2] - hl[:, 3]) * w, axis=1)}
+    return {"I": gain * (node[:, 0] - node[:, 1]), "Q": gain * (node[:, 2] - node[:, 3])}
 
 
 def sum_c(pl):

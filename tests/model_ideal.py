@@ -1,7 +1,6 @@
 """An ideal Params for the model's tests: flat RF path (h_emf_s = 1), no time constants, equal caps
 (C_B = 12 Cu, C_S = 5 Cu, C_D = d Cu on every plate, Cb = r Cu on every history node), no skew, no
-coupling onto C_D (d_track = 0), no injection, buffer gain 1 and no buffer noise, source noise
-4 k T 100 ohm flat. C_D is 0 unless d is given (a core with no share capacitor: the first
+injection, buffer gain 1 and no buffer noise, source noise 4 k T 100 ohm flat. C_D is 0 unless d is given (a core with no share capacitor: the first
 landings' answers in either mode)."""
 
 import numpy as np
@@ -21,7 +20,7 @@ def ideal(r=200.0, cu=CU, temp_k=300.0, fmax=40e9, d=0.0, **changes):
         c_hist={x: r * cu for x in ("IP", "IN", "QP", "QN")},
         freq_hz=freq, h_emf_s=np.ones(freq.size, complex),
         noise_s_v2hz=np.full(freq.size, 4 * K_B * temp_k * 100.0),
-        tau_track_s={"B": 0.0, "S": 0.0}, d_track=np.zeros(freq.size, complex), t_track_s=250e-12,
+        tau_track_s={"B": 0.0, "S": 0.0}, t_track_s=250e-12,
         tau_share_s={"B": 0.0, "S": 0.0, "D": 0.0}, t_share_s=250e-12, fc_edge_hz=400e6,
         tau_reset_s=0.0,
         edge_s=np.zeros(8), skew_sigma_s=0.0,

@@ -198,6 +198,5 @@ NETS_X = {(0, "B"): "x0_b", (0, "S"): "x0_c", (0, "D"): "a_0_d#"}
 def test_plate_nodes():
     assert blocks.plate_nodes(NETS_X)["plate_nc"] == "xcn.x0_c"
     nodes = blocks.plate_nodes({(0, "B"): "x0.b", (0, "S"): "x0.c", (0, "D"): "x0.d"})
-    assert nodes["plate_pb"] == "xcp.x0.b" and nodes["plate_nd"] == "xcn.x0.d"
-    with pytest.raises(blocks.BlockError, match="C_D"):
-        blocks.plate_nodes({(0, "B"): "x0.b", (0, "S"): "x0.c"})
+    assert nodes == {"plate_pb": "xcp.x0.b", "plate_pc": "xcp.x0.c",
+                     "plate_nb": "xcn.x0.b", "plate_nc": "xcn.x0.c"}

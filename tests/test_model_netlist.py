@@ -35,14 +35,14 @@ def test_spice_number():
 def test_schematic_known_answer():
     caps = nl.core_caps(schematic_text())
     assert caps["kind"] == "schematic"
-    assert nl.cmim_sizes(caps) == [(1.15, 1.15), (3.2, 3.2), (45.9, 45.9)]
+    assert nl.cmim_sizes(caps) == [(3.2, 3.2), (45.9, 45.9)]
     c_plate, c_hist = nl.capacitances(caps, CMIM)
     assert len(c_plate) == 48
     for side in ("P", "N"):
         for k in range(8):
             assert c_plate[(side, k, "B")] == pytest.approx(12 * 16e-15)   # 12 units, no trim
             assert c_plate[(side, k, "S")] == pytest.approx(5 * 16e-15)
-            assert c_plate[(side, k, "D")] == pytest.approx(7 * 16e-15 + 2.2e-15)  # 7 units + trim
+            assert c_plate[(side, k, "D")] == pytest.approx(7 * 16e-15)   # 7 units, no trim
     assert {k: n for (k, c), n in caps["nets"].items() if c == "D"} == {
         k: f"x{k}_d" for k in range(8)}
     assert caps["nets"][(5, "B")] == "x5_b" and caps["nets"][(5, "S")] == "x5_c"

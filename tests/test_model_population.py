@@ -70,15 +70,15 @@ def test_corner_cmim_value_scales_the_sigma():
 
 
 def test_share_capacitor_draws_its_units():
-    """C_D (7 units and the 1.15 um trim of the core cell's net D) draws each instance's mismatch:
-    its spread is the root sum of 7 unit sigmas and the trim's, to 8 % over 1500 draws; a core
-    without C_D (zero) draws nothing there."""
+    """C_D (the 7 units of the core cell's net D, no trim) draws each instance's mismatch: its
+    spread is the root sum of 7 unit sigmas, to 8 % over 1500 draws; a core without C_D (zero)
+    draws nothing there."""
     u = pop.cmim_instances()
-    assert sorted(u["D"]) == sorted([(3.2, 3.2)] * 7 + [(1.15, 1.15)])
+    assert sorted(u["D"]) == [(3.2, 3.2)] * 7
     p = ideal(d=7)
     d = pop.draws(p, 1500, seed=12)
     dev = np.array([x["c_plate"][("N", 6, "D")] - p.c_plate[("N", 6, "D")] for x in d])
-    want = np.sqrt(7 * pop.cmim_sigma_f(3.2, 3.2) ** 2 + pop.cmim_sigma_f(1.15, 1.15) ** 2)
+    want = np.sqrt(7) * pop.cmim_sigma_f(3.2, 3.2)
     assert np.std(dev) == pytest.approx(want, rel=0.08)
     d0 = pop.draws(ideal(d=0), 3, seed=12)
     assert all(x["c_plate"][("P", 1, "D")] == 0.0 for x in d0)
@@ -87,14 +87,15 @@ def test_share_capacitor_draws_its_units():
 def test_equal_share_population_falls_from_the_weighting_limit():
     """Mode EQ high, capacitor mismatch alone at Cb = 175 units: the draws spread about the
     nominal (52.7 dB at the mixer's bins; a draw's random error may also offset 12:5's own), their
-    mean under it (52.0 dB), the lowest 1.6 dB under (the draws follow the schematic's instances); mode EQ low's mean stays near its nominal
+    mean under it (52.3 dB), the lowest 1.5 dB under (the draws follow the schematic's instances:
+    7 units of C_D, no trim); mode EQ low's mean stays near its nominal
     (37.3 dB at 400 MHz here), where the charge sharing sets HR."""
     kw = dict(inj_gain_rel=0.0, inj_offset_rel=0.0)
     p = ideal(r=175, d=7)
     hi = pop.population(p, [FC], 30, seed=4, nw=96, **kw)         # the first landings' window
     nom = predict.band(p, [FC], nw=96)["hr_min_db"][0]
     assert nom == pytest.approx(52.71, abs=0.01)
-    assert hi["hr_pop_mean_db"] == pytest.approx(52.04, abs=0.01)
-    assert hi["hr_lowest_db"] == pytest.approx(51.08, abs=0.01)
+    assert hi["hr_pop_mean_db"] == pytest.approx(52.27, abs=0.01)
+    assert hi["hr_lowest_db"] == pytest.approx(51.19, abs=0.01)
     lo = pop.population(p, [FC], 30, seed=4, mode="low", nw=96, **kw)
     assert abs(lo["hr_pop_mean_db"] - predict.band(p, [FC], mode="low", nw=96)["hr_min_db"][0]) < 0.5

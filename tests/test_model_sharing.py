@@ -253,12 +253,42 @@ def test_mode_high_refuses_params_without_share_capacitors():
         predict.figures(ideal(), FC, 1e7, 1e7, 1e7, mode="EQ")
 
 
-@pytest.mark.parametrize("coupled", [False, True])
-def test_equal_share_steady_state_matches_a_time_step_run(coupled):
+def rc_share(c_p, c_d, c_x, tau_p, tau_d, t, steps=4000):
+    """The share as an RC network, run by RK4 from each unit start: the map (3 x 3) from
+    (S, r, H) to (x', d', H') and the node's waveform for each unit start (steps + 1 points).
+    R_p = tau_p / (C_p C_X / (C_p + C_X)), R_D likewise (tau_share_s's definition)."""
+    r_p = tau_p * (c_p + c_x) / (c_p * c_x)
+    r_d = tau_d * (c_d + c_x) / (c_d * c_x) if c_d > 0 else np.inf
+
+    def deriv(v):
+        i_p, i_d = (v[0] - v[2]) / r_p, (v[1] - v[2]) / r_d if c_d > 0 else 0.0
+        return np.array([-i_p / c_p, -i_d / c_d if c_d > 0 else 0.0, (i_p + i_d) / c_x])
+
+    h = t / steps
+    out, waves = np.zeros((3, 3)), []
+    for col in range(3):
+        v = np.eye(3)[col]
+        wave = [v[2]]
+        for _ in range(steps):
+            k1 = deriv(v)
+            k2 = deriv(v + h / 2 * k1)
+            k3 = deriv(v + h / 2 * k2)
+            k4 = deriv(v + h * k3)
+            v = v + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            wave.append(v[2])
+        out[:, col] = v
+        waves.append(np.array(wave))
+    return out, np.array(waves)
+
+
+def test_equal_share_steady_state_matches_a_time_step_run():
     """Mode EQ high with memory, incomplete shares (C_S, C_D, C_B each its own tau), an
     incomplete reset, unequal C_D on the two sides, skew and injection gain: the solved levels
-    equal the module's equations run slot by slot from rest, read after settling. Within a slot
-    every C_D pair is reset from its levels of the period before, then every node shares."""
+    equal the module's equations run slot by slot from rest, read after settling, with each share
+    run as its RC network (rc_share: the plate and C_D through their own resistances into the
+    node, which couples them), and the output's c_1 equals the node's waveform (each share's RC
+    waveform, then the level held to the slot's end) integrated over the last period. Within a
+    slot every C_D pair is reset from its levels of the period before, then every node shares."""
     rng = np.random.default_rng(5)
     p = ideal(r=150, d=7, tau_track_s={"B": 60e-12, "S": 40e-12}, t_track_s=150e-12,
               tau_share_s={"B": 70e-12, "S": 50e-12, "D": 90e-12}, t_share_s=200e-12,
@@ -266,21 +296,23 @@ def test_equal_share_steady_state_matches_a_time_step_run(coupled):
               inj_gain={"B": 0.02, "S": -0.01})
     p.c_plate = {k: v * (1 + 0.03 * rng.standard_normal()) for k, v in p.c_plate.items()}
     p.c_hist = {k: v * (1 + 0.02 * rng.standard_normal()) for k, v in p.c_hist.items()}
-    if coupled:                     # C_D also holds a part of the tracked signal (d_track)
-        p.d_track = (0.004 + 0.02j) * p.freq_hz / 1e9
     f = 1.03 * FC
     pl = sharing.plates(p, FC)
     assert 0.05 < pl["e_r"] < 0.2 and np.all(pl["g_d"][pl["cap"] == "S"] < 0.95)
     want = sharing.levels(p, pl, [f])[0].reshape(32)
-    drive = sharing.drive(p, pl, [f])
-    u = drive[0]
-    kap = sharing.d_level(p, pl, [f], drive)[0]
-    assert np.any(kap != 0) == coupled
+    want_c1 = sharing.baseband(p, pl, [f], 1, buf=False)
+    u = sharing.drive(p, pl, [f])[0]
     e_r, part = pl["e_r"], pl["partner"]
+    t_sh = p.t_share_s
+    maps = [rc_share(pl["c_p"][j], pl["c_d"][j], pl["c_x"][j],
+                     p.tau_share_s[pl["cap"][j]], p.tau_share_s["D"], t_sh, steps=400)
+            for j in range(32)]
     h = np.zeros(4, complex)
     xp = np.zeros(32, complex)
     dp = np.zeros(32, complex)
     periods = 150
+    node_int = np.zeros(4, complex)
+    om = 2 * np.pi * (f - FC)
     for n in range(periods):
         z = np.exp(2j * np.pi * f / FC * n)
         for m in range(8):
@@ -293,54 +325,41 @@ def test_equal_share_steady_state_matches_a_time_step_run(coupled):
                     r[j] = lr + e_r * (dp[j] - lr)
             for i, j in enumerate(js):
                 s = pl["q"][j] * (u[j] * z + pl["eps"][j] * xp[j])
-                cp, cd, cx = pl["c_p"][j], pl["c_d"][j], pl["c_x"][j]
-                rr = r.get(j, 0.0) + kap[j] * z                 # the held part of C_D
-                lv = (cp * s + cd * rr + cx * h[i]) / (cp + cd + cx)
-                ep, ed = 1 - pl["g"][j], 1 - pl["g_d"][j]
-                h[i] = h[i] + (cp * (1 - ep) * (s - lv) + cd * (1 - ed) * (rr - lv)) / cx
-                xp[j] = lv + ep * (s - lv)
-                if cd > 0:
-                    dp[j] = lv + ed * (rr - lv)
+                start = np.array([s, r.get(j, 0.0), h[i]])
+                mp, waves = maps[j]
+                xp[j], d_new, h_new = mp @ start
+                if pl["c_d"][j] > 0:
+                    dp[j] = d_new
                 if n == periods - 1:
-                    assert h[i] / z == pytest.approx(want[j], rel=1e-6, abs=1e-9)
+                    assert h_new / z == pytest.approx(want[j], rel=1e-6, abs=1e-9)
+                    # the node over the slot, from the period's start (trapezoid on the RK4 grid)
+                    wave = (waves.T @ start) / z
+                    t = m / (8 * FC) + np.linspace(0, t_sh, wave.size)
+                    y = wave * np.exp(-1j * om * t)
+                    node_int[i] += FC * np.sum((y[1:] + y[:-1]) / 2 * np.diff(t))
+                    t1, t2 = m / (8 * FC) + t_sh, (m + 1) / (8 * FC)
+                    node_int[i] += FC * wave[-1] * (np.exp(-1j * om * t1) - np.exp(-1j * om * t2)) / (1j * om)
+                h[i] = h_new
+    assert node_int[0] - node_int[1] == pytest.approx(want_c1["I"][0], rel=1e-5)
+    assert node_int[2] - node_int[3] == pytest.approx(want_c1["Q"][0], rel=1e-5)
 
 
-def test_d_level_is_d_track_of_the_s_plates_tracked_level():
-    """C_D holds d_track of v(SP) - v(SN): with tracking pole P_S, d_track / P_S of C_S's own
-    tracked level u (its sign and sample time with it); zero on C_B's slots and with no
-    C_D; the conjugate for a negative frequency."""
-    d = 0.01 - 0.03j
-    p = ideal(d=7, tau_track_s={"B": 30e-12, "S": 20e-12})
-    p.d_track = np.full(p.freq_hz.size, d)
-    pl = sharing.plates(p, FC)
-    f = np.array([1.1e9, -1.1e9])
-    u = sharing.drive(p, pl, f)
-    kap = sharing.d_level(p, pl, f, u)
-    s = pl["cap"] == "S"
-    pole = tracking.pole(20e-12, 1.1e9)
-    assert kap[0, s] == pytest.approx(d / pole * u[0, s], rel=1e-9)
-    assert kap[1, s] == pytest.approx(np.conj(d / pole) * u[1, s], rel=1e-9)
-    assert np.all(kap[:, ~s] == 0)
-    q = ideal(d=0)
-    q.d_track = np.full(q.freq_hz.size, d)
-    plq = sharing.plates(q, FC)
-    assert np.all(sharing.d_level(q, plq, f, sharing.drive(q, plq, f)) == 0)
-
-
-def test_coupling_onto_c_d_lowers_hr5_more_than_hr3():
-    """A quadrature d_track growing with frequency (j w tau_c, as the reset switches and the
-    coupling give) is a share error of the S weights that grows with n: HR5 falls below HR3; with
-    tau_c doubled the 5th residue rises by about 6 dB; with d_track = 0 both stay at the exact
-    weights' limit (ideal caps in the ratio 1 + sqrt 2)."""
-    cu = CU
-    def run(tau_c):
-        p = ideal(d=7)
-        p.c_plate = {k: {"B": (1 + 2 ** 0.5) * 5, "S": 5, "D": 2 ** 0.5 * 5}[k[2]] * cu
-                     for k in p.c_plate}
-        p.d_track = 2j * np.pi * p.freq_hz * tau_c
-        return predict.figures(p, 100e6, 100e6 * 4 / 64, 100e6 * 2 / 64, -100e6 / 64)
-    base = run(0.0)
-    assert base["hr3_db"] > 120 and base["hr5_db"] > 120
-    one, two = run(1e-12), run(2e-12)
-    assert one["hr5_db"] < one["hr3_db"] - 3
-    assert one["hr5_db"] - two["hr5_db"] == pytest.approx(6.02, abs=0.3)
+# Known answers of the share's node waveform: the ideal-switch RC network of model_ideal's
+# elements (C_B 12, C_S 5, C_D 7, Cb 200 units of 15.9 fF; every switch an ideal resistor, the
+# tracking, reset and mode switches 1 mohm, each transfer switch sized to its tau; phases on for
+# 287.5 ps of each 312.5 ps slot at 400 MHz), solved as a piecewise-linear network by matrix
+# exponentials with the node read continuously over the period (400 steps a phase), tones at
+# 4, 2 and -1 bins of fc/96. The same network read as a staircase (each slot's settled level
+# held over the slot) gives 44.91 / 44.66, 55.18 / 54.93 and 45.84 / 45.59 dB.
+@pytest.mark.parametrize("taus, hr3, hr5", [
+    ({"B": 60e-12, "S": 0.0, "D": 0.0}, 40.04, 39.84),
+    ({"B": 0.0, "S": 50e-12, "D": 80e-12}, 53.71, 54.52),
+    ({"B": 60e-12, "S": 50e-12, "D": 80e-12}, 44.66, 44.42)])
+def test_share_waveform_against_the_rc_network(taus, hr3, hr5):
+    """C_B's slow shares alone move the node's steps later than C_S's: a slot-dependent delay
+    that costs about 5 dB of HR against the staircase; C_S's and C_D's unequal time constants
+    move the S-slots' steps and couple through the node."""
+    p = ideal(d=7, t_track_s=287.5e-12, t_share_s=287.5e-12, tau_share_s=dict(taus))
+    got = predict.figures(p, FC, 4 * FC / 96, 2 * FC / 96, -FC / 96)
+    assert got["hr3_db"] == pytest.approx(hr3, abs=0.12)
+    assert got["hr5_db"] == pytest.approx(hr5, abs=0.12)
