@@ -263,7 +263,7 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
   and 200 ns of settling take under the bar (drift_frac 0.064 to 0.081 with 40 periods and
   160 ns).
 
-## Mode EQ low at 27.7 dB of HR on the drawn side (mixer, tt, extracted; open)
+## Mode EQ low at 27.7 dB of HR on the drawn side (mixer, tt, extracted)
 - Seen: mode EQ low read HR3 / HR5 27.7 / 27.5 dB at typical, 100 MHz, and 29.4 / 31.9 dB at
   400 MHz, against 40.6 / 43.1 dB on the schematic with its earlier trims (tt, 400 MHz) and 36.8 /
   37.9 dB from the model on the same extraction.
@@ -278,7 +278,11 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
   coupling of C_D and X removed 29.6 / 29.4 dB. In mode EQ low C_D, X and DR float (X between 0.11
   and 0.25 V, C_D within 0.215 to 0.248 V at typical), so the couplings act on a floating node
   rather than one held by the share.
-- Fix: none yet; the row eqlow_hr stands in signoff/pending, with the switched trim (eq_trim).
+- Fix (found later, the design review's N4): C_D's couplings to C_S (3.1 fF) and C_B (3.0 fF)
+  moved C_S's weight in this mode, where C_D floats; with C_D behind a VSS shield (0.30 and
+  0.06 fF) core_ratio reads mode EQ low's ratio 0.35 to 0.41 % under 1 + sqrt 2 (about 6 % before),
+  and the whole circuit 36.41 / 35.95 dB at typical, 100 MHz and 38.58 / 40.32 dB at 400 MHz (the
+  recorded runs, "The drawn side's mechanisms"). No switched trim was needed.
 
 ## The model's HR3 5 dB under the transistors at typical, 100 MHz (agreement, extracted)
 - Seen: the sign-off run of commit 9739f68, agreement at tt, 100 MHz: transistors HR3 / HR5 56.91 /
@@ -467,3 +471,32 @@ Each entry: what failed, where it was seen (the run or test), its cause, and the
   coupling to each other; half the effect of a real gap.
 - Fix: the planted slip leaves out the shield between the two lines on the tracks and between the
   risers, as one missing shield would be drawn: 0.84 ps at tt, 1.18 ps at ss_hot.
+
+## The model read the output as a staircase (model.sharing against an exact ideal-switch core)
+- Seen: the model's HR3 at ss_hot, 400 MHz, 69.1 dB against the transistors' 51.9 dB. An exact
+  periodic solution of the core with ideal switches (every capacitance of the extraction, matrix
+  exponentials), which matched the ideal-switch ngspice runs within about 1 dB, read 61.5 / 59.8 dB
+  with the extraction's couplings left out, where the model read 64.7 / 63.3 dB; with every
+  switch ten times faster 72.6 / 79.2 against 74.8 / 84.5 dB.
+- Cause: the model stepped each history node at its slot's start, while the buffers follow the
+  node as it settles with the share's time constant; C_B's shares settle at another rate than
+  C_S's with C_D, so each slot's step took its area at a different delay: a slot-dependent weight
+  error of about 8 a fc (tau_B - tau_S+D). And C_S's and C_D's transfers were settled each against
+  a fixed node, while both charge it at once.
+- Fix: model.sharing solves each share as two coupled equations (the plate and C_D against the
+  node, exactly) and reads the node's settling waveform within each slot: within 0.1 dB of the
+  exact solution at both switch speeds; the model's HR3 at ss_hot, 400 MHz 66.5 dB. Its test holds
+  three cases of the exact solution (the staircase is 3 to 5 dB off them).
+
+## The transistors' HR sits about 14 dB under the model at the slow corners (open)
+- Seen: HR3 50.1 to 52.0 dB at ss_hot and ss_cold, 54.7 to 57.0 dB at tt and ff_cold (mixer runs on
+  the shielded side), where the corrected model reads 58 to 67 dB: the locked row model_agreement
+  (3 dB) missed at every corner.
+- Cause, in part: an ideal-switch core with the extraction's couplings reads 56 to 59 dB at
+  ss_hot, where the model without them agrees with the exact solution; C_D's residual coupling
+  to C_S (0.30 fF) through the reset switch, and C_D's path through XTD and XED, cost about 3.4
+  and 6.6 dB there. In the transistors, linear (a quarter amplitude within 2 dB), inside the core,
+  with the direction of a ratio about 0.5 % under 1 + sqrt 2; doubling the sampling transistors
+  costs 2.1 dB. Moving the C_D-to-C_S couplings to VSS on a copy made it worse (50.74 against
+  52.98 dB), so more than one mechanism is at work.
+- Fix: none yet; signoff/pending (model_agreement) holds it.

@@ -80,10 +80,10 @@ RF amplifier's linearity at the slow corners) is not built yet.
 
 | id | finding | test or run | result |
 |---|---|---|---|
-| N1 | the I and Q history nodes carry unequal wiring capacitance; image rejection near 59 dB, 45 dB at the slow corners at 400 MHz | layout.node_balance (each history node's differential-mode wiring capacitance and the top-level imbalance from the extraction, printed by `make extract`; its tests); the row hist_balance on the extracted side alone (signoff/apus_core.toml, at most 1 fF); image rejection of the whole circuit at every corner and band edge | built. The drawn side's history joins: every riser between VSS risers, every track between a VSS shield and its pair, the I and Q pairs' order swapped between the halves (Design failures met, "The history nodes' loads 11.7 fF apart"): I 180.73 fF, Q 180.07 fF at the top level, imbalance 0.66 fF (10.74 fF as drawn before); the I-to-Q cross term 0.0002 fF. Image rejection: @@IR@@ |
-| N2 | the phase-line bus gives every cell a fixed sampling-edge offset | benches/model_pgen.sp as a sign-off bench: the phase generator driving both extracted sides, each line's sampling edge against the ideal spacing (edge_off_k_ps, edge_off_max_ps); the row edge_offset (at most 0.5 ps, the architecture's systematic-skew budget; aim 0.2 ps) at every corner, 400 MHz; the planted fault layout_phase_shield_gap (a shield left out between L4 and L3) | built. Every phase track between VSS shield tracks and every riser between VSS risers, shields at both ends; a load trim on each line's riser (Design failures met, "The shielded phase lines fell in the order of their loads"): every line 103.8 to 104.1 fF; the largest offset @@EDGE@@ (the design review's pattern: up to 1.57 ps at ss_hot). The planted fault read 0.84 ps at tt and 1.18 ps at ss_hot in the work (caught). The model reads the same edges (model.blocks.pgen from this deck) |
-| N3 | HR at 400 MHz rests on C_D's reset level cancelling C_S's tracking lag | C_D shielded (a VSS TopMetal1 line between C_B's and C_D's columns, C_S's column between C_B's); benches/core_track.sp: each plate's tracking time constant from the extracted side, with the row core_track (at most 1 %) at every corner; HR at every corner and band edge; the model's term for C_D's level (model.sharing.d_level, model_rfa's rd) removed with the mechanism | built. C_D couples 0.30 fF to C_S and 0.06 fF to C_B (3.12 and 3.01 fF before); C_S's plate tracks within 0.11 to 0.14 % of C_B's at the four corners (14.8 ps at tt, 28.5 ps at ss_hot, 30.0 ps at ss_cold, 9.2 ps at ff_cold; 5.3 to 6.1 % slower before), so the sampling switches stay 12:5 unit fingers. HR3 / HR5: @@HR@@. Removing the model's C_D term moved its HR3 / HR5 at tt by -0.12 / +0.21 dB (runs dmodel_before, dmodel_after: the residual 0.3 fF coupling's level, 2e-4 at 1.26 GHz) |
-| N4 | in mode EQ low C_D's couplings move C_S's weight by about 7.7 % | the same shield; core_ratio prints the effective ratio in mode EQ low beside mode EQ high (ratio_lo_K, ratio_lo_mean_err_pct, ratio_lo_err_max_pct); the mode EQ low rows eqlow_hr and eqlow_gain at typical, both band edges | built. core_ratio, extracted side: mode EQ low's mean ratio -0.35 to -0.41 % from 1 + sqrt 2 at the four corners (about -6 % before); mode EQ high's 0.23 to 0.32 % worst cell, share totals 0.25 to 0.94 %. Mode EQ low: @@EQLOW@@ |
+| N1 | the I and Q history nodes carry unequal wiring capacitance; image rejection near 59 dB, 45 dB at the slow corners at 400 MHz | layout.node_balance (each history node's differential-mode wiring capacitance and the top-level imbalance from the extraction, printed by `make extract`; its tests); the row hist_balance on the extracted side alone (signoff/apus_core.toml, at most 1 fF); image rejection of the whole circuit at every corner and band edge | built. The drawn side's history joins: every riser between VSS risers, every track between a VSS shield and its pair, the I and Q pairs' order swapped between the halves (Design failures met, "The history nodes' loads 11.7 fF apart"): I 180.73 fF, Q 180.07 fF at the top level, imbalance 0.66 fF (10.74 fF as drawn before); the I-to-Q cross term 0.0002 fF. Image rejection: 71.05 dB (ff_cold) to 78.50 dB (ss_cold) at 400 MHz in the CI run of commit 26f8ea1 (45.70 to 58.76 dB before); 70.67 to 77.56 dB at 100 MHz (work runs n16_*) |
+| N2 | the phase-line bus gives every cell a fixed sampling-edge offset | benches/model_pgen.sp as a sign-off bench: the phase generator driving both extracted sides, each line's sampling edge against the ideal spacing (edge_off_k_ps, edge_off_max_ps); the row edge_offset (at most 0.5 ps, the architecture's systematic-skew budget; aim 0.2 ps) at every corner, 400 MHz; the planted fault layout_phase_shield_gap (a shield left out between L4 and L3) | built. Every phase track between VSS shield tracks and every riser between VSS risers, shields at both ends; a load trim on each line's riser (Design failures met, "The shielded phase lines fell in the order of their loads"): every line 103.8 to 104.1 fF; the largest offset 0.0121 to 0.0202 ps at the four corners in the CI run of commit 26f8ea1 (the design review's pattern: up to 1.57 ps at ss_hot). The planted fault read 0.84 ps at tt and 1.18 ps at ss_hot in the work (caught). The model reads the same edges (model.blocks.pgen from this deck) |
+| N3 | HR at 400 MHz rests on C_D's reset level cancelling C_S's tracking lag | C_D shielded (a VSS TopMetal1 line between C_B's and C_D's columns, C_S's column between C_B's); benches/core_track.sp: each plate's tracking time constant from the extracted side, with the row core_track (at most 1 %) at every corner; HR at every corner and band edge; the model's term for C_D's level (model.sharing.d_level, model_rfa's rd) removed with the mechanism | built. C_D couples 0.30 fF to C_S and 0.06 fF to C_B (3.12 and 3.01 fF before); C_S's plate tracks within 0.11 to 0.14 % of C_B's at the four corners (14.8 ps at tt, 28.5 ps at ss_hot, 30.0 ps at ss_cold, 9.2 ps at ff_cold; 5.3 to 6.1 % slower before), so the sampling switches stay 12:5 unit fingers. HR3 / HR5: 50.08 / 54.94 dB (ss_cold, 100 MHz) to 56.96 / 58.68 dB (ff_cold, 400 MHz), worst HR3 50.08 dB, in the CI run of commit 26f8ea1 (43.70 dB worst before); the model's HR3 4.55 to 16.09 dB over the transistors (pending, model_agreement). Removing the model's C_D term moved its HR3 / HR5 at tt by -0.12 / +0.21 dB (runs dmodel_before, dmodel_after: the residual 0.3 fF coupling's level, 2e-4 at 1.26 GHz) |
+| N4 | in mode EQ low C_D's couplings move C_S's weight by about 7.7 % | the same shield; core_ratio prints the effective ratio in mode EQ low beside mode EQ high (ratio_lo_K, ratio_lo_mean_err_pct, ratio_lo_err_max_pct); the mode EQ low rows eqlow_hr and eqlow_gain at typical, both band edges | built. core_ratio, extracted side: mode EQ low's mean ratio -0.35 to -0.41 % from 1 + sqrt 2 at the four corners (about -6 % before); mode EQ high's 0.23 to 0.32 % worst cell, share totals 0.25 to 0.94 %. Mode EQ low: HR 35.95 dB (100 MHz) and 38.58 dB (400 MHz) at tt in the CI run of commit 26f8ea1 (rows met); 35.52 to 40.33 dB at ss_hot, ss_cold and ff_cold (work runs n16_*_eq0) |
 | N5 | the whole-circuit figures are not converged at reltol 1e-3, and the drift comes with the drawn side | `make convergence` (the ideal-phase core on the extracted side at ss_hot and tt, 400 MHz, and ss_hot, 100 MHz: gear and trap, reltol 1e-3 to 1e-6, step 1/64 to 1/512, against a reltol 1e-6, step 1/512 reference, each reference checked by a second); the whole circuit at ss_hot and tt, 400 MHz, and ss_hot, 100 MHz, against a trap, reltol 1e-5, step 1/256 reference (docs/runs.md, "The simulator setting on the whole circuit"); the drift row mixer_drift | built in part. The configuration's setting before (gear, reltol 1e-3, step 1/64) is not converged: on the whole circuit HR5 1.45 dB and IR 0.92 dB under the reference at ss_hot, 400 MHz; trap, reltol 1e-3 HR3 1.91 dB over it at tt, 400 MHz. The sign-off now runs trap, reltol 3e-4, step 1/128 (signoff/apus.toml; the fixture's nstep): within 0.10 / 0.14 / 0.08 dB (HR3 / HR5 / IR) at ss_hot, 400 MHz and 0.10 / 0.13 / 0.07 dB at ss_hot, 100 MHz, 0.48 / 0.30 / 0.14 dB over at tt, 400 MHz; reltol 1e-4 is within 0.02 and 0.23 dB at both but costs about 1.4 times the CPU, which the 240 CPU minutes do not hold (pending, convergence). On the ideal-phase core no setting tried was within 0.3 dB at all three points (docs/runs.md, Convergence). The drift: with the common-mode loop and 40 or 50 settling periods every window of the CI run reads drift_frac 0.004 to 0.099 (the row mixer_drift met at every corner and band edge; it read 0.17 at ss_hot, 400 MHz before); the drawn side's slow common-mode rise at ss_hot on the ideal-phase bench (235 to 239 mV over 128 periods, before the loop) is settled by the loop, its cause not found |
 | N6 | the sign-off costs about three times what CI can carry | the model's agreement read on the mixer's own runs (the mixer's post, model.agreement; the agreement bench and its eight runs gone); a common-mode loop in the RF amplifier (apus_rfa_cm: tau_cm 15 to 24 ns at 400 MHz, 38 to 45 ns at 100 MHz, against 106 to 154 ns; bench cm_settle with rows cm_stability, cm_tau_400, cm_tau_100), so no pre-run: the settling 125 ns or 40 periods; the start-up run 700 ns; `/usr/bin/time -v bash .ci/run` on a clean clone | built. The CI run of commit 0e9518c: 34 min 4 s of wall time and 203.4 CPU minutes on 8 cores (that of commit 9e193ac, the same figures: 36 min 44 s and 216.0; the must, 240 and 40, met; the aim, 180 and 25, not reached), against 107 min 37 s for commit f589fee; 23 whole-circuit runs against 31, each nominal mixer run 8.7 to 11.0 CPU minutes with its model step (15 to 25 before); the spec group 1860 s against 5793 s (docs/runs.md, CI run of commit 9e193ac). The model's agreement on the mixer runs: model_hr3_err_db 0.01 to 2.72 dB at six corners and band edges, 4.10 dB at ss_cold, 100 MHz and 3.43 dB at ss_hot, 400 MHz (pending, model_agreement); model_hr5_err_db 3.05 to 11.90 dB |
 | N7 | the blockers' products with the wanted land in the channel at -33 to -41 dBc at the slow corners | not built yet (the RF amplifier's linearity) | not built yet; the largest in-band product in the CI run: -33.20 dBc at ss_cold, 100 MHz, -37.76 at ss_cold, 400 MHz, -37.89 and -41.74 at ss_hot (100, 400 MHz), -48.72 to -56.68 at tt and ff_cold |

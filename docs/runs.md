@@ -1038,3 +1038,114 @@ about 11 minutes of wall time (the layout, the extraction, then one whole-circui
 400 MHz, mode EQ high, alone on the machine): HR3 / HR5 53.73 / 49.95 dB, IR 57.59 dB, gain
 5.49 dB, power 17.83 mW, drift_frac 0.021, model_hr3_err_db 2.72 (the CI run's figures); the
 transient 430 CPU s, the post's model step 52 CPU s; build/mixer_spectrum_tt.png written.
+
+## The drawn side's mechanisms (C_D shielded, the phase bus and the history joins evened)
+
+The design review's N1 to N4, answered on the drawn side (commits a31d472 and 26f8ea1). Runs in
+build/signoff/ of the working tree unless named otherwise; every whole-circuit and ideal-phase run
+on the drawn side extracted (capacitance only), at the configuration's setting (trap, reltol 3e-4).
+
+**The layout** (layout/apus_core_side.py). Each cell's block: C_B, C_S, C_B, a VSS TopMetal1
+shield, then C_D's two columns (the block pitch 30 to 32.5 um; Design failures met, "C_D's shield
+did not fit"). Every phase track between two VSS shield tracks and every phase riser between two
+VSS risers, shields at both ends, and a load trim on each line's riser. Every history riser
+between two VSS risers, every history track between a shield and its pair, the I and Q pairs'
+order swapped between the halves. DRC and LVS pass (`signoff run signoff/apus_core.toml`:
+SIGNOFF PASS, both planted layout faults caught; area 40,582 um2).
+
+**The extraction** (`make extract`; layout.iq_coupling, layout.node_balance, and the C elements
+by net):
+
+| figure | before (commit 81e485e) | now |
+|---|---|---|
+| C_D to C_B, C_D to C_S (cell 0) | 3.01, 3.12 fF | 0.06, 0.30 fF |
+| C_B to C_S (cell 0; counts in neither weight) | 0.31 fF | 3.33 fF |
+| history nodes at the top level, I / Q | 151.32 / 162.06 fF | 180.73 / 180.07 fF |
+| hist_imbalance_ff (row hist_balance, at most 1) | 10.74 | 0.66 |
+| iq_diff_ff | 0.0002 | 0.0000 |
+| phase line loads a side, L0 .. L7 | 75.0 to 83.5 fF, adjacent lines 22.5 fF apart | 103.8 to 104.1 fF, adjacent lines shielded |
+
+**The core's own benches** (`signoff run signoff/apus_core.toml`, 4 corners; core_ratio about
+140 CPU s a corner, core_track about 30):
+
+| corner | ratio worst / mean (%) | share worst (%) | mode EQ low ratio worst / mean (%) | tau_b / tau_c cell 0 (ps) | tau_cs_cb worst (%) |
+|---|---|---|---|---|---|
+| tt | 0.278 / -0.063 | 0.360 | 0.398 / -0.387 | 14.82 / 14.80 | 0.123 |
+| ss_hot | 0.304 / -0.120 | 0.246 | 0.419 / -0.413 | 28.48 / 28.45 | 0.107 |
+| ss_cold | 0.319 / -0.130 | 0.312 | 0.423 / -0.415 | 30.04 / 30.01 | 0.112 |
+| ff_cold | 0.234 / -0.016 | 0.943 | 0.358 / -0.352 | 9.23 / 9.22 | 0.141 |
+
+Before (the unshielded side, the same benches): mode EQ low's ratio 5.5 to 6.4 % under, C_S's
+plate 5.3 to 6.1 % slower than C_B's. Cells 2, 3, 6 and 7 read about 0.4 % under cells 0, 1, 4
+and 5 in mode EQ high only (cause not found; Design failures met).
+
+**The phase edges** (bench model_pgen, the phase generator on both extracted sides, 400 MHz;
+about 33 CPU s a run): edge_off_max_ps 0.0163 (tt), 0.0195 (ss_hot), 0.0195 (ss_cold), 0.0121
+(ff_cold), against 0.94 (tt) and 1.30 (ss_hot) before (runs edges_tt, edges_ss_hot of commit
+81e485e); before the load trim, on the shielded bus, 0.37 (tt) and 0.49 ps (ss_hot). The planted
+fault layout_phase_shield_gap read 0.66 to 1.18 ps at the four corners.
+
+**The whole circuit** (mixer runs n16_CORNER_FC_eqEQ of the working tree of commit a31d472, the
+model of commit 81e485e in their posts; HR3 / HR5 / IR in dB):
+
+| corner | 100 MHz | 400 MHz | 400 MHz, CI run of commit 9e193ac |
+|---|---|---|---|
+| tt | 54.81 / 54.93 / 71.45 | 54.70 / 58.07 / 74.32 | 53.73 / 49.95 / 57.59 |
+| ss_hot | 53.73 / 54.79 / 77.56 | 51.94 / 54.23 / 78.46 | 43.70 / 44.10 / 46.01 |
+| ss_cold | 50.08 / 54.94 / 73.01 | 50.41 / 53.48 / 78.50 | 44.03 / 44.01 / 45.70 |
+| ff_cold | 55.59 / 56.09 / 70.67 | 56.96 / 58.68 / 71.05 | 55.15 / 50.39 / 57.88 |
+
+Mode EQ low at tt: 36.41 / 35.95 / 70.30 dB (100 MHz) and 38.58 / 40.32 / 71.59 dB (400 MHz),
+gain 7.58 and 7.09 dB, against 27.71 / 27.47 and 29.47 / 32.01 dB in the CI run of commit 9e193ac.
+Power at tt, 400 MHz 17.91 mW (21.96 mW at ff_cold, 400 MHz). The model's HR3 in those posts read
+4.6 to 17.7 dB over the transistors (17.72 dB at ss_cold, 400 MHz).
+
+**Where the transistors' residue lies** (ss_hot, 400 MHz). Bench core_ideal (ideal phases):
+52.98 / 55.58 dB, half amplitude 54.44 / 56.70 dB, tt 57.05 / 58.29 dB; the schematic core
+(ratio about 1 % under) 48.46 / 51.37 dB (ss_hot) and 49.75 / 52.18 dB (tt). Copies of that run
+made outside the project's tree, each changing one thing (about 60 to 90 CPU s each): the tones
+at a quarter amplitude 54.72 dB; reltol 1e-4, step 1/256, 52.79 dB; an ideal source in place of
+the RF amplifier, through 90 ohm 54.24 dB and 0 ohm 53.26 dB; from that source at a quarter
+amplitude (55.53 dB): the transfer and mode switches doubled 55.54 dB, the reset switch doubled
+55.96 dB, the sampling switches doubled 53.57 dB, ideal sampling switches 57.56 dB, 10 ps and
+50 ps phase edges 55.08 and 55.93 dB, every core switch ideal (2.4 kohm um / W) 58.95 dB, the
+same with a tenth of that resistance 68.22 dB. On the full run, the couplings of C_D to C_S moved
+to VSS 50.74 dB, of node X to S 53.42 dB, both 50.99 dB. So the residue is linear, inside the
+core, not numerics, not the RF amplifier and not the phase edges; its direction is that of a
+C_B/C_S ratio about 0.5 % under 1 + sqrt 2 while core_ratio reads the static ratio within
+0.13 %, and something that grows with the sampling transistors' size costs about 2 dB.
+
+**The model** (model.sharing). An exact periodic solution of the ideal-switch core (matrix
+exponentials over every capacitance of the extraction, made outside the project's tree) matched
+the ideal-switch ngspice runs within about 1 dB and showed two errors in the model: the output was
+read as a staircase at the slots' ends (the buffers follow the node, which settles with each
+share's own time constant), and C_S's and C_D's transfers were settled independently (they charge
+the node together). With both corrected (the transfer as two coupled equations, read as the
+node's settling waveform), the model agrees with the exact solution within 0.1 dB when the
+couplings are left out (ideal switches at 2.4 kohm um / W: 61.6 / 59.7 against 61.5 / 59.8 dB;
+a tenth of it: 72.6 / 79.0 against 72.6 / 79.2 dB), and the model's HR3 at ss_hot, 400 MHz on the
+mixer's tones falls from 69.1 to 66.5 dB (block figures of run fmodel_ssh). With the extraction's
+couplings the exact solution reads 56.3 / 54.5 dB against the model's 62.6 / 62.4 dB: C_D's
+residual coupling to C_S driven through the reset switch (about 3.4 dB there) and C_D's path
+through XTD and XED (about 6.6 dB) are what the model lacks. The term for C_D's tracked level
+(model_rfa's rd) went with the shield: at tt it moved the model's HR3 / HR5 by -0.12 / +0.21 dB
+(runs dmodel_before, dmodel_after), against the 3.4 dB that the exact solution gives its
+residual part at ss_hot. The model's rows (model bench, runs fmodel_CORNER): nf_dsb_db 7.16 (tt),
+6.52 (ss_cold), 7.34 (ff_cold); hr_pop_mean_db 55.97 to 56.60.
+
+## CI run of commit 26f8ea1 on a clean clone (the drawn side's mechanisms)
+
+`env -u HOME CI=true /usr/bin/time -v bash .ci/run` in a clean clone of commit 26f8ea1: exit 0.
+`signoff run signoff/apus_core.toml`: SIGNOFF PASS (DRC, LVS, rows core_ratio, core_share,
+core_track, hist_balance; both planted layout faults caught). `signoff run signoff/apus.toml`:
+SIGNOFF OPEN, 26 of 27 rows met, model_agreement (4.55 to 16.09 dB) on the pending list; four
+planted faults caught (layout_phase_shield_gap among them). HR3 / HR5 and IR as in the table of the
+section above (the same figures); edge_offset 0.0121 to 0.0202 ps; mode EQ low 35.95 / 38.58 dB;
+power 17.91 mW; the mismatch run's lowest HR 37.15 dB (aim 38 dB not reached).
+Wall 40 min 36 s, CPU 14,299 s user and 59 s system: 239.3 CPU minutes, at the 240 CPU-minute
+must and 36 s over its 40 minutes on 8 cores. Per group: installs and make test (439 passed)
+1.3 CPU minutes; core side's sign-off 31.0 (15.6 before: core_ratio's mode EQ low runs,
+core_track); the whole circuit about 207 (186.6 before: the model's core_ratio in every mixer
+post now carries mode EQ low's two runs, the edge bench and its fault). Moving mode EQ low's
+runs out of core_ratio into a bench of their own saves about 23 CPU minutes (tried in the working
+tree, not in a CI run).
