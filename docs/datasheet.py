@@ -52,10 +52,13 @@ LABELS = {
     "offset_i": "output offset sigma, I (mismatch run)",
     "offset_q": "output offset sigma, Q (mismatch run)",
     "gain": "conversion gain from the source EMF",
-    "nf_dsb": "DSB noise figure, 400 MHz (model)",
+    # completed by row_labels from the model output: "DSB noise figure, 400 MHz, 25 MHz offset (model)"
+    "nf_dsb": "DSB noise figure, {fc} MHz, {offset} MHz offset (model)",
     "power": "supply power, 400 MHz, typical",
     "iip3": "in-band IIP3 (stretch)",
-    "hr_population_mean": "mean HR over mismatch populations (model, stretch)",
+    # completed by row_labels from the mismatch run and the model's draws at the same place
+    "hr_population_mean": ("mean HR over mismatch populations (model, stretch; {reads}: the "
+                           "mismatch run's {n} samples average {mean} dB)"),
     "rfa_stability": "RF amplifier loop phase margin",
     "rfa_stability_cm": "RF amplifier common-mode loop phase margin",
     "startup": "start-up settling of the core common mode",
@@ -469,10 +472,53 @@ def value_text(value, unit):
     return f"{text} {unit}".strip()
 
 
-def results(values, report, limits, circuit):
+def mean(rows):
+    """The arithmetic mean of the rows' values (dB averaged as dB, as the model's population mean
+    is: model.population); no rows fails."""
+    if not rows:
+        raise InputError("no values to take the mean of")
+    return sum(r["value"] for r in rows) / len(rows)
+
+
+def reads(model_db, run_db):
+    """How the model's figure stands against the transistors' at the same place, in words: high
+    or low, or agrees where the two print the same to two decimals."""
+    if fmt(model_db) == fmt(run_db):
+        return "the model agrees"
+    return "the model reads high" if model_db > run_db else "the model reads low"
+
+
+def mismatch_means(typical, samples):
+    """(the model's, the run's) mean HR at the mismatch run's place, typical, 400 MHz, mode EQ
+    high: the typical model's draws there and the run's samples."""
+    draws = [{"value": v} for v in typical["modes"][EQ_HIGH]["pop"]["draws"]]
+    return mean(draws), mean(samples)
+
+
+def row_labels(models, typical, samples):
+    """LABELS with the two rows that need a run's figures completed: the noise figure's carrier
+    and offset (one noise point in every model output, else it fails), and the mean over
+    mismatch populations with the mismatch run's own mean beside it (the model's draws at the
+    run's place, typical and 400 MHz, against the samples)."""
+    points = {(m["modes"][EQ_HIGH]["noise_fc"], m["modes"][EQ_HIGH]["noise_offset"])
+              for m in models}
+    if len(points) != 1:
+        raise InputError("the model outputs' noise points differ: " + ", ".join(
+            f"{mhz(fc)} MHz, {mhz(off)} MHz offset" for fc, off in sorted(points)))
+    (fc, offset), = points
+    model_db, run_db = mismatch_means(typical, samples)
+    labels = dict(LABELS)
+    labels["nf_dsb"] = LABELS["nf_dsb"].format(fc=mhz(fc), offset=mhz(offset))
+    labels["hr_population_mean"] = LABELS["hr_population_mean"].format(
+        reads=reads(model_db, run_db), n=len(samples), mean=fmt(run_db))
+    return labels
+
+
+def results(values, report, limits, circuit, labels):
     """The results table, one line a row of the specification in the limits file's order: limit,
     worst value, where and what it comes from. Each limit is checked against the one the report
-    judged and each worst against the figure that the report recorded."""
+    judged and each worst against the figure that the report recorded. labels: the datasheet's
+    name of each row (row_labels), the limits file's 'about' for a row not in it."""
     by_row = {}
     for r in values:
         by_row.setdefault(r["row"], []).append(r)
@@ -496,8 +542,8 @@ def results(values, report, limits, circuit):
                                                                            spec["limit"]):
             raise InputError(f"row {name}: the run judged {info['sense']} {info['limit']}, the "
                              f"limits file says {spec['sense']} {spec['limit']}")
-        label = LABELS.get(name, spec["about"]) + (" (stretch)" if spec["stretch"] and
-                                                   "stretch" not in LABELS.get(name, "") else "")
+        label = labels.get(name, spec["about"]) + (" (stretch)" if spec["stretch"] and
+                                                   "stretch" not in labels.get(name, "") else "")
         rows = by_row.get(name, [])
         if rows:
             w = worst(rows, spec["sense"])
@@ -959,11 +1005,16 @@ def build(args):
                 images[os.path.join(out_dir, name)] = fh.read()
 
     points = mixer_points(values, run, limits)
+    labels = row_labels(models, typical, samples)
+    if "nf_dsb" not in limits:
+        raise InputError("the limits file has no nf_dsb row (the noise figure's limit)")
+    nf_limit = f"{limits['nf_dsb']['limit']:g} {limits['nf_dsb']['unit']}".strip()
     table = (f"From the {run_name}; 'transistors' is the {circuit}. Every row is judged in mode "
              f"EQ high (equal shares), except the lines marked mode EQ low.\n\n"
-             + results(values, report, limits, circuit))
+             + results(values, report, limits, circuit, labels))
     high = typical["modes"][EQ_HIGH]
     low = worst(samples, "at least")
+    model_db, run_db = mismatch_means(typical, samples)
     offs = {n: pick(values, n) for n in ("offset_i", "offset_q")}
     mismatch = (
         f"Mismatch run ({len(samples)} fixed-seed samples, typical, 400 MHz, mode EQ high; "
@@ -978,7 +1029,10 @@ def build(args):
         f"transistor samples of the {run_name} ({circuit}). The model's mean HR over populations, "
         f"lowest from 100 to 400 MHz: {fmt(typical['figures']['hr_pop_mean_db'])} dB in mode EQ "
         f"high, {fmt(typical['figures']['hr_pop_mean_eqlow_db'])} dB in mode EQ low "
-        f"({typical['path']}).")
+        f"({typical['path']}). At the mismatch run's own place (typical, 400 MHz, mode EQ high) "
+        f"{reads(model_db, run_db)} against the transistors (see also the model HR3 row, "
+        f"Results): its {high['n']} draws average {fmt(model_db)} dB, the mismatch run's "
+        f"{len(samples)} samples {fmt(run_db)} dB.")
     band = (f"![HR over the band]({pngs['band']})\n\n"
             f"Mode EQ high. HR3 (solid) and HR5 (dashed) from {model_what},"
             f" with the mixer bench's transistor points at every corner and both band edges "
@@ -995,7 +1049,10 @@ def build(args):
              f"{mhz(high['noise_offset'])} MHz offset, typical, in both modes, from the model "
              f"({typical['path']}, parameters from the {typical['netlist']} core side): an "
              f"estimate from .noise and kT/C (ngspice has no periodic noise analysis).\n\n"
-             + noise_table(typical))
+             + noise_table(typical)
+             + f"\n\nThe DSB noise figure is a spot figure at {mhz(high['noise_offset'])} MHz "
+             f"offset. Toward DC the output buffers' flicker noise raises it, and at the lowest "
+             f"offsets of the channel it exceeds the specification's {nf_limit}.")
     corners = (f"The {run_name}, mixer bench, one run a corner and band edge ({circuit}), mode EQ "
                f"high; then the runs in mode EQ low, on lines of their own:\n\n"
                + corners_table(points))

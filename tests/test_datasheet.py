@@ -461,3 +461,55 @@ def test_model_with_both_modes_passes(tmp_path):
     model.write_text(_model_json(lambda d: None))
     code, out = generate(tmp_path, make_run(tmp_path), model=model)
     assert code == 0 and out.exists()
+
+
+# ---- the model rows' own words: the noise point, and the model's population against the run ----
+
+def test_mean_known_answer_and_no_rows_fails():
+    rows = [{"value": v} for v in (40.2, 35.5, 37.0)]
+    assert datasheet.mean(rows) == pytest.approx(37.5667, abs=1e-4)
+    assert datasheet.mean(rows[::-1]) == pytest.approx(37.5667, abs=1e-4)
+    with pytest.raises(datasheet.InputError):
+        datasheet.mean([])
+
+
+def test_reads_high_or_low_in_both_orders():
+    assert datasheet.reads(56.6, 42.3) == "the model reads high"
+    assert datasheet.reads(42.3, 56.6) == "the model reads low"
+    assert datasheet.reads(42.301, 42.299) == "the model agrees"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_row_labels_name_the_offset_and_the_runs_mean(reverse):
+    values = datasheet.read_values(str(CASES / "datasheet_values.csv"))
+    samples = [r for r in values if r["row"] == "hr_mismatch"]
+    model = datasheet.read_model(str(CASES / "datasheet_model.json"))
+    labels = datasheet.row_labels([model], model, samples[::-1] if reverse else samples)
+    assert labels["nf_dsb"] == "DSB noise figure, 400 MHz, 16.7 MHz offset (model)"
+    # the case's samples 40.2, 35.5 and 37.0 dB; its 20 model draws at 400 MHz average 39.64 dB
+    assert labels["hr_population_mean"] == (
+        "mean HR over mismatch populations (model, stretch; the model reads high: the mismatch "
+        "run's 3 samples average 37.57 dB)")
+
+
+def test_model_outputs_with_different_noise_points_fail():
+    values = datasheet.read_values(str(CASES / "datasheet_values.csv"))
+    samples = [r for r in values if r["row"] == "hr_mismatch"]
+    a = datasheet.read_model(str(CASES / "datasheet_model.json"))
+    b = json.loads(json.dumps({k: v for k, v in a.items()}))
+    b["modes"]["high"]["noise_offset"] = 25e6
+    with pytest.raises(datasheet.InputError):
+        datasheet.row_labels([a, b], a, samples)
+
+
+def test_datasheet_says_the_noise_figure_is_a_spot_figure(tmp_path):
+    code, out = generate(tmp_path, make_run(tmp_path))
+    assert code == 0
+    text = out.read_text()
+    assert ("| DSB noise figure, 400 MHz, 16.7 MHz offset (model) | at most 12 dB | not measured |"
+            in text)
+    assert ("The DSB noise figure is a spot figure at 16.7 MHz offset. Toward DC the output "
+            "buffers' flicker noise raises it, and at the lowest offsets of the channel it exceeds "
+            "the specification's 12 dB.") in text
+    assert ("the model reads high against the transistors (see also the model HR3 row, Results): "
+            "its 20 draws average 39.64 dB, the mismatch run's 3 samples 37.57 dB.") in text
