@@ -1149,3 +1149,21 @@ core_track); the whole circuit about 207 (186.6 before: the model's core_ratio i
 post now carries mode EQ low's two runs, the edge bench and its fault). Moving mode EQ low's
 runs out of core_ratio into a bench of their own saves about 23 CPU minutes (tried in the working
 tree, not in a CI run).
+
+## CI run of commit d339407 on a clean clone (the datasheet's generator)
+
+`env -u HOME CI=true /usr/bin/time -v bash .ci/run` in a clean clone of commit d339407 (the
+commits since 26f8ea1 change documents, docs/datasheet.py and its tests only): exit 0. make test
+445 passed. `signoff run signoff/apus_core.toml`: SIGNOFF PASS (both planted layout faults caught).
+`signoff run signoff/apus.toml`: SIGNOFF OPEN, 26 of 27 rows met, model_agreement (4.55 to
+16.09 dB) on the pending list; four planted faults caught. Every figure of the datasheet's tables
+is the same as in the CI run of commit 26f8ea1 (HR, IR, gain, power, the mismatch run's eight
+samples 37.15 to 47.50 dB, the model's rows); the datasheet and the README's results are
+generated from this run (`make datasheet`), whose mismatch samples average 42.60 dB against the
+model's 57.94 dB over its 200 draws at the same place (typical, 400 MHz, mode EQ high).
+Wall 1 h 19 min 41 s, CPU 28,176 s user and 98 s system: 471.2 CPU minutes on 8 cores, against
+the 240 CPU minutes and 40 minutes (pending, ci_time). Per group (bash's times): installs and make
+test 2.0 CPU minutes (1.3 in the run of commit 26f8ea1), the core side's sign-off 51.8 (31.0),
+the whole circuit 417.3 (about 207); each whole-circuit mixer run's transient 855 to 1186 s of CPU
+(ngspice's transient analysis time in each run.log). The same work took 1.5 to 2 times the CPU on
+this machine (8 cores of a 2.0 GHz Xeon under KVM).
