@@ -496,7 +496,7 @@ def test_model_outputs_with_different_noise_points_fail():
     values = datasheet.read_values(str(CASES / "datasheet_values.csv"))
     samples = [r for r in values if r["row"] == "hr_mismatch"]
     a = datasheet.read_model(str(CASES / "datasheet_model.json"))
-    b = json.loads(json.dumps({k: v for k, v in a.items()}))
+    b = json.loads(json.dumps(a))
     b["modes"]["high"]["noise_offset"] = 25e6
     with pytest.raises(datasheet.InputError):
         datasheet.row_labels([a, b], a, samples)
