@@ -495,22 +495,22 @@ def mismatch_means(typical, samples):
     return mean(draws), mean(samples)
 
 
-def row_labels(models, typical, samples):
+def row_labels(models, means, n):
     """LABELS with the two rows that need a run's figures completed: the noise figure's carrier
     and offset (one noise point in every model output, else it fails), and the mean over
-    mismatch populations with the mismatch run's own mean beside it (the model's draws at the
-    run's place, typical and 400 MHz, against the samples)."""
+    mismatch populations with the mismatch run's own mean beside it (means: mismatch_means, the
+    model's draws at the run's place, typical and 400 MHz, and the run's n samples)."""
     points = {(m["modes"][EQ_HIGH]["noise_fc"], m["modes"][EQ_HIGH]["noise_offset"])
               for m in models}
     if len(points) != 1:
         raise InputError("the model outputs' noise points differ: " + ", ".join(
             f"{mhz(fc)} MHz, {mhz(off)} MHz offset" for fc, off in sorted(points)))
     (fc, offset), = points
-    model_db, run_db = mismatch_means(typical, samples)
+    model_db, run_db = means
     labels = dict(LABELS)
     labels["nf_dsb"] = LABELS["nf_dsb"].format(fc=mhz(fc), offset=mhz(offset))
     labels["hr_population_mean"] = LABELS["hr_population_mean"].format(
-        reads=reads(model_db, run_db), n=len(samples), mean=fmt(run_db))
+        reads=reads(model_db, run_db), n=n, mean=fmt(run_db))
     return labels
 
 
@@ -1005,7 +1005,8 @@ def build(args):
                 images[os.path.join(out_dir, name)] = fh.read()
 
     points = mixer_points(values, run, limits)
-    labels = row_labels(models, typical, samples)
+    model_db, run_db = mismatch_means(typical, samples)
+    labels = row_labels(models, (model_db, run_db), len(samples))
     if "nf_dsb" not in limits:
         raise InputError("the limits file has no nf_dsb row (the noise figure's limit)")
     nf_limit = f"{limits['nf_dsb']['limit']:g} {limits['nf_dsb']['unit']}".strip()
@@ -1014,7 +1015,6 @@ def build(args):
              + results(values, report, limits, circuit, labels))
     high = typical["modes"][EQ_HIGH]
     low = worst(samples, "at least")
-    model_db, run_db = mismatch_means(typical, samples)
     offs = {n: pick(values, n) for n in ("offset_i", "offset_q")}
     mismatch = (
         f"Mismatch run ({len(samples)} fixed-seed samples, typical, 400 MHz, mode EQ high; "

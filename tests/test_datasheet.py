@@ -484,7 +484,8 @@ def test_row_labels_name_the_offset_and_the_runs_mean(reverse):
     values = datasheet.read_values(str(CASES / "datasheet_values.csv"))
     samples = [r for r in values if r["row"] == "hr_mismatch"]
     model = datasheet.read_model(str(CASES / "datasheet_model.json"))
-    labels = datasheet.row_labels([model], model, samples[::-1] if reverse else samples)
+    samples = samples[::-1] if reverse else samples
+    labels = datasheet.row_labels([model], datasheet.mismatch_means(model, samples), len(samples))
     assert labels["nf_dsb"] == "DSB noise figure, 400 MHz, 16.7 MHz offset (model)"
     # the case's samples 40.2, 35.5 and 37.0 dB; its 20 model draws at 400 MHz average 39.64 dB
     assert labels["hr_population_mean"] == (
@@ -499,7 +500,7 @@ def test_model_outputs_with_different_noise_points_fail():
     b = json.loads(json.dumps(a))
     b["modes"]["high"]["noise_offset"] = 25e6
     with pytest.raises(datasheet.InputError):
-        datasheet.row_labels([a, b], a, samples)
+        datasheet.row_labels([a, b], datasheet.mismatch_means(a, samples), len(samples))
 
 
 def test_datasheet_says_the_noise_figure_is_a_spot_figure(tmp_path):
